@@ -1,0 +1,19 @@
+.subckt smidge_startup VDD VSS PG PC SU
+
+* LEAKER
+* Gate on SU, which is 0 V while the loop is dead and over 1 V once it runs, so the leaker
+* is fully on only when it is needed.
+XMLKa VDD SU lk1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLKb lk1 SU SN VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SENSE
+XMSE SN SU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58              ; strong inversion once SU > 1 V
+
+* INJECTION
+* SN pulls PC as well as PG, because a mirror held off by its cascodes never starts
+XMIG PG SN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMIC PC SN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* WIRE LOADS
+Cw_sn SN VSS 2f
+.ends
