@@ -1,0 +1,28 @@
+smidge-bias untrimmed output at mid code
+.include $ROOT/circuit/smidge_bias.spice
+
+Vdd VDD 0 {vdd}
+XDUT VDD 0 T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+
+* TRIM PINS, MID CODE
+RT0 T0 0 1k
+RT1 T1 0 1k
+RT2 T2 0 1k
+RT3 T3 0 1k
+RT4 T4 0 1k
+RT5 T5 VDD 1k
+
+* RECEIVING LOADS
+Vload1 VL1 0 1.8
+Vload2 VL2 0 1.8
+XL1 IOUT1 IOUT1 VL1 VL1 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+op
+let iout1 = -i(vload1)*1e9
+let iout2 = -i(vload2)*1e9
+echo "iout_na = $&iout1"
+echo "iout2_na = $&iout2"
+.endc
+.end

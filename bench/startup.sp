@@ -1,0 +1,39 @@
+smidge-bias start-up from a 100 us supply ramp
+.include $ROOT/circuit/smidge_bias.spice
+
+Vdd VDD 0 DC {vdd} PWL(0 0 100u {vdd})
+XDUT VDD 0 T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+
+* TRIM PINS, MID CODE
+* TRIM5 follows the supply, so the code is valid before VDD reaches 1.62 V
+RT0 T0 0 1k
+RT1 T1 0 1k
+RT2 T2 0 1k
+RT3 T3 0 1k
+RT4 T4 0 1k
+RT5 T5 VDD 1k
+
+* RECEIVING LOADS
+Vload1 VL1 0 1.8
+Vload2 VL2 0 1.8
+XL1 IOUT1 IOUT1 VL1 VL1 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+save i(vload1) i(vload2) v(xdut.xstartup.sn) @m.xdut.xstartup.xmig.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup.xmic.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmny8.msky130_fd_pr__nfet_01v8[id]
+
+* operating point at the full supply (the DC value), for the end-state check
+op
+let i1 = -i(vload1)
+let i2 = -i(vload2)
+let iref = @m.xdut.xcore.xmny8.msky130_fd_pr__nfet_01v8[id]
+wrdata op.dat i1 i2 iref
+
+tran 1u 3m
+let i1 = -i(vload1)
+let i2 = -i(vload2)
+let sn = v(xdut.xstartup.sn)
+let iinj = @m.xdut.xstartup.xmig.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xstartup.xmic.msky130_fd_pr__nfet_01v8[id]
+wrdata startup.dat i1 i2 sn iinj
+.endc
+.end

@@ -1,0 +1,239 @@
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+DAC_CODES = 64
+MID_CODE = 32
+SETTLE_BAND = 0.1
+SN_LIMIT = 0.1  # V
+INJECTION_LIMIT = 0.002  # share of Iref
+OP_AGREEMENT = 0.05
+
+
+# WRDATA FILES
+
+def read_wrdata(path, vectors, min_points=2):
+    """Read an ngspice wrdata file of `vectors` vectors on one scale.
+
+    wrdata writes a "scale value" pair for every vector, so every row holds
+    2 * vectors numbers and the scale columns must agree.
+    Returns the scale and a list of value arrays.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    if text and not text.endswith("\n"):
+        raise ValueError(f"{path}: the last line has no end, so the file may be cut short")
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * vectors:
+            raise ValueError(f"{path}:{number}: {len(fields)} columns, {2 * vectors} expected")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(np.isfinite(row)):
+            raise ValueError(f"{path}:{number}: value is not finite in {line.strip()!r}")
+        rows.append(row)
+    if len(rows) < min_points:
+        raise ValueError(f"{path}: {len(rows)} points, at least {min_points} needed")
+
+    data = np.array(rows)
+    scale = data[:, 0]
+    for column in range(2, 2 * vectors, 2):
+        if not np.array_equal(data[:, column], scale):
+            raise ValueError(f"{path}: scale column {column + 1} differs from column 1")
+    return scale, [data[:, column] for column in range(1, 2 * vectors, 2)]
+
+
+def _series(x, y, min_points=2):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise ValueError(f"sweep and values differ in shape: {x.shape} and {y.shape}")
+    if len(x) < min_points:
+        raise ValueError(f"{len(x)} points, at least {min_points} needed")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("a value is NaN or infinite")
+    return x, y
+
+
+# FIGURES
+
+def box_tc_ppm(temps, currents):
+    temps, currents = _series(temps, currents)
+    span = temps.max() - temps.min()
+    mean = currents.mean()
+    if span <= 0:
+        raise ValueError("the temperature sweep has no span")
+    if mean <= 0:
+        raise ValueError(f"mean current {mean:g} A is not positive")
+    return (currents.max() - currents.min()) / (mean * span) * 1e6
+
+
+def line_sensitivity(vdds, currents, v_nominal=1.8):
+    """Box line sensitivity and signed endpoint slope, both in %/V of the current at v_nominal."""
+    vdds, currents = _series(vdds, currents)
+    order = np.argsort(vdds)
+    vdds, currents = vdds[order], currents[order]
+    span = vdds[-1] - vdds[0]
+    if span <= 0:
+        raise ValueError("the supply sweep has no span")
+    if not vdds[0] <= v_nominal <= vdds[-1]:
+        raise ValueError(f"nominal supply {v_nominal} V is outside the sweep")
+    nominal = np.interp(v_nominal, vdds, currents)
+    if nominal <= 0:
+        raise ValueError(f"current at {v_nominal} V is {nominal:g} A, not positive")
+    box = (currents.max() - currents.min()) / (nominal * span) * 100
+    slope = (currents[-1] - currents[0]) / (nominal * span) * 100
+    return box, slope
+
+
+@dataclass
+class DacFigures:
+    range_down_pct: float
+    range_up_pct: float
+    step_max_pct: float
+    step_min_pct: float
+
+
+def dac_figures(codes, currents):
+    codes, currents = _series(codes, currents)
+    if not np.array_equal(codes, np.arange(DAC_CODES)):
+        raise ValueError(f"codes must be exactly 0 to {DAC_CODES - 1} in order")
+    mid = currents[MID_CODE]
+    if mid <= 0:
+        raise ValueError(f"mid-code current {mid:g} A is not positive")
+    steps = np.diff(currents) / mid * 100
+    return DacFigures(
+        range_down_pct=(mid - currents[0]) / mid * 100,
+        range_up_pct=(currents[-1] - mid) / mid * 100,
+        step_max_pct=float(steps.max()),
+        step_min_pct=float(steps.min()),
+    )
+
+
+def settle_us(time, current):
+    """Last time outside +-10% of the final value, in us from t = 0."""
+    time, current = _series(time, current)
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time is not increasing")
+    final = current[-1]
+    if final <= 0:
+        raise ValueError(f"final current {final:g} A is not positive")
+    outside = np.flatnonzero(np.abs(current - final) > SETTLE_BAND * abs(final))
+    if len(outside) == 0:
+        return time[0] * 1e6
+    return time[outside[-1]] * 1e6
+
+
+def error_pct(currents, target=100e-9):
+    """Worst error from target in %: magnitude, signed value and index."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.ndim != 1 or len(currents) == 0:
+        raise ValueError("no currents")
+    if not np.all(np.isfinite(currents)):
+        raise ValueError("a current is NaN or infinite")
+    if target <= 0:
+        raise ValueError(f"target {target:g} A is not positive")
+    errors = (currents - target) / target * 100
+    worst = int(np.argmax(np.abs(errors)))
+    return abs(float(errors[worst])), float(errors[worst]), worst
+
+
+# COMMAND LINE
+
+def _figure(name, value):
+    print(f"{name} = {value:.4f}")
+
+
+def _tc(folder, args):
+    temps, (i1, i2) = read_wrdata(folder / args.file, 2)
+    _figure("tc_ppm", max(box_tc_ppm(temps, i1), box_tc_ppm(temps, i2)))
+
+
+def _line(folder, args):
+    vdds, outputs = read_wrdata(folder / args.file, 2)
+    figures = [line_sensitivity(vdds, current, args.nominal) for current in outputs]
+    box, slope = max(figures, key=lambda figure: figure[0])
+    _figure("ls_pct_per_v", box)
+    _figure("ls_signed_pct_per_v", slope)
+
+
+def _dac(folder, args):
+    codes, outputs = read_wrdata(folder / args.file, 2, min_points=DAC_CODES)
+    figures = [dac_figures(codes, current) for current in outputs]
+    _figure("range_down_pct", min(figure.range_down_pct for figure in figures))
+    _figure("range_up_pct", min(figure.range_up_pct for figure in figures))
+    _figure("step_max_pct", max(figure.step_max_pct for figure in figures))
+    _figure("step_min_pct", min(figure.step_min_pct for figure in figures))
+
+
+class CheckFailed(Exception):
+    pass
+
+
+def _settle(folder, args):
+    time, (i1, i2, sn, injection) = read_wrdata(folder / args.wave, 4)
+    _, operating = read_wrdata(folder / args.op, 3, min_points=1)
+    if len(operating[0]) != 1:
+        raise ValueError(f"{args.op}: {len(operating[0])} rows, one operating point expected")
+    op1, op2, iref = (float(values[0]) for values in operating)
+    if iref <= 0:
+        raise ValueError(f"{args.op}: Iref {iref:g} A is not positive")
+
+    if sn[-1] > SN_LIMIT:
+        raise CheckFailed(f"SN ends at {sn[-1]:.3g} V, above {SN_LIMIT} V")
+    if injection[-1] > INJECTION_LIMIT * iref:
+        raise CheckFailed(
+            f"injection ends at {injection[-1]:.3g} A, above {INJECTION_LIMIT:.1%} of Iref ({iref:.3g} A)"
+        )
+    for name, wave, op in (("i1", i1, op1), ("i2", i2, op2)):
+        if op <= 0:
+            raise ValueError(f"{args.op}: operating point {name} {op:g} A is not positive")
+        if abs(wave[-1] - op) > OP_AGREEMENT * op:
+            raise CheckFailed(
+                f"{name} ends at {wave[-1]:.4g} A, more than {OP_AGREEMENT:.0%} from its operating point {op:.4g} A"
+            )
+    _figure("settle_us", max(settle_us(time, i1), settle_us(time, i2)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m smidge.measure")
+    parser.add_argument("--dir", help="folder of the files (default $SIGNOFF_DIR, else the current one)")
+    kinds = parser.add_subparsers(dest="kind", required=True)
+    kind = kinds.add_parser("tc", help="box TC of a temperature sweep of i1 i2")
+    kind.add_argument("file")
+    kind.set_defaults(run=_tc)
+    kind = kinds.add_parser("line", help="line sensitivity of a supply sweep of i1 i2")
+    kind.add_argument("file")
+    kind.add_argument("--nominal", type=float, default=1.8, help="nominal supply in V")
+    kind.set_defaults(run=_line)
+    kind = kinds.add_parser("dac", help="range and steps of i1 i2 over codes 0 to 63")
+    kind.add_argument("file")
+    kind.set_defaults(run=_dac)
+    kind = kinds.add_parser("settle", help="settling of i1 i2 after the supply ramp")
+    kind.add_argument("wave", help="transient of i1 i2 v(sn) iinj")
+    kind.add_argument("op", help="operating point of i1 i2 iref")
+    kind.set_defaults(run=_settle)
+    args = parser.parse_args(argv)
+
+    folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
+    try:
+        args.run(folder, args)
+    except (ValueError, CheckFailed) as error:
+        print(f"{args.kind}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

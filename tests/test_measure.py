@@ -1,0 +1,267 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from smidge import measure
+from smidge.measure import box_tc_ppm, dac_figures, error_pct, line_sensitivity, read_wrdata, settle_us
+
+CASES = Path(__file__).resolve().parent / "cases"
+UNIT = 1.25e-9
+
+
+def write_wrdata(path, scale, *vectors):
+    with open(path, "w") as file:
+        for row in range(len(scale)):
+            file.write("".join(f" {scale[row]:.8e}  {vector[row]:.8e} " for vector in vectors) + "\n")
+    return path
+
+
+def figures(capsys):
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        printed[name] = float(value)
+    return printed
+
+
+# WRDATA FILES
+
+def test_reads_pairs():
+    temps, (i1, i2) = read_wrdata(CASES / "tc_three_points.dat", 2)
+    assert list(temps) == [0, 35, 70]
+    assert list(i1) == [99e-9, 100e-9, 101e-9]
+    assert list(i2) == [98e-9, 100e-9, 102e-9]
+
+
+@pytest.mark.parametrize(
+    "name",
+    [
+        "missing.dat",
+        "empty.dat",
+        "ragged.dat",
+        "three_columns.dat",
+        "letter_o.dat",
+        "nan.dat",
+        "one_point.dat",
+        "scale_mismatch.dat",
+        "header.dat",
+        "truncated.dat",
+    ],
+)
+def test_garbled_file_fails(name):
+    with pytest.raises(ValueError):
+        read_wrdata(CASES / name, 2)
+
+
+@pytest.mark.parametrize("name", ["missing.dat", "empty.dat", "letter_o.dat", "nan.dat", "one_point.dat"])
+def test_cli_fails_on_garbled_file(name, capsys):
+    assert measure.main(["--dir", str(CASES), "tc", name]) != 0
+    assert capsys.readouterr().out == ""
+
+
+# TEMPERATURE
+
+def test_box_tc_of_known_slope():
+    temps = np.linspace(0, 70, 15)
+    currents = 100e-9 * (1 + 150e-6 * (temps - 27))
+    mean = 100e-9 * (1 + 150e-6 * (35 - 27))
+    assert box_tc_ppm(temps, currents) == pytest.approx(150 * 100e-9 / mean, rel=1e-9)
+    assert box_tc_ppm(temps, currents[::-1]) == pytest.approx(150 * 100e-9 / mean, rel=1e-9)
+
+
+def test_box_tc_rejects_bad_input():
+    with pytest.raises(ValueError):
+        box_tc_ppm([27], [100e-9])
+    with pytest.raises(ValueError):
+        box_tc_ppm([0, 70], [100e-9, np.nan])
+    with pytest.raises(ValueError):
+        box_tc_ppm([27, 27], [100e-9, 101e-9])
+
+
+def test_cli_tc_takes_worst_output(capsys):
+    assert measure.main(["--dir", str(CASES), "tc", "tc_three_points.dat"]) == 0
+    assert figures(capsys) == {"tc_ppm": pytest.approx(4 / (100 * 70) * 1e6, abs=1e-4)}
+
+
+# SUPPLY
+
+def test_line_sensitivity_of_known_slope():
+    vdds = np.linspace(1.62, 1.98, 7)
+    rising = 100e-9 * (1 + 0.02 * (vdds - 1.8))
+    assert line_sensitivity(vdds, rising) == pytest.approx((2.0, 2.0), rel=1e-9)
+    assert line_sensitivity(vdds, rising[::-1]) == pytest.approx((2.0, -2.0), rel=1e-9)
+
+
+def test_line_sensitivity_box_against_endpoints():
+    vdds = np.linspace(1.62, 1.98, 7)
+    bowl = 100e-9 * (1 + 0.05 * (vdds - 1.8) ** 2)
+    box, slope = line_sensitivity(vdds, bowl)
+    assert box == pytest.approx(0.05 * 0.18**2 / 0.36 * 100, rel=1e-9)
+    assert slope == pytest.approx(0, abs=1e-9)
+
+
+def test_line_sensitivity_interpolates_nominal():
+    vdds = np.array([1.62, 1.98])
+    currents = np.array([99e-9, 101e-9])
+    assert line_sensitivity(vdds, currents) == pytest.approx((2 / 0.36, 2 / 0.36), rel=1e-9)
+    with pytest.raises(ValueError):
+        line_sensitivity(vdds, currents, v_nominal=2.5)
+
+
+def test_cli_line_takes_worst_output(tmp_path, capsys):
+    vdds = np.linspace(1.62, 1.98, 7)
+    gentle = 100e-9 * (1 + 0.01 * (vdds - 1.8))
+    steep = 100e-9 * (1 - 0.03 * (vdds - 1.8))
+    for first, second in ((gentle, steep), (steep, gentle)):
+        write_wrdata(tmp_path / "line.dat", vdds, first, second)
+        assert measure.main(["--dir", str(tmp_path), "line", "line.dat"]) == 0
+        assert figures(capsys) == {
+            "ls_pct_per_v": pytest.approx(3.0, abs=1e-4),
+            "ls_signed_pct_per_v": pytest.approx(-3.0, abs=1e-4),
+        }
+
+
+# DAC
+
+def ideal_dac():
+    return UNIT * (48 + np.arange(64))
+
+
+def test_ideal_dac():
+    result = dac_figures(np.arange(64), ideal_dac())
+    assert result.range_down_pct == pytest.approx(40.0)
+    assert result.range_up_pct == pytest.approx(38.75)
+    assert result.step_max_pct == pytest.approx(1.25)
+    assert result.step_min_pct == pytest.approx(1.25)
+
+
+def test_dac_with_low_mid_code():
+    currents = ideal_dac()
+    currents[32] = UNIT * 78.9
+    result = dac_figures(np.arange(64), currents)
+    assert result.step_min_pct == pytest.approx(-0.1 / 78.9 * 100)
+    assert result.step_max_pct == pytest.approx(2.1 / 78.9 * 100)
+    assert result.range_down_pct == pytest.approx(30.9 / 78.9 * 100)
+    assert result.range_up_pct == pytest.approx(32.1 / 78.9 * 100)
+
+
+def test_dac_codes_must_be_complete_and_in_order():
+    with pytest.raises(ValueError):
+        dac_figures(np.arange(63), ideal_dac()[:63])
+    with pytest.raises(ValueError):
+        dac_figures(np.arange(64)[::-1], ideal_dac())
+    with pytest.raises(ValueError):
+        dac_figures(np.arange(1, 65), ideal_dac())
+
+
+def test_cli_dac_takes_worst_of_each_figure(tmp_path, capsys):
+    codes = np.arange(64)
+    narrow = UNIT * (52 + 0.9 * codes)  # smaller range, steps 1.125%
+    planted = ideal_dac()
+    planted[20] = planted[21] + 0.2 * UNIT  # steps of 2.5% then -0.25%
+    expected_max = (planted[20] - planted[19]) / planted[32] * 100
+    expected_min = (planted[21] - planted[20]) / planted[32] * 100
+    for first, second in ((narrow, planted), (planted, narrow)):
+        write_wrdata(tmp_path / "dac.dat", codes, first, second)
+        assert measure.main(["--dir", str(tmp_path), "dac", "dac.dat"]) == 0
+        assert figures(capsys) == {
+            "range_down_pct": pytest.approx((80.8 - 52) / 80.8 * 100, abs=1e-4),
+            "range_up_pct": pytest.approx(0.9 * 31 / 80.8 * 100, abs=1e-4),
+            "step_max_pct": pytest.approx(expected_max, abs=1e-4),
+            "step_min_pct": pytest.approx(expected_min, abs=1e-4),
+        }
+    assert expected_min < 0 < 2 < expected_max
+
+
+# SETTLING
+
+def start_up_wave():
+    time = np.arange(0, 2001) * 1e-6
+    current = np.where(time < 300e-6, 0.0, 100e-9)
+    current[time == 450e-6] = 112e-9  # one excursion past the band
+    current[time == 451e-6] = 108e-9
+    return time, current
+
+
+def test_settle_is_last_exit():
+    time, current = start_up_wave()
+    assert settle_us(time, current) == pytest.approx(450)
+    assert settle_us(time, np.where(time < 300e-6, 0.0, 100e-9)) == pytest.approx(299)
+
+
+def test_settle_never_outside_returns_first_time():
+    time = np.linspace(10e-6, 1e-3, 50)
+    assert settle_us(time, np.full(50, 100e-9)) == pytest.approx(10)
+
+
+def test_settle_needs_positive_final():
+    time, current = start_up_wave()
+    with pytest.raises(ValueError):
+        settle_us(time, -current)
+    with pytest.raises(ValueError):
+        settle_us(time, np.zeros_like(time))
+
+
+def write_settle(folder, sn_final=0.02, injection_final=50e-12, scale2=1.0, op=(100e-9, 100e-9, 55e-9)):
+    time, current = start_up_wave()
+    late = np.where(time < 300e-6, 0.0, 100e-9) * scale2
+    sn = np.where(time < 400e-6, 0.6, sn_final)
+    injection = np.where(time < 400e-6, 200e-9, injection_final)
+    write_wrdata(folder / "wave.dat", time, current, late, sn, injection)
+    write_wrdata(folder / "op.dat", [op[0]], [op[0]], [op[1]], [op[2]])
+
+
+def test_cli_settle(tmp_path, capsys):
+    write_settle(tmp_path)
+    assert measure.main(["--dir", str(tmp_path), "settle", "wave.dat", "op.dat"]) == 0
+    assert figures(capsys) == {"settle_us": pytest.approx(450)}
+
+
+@pytest.mark.parametrize(
+    "case",
+    [
+        {"sn_final": 0.5},  # SN left high
+        {"injection_final": 1e-9},  # injection above 0.2% of Iref
+        {"scale2": 0.9},  # IOUT2 10% below its operating point
+    ],
+)
+def test_cli_settle_fails_checks(tmp_path, capsys, case):
+    write_settle(tmp_path, **case)
+    assert measure.main(["--dir", str(tmp_path), "settle", "wave.dat", "op.dat"]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err
+
+
+def test_cli_settle_needs_both_files(tmp_path, capsys):
+    write_settle(tmp_path)
+    (tmp_path / "op.dat").unlink()
+    assert measure.main(["--dir", str(tmp_path), "settle", "wave.dat", "op.dat"]) != 0
+    assert capsys.readouterr().out == ""
+
+
+# ERROR FROM TARGET
+
+@pytest.mark.parametrize(
+    "currents, magnitude, signed, index",
+    [
+        ([97e-9, 104e-9], 4, 4, 1),
+        ([104e-9, 97e-9], 4, 4, 0),
+        ([103e-9, 96e-9], 4, -4, 1),
+        ([96e-9, 103e-9], 4, -4, 0),
+        ([100e-9, 98.5e-9, 101e-9], 1.5, -1.5, 1),
+    ],
+)
+def test_error_pct_picks_worst(currents, magnitude, signed, index):
+    result = error_pct(currents)
+    assert result[0] == pytest.approx(magnitude)
+    assert result[1] == pytest.approx(signed)
+    assert result[2] == index
+
+
+def test_error_pct_rejects_bad_input():
+    with pytest.raises(ValueError):
+        error_pct([])
+    with pytest.raises(ValueError):
+        error_pct([100e-9, np.nan])

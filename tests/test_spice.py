@@ -1,0 +1,110 @@
+import subprocess
+import sys
+import textwrap
+from pathlib import Path
+
+import pytest
+
+from smidge.spice import Spice, SpiceError
+
+ROOT = Path(__file__).resolve().parents[1]
+DIVIDER = ["divider", "V1 a 0 1.8", "R1 a b 1k", "R2 b 0 2k tc1=0.01", ".end"]
+
+
+def test_divider_operating_point():
+    spice = Spice()
+    spice.load(DIVIDER)
+    spice.op()
+    assert spice.value("v(b)") == pytest.approx(1.2, rel=1e-9)
+    assert spice.value("i(V1)") == pytest.approx(-0.6e-3, rel=1e-9)
+    assert not spice.transient_op
+    assert any("Circuit: divider" in line for line in spice.lines)
+
+
+def test_alter_and_temperature():
+    spice = Spice()
+    spice.load(DIVIDER)
+    spice.alter("V1", 3.6)
+    spice.op()
+    assert spice.value("b") == pytest.approx(2.4, rel=1e-9)
+
+    # R2 doubles at 127 C
+    spice.temperature(127)
+    spice.op()
+    assert spice.value("b") == pytest.approx(3.6 * 4 / 5, rel=1e-9)
+
+
+def test_log_receives_output(tmp_path):
+    with open(tmp_path / "spice.log", "w") as log:
+        spice = Spice(log)
+        spice.load(DIVIDER)
+        spice.op()
+    assert "Circuit: divider" in (tmp_path / "spice.log").read_text()
+
+
+def test_missing_vector_fails():
+    spice = Spice()
+    spice.load(DIVIDER)
+    spice.op()
+    with pytest.raises(SpiceError, match="missing"):
+        spice.vector("nosuch")
+    with pytest.raises(SpiceError):
+        spice.command("print nosuch")
+
+
+def test_bad_commands_fail():
+    spice = Spice()
+    spice.load(DIVIDER)
+    with pytest.raises(SpiceError, match="no such device"):
+        spice.alter("VX", 1.0)
+    with pytest.raises(SpiceError, match="no such command"):
+        spice.command("frobnicate")
+
+
+def test_failed_load_leaves_no_circuit():
+    spice = Spice()
+    spice.load(DIVIDER)
+    with pytest.raises(SpiceError, match="unknown subckt"):
+        spice.load(["bad", "V1 a 0 1", "X1 a b nosuchcell", ".end"])
+    with pytest.raises(SpiceError):
+        spice.op()
+
+
+def test_failed_op_fails():
+    spice = Spice()
+    spice.load([
+        "stiff diodes",
+        "V1 a 0 50",
+        "D1 a b steep",
+        "D2 b 0 steep",
+        ".model steep d is=1e-30 n=0.5",
+        ".option itl1=3 gminsteps=0 srcsteps=0",
+        ".end",
+    ])
+    with pytest.raises(SpiceError):
+        spice.op()
+
+
+def test_unrecoverable_error_fails():
+    # ngspice stays unusable after this error, so it runs in a process of its own
+    script = textwrap.dedent(
+        """
+        import sys
+        sys.path.insert(0, sys.argv[1])
+        from smidge.spice import Spice, SpiceError
+        spice = Spice()
+        try:
+            spice.load(["bad", "V1 a 0 1", "R1 a 0 {undefined}", ".end"])
+        except SpiceError:
+            pass
+        else:
+            sys.exit("load passed")
+        try:
+            spice.op()
+        except SpiceError:
+            sys.exit(0)
+        sys.exit("op passed")
+        """
+    )
+    completed = subprocess.run([sys.executable, "-c", script, str(ROOT)], capture_output=True, text=True)
+    assert completed.returncode == 0, completed.stderr
