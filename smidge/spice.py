@@ -116,6 +116,9 @@ class Spice:
         self.transient_op = False
         self.library.listener = self._receive
         self.command("set num_threads=1")
+        # the kit's devices carry their models inside a subcircuit; without hs mode every
+        # instance copies them and loading grows with the square of the device count
+        self.command("set ngbehavior=hsa")
 
     def _receive(self, line):
         self.lines.append(line)
