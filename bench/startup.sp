@@ -29,7 +29,7 @@ let i2 = -i(vload2)
 let iref = @m.xdut.xcore.xmny8.msky130_fd_pr__nfet_01v8[id]
 wrdata op.dat i1 i2 iref
 
-tran 1u 3m
+tran 10u 3m
 let i1 = -i(vload1)
 let i2 = -i(vload2)
 let sn = v(xdut.xstartup.sn)

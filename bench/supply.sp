@@ -1,7 +1,7 @@
 smidge-bias supply current without the output currents
 .include $ROOT/circuit/smidge_bias.spice
 
-Vdd VDD 0 PWL(0 0 100u {vdd})
+Vdd VDD 0 {vdd}
 XDUT VDD 0 T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
 
 * TRIM PINS, MID CODE
@@ -19,11 +19,11 @@ Vload2 VL2 0 1.8
 XL1 IOUT1 IOUT1 VL1 VL1 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-.tran 1u 2m
-.meas tran idd avg i(Vdd) from=1.8m to=2m
-
+* The transient starts from the operating point and must hold it, because a failed operating
+* point would silently have become a transient one.
 .control
-run
+tran 10u 500u
+meas tran idd avg i(Vdd) from=400u to=500u
 let idd_na = -idd*1e9
 echo "idd_na = $&idd_na"
 .endc

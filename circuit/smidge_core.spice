@@ -43,13 +43,13 @@ XMPC6 G5 PC p6 VDD sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.6 ps=10
 
 * PAIR AND CASCODES
 * Mna and Mnb are one W=4 L=4 unit, 2 and 8 of them, so Sa:Sb = 1:4 in weak inversion (IC 0.05)
-XMCa DA G4 SA VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; lvt keeps Mna's Vds near 0.37 V
+XMCa DA G4 SA VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; regular Vt leaves MCa 0.19 V and Mna 0.26 V
 XMna1 SA DA X VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58              ; 32 um2, sigma(Vth) 0.6 mV per side
 XMna2 SA DA X VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCb1 PG G4 SB VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; four copies of MCa for Mnb's four times the width
-XMCb2 PG G4 SB VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCb3 PG G4 SB VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCb4 PG G4 SB VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCb1 PG G4 SB VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; four copies of MCa for Mnb's four times the width
+XMCb2 PG G4 SB VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCb3 PG G4 SB VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCb4 PG G4 SB VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMnb1 SB DA Y VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMnb2 SB DA Y VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMnb3 SB DA Y VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,0 +1,44 @@
+smidge-bias start-up from a dead state at a steady supply
+.include $ROOT/circuit/smidge_bias.spice
+
+Vdd VDD 0 {vdd}
+XDUT VDD 0 T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+
+* TRIM PINS, MID CODE
+RT0 T0 0 1k
+RT1 T1 0 1k
+RT2 T2 0 1k
+RT3 T3 0 1k
+RT4 T4 0 1k
+RT5 T5 VDD 1k
+
+* RECEIVING LOADS
+Vload1 VL1 0 1.8
+Vload2 VL2 0 1.8
+XL1 IOUT1 IOUT1 VL1 VL1 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* DEAD STATE
+* After a slow battery ramp the PC diode can hold PC at VDD with PG, so every cascode is off.
+* The start-up must leave this state on its own.
+.ic v(xdut.pg)={vdd} v(xdut.pc)={vdd} v(xdut.su)=0 v(xdut.xcore.g2)=0 v(xdut.xcore.g4)=0 v(xdut.xcore.g5)=0
++ v(xdut.xcore.da)=0 v(xdut.xcore.ng)=0 v(xdut.xstartup.sn)=0
+
+.control
+save i(vload1) i(vload2) v(xdut.xstartup.sn) @m.xdut.xstartup.xmig.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup.xmic.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmny8.msky130_fd_pr__nfet_01v8[id]
+
+* operating point, for the end-state check
+op
+let i1 = -i(vload1)
+let i2 = -i(vload2)
+let iref = @m.xdut.xcore.xmny8.msky130_fd_pr__nfet_01v8[id]
+wrdata op.dat i1 i2 iref
+
+tran 10u 3m uic
+let i1 = -i(vload1)
+let i2 = -i(vload2)
+let sn = v(xdut.xstartup.sn)
+let iinj = @m.xdut.xstartup.xmig.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xstartup.xmic.msky130_fd_pr__nfet_01v8[id]
+wrdata restart.dat i1 i2 sn iinj
+.endc
+.end

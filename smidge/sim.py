@@ -1,0 +1,100 @@
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from smidge.measure import box_tc_ppm, line_sensitivity, read_wrdata
+from smidge.trim import LEAF_CELLS, ROOT, TOP_LEVEL, header_lines
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+TIMEOUT = 600
+
+
+def deck(temp, vdd):
+    pins = [f"RT{bit} T{bit} 0 1k" for bit in range(5)] + ["RT5 T5 VDD 1k"]
+    return [
+        "smidge-bias output, line and temperature sweeps",
+        ".include header.spice",
+        *(f".include {ROOT / 'circuit' / (cell + '.spice')}" for cell in LEAF_CELLS),
+        f".include {TOP_LEVEL}",
+        f"Vdd VDD 0 {vdd}",
+        "XDUT VDD 0 T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias",
+        *pins,
+        "Vload1 VL1 0 1.8",
+        "Vload2 VL2 0 1.8",
+        "XL1 IOUT1 IOUT1 VL1 VL1 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        ".control",
+        f"option temp={temp}",
+        "op",
+        "let i1 = -i(vload1)",
+        "let i2 = -i(vload2)",
+        "wrdata point.dat i1 i2",
+        "dc Vdd 1.62 1.98 0.02",
+        "let i1 = -i(vload1)",
+        "let i2 = -i(vload2)",
+        "wrdata line.dat i1 i2",
+        f"alter Vdd dc={vdd}",
+        "dc temp 0 70 5",
+        "let i1 = -i(vload1)",
+        "let i2 = -i(vload2)",
+        "wrdata temp.dat i1 i2",
+        ".endc",
+        ".end",
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m smidge.sim", description="Output current, line and temperature sweeps at mid code.")
+    parser.add_argument("--corner", default="tt", choices=PROCESSES)
+    parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--dir", default="build/sim")
+    args = parser.parse_args(argv)
+
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        print("sim: PDK_ROOT is not set", file=sys.stderr)
+        return 1
+    folder = Path(args.dir) / f"{args.corner}_{args.temp:g}C_{args.vdd:g}V"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text("\n".join(header_lines(args.corner, None, pdk_root)[:-2]) + "\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (folder / "sim.sp").write_text("\n".join(deck(args.temp, args.vdd)) + "\n")
+    for name in ("point.dat", "line.dat", "temp.dat"):
+        (folder / name).unlink(missing_ok=True)
+
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
+    with open(folder / "sim.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "sim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=environment, timeout=TIMEOUT)
+    text = (folder / "sim.log").read_text()
+    if done.returncode != 0 or any(line.lower().startswith("error") for line in text.splitlines()):
+        print(f"sim: ngspice failed, see {folder / 'sim.log'}", file=sys.stderr)
+        return 1
+
+    try:
+        _, point = read_wrdata(folder / "point.dat", 2, min_points=1)
+        vdds, line = read_wrdata(folder / "line.dat", 2)
+        temps, temp = read_wrdata(folder / "temp.dat", 2)
+    except ValueError as error:
+        print(f"sim: {error}", file=sys.stderr)
+        return 1
+
+    print(f"smidge-bias at mid code, {args.corner}, {args.temp:g} C, {args.vdd:g} V (schematic)")
+    print(f"  IOUT1 {point[0][0] * 1e9:8.2f} nA   IOUT2 {point[1][0] * 1e9:8.2f} nA")
+    print(f"\nLine sweep at {args.temp:g} C")
+    for index, vdd in enumerate(vdds):
+        print(f"  {vdd:5.2f} V  {line[0][index] * 1e9:8.2f} nA  {line[1][index] * 1e9:8.2f} nA")
+    box, slope = line_sensitivity(vdds, line[0], 1.8)
+    print(f"  line sensitivity {box:.3f} %/V (signed slope {slope:+.3f} %/V)")
+    print(f"\nTemperature sweep at {args.vdd:g} V")
+    for index, celsius in enumerate(temps):
+        print(f"  {celsius:5.1f} C  {temp[0][index] * 1e9:8.2f} nA  {temp[1][index] * 1e9:8.2f} nA")
+    print(f"  box temperature coefficient {box_tc_ppm(temps, temp[0]):.1f} ppm/C")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
