@@ -4,13 +4,13 @@ import pathlib
 BITS = 6
 FIXED_UNITS = 48
 UNIT_STACK = 4
-UNIT_WIDTH = 1
+UNIT_WIDTH = 0.8
 UNIT_LENGTH = 20
 SWITCH_LENGTH = 1
 SWITCH_WIDTHS = (1, 1, 1, 1, 2, 4)
 INVERTER_N_WIDTH = 0.42
 INVERTER_N_LENGTH = 4
-INVERTER_P_WIDTH = 1
+INVERTER_P_WIDTH = 0.8
 INVERTER_P_LENGTH = 20
 CASCODE_WIDTH = 5
 CASCODE_COPIES = 2
@@ -58,8 +58,8 @@ def netlist():
         f".subckt smidge_dac VDD VSS PG PC {pins} IDAC",
         "",
         "* INPUT INVERTERS",
-        "* The pMOS is 1 um wide because the kit's pfet_01v8 bin for W 0.42 to 0.55 um and",
-        "* L 8 to 20 um fails BSIM parameter checking at ss (negative pclm).",
+        "* Every pfet_01v8 with L of 8 to 20 um is 0.8 um wide, because the kit's bins at W=0.42",
+        "* and at W=1 um stop ngspice at ss with a negative pclm.",
     ]
     for bit in range(BITS):
         first = bit == 0

@@ -1,12 +1,12 @@
 .subckt smidge_sink VDD VSS PG PC IDAC IOUT1 IOUT2
 
 * CASCODE BIAS
-XMpb1 pb1 PG VDD VDD sky130_fd_pr__pfet_01v8 W=18 L=20 nf=18 ad=5.22 as=5.22 pd=46.44 ps=46.44   ; 18 units in four series sections, 25 nA
-XMpb2 pb2 PG pb1 VDD sky130_fd_pr__pfet_01v8 W=18 L=20 nf=18 ad=5.22 as=5.22 pd=46.44 ps=46.44
-XMpb3 pb3 PG pb2 VDD sky130_fd_pr__pfet_01v8 W=18 L=20 nf=18 ad=5.22 as=5.22 pd=46.44 ps=46.44
-XMpb4 pb4 PG pb3 VDD sky130_fd_pr__pfet_01v8 W=18 L=20 nf=18 ad=5.22 as=5.22 pd=46.44 ps=46.44
+XMpb1 pb1 PG VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=18 mult=18   ; 18 units in four series sections, 25 nA
+XMpb2 pb2 PG pb1 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=18 mult=18
+XMpb3 pb3 PG pb2 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=18 mult=18
+XMpb4 pb4 PG pb3 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=18 mult=18
 XMpbc NC PC pb4 VDD sky130_fd_pr__pfet_01v8 W=2.25 L=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08   ; 5 um per 40 units
-XMnb NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18   ; gm/ID 19, sets 0.19 to 0.24 V across the lower devices
+XMnb NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18   ; gm/ID 18, sets 0.19 to 0.24 V across the lower devices
 C_NC NC VSS 2f   ; wire load
 
 * INPUT DIODE

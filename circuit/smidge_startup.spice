@@ -3,8 +3,8 @@
 * LEAKER
 * Gate on SU, which is 0 V while the loop is dead and over 1 V once it runs, so the leaker
 * is fully on only when it is needed.
-XMLKa VDD SU lk1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLKb lk1 SU SN VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLKa VDD SU lk1 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMLKb lk1 SU SN VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * SENSE
 XMSE SN SU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58              ; strong inversion once SU > 1 V

@@ -1,0 +1,56 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and its fix.
+
+## Core CTAT at about −2800 ppm/C
+
+The first core had Mny and Mnx as single W=1 L=20 devices with an overdrive near 0.3 V and identical sub-circuits A and B. Iref fell from 150 nA at 0 C to 124 nA at 70 C at tt.
+
+- Cause: in strong-inversion triode the mobility term of Ry dominates, and the PTAT lift of Vds3 (0.12 V) was too small to offset it.
+- Fix: Mny became eight series W=1 L=20 devices and Mnx four series by two, so Iref reaches 55 nA with a larger overdrive. Sub-circuit B was then sized apart from A (Mn4 is 16 copies of Mn1's unit), which puts G4 0.25 V under SU and makes Rx/Ry fall with temperature. The count of Mn4 copies trims the first-order slope.
+
+## Series stacks of saturated devices
+
+Scaling a working point from 280 nA to 55 nA by putting five devices in series (instead of a five times longer channel) gave 150 nA, not 56 nA.
+
+- Cause: the upper devices of a saturated stack sit on lifted sources with their bulk at VSS, so the body effect raises their threshold.
+- Fix: series stacks are used where every section stays within 0.1 V of VSS (Mny, Mnx) or where the lift is part of the sizing (Mn1, simulated as built).
+
+## pfet_01v8 at W=0.42 um and L of 8 to 20 um stops ngspice at ss
+
+- Cause: that model bin has a negative pclm at the ss corner, which BSIM rejects as a fatal parameter error.
+- Fix: every pMOS is at least 1 um wide.
+
+## Start-up leaker far too strong
+
+A leaker of eight series pfet_01v8 W=1 L=20 with its gate at VSS drew 190 nA at tt.
+
+- Cause: with the full supply on its gate the device is in strong inversion, and its current falls only as 1/L.
+- Fix: the leaker's gate is on SU, which is 0 V while the loop is dead and above 1 V once it runs. The leaker is fully on only when it is needed, and SN ends below 1 uV.
+
+## Fingered and repeated kit devices
+
+A core branch drawn as one W=40 nf=40 device per series section carried 24 unit currents instead of 40 when loaded without ngspice's hs compatibility mode. With 40 separate W=1 devices per section instead, loading the 1700-device macro took 64 s in the same mode.
+
+- Cause: without hs mode, ngspice bins a fingered device by its total width, and every instance of a kit subcircuit copies the subcircuit's 60-odd model cards, so loading grows with the square of the device count.
+- Fix: the core's branches use the kit device with m and mult (one W=1 L=20 device per section), which keeps the unit's bin and the 40-unit mismatch, and every deck and the shared-library driver set `ngbehavior=hsa`. The DAC keeps separate units, because they are compared one by one.
+
+## DAC bench of 64 operating points
+
+Sixty-four `op` runs took about 10 s each on the whole macro.
+
+- Cause: each operating point started from zero and needed gmin stepping.
+- Fix: a pattern source turns one swept code into the six pin levels, so one DC sweep starts every point from the last one.
+
+## Mna cascode at 40 mV above saturation
+
+- Cause: the lvt cascode MCa, with its gate on G4, left Mna's drain only 0.09 V below DA.
+- Fix: MCa and MCb are regular-Vt devices. The higher Vgs moves Mna's drain down to 0.26 V and MCa's margin up to 0.14 V at tt.
+
+## Slow settling after the supply ramp
+
+The output peaks at 1 to 4 uA just after the 100 us ramp and settles to within 10% only after about 1.4 ms (1377 us at tt, 1426 us at slow_cold, 1324 us at fast_hot).
+
+- Cause: the pMOS gate line PG carries about 170 pF of unit gates, and the loop's restoring current near its operating point is a small difference of two 55 nA currents.
+- What was tried: a weaker injection device (L=20 in place of L=1) started the loop later and left it above its operating point at 3 ms.
+- Status: the startup row is met on the schematic with 30% margin at slow_cold. It is not yet run on an extracted layout.
