@@ -1,10 +1,11 @@
 .subckt smidge_core VDD VSS PG PC SU
 
 * PMOS MIRROR
-* Each branch is 40 DAC units (four series W=1 L=20 sections) and one cascode on PC. The
+* Each branch is 40 DAC units (four series W=0.8 L=20 sections) and one cascode on PC. The
 * units are the kit device with m and mult, so the bin and the corner shift are exactly the
 * DAC unit's and the mismatch draw is that of the 40-unit sum. The DAC keeps separate units
-* because its units are compared one by one.
+* because its units are compared one by one. W=0.8 keeps clear of the W=1 bin edge, where
+* the kit's ss model has a negative pclm.
 XMP1a P1s1 PG VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=40 mult=40   ; L=80 per unit, branch sigma 0.2%
 XMP1b P1s2 PG P1s1 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=40 mult=40
 XMP1c P1s3 PG P1s2 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=40 mult=40
@@ -42,7 +43,8 @@ XMP6d p6 PG P6s3 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.1
 XMPC6 G5 PC p6 VDD sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * PAIR AND CASCODES
-* Mna and Mnb are one W=4 L=4 unit, 2 and 8 of them, so Sa:Sb = 1:4 in weak inversion (IC 0.05)
+* Mna and Mnb are one W=4 L=4 unit, 2 and 8 of them, so Sa:Sb = 1:4 in weak inversion
+* (6.9 and 1.7 nA/um, gm/ID 24 and 25 in the nfet_01v8 L=4 table at tt)
 XMCa DA G4 SA VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; regular Vt leaves MCa 0.19 V and Mna 0.26 V
 XMna1 SA DA X VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58              ; 32 um2, sigma(Vth) 0.6 mV per side
 XMna2 SA DA X VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -80,15 +82,16 @@ XMnx4a x3 G4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps
 XMnx4b x3 G4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SUB-CIRCUIT A
-* Mn2 over Mn3 lifts Mn1's source by a PTAT 0.27 V, so Vgsy = Vgs1 + Vds3
+* Mn2 over Mn3 lifts Mn1's source by 0.27 V, rising 0.6 mV/C, so Vgsy = Vgs1 + Vds3
 XMn1a SU SU n1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; narrow and long, moderate inversion
 XMn1b n1 SU M3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMn2 G2 G2 M3 VSS sky130_fd_pr__nfet_01v8 W=128 L=4 ad=37.1 as=37.1 pd=257 ps=257        ; deep weak inversion, sets Vds3
 XMn3 M3 G2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SUB-CIRCUIT B
-* Mn4 is 16 copies of Mn1's W=0.5 L=20 unit, so G4 sits 0.25 V under SU. That makes Rx/Ry fall
-* with temperature and cancels the mobility term of Ry.
+* Mn4 is 16 copies of Mn1's W=0.5 L=20 unit, so G4 sits 0.25 V under SU. Mnx's smaller
+* overdrive makes Rx/Ry fall with temperature, and Ry - Rx then cancels the PTAT residue of
+* sub-circuit A. The copy count sets the first-order slope.
 XMn4_1 G4 G4 M6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMn4_2 G4 G4 M6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMn4_3 G4 G4 M6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

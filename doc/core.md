@@ -1,0 +1,52 @@
+# Core
+
+The core is a resistor-less beta multiplier after Chouhan and Halonen ("A 352 nW, 30 ppm/°C all MOS nano ampere current reference circuit", section 2, Fig. 4). Six branches of a cascoded pMOS mirror on PG and PC carry Iref each. Mna (diode) sits on the triode device Mnx, and Mnb shares its gate and sits on the triode device Mny. Mna and Mnb run in saturation in weak inversion with Sa : Sb = 1 : 4, so the loop holds
+
+    Vgsa + Vx = Vgsb + Vdsy,    Vdsy − Vx ≈ n·UT·ln 4 + (body term of Mnb's lifted source)
+
+and Iref is the current that makes the two triode devices drop that difference. Sub-circuit A (Mn1 on the composite pair Mn2 over Mn3) lifts Mny's gate, so Vgsy = Vgs1 + Vds3. Sub-circuit B (Mn4 on Mn5 over Mn6) drives Mnx.
+
+## Temperature compensation
+
+With one nMOS type every loop voltage scales with UT, and Iref would follow mobility times T squared. We cancel what remains with the ratio of the two triode resistances. Mn4 is 16 copies of Mn1's W=0.5 L=20 unit, so B's lift sits about 0.25 V under A's (G4 near 0.85 V against SU near 1.08 V at tt). Mnx therefore runs at a smaller overdrive than Mny. Its overdrive grows faster in relative terms, so Rx rises more slowly with temperature than Ry, and Vx/Vdsy falls by about 3% from 27 to 70 C at tt (Vx near 34 mV rising 0.06 mV/C, Vdsy near 78 mV rising 0.20 mV/C, slopes bench). To first order Iref = (Vdsy − Vx)/(Ry − Rx), and Ry − Rx now rises faster than Ry alone, which pulls Iref down as it warms. The count of Mn4 copies sets the first-order slope. In the sizing runs of the core and start-up alone at tt (with the pMOS units then 1 um wide), 12, 16 and 20 copies gave end-point slopes of +130, −16 and −140 ppm/C.
+
+Two other terms that do not scale with UT take part:
+
+- the body effect of the lifted sources (Mn1 on M3, Mna on X, Mnb on Y), with every nMOS bulk at VSS;
+- the lift of sub-circuit A, a difference of the gate voltages of Mn3 (moderate inversion, 110 nA in W=1 L=20) and Mn2 (deep weak inversion, W=128 L=4).
+
+Note that Mn3 and Mn6 do not run in triode as in the reference. The regions bench shows their drain 0.27 V above VSS with an overdrive of 0.14 V at tt, so both devices of each composite pair are saturated and the lift is set by their different inversion levels.
+
+## First-order analysis
+
+The slopes bench simulates three loops with the core's own device sizes: the plain loop of the reference's Fig. 2 (Mna on VSS, Mn1 on VSS), the loop with sub-circuit A (Mna on VSS), and the whole core. Figures are end-point slopes over 0 to 70 C from `signoff sim signoff/smidge_bias.toml slopes --corner CORNER --samples 0`, schematic.
+
+| Figure | Plain loop, tt | With A, tt | Core, tt | Core, slow_cold | Core, fast_hot |
+|---|---|---|---|---|---|
+| dVgsy/dT (mV/C) | −0.41 | +0.60 | +0.59 | +0.63 | +0.56 |
+| dVthn/dT (mV/C) | −0.96 | −0.96 | −0.96 | −0.96 | −0.97 |
+| d(Vgsy − Vthn)/dT (mV/C) | +0.56 | +1.56 | +1.56 | +1.59 | +1.53 |
+| dVdsy/dT (mV/C) | +0.20 | +0.14 | +0.20 | +0.20 | +0.20 |
+| dVx/dT (mV/C) | | | +0.06 | +0.06 | +0.06 |
+| d ln Iref/dT (ppm/C) | +6065 | +1321 | −48 | −29 | −62 |
+| Iref at 0 C (nA) | 0.95 | 24.7 | 54.2 | 52.0 | 56.5 |
+
+The plain loop at these sizes leaves Mny near weak inversion, so its current is tiny and strongly PTAT. Sub-circuit A lifts Mny's overdrive and brings the loop into the triode behaviour that the reference describes, which leaves a PTAT slope of about 1300 ppm/C. Sub-circuit B, sized apart from A, removes it. As the reference argues, Vgsy's slope must follow Vthn's only in the plain loop's first-order picture; in this loop Vgsy − Vthn rises by 1.56 mV/C and the compensation comes from Rx/Ry.
+
+What remains in the whole macro is curvature. The temp bench at tt gives 108.39 nA at 0 C, 107.74 nA at 37 C and 108.07 nA at 70 C, a box coefficient of 86 ppm/C with an end-point slope near −45 ppm/C.
+
+## Regions
+
+The regions bench prints every listed device's margin to its intended region at mid code. Series stacks are judged at their drain-side section. From `signoff sim signoff/smidge_bias.toml regions --corner CORNER --samples 0`, schematic:
+
+| Corner | Smallest saturation margin | Device | Smallest triode margin (overdrive − Vds) |
+|---|---|---|---|
+| tt | 61 mV | pMOS unit, drain-side section (XMP2d) | 268 mV (Mnx) |
+| slow_cold | 56 mV | pMOS unit, drain-side section (XMP2d) | 250 mV (Mnx) |
+| fast_hot | 54 mV | Mna's cascode MCa | 302 mV (Mnx) |
+
+Every saturated device keeps at least 50 mV above the model's saturation voltage at the three corners. In weak inversion that voltage understates the usual 4·UT, so the pMOS unit margin is the one to watch when the corners are closed.
+
+## Headroom
+
+At slow_cold PG sits near 0.58 V and PC near 0.49 V. Mnb's stack (Mny at 0.08 V, Mnb, MCb) fits under PG with 0.22 V across Mnb. SU, the highest nMOS gate, stays near 1.1 V, which leaves the branch-3 cascode 0.5 V of margin.
