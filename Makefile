@@ -19,6 +19,7 @@ tables:
 
 # the DAC netlist is written by its script; the check fails when the two differ
 netlists:
+	mkdir -p build
 	$(PYTHON) circuit/dac_netlist.py --out build/smidge_dac.spice
 	cmp build/smidge_dac.spice circuit/smidge_dac.spice
 

@@ -47,18 +47,7 @@ def chip_deck(includes):
 
 class ChipBench(TrimBench):
     def __init__(self, includes, log):
-        for path in includes:
-            if not Path(path).is_file():
-                raise FileNotFoundError(f"{path}: no such file")
-        self.log = log
-        self.deck = chip_deck(includes)
-        log.write("\n".join(self.deck) + "\n\n")
-        from smidge.spice import Spice
-
-        self.spice = Spice(log)
-        self.spice.load(self.deck)
-        self.code = None
-        self.condition = None
+        super().__init__(includes, log, chip_deck)
 
     def ramp(self, code, condition):
         self.set(code, condition)

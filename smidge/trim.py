@@ -170,12 +170,12 @@ def trim_deck(includes):
 class TrimBench:
     """The macro with its pins and loads, held in one ngspice process for one mismatch draw."""
 
-    def __init__(self, includes, log):
+    def __init__(self, includes, log, build_deck=None):
         for path in includes:
             if not Path(path).is_file():
                 raise FileNotFoundError(f"{path}: no such file")
         self.log = log
-        self.deck = trim_deck(includes)
+        self.deck = (build_deck or trim_deck)(includes)
         log.write("\n".join(self.deck) + "\n\n")
         self.spice = Spice(log)
         self.spice.load(self.deck)
