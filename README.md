@@ -1,6 +1,6 @@
 # smidge-bias
 
-smidge-bias is a trimmed nanoampere current reference for battery-powered sensor-node chips on SKY130. It sinks two cascoded 100 nA outputs that hold within ±5% after a 6-bit production trim over 1.62 to 1.98 V and 0 to 70 C, and it draws about 0.5 uA from its supply. Every block is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, except the DAC, whose regular netlist is typed out by circuit/dac_netlist.py.
+smidge-bias is a trimmed nanoampere current reference for battery-powered sensor-node chips on SKY130. It sinks two cascoded 100 nA outputs that hold within ±5% after a 6-bit production trim over 1.62 to 1.98 V and 0 to 70 C, and it draws about 0.5 uA from its supply. All figures so far are from the schematic. Every block is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, except the DAC, whose regular netlist is typed out by circuit/dac_netlist.py.
 
 ```
  VDD ─┬──────────────┬──────────────────┬───────────────────┐
@@ -17,23 +17,28 @@ The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 C), schematic with estimated wire loads, from `signoff sim signoff/smidge_bias.toml BENCH --corner tt --samples 0` on each bench. The whole-run verdict and the open rows are in the table that `make test` prints and in signoff/pending.
+Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C), from the whole `signoff run signoff/smidge_bias.toml` that `make test` runs, on the schematic with estimated wire loads. The verdict of that run is SIGNOFF OPEN: every row but the model's is met, and the open items are listed in signoff/pending.
 
-| Row | Limit | tt | Source |
+| Row | Limit | Worst | Where |
 |---|---|---|---|
-| Output after trim, worst over 0 to 70 C and 1.62 to 1.98 V (trim) | ±5% | 0.37% (code 26) | schematic |
-| Whole macro, supply ramp and trim code on the pins (chip) | ±5% | 0.30% | schematic |
-| Untrimmed output at mid code (dc) | | 107.8 nA | schematic |
-| Box temperature coefficient, 0 to 70 C (temp) | 200 ppm/C | 86 ppm/C | schematic |
-| Line sensitivity, 1.62 to 1.98 V (line) | 4 %/V | 0.28 %/V | schematic |
-| Trim range below and above mid code (dac) | 35% | 39.6%, 38.4% | schematic |
-| Largest and smallest trim step (dac) | 1.5%, 0.1% | 1.25%, 1.23% | schematic |
-| Settling after a 100 us supply ramp (startup) | 2000 us | 1377 us | schematic |
-| Settling from a dead state at steady supply (restart) | 2000 us | 1386 us | schematic |
-| Supply current without the outputs (supply) | 1000 nA | 483 nA | schematic |
-| Output change, 0.4 to 1.98 V (compliance) | 1% | 0.15% | schematic |
+| Output after trim, either output, 0 to 70 C and 1.62 to 1.98 V (accuracy) | 5% | 0.51% | fast_hot |
+| Box temperature coefficient, 0 to 70 C, mid code (tc) | 200 ppm/C | 97 ppm/C | fast_hot |
+| Line sensitivity, 1.62 to 1.98 V, mid code (line) | 4 %/V | 0.96 %/V | fast_hot |
+| Trim range below mid code (trim_range_down) | at least 35% | 39.9% | slow_cold, 0 C |
+| Trim range above mid code (trim_range_up) | at least 35% | 38.4% | slow_cold, 0 C |
+| Largest trim step (trim_step) | 1.5% | 1.25% | tt, 70 C |
+| Smallest trim step (trim_monotonic) | at least 0.1% | 1.23% | slow_cold, 0 C |
+| Settling after a 100 us supply ramp (startup) | 2000 us | 1347 us | slow_cold |
+| Settling from a dead state at a steady supply (restart, own row) | 2000 us | 1134 us | slow_cold |
+| Supply current without the outputs (supply) | 1000 nA | 483 nA | tt |
+| Output change, 0.4 to 1.98 V (compliance) | 1% | 0.15% | slow_cold |
+| Whole macro, trim code on the pins, typical corner (function_typical) | 5% | 0.09% | tt |
+| Whole macro at every corner, trimmed at 27 C and 1.8 V (function) | 5% | 3.35% | slow_cold |
+| Model against transistors (model) | 2% | not built | |
+| After trim, 40 mismatch samples (accuracy_mismatch, stretch) | 5% | 1.86% | tt, sample 25 |
+| Untrimmed sigma/mean, 40 mismatch samples (untrimmed_spread, stretch) | 5% | 1.74% | tt |
 
-The rows marked extracted in the specification still run on the schematic, because the core and start-up are not drawn yet. The Verilog-A model and the datasheet are not built yet either. Both stand in signoff/pending.
+The untrimmed output at mid code is 107.8 nA at tt. The rows that the specification marks extracted still run on the schematic, because the core and start-up are not drawn yet. The 3.35% of the function row at slow_cold is the start-up tail, which is still settling at the end of the 3 ms transient (doc/failures.md).
 
 ## Use
 

@@ -33,7 +33,7 @@ The slopes bench simulates three loops with the core's own device sizes: the pla
 
 The plain loop at these sizes leaves Mny near weak inversion, so its current is tiny and strongly PTAT. Sub-circuit A lifts Mny's overdrive and brings the loop into the triode behaviour that the reference describes, which leaves a PTAT slope of about 1300 ppm/C. Sub-circuit B, sized apart from A, removes it. As the reference argues, Vgsy's slope must follow Vthn's only in the plain loop's first-order picture; in this loop Vgsy − Vthn rises by 1.56 mV/C and the compensation comes from Rx/Ry.
 
-What remains in the whole macro is curvature. The temp bench at tt gives 108.39 nA at 0 C, 107.74 nA at 37 C and 108.07 nA at 70 C, a box coefficient of 86 ppm/C with an end-point slope near −45 ppm/C.
+What remains in the whole macro is curvature. `make sim` at tt gives 108.38 nA at 0 C, 107.73 nA at 35 to 40 C and 108.06 nA at 70 C, a box coefficient of 86.6 ppm/C with an end-point slope of −42 ppm/C. The temp bench of the whole signoff run gives 86.5 ppm/C at tt, 75.5 ppm/C at slow_cold and 96.9 ppm/C at fast_hot, all under the 100 ppm/C design target.
 
 ## Regions
 

@@ -47,10 +47,10 @@ Sixty-four `op` runs took about 10 s each on the whole macro.
 - Cause: the lvt cascode MCa, with its gate on G4, left Mna's drain only 0.09 V below DA.
 - Fix: MCa and MCb are regular-Vt devices. The higher Vgs moves Mna's drain down to 0.26 V and MCa's margin up to 0.14 V at tt.
 
-## Slow settling after the supply ramp
+## Slow settling after start-up
 
-The output peaks at 1 to 4 uA just after the 100 us ramp and settles to within 10% only after about 1.4 ms (1377 us at tt, 1426 us at slow_cold, 1324 us at fast_hot).
+With the first start-up (injection devices W=0.42 L=1) the output peaked at 1 to 4 uA just after the 100 us ramp and took about 1.2 ms to settle within 10%. From a dead state at a steady 1.62 V (PG and PC at VDD) at slow_cold it had not settled 3 ms later: 138 nA against an operating point of 104 nA.
 
-- Cause: the pMOS gate line PG carries about 170 pF of unit gates, and the loop's restoring current near its operating point is a small difference of two 55 nA currents.
-- What was tried: a weaker injection device (L=20 in place of L=1) started the loop later and left it above its operating point at 3 ms.
-- Status: the startup row is met on the schematic with 30% margin at slow_cold. It is not yet run on an extracted layout.
+- Cause: the pMOS gate line PG carries about 145 pF of unit gates, and near its operating point the loop's restoring current is a small difference of two 55 nA currents. The strong injection pulled PG to 0 V and left the loop far above its operating point.
+- What was tried: injection at L=1, 4 and 8 at slow_cold. L=8 started too late and left the output 30% low at 3 ms after the ramp. L=4 settles in 1134 us from the dead state and 1347 us after the ramp.
+- Fix: injection at L=4. The tail is still slow. In the whole-macro bench at slow_cold the outputs end 3.35% from 100 nA at 3 ms, inside the 5% limit but with little margin, and the startup row is not yet run on an extracted layout.
