@@ -19,8 +19,8 @@ Vload2 VL2 0 1.8
 XL1 IOUT1 IOUT1 VL1 VL1 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* The transient starts from the operating point and must hold it, because a failed operating
-* point would silently have become a transient one.
+* The transient starts from the operating point and the current is averaged over its last
+* 100 us, so an operating point that does not hold shows in the figure.
 .control
 tran 10u 500u
 meas tran idd avg i(Vdd) from=400u to=500u

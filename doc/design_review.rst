@@ -23,21 +23,21 @@ reason for none), the test or run that covers it, and where it stands in the fir
      - Compensation as a closed-loop condition. Sub-circuit B is sized apart from A, so
        Rx/Ry falls with temperature, and the lifted sources add body effect.
      - slopes bench (plain loop, loop with A, whole core), tc row
-     - met at tt, slow_cold and fast_hot on the schematic (doc/core.md)
+     - box TC 97 ppm/C at worst (fast_hot) on the schematic (doc/core.md)
    * - R2
      - major
      - Mnb's drain follows VDD, so its Vds moves 0.36 V and line sensitivity lands near
        8 %/V.
      - nMOS cascodes MCa and MCb on Mna and Mnb, gates on the diode node G4.
      - line row at every corner
-     - 0.28 %/V at tt
+     - 0.96 %/V at worst (fast_hot)
    * - R3
      - major
      - pfet_01v8 thresholds near −1.1 V and the square-law design do not fit in 1.62 V.
      - Weak to moderate inversion for the pair, pMOS units 1 um wide, headroom on kit
        thresholds.
      - regions bench at tt, slow_cold and fast_hot
-     - smallest saturation margin 58 mV at tt (pMOS unit drain)
+     - smallest saturation margin 61, 56 and 54 mV at tt, slow_cold and fast_hot
    * - R4
      - major
      - Ratioed devices in different model bins have different ute.
@@ -52,7 +52,7 @@ reason for none), the test or run that covers it, and where it stands in the fir
        inversion. Startup and chip benches fail when SN ends above 0.1 V, injection
        exceeds 0.2% of Iref or the end value is over 5% from the operating point.
      - startup and chip rows; crossing sf, 1.98 V, 0 C
-     - met at tt, slow_cold and fast_hot; the crossing run is not done yet
+     - startup 1347 us at worst (slow_cold); the crossing run is not done yet
    * - R6
      - major
      - A unit sigma of 3% fails the 1.5% step at the 31 to 32 carry in about 20% of parts.
@@ -65,7 +65,7 @@ reason for none), the test or run that covers it, and where it stands in the fir
      - The error budget used half an LSB of mid code and left out the mismatch-driven TC.
      - Budget corrected, design targets bind.
      - accuracy row, accuracy_mismatch stretch row
-     - accuracy 0.37% at tt
+     - accuracy 0.51% at worst (fast_hot), 1.86% over 40 mismatch samples
    * - R8
      - minor
      - A signed worst error meets a lone max by its sign.
@@ -111,4 +111,4 @@ reason for none), the test or run that covers it, and where it stands in the fir
      - The start-up pulls PC low as well as PG (MIC beside MIG), and its port list carries
        PC.
      - restart row, from PG and PC at VDD and every nMOS node at 0 V with VDD steady
-     - 1386 us at tt
+     - 1129 us at tt, 1134 us at slow_cold, 1103 us at fast_hot
