@@ -97,7 +97,7 @@ reason for none), the test or run that covers it, and where it stands in the fir
      - The crossings left out fast and hot at low supply.
      - Crossings ss, ff, sf and fs at 0 and 70 C and at 1.62 and 1.98 V.
      - crossing runs of each block's shortest bench
-     - not run yet
+     - make sim at all 16 crossings (doc/core.md); start-up, DAC and compliance not yet
    * - R13
      - minor
      - A model that picks its own trim code can land one step from the transistors.

@@ -47,6 +47,23 @@ The regions bench prints every listed device's margin to its intended region at 
 
 Every saturated device keeps at least 50 mV above the model's saturation voltage at the three corners. In weak inversion that voltage understates the usual 4·UT, so the pMOS unit margin is the one to watch when the corners are closed.
 
+## Crossings
+
+`make sim CORNER=C TEMP=T VDD=V` ran once at each crossing of ss, ff, sf and fs with 0 and 70 C and 1.62 and 1.98 V, at mid code on the schematic. The DC function holds at every crossing. The box coefficient is the 0 to 70 C sweep at the crossing's supply, so it does not depend on TEMP.
+
+| Process | Supply (V) | IOUT at 0 C (nA) | IOUT at 70 C (nA) | Line sensitivity at 0 C / 70 C (%/V) | Box TC at this supply (ppm/C) |
+|---|---|---|---|---|---|
+| ss | 1.62 | 103.99 | 103.81 | 0.227 / 0.177 | 74.6 |
+| ss | 1.98 | 104.07 | 103.88 | 0.227 / 0.177 | 76.2 |
+| ff | 1.62 | 112.72 | 112.26 | 0.953 / 1.007 | 96.9 |
+| ff | 1.98 | 113.10 | 112.67 | 0.953 / 1.007 | 95.9 |
+| sf | 1.62 | 107.79 | 107.70 | 0.230 / 0.179 | 74.3 |
+| sf | 1.98 | 107.88 | 107.77 | 0.230 / 0.179 | 75.9 |
+| fs | 1.62 | 109.04 | 108.41 | 0.216 / 0.171 | 108.2 |
+| fs | 1.98 | 109.12 | 108.48 | 0.216 / 0.171 | 109.9 |
+
+The fs crossings give the largest coefficient (110 ppm/C), over the 100 ppm/C design target but under the 200 ppm/C limit. The ff crossings give the largest line sensitivity (1.0 %/V). The start-up, DAC and compliance benches have not been run at the crossings yet.
+
 ## Headroom
 
 At slow_cold PG sits near 0.58 V and PC near 0.49 V. Mnb's stack (Mny at 0.08 V, Mnb, MCb) fits under PG with 0.22 V across Mnb. SU, the highest nMOS gate, stays near 1.1 V, which leaves the branch-3 cascode 0.5 V of margin.
