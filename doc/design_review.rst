@@ -52,7 +52,7 @@ reason for none), the test or run that covers it, and where it stands in the fir
        inversion. Startup and chip benches fail when SN ends above 0.1 V, injection
        exceeds 0.2% of Iref or the end value is over 5% from the operating point.
      - startup and chip rows; crossing sf, 1.98 V, 0 C
-     - startup 1347 us at worst (slow_cold); the crossing run is not done yet
+     - startup 1347 us at worst (slow_cold); at the crossing sf, 1.98 V, 0 C the ramp start settles in 1165 us with SN at 10 uV
    * - R6
      - major
      - A unit sigma of 3% fails the 1.5% step at the 31 to 32 carry in about 20% of parts.
@@ -111,4 +111,4 @@ reason for none), the test or run that covers it, and where it stands in the fir
      - The start-up pulls PC low as well as PG (MIC beside MIG), and its port list carries
        PC.
      - restart row, from PG and PC at VDD and every nMOS node at 0 V with VDD steady
-     - 1129 us at tt, 1134 us at slow_cold, 1103 us at fast_hot
+     - 1129 us at tt, 1134 us at slow_cold, 1103 us at fast_hot; at sf, 1.98 V, 0 C still 8.9% high at 3 ms (open)

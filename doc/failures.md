@@ -54,3 +54,4 @@ With the first start-up (injection devices W=0.42 L=1) the output peaked at 1 to
 - Cause: the pMOS gate line PG carries about 145 pF of unit gates, and near its operating point the loop's restoring current is a small difference of two 55 nA currents. The strong injection pulled PG to 0 V and left the loop far above its operating point.
 - What was tried: injection at L=1, 4 and 8 at slow_cold. L=8 started too late and left the output 30% low at 3 ms after the ramp. L=4 settles in 1134 us from the dead state and 1347 us after the ramp.
 - Fix: injection at L=4. The tail is still slow. In the whole-macro bench at slow_cold the outputs end 3.35% from 100 nA at 3 ms, inside the 5% limit but with little margin, and the startup row is not yet run on an extracted layout.
+- Still open: at the crossing sf, 1.98 V, 0 C, run once outside CI from the slow_cold decks with the sf models, the ramp start-up settles in 1165 us with SN at 10 uV and no leaker-locked state, but from the dead state the outputs end at 117.5 nA at 3 ms against an operating point of 107.9 nA.
