@@ -5,7 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from smidge.measure import error_pct  # noqa: E402
+from smidge.measure import INJECTION_LIMIT, OP_AGREEMENT, SN_LIMIT, error_pct  # noqa: E402
 from smidge.spice import SpiceError  # noqa: E402
 from smidge.trim import (  # noqa: E402
     BITS, LOAD_VDD, MID_CODE, TOP_LEVEL, TRIM_TEMP, TRIM_VDD, Condition, TrimBench, estimate_code,
@@ -15,9 +15,6 @@ from smidge.trim import (  # noqa: E402
 RAMP = 100e-6
 STOP = 3e-3
 STEP = 2e-6
-SN_LIMIT = 0.1
-INJECTION_SHARE = 0.002
-OP_AGREEMENT = 0.05
 INJECTION = ("xmig", "xmic")
 IREF = "@m.xdut.xcore.xmny8.msky130_fd_pr__nfet_01v8[id]"
 
@@ -93,7 +90,7 @@ def main():
                       f" SN {final['v(xdut.xstartup.sn)']:.4g} V, injection {final['injection']:.3e} A, Iref {iref:.4e} A\n")
             if final["v(xdut.xstartup.sn)"] > SN_LIMIT:
                 raise SpiceError(f"SN ends at {final['v(xdut.xstartup.sn)']:.3g} V, above {SN_LIMIT} V")
-            if final["injection"] > INJECTION_SHARE * iref:
+            if final["injection"] > INJECTION_LIMIT * iref:
                 raise SpiceError(f"injection ends at {final['injection']:.3g} A, above 0.2% of Iref")
             for number, (output, op) in enumerate(zip(outputs, expected), start=1):
                 if abs(output - op) > OP_AGREEMENT * op:

@@ -21,6 +21,22 @@ XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 
 .control
 op
 
+* HEADROOM NODES
+let node = v(xdut.pg)
+echo "node PG $&node V"
+let node = v(xdut.pc)
+echo "node PC $&node V"
+let node = v(xdut.su)
+echo "node SU $&node V"
+let node = v(xdut.xcore.g4)
+echo "node G4 $&node V"
+let node = v(xdut.xcore.sb) - v(xdut.xcore.y)
+echo "node Mnb_vds $&node V"
+let node = v(xdut.xcore.y)
+echo "node Vdsy $&node V"
+let node = v(xdut.xcore.x)
+echo "node Vx $&node V"
+
 * SATURATED DEVICES, VDS ABOVE VDSAT
 * Series stacks are judged at their drain-side section, because the other sections sit in
 * triode by construction.

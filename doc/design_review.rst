@@ -34,8 +34,9 @@ reason for none), the test or run that covers it, and where it stands in the fir
    * - R3
      - major
      - pfet_01v8 thresholds near −1.1 V and the square-law design do not fit in 1.62 V.
-     - Weak to moderate inversion for the pair, pMOS units 1 um wide, headroom on kit
-       thresholds.
+     - Weak to moderate inversion for the pair, headroom on kit thresholds. The plan's
+       1 um pMOS units became 0.8 um, because the kit's ss model faults at W=1 um for L of
+       8 to 20 um; the regions bench shows the headroom holds at that width.
      - regions bench at tt, slow_cold and fast_hot
      - smallest saturation margin 61, 56 and 54 mV at tt, slow_cold and fast_hot
    * - R4
@@ -59,7 +60,8 @@ reason for none), the test or run that covers it, and where it stands in the fir
      - Unit of four series W=1 L=20 devices, sigma(I)/I near 1%.
      - dac bench over 40 mismatch samples, outside CI
      - unit sigma 0.96% and largest carry step 1.447% over 40 seeds, measured on the DAC
-       alone with a stand-in bias; the whole-macro run is not done yet
+       alone with a stand-in bias while the units were 1 um wide; not repeated at 0.8 um,
+       and the whole-macro run is not done yet
    * - R7
      - minor
      - The error budget used half an LSB of mid code and left out the mismatch-driven TC.

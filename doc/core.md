@@ -8,7 +8,7 @@ and Iref is the current that makes the two triode devices drop that difference. 
 
 ## Temperature compensation
 
-With one nMOS type every loop voltage scales with UT, and Iref would follow mobility times T squared. We cancel what remains with the ratio of the two triode resistances. Mn4 is 16 copies of Mn1's W=0.5 L=20 unit, so B's lift sits about 0.25 V under A's (G4 near 0.85 V against SU near 1.08 V at tt). Mnx therefore runs at a smaller overdrive than Mny. Its overdrive grows faster in relative terms, so Rx rises more slowly with temperature than Ry, and Vx/Vdsy falls by about 3% from 27 to 70 C at tt (Vx near 34 mV rising 0.06 mV/C, Vdsy near 78 mV rising 0.20 mV/C, slopes bench). To first order Iref = (Vdsy − Vx)/(Ry − Rx), and Ry − Rx now rises faster than Ry alone, which pulls Iref down as it warms. The count of Mn4 copies sets the first-order slope. In the sizing runs of the core and start-up alone at tt (with the pMOS units then 1 um wide), 12, 16 and 20 copies gave end-point slopes of +130, −16 and −140 ppm/C.
+With one nMOS type every loop voltage scales with UT, and Iref would follow mobility times T squared. We cancel what remains with the ratio of the two triode resistances. Mn4 is 16 copies of Mn1's W=0.5 L=20 unit, so B's lift sits about 0.25 V under A's (G4 at 0.85 V against SU at 1.07 V at tt, regions bench). Mnx therefore runs at a smaller overdrive than Mny. Its overdrive grows faster in relative terms, so Rx rises more slowly with temperature than Ry, and Vx/Vdsy falls by about 3% from 27 to 70 C at tt (Vx 34 mV and Vdsy 78 mV at 27 C from the regions bench, rising 0.06 and 0.20 mV/C in the slopes bench). To first order Iref = (Vdsy − Vx)/(Ry − Rx), and Ry − Rx now rises faster than Ry alone, which pulls Iref down as it warms. The count of Mn4 copies sets the first-order slope. In the sizing runs of the core and start-up alone at tt (with the pMOS units then 1 um wide), 12, 16 and 20 copies gave end-point slopes of +130, −16 and −140 ppm/C.
 
 Two other terms that do not scale with UT take part:
 
@@ -66,4 +66,4 @@ The fs crossings give the largest coefficient (110 ppm/C), over the 100 ppm/C de
 
 ## Headroom
 
-At slow_cold PG sits near 0.58 V and PC near 0.49 V. Mnb's stack (Mny at 0.08 V, Mnb, MCb) fits under PG with 0.22 V across Mnb. SU, the highest nMOS gate, stays near 1.1 V, which leaves the branch-3 cascode 0.5 V of margin.
+The regions bench also prints the main node voltages at its operating point (`signoff sim signoff/smidge_bias.toml regions --corner CORNER --samples 0`, schematic). At slow_cold PG sits at 0.60 V and PC at 0.49 V. Mnb's stack (Mny's 72 mV, Mnb, MCb) fits under PG with 0.27 V across Mnb. SU, the highest nMOS gate, stays at 1.09 V, which leaves the branch-3 cascode 0.33 V above its saturation voltage. At fast_hot PG rises to 1.12 V and SU falls to 1.07 V.

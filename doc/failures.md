@@ -16,10 +16,12 @@ Scaling a working point from 280 nA to 55 nA by putting five devices in series (
 - Cause: the upper devices of a saturated stack sit on lifted sources with their bulk at VSS, so the body effect raises their threshold.
 - Fix: series stacks are used where every section stays within 0.1 V of VSS (Mny, Mnx) or where the lift is part of the sizing (Mn1, simulated as built).
 
-## pfet_01v8 at W=0.42 um and L of 8 to 20 um stops ngspice at ss
+## pfet_01v8 bins that stop ngspice at ss
 
-- Cause: that model bin has a negative pclm at the ss corner, which BSIM rejects as a fatal parameter error.
-- Fix: every pMOS is at least 1 um wide.
+The DAC's input inverters at W=0.42 um, and later the trim bench at slow_cold with every L=20 pMOS at W=1 um, stopped with a fatal BSIM parameter error.
+
+- Cause: at the ss corner the kit's pfet_01v8 bins for L of 8 to 20 um have a negative pclm at W=0.42 um and at W=1 um, the lower edge of the 1 to 3 um bin. signoff's own decks set ng_nomodcheck and ran on, but the shared-library trim driver checks the parameters.
+- Fix: every pfet_01v8 with L of 8 to 20 um is 0.8 um wide. A check of every geometry in the macro at tt, ss, ff, sf and fs without ng_nomodcheck found no other fault.
 
 ## Start-up leaker far too strong
 
@@ -30,10 +32,10 @@ A leaker of eight series pfet_01v8 W=1 L=20 with its gate at VSS drew 190 nA at 
 
 ## Fingered and repeated kit devices
 
-A core branch drawn as one W=40 nf=40 device per series section carried 24 unit currents instead of 40 when loaded without ngspice's hs compatibility mode. With 40 separate W=1 devices per section instead, loading the 1700-device macro took 64 s in the same mode.
+A core branch drawn as one W=40 nf=40 device per series section carried 24 unit currents instead of 40 when loaded without ngspice's hs compatibility mode. With 40 separate W=1 devices per section instead, loading the 1700-device macro took 64 s without hs mode and 2 s with it, but one operating point still took 13 s and the transient benches ran for over 10 minutes each.
 
-- Cause: without hs mode, ngspice bins a fingered device by its total width, and every instance of a kit subcircuit copies the subcircuit's 60-odd model cards, so loading grows with the square of the device count.
-- Fix: the core's branches use the kit device with m and mult (one W=1 L=20 device per section), which keeps the unit's bin and the 40-unit mismatch, and every deck and the shared-library driver set `ngbehavior=hsa`. The DAC keeps separate units, because they are compared one by one.
+- Cause: without hs mode, ngspice bins a fingered device by its total width, and every instance of a kit subcircuit copies the subcircuit's model cards. With hs mode the load is fast, and the run time is the solve of 1700 devices.
+- Fix: the core's branches and the sink's bias branch use the kit device with m and mult (one device per section), which keeps the unit's bin and the mismatch of the sum and brings the macro down to about 600 devices. Every deck and the shared-library driver set `ngbehavior=hsa`. The DAC keeps separate units, because they are compared one by one.
 
 ## DAC bench of 64 operating points
 
