@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 from smidge.measure import INJECTION_LIMIT, OP_AGREEMENT, SN_LIMIT, error_pct  # noqa: E402
 from smidge.spice import SpiceError  # noqa: E402
 from smidge.trim import (  # noqa: E402
-    BITS, LOAD_VDD, MID_CODE, TOP_LEVEL, TRIM_TEMP, TRIM_VDD, Condition, TrimBench, estimate_code,
+    BITS, LOAD_VDD, METHOD, MID_CODE, TOP_LEVEL, TRIM_TEMP, TRIM_VDD, Condition, TrimBench, estimate_code,
     load_device, search, validate,
 )
 
@@ -24,7 +24,7 @@ def device_current(name):
 
 
 def chip_deck(includes):
-    deck = ["smidge_bias whole macro"]
+    deck = ["smidge_bias whole macro", METHOD]
     deck += [f".include {Path(path).resolve()}" for path in includes]
 
     # SUPPLY AND TRIM PINS

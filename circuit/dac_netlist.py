@@ -20,7 +20,8 @@ PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 
 REASONS = {
-    "unit": "one LSB, the core mirror unit, sigma(I)/I 1.0% over 40 mismatch seeds",
+    "fixed": "the core mirror unit, 48 of them",
+    "unit": "one LSB, the core mirror unit",
     "switch": "bit 5 drops 0.4 mV at ss 1.62 V against the stack's 0.15 V",
     "cascode": "two copies of the core's W=5 cascode in its bin, so sum sits at the core's unit drain voltage",
     "inverter_p": "floating pin draws under 40 nA at fs 1.98 V 70 C, gmid pfet_01v8 L=20",
@@ -28,25 +29,28 @@ REASONS = {
 }
 
 
-def device(name, drain, gate, source, bulk, model, width, length, reason=None):
+def device(name, drain, gate, source, bulk, model, width, length, reason=None, count=1):
     area = 0.29 * width
     perimeter = 2 * (width + 0.29)
     line = (
         f"X{name} {drain} {gate} {source} {bulk} {model} W={width:g} L={length:g} "
         f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
     )
+    if count > 1:
+        line += f" m={count} mult={count}"
     if reason:
         line += f"  ; {reason}"
     return line
 
 
-def unit(prefix, drain, reason=None):
+def units(prefix, drain, count, reason=None):
+    """A group of `count` units that only ever act as a sum, one kit device per series section."""
     nodes = ["VDD"] + [f"{prefix}_{step}" for step in range(1, UNIT_STACK)] + [drain]
     lines = []
     for step in range(UNIT_STACK):
         lines.append(device(
             f"M{prefix}{'abcd'[step]}", nodes[step + 1], "PG", nodes[step], "VDD",
-            PFET, UNIT_WIDTH, UNIT_LENGTH, reason if step == 0 else None,
+            PFET, UNIT_WIDTH, UNIT_LENGTH, reason if step == 0 else None, count,
         ))
     return lines
 
@@ -86,9 +90,11 @@ def netlist():
         "* FIXED UNITS",
         "* These join the summing node directly. The bit switches drop under 0.4 mV,",
         "* which moves a saturated unit by far less than its mismatch.",
+        "* Each group of units (the fixed ones, and each bit) only ever acts as a sum, so it is",
+        "* one kit device per series section with m = mult = its count. That keeps the unit's",
+        "* bin and the mismatch of the sum, and the macro small enough to simulate.",
     ]
-    for index in range(1, FIXED_UNITS + 1):
-        lines += unit(f"f{index:02d}", "sum", REASONS["unit"] if index == 1 else None)
+    lines += units("f", "sum", FIXED_UNITS, REASONS["fixed"])
 
     for bit in range(BITS):
         lines += ["", f"* BIT {bit}"]
@@ -96,8 +102,7 @@ def netlist():
             f"Msw{bit}", "sum", f"trimb{bit}", f"bit{bit}", "VDD", PFET,
             SWITCH_WIDTHS[bit], SWITCH_LENGTH, REASONS["switch"] if bit == 0 else None,
         ))
-        for index in range(1, 2 ** bit + 1):
-            lines += unit(f"b{bit}u{index:02d}", f"bit{bit}")
+        lines += units(f"b{bit}", f"bit{bit}", 2 ** bit, REASONS["unit"] if bit == 0 else None)
 
     lines += ["", ".ends", ""]
     return "\n".join(lines)

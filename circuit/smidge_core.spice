@@ -123,10 +123,4 @@ XMnE PC NG VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMPDa VDD PC pd1 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18          ; Vsg 1.1 V, unit Vsd 0.16 V
 XMPDb pd1 PC PC VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
-* WIRE LOADS
-Cw_pg PG VSS 10f
-Cw_pc PC VSS 10f
-Cw_su SU VSS 2f
-Cw_da DA VSS 2f
-Cw_g4 G4 VSS 2f
 .ends

@@ -9,6 +9,8 @@ import numpy as np
 DAC_CODES = 64
 MID_CODE = 32
 SETTLE_BAND = 0.1
+ALTERNATION_LIMIT = 0.005  # share of the final value
+TAIL_STEPS = 10
 SN_LIMIT = 0.1  # V
 INJECTION_LIMIT = 0.002  # share of Iref
 OP_AGREEMENT = 0.05
@@ -121,18 +123,49 @@ def dac_figures(codes, currents):
     )
 
 
-def settle_us(time, current):
-    """Last time outside +-10% of the final value, in us from t = 0."""
+def alternation(current, final):
+    """Largest step-to-step alternation of a waveform, as a share of its final value.
+
+    An alternation is three successive differences of alternating sign (up, down, up or the
+    reverse), and its size is the smallest of the three. A settling waveform has none; the
+    trapezoidal method's ringing has them at every step.
+    """
+    current = np.asarray(current, dtype=float)
+    if final <= 0:
+        raise ValueError(f"final current {final:g} A is not positive")
+    steps = np.diff(current)
+    if len(steps) < 3:
+        return 0.0
+    first, second, third = steps[:-2], steps[1:-1], steps[2:]
+    alternating = (first * second < 0) & (second * third < 0)
+    if not np.any(alternating):
+        return 0.0
+    size = np.minimum(np.minimum(np.abs(first), np.abs(second)), np.abs(third))
+    return float(size[alternating].max() / final)
+
+
+def settle_us(time, current, final):
+    """Last time outside +-10% of `final` (the operating point), in us from t = 0.
+
+    A waveform that alternates from step to step by more than 0.5% of `final` after that
+    time (or over its last ten steps, whichever is longer) is refused, because such samples
+    are integration error and not the circuit's settling. The start-up kick before it moves
+    by microamps within a few time steps and is not judged.
+    """
     time, current = _series(time, current)
     if np.any(np.diff(time) < 0):
         raise ValueError("time is not increasing")
-    final = current[-1]
-    if final <= 0:
+    if not np.isfinite(final) or final <= 0:
         raise ValueError(f"final current {final:g} A is not positive")
-    outside = np.flatnonzero(np.abs(current - final) > SETTLE_BAND * abs(final))
-    if len(outside) == 0:
-        return time[0] * 1e6
-    return time[outside[-1]] * 1e6
+    outside = np.flatnonzero(np.abs(current - final) > SETTLE_BAND * final)
+    last_exit = outside[-1] if len(outside) else 0
+    ringing = alternation(current[min(last_exit, len(current) - TAIL_STEPS):], final)
+    if ringing > ALTERNATION_LIMIT:
+        raise ValueError(
+            f"the waveform alternates from step to step by {ringing:.2%} of its final value,"
+            f" over the {ALTERNATION_LIMIT:.1%} allowed: integration ringing, not settling"
+        )
+    return time[last_exit] * 1e6 if len(outside) else time[0] * 1e6
 
 
 def error_pct(currents, target=100e-9):
@@ -203,7 +236,7 @@ def _settle(folder, args):
             raise CheckFailed(
                 f"{name} ends at {wave[-1]:.4g} A, more than {OP_AGREEMENT:.0%} from its operating point {op:.4g} A"
             )
-    _figure("settle_us", max(settle_us(time, i1), settle_us(time, i2)))
+    _figure("settle_us", max(settle_us(time, i1, op1), settle_us(time, i2, op2)))
 
 
 def main(argv=None):

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from smidge.measure import box_tc_ppm, line_sensitivity, read_wrdata
-from smidge.trim import LEAF_CELLS, ROOT, TOP_LEVEL, header_lines
+from smidge.trim import LEAF_CELLS, METHOD, ROOT, TOP_LEVEL, header_lines
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TIMEOUT = 600
@@ -15,6 +15,7 @@ def deck(temp, vdd):
     pins = [f"RT{bit} T{bit} 0 1k" for bit in range(5)] + ["RT5 T5 VDD 1k"]
     return [
         "smidge-bias output, line and temperature sweeps",
+        METHOD,
         ".include header.spice",
         *(f".include {ROOT / 'circuit' / (cell + '.spice')}" for cell in LEAF_CELLS),
         f".include {TOP_LEVEL}",

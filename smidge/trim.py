@@ -29,6 +29,10 @@ TOP_LEVEL = ROOT / "circuit" / "smidge_bias.spice"
 LEAF_CELLS = ("smidge_core", "smidge_startup", "smidge_dac", "smidge_sink")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
+# The default trapezoidal method makes the macro's node currents alternate from one time
+# step to the next by several percent, so every deck integrates with gear.
+METHOD = ".option method=gear"
+
 
 # PROCEDURE
 
@@ -153,7 +157,7 @@ def load_device(name, output, supply):
 
 
 def trim_deck(includes):
-    deck = ["smidge_bias trim"]
+    deck = ["smidge_bias trim", METHOD]
     deck += [f".include {Path(path).resolve()}" for path in includes]
     deck += ["", "* SUPPLY AND TRIM PINS", f"VDD VDD 0 {TRIM_VDD}"]
     for bit in range(BITS):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from smidge import measure
-from smidge.measure import box_tc_ppm, dac_figures, error_pct, line_sensitivity, read_wrdata, settle_us
+from smidge.measure import alternation, box_tc_ppm, dac_figures, error_pct, line_sensitivity, read_wrdata, settle_us
 
 CASES = Path(__file__).resolve().parent / "cases"
 UNIT = 1.25e-9
@@ -186,21 +186,83 @@ def start_up_wave():
 
 def test_settle_is_last_exit():
     time, current = start_up_wave()
-    assert settle_us(time, current) == pytest.approx(450)
-    assert settle_us(time, np.where(time < 300e-6, 0.0, 100e-9)) == pytest.approx(299)
+    assert settle_us(time, current, 100e-9) == pytest.approx(450)
+    assert settle_us(time, np.where(time < 300e-6, 0.0, 100e-9), 100e-9) == pytest.approx(299)
 
 
 def test_settle_never_outside_returns_first_time():
     time = np.linspace(10e-6, 1e-3, 50)
-    assert settle_us(time, np.full(50, 100e-9)) == pytest.approx(10)
+    assert settle_us(time, np.full(50, 100e-9), 100e-9) == pytest.approx(10)
 
 
 def test_settle_needs_positive_final():
     time, current = start_up_wave()
-    with pytest.raises(ValueError):
-        settle_us(time, -current)
-    with pytest.raises(ValueError):
-        settle_us(time, np.zeros_like(time))
+    for final in (-100e-9, 0.0, float("nan")):
+        with pytest.raises(ValueError):
+            settle_us(time, current, final)
+
+
+def unsettled_tail():
+    """150 nA decaying to 100 nA with a 1 ms time constant, cut at 3 ms (102.5 nA)."""
+    time = np.arange(0, 3001) * 1e-6
+    return time, 100e-9 + 50e-9 * np.exp(-time / 1e-3)
+
+
+def test_settle_against_operating_point_not_last_sample():
+    time, current = unsettled_tail()
+    # 50 exp(-t / 1 ms) = 10 at t = ln 5 ms
+    assert settle_us(time, current, 100e-9) == pytest.approx(1609, abs=1)
+    # against its own last sample (102.49 nA) the same run would read 242 us early
+    assert settle_us(time, current, current[-1]) == pytest.approx(1367, abs=1)
+
+
+def ringing_tail():
+    """Settled at 104 nA, with every second step 8.3 nA low, as trapezoidal ringing gives."""
+    time = np.arange(0, 3001) * 1e-6
+    current = np.full_like(time, 104e-9)
+    current[1::2] -= 8.3e-9
+    return time, current
+
+
+def test_alternation_known_answers():
+    time, current = ringing_tail()
+    assert alternation(current, 104e-9) == pytest.approx(8.3 / 104)
+    _, smooth = unsettled_tail()
+    assert alternation(smooth, 100e-9) == 0.0
+    # one peak is up, down: no alternation
+    assert alternation([0, 1, 3, 2, 2], 1.0) == 0.0
+    # up, down, up of 1, 2 and 3 is an alternation of the smallest step
+    assert alternation([0, 1, -1, 2], 10.0) == pytest.approx(0.1)
+
+
+def test_settle_refuses_ringing():
+    time, current = ringing_tail()
+    with pytest.raises(ValueError, match="alternates"):
+        settle_us(time, current, 104e-9)
+    # ringing of 0.4% stays under the limit and is measured
+    current = np.full_like(time, 100e-9)
+    current[1::2] -= 0.4e-9
+    assert settle_us(time, current, 100e-9) == pytest.approx(0)
+
+
+def test_settle_judges_alternation_after_settling():
+    time, current = start_up_wave()
+    # a kick that alternates by microamps before the output settles
+    current[310:320:2] = 2e-6
+    assert settle_us(time, current, 100e-9) == pytest.approx(450)
+    # alternation of 1% inside the band after it is refused
+    current[1000:1010:2] = 101e-9
+    with pytest.raises(ValueError, match="alternates"):
+        settle_us(time, current, 100e-9)
+
+
+def test_settle_judges_the_last_steps_of_wide_ringing():
+    # ringing of 30% leaves the band at every other step up to the end
+    time = np.arange(0, 3001) * 1e-6
+    current = np.full_like(time, 100e-9)
+    current[1::2] += 30e-9
+    with pytest.raises(ValueError, match="alternates"):
+        settle_us(time, current, 100e-9)
 
 
 def write_settle(folder, sn_final=0.02, injection_final=50e-12, scale2=1.0, op=(100e-9, 100e-9, 55e-9)):
