@@ -9,6 +9,7 @@ import numpy as np
 DAC_CODES = 64
 MID_CODE = 32
 SETTLE_BAND = 0.1
+TIGHT_BAND = 0.01
 ALTERNATION_LIMIT = 0.005  # share of the final value
 TAIL_STEPS = 10
 SN_LIMIT = 0.1  # V
@@ -144,8 +145,8 @@ def alternation(current, final):
     return float(size[alternating].max() / final)
 
 
-def settle_us(time, current, final):
-    """Last time outside +-10% of `final` (the operating point), in us from t = 0.
+def settle_us(time, current, final, band=SETTLE_BAND):
+    """Last time outside +-band (10%) of `final` (the operating point), in us from t = 0.
 
     A waveform that alternates from step to step by more than 0.5% of `final` after that
     time (or over its last ten steps, whichever is longer) is refused, because such samples
@@ -157,7 +158,9 @@ def settle_us(time, current, final):
         raise ValueError("time is not increasing")
     if not np.isfinite(final) or final <= 0:
         raise ValueError(f"final current {final:g} A is not positive")
-    outside = np.flatnonzero(np.abs(current - final) > SETTLE_BAND * final)
+    if not 0 < band < 1:
+        raise ValueError(f"band {band:g} is not a share between 0 and 1")
+    outside = np.flatnonzero(np.abs(current - final) > band * final)
     last_exit = outside[-1] if len(outside) else 0
     ringing = alternation(current[min(last_exit, len(current) - TAIL_STEPS):], final)
     if ringing > ALTERNATION_LIMIT:
@@ -237,6 +240,7 @@ def _settle(folder, args):
                 f"{name} ends at {wave[-1]:.4g} A, more than {OP_AGREEMENT:.0%} from its operating point {op:.4g} A"
             )
     _figure("settle_us", max(settle_us(time, i1, op1), settle_us(time, i2, op2)))
+    _figure("settle_1pct_us", max(settle_us(time, i1, op1, TIGHT_BAND), settle_us(time, i2, op2, TIGHT_BAND)))
 
 
 def main(argv=None):

@@ -214,6 +214,17 @@ def test_settle_against_operating_point_not_last_sample():
     assert settle_us(time, current, 100e-9) == pytest.approx(1609, abs=1)
     # against its own last sample (102.49 nA) the same run would read 242 us early
     assert settle_us(time, current, current[-1]) == pytest.approx(1367, abs=1)
+    # still 2.5% high at the end, so it never settles to 1%
+    assert settle_us(time, current, 100e-9, band=0.01) == pytest.approx(3000)
+
+
+def test_settle_tight_band():
+    time = np.arange(0, 5001) * 1e-6
+    current = 100e-9 + 50e-9 * np.exp(-time / 1e-3)
+    # 50 exp(-t / 1 ms) = 1 at t = ln 50 ms
+    assert settle_us(time, current, 100e-9, band=0.01) == pytest.approx(3912, abs=1)
+    with pytest.raises(ValueError):
+        settle_us(time, current, 100e-9, band=0)
 
 
 def ringing_tail():
@@ -277,7 +288,7 @@ def write_settle(folder, sn_final=0.02, injection_final=50e-12, scale2=1.0, op=(
 def test_cli_settle(tmp_path, capsys):
     write_settle(tmp_path)
     assert measure.main(["--dir", str(tmp_path), "settle", "wave.dat", "op.dat"]) == 0
-    assert figures(capsys) == {"settle_us": pytest.approx(450)}
+    assert figures(capsys) == {"settle_us": pytest.approx(450), "settle_1pct_us": pytest.approx(450)}
 
 
 @pytest.mark.parametrize(
