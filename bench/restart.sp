@@ -18,27 +18,37 @@ Vload2 VL2 0 1.8
 XL1 IOUT1 IOUT1 VL1 VL1 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* INJECTION REPLICA
+* The injection devices sit inside the drawn start-up, where no device probe reaches, so
+* copies of them with gate and drain on copies of SN, PG and PC carry the injection current.
+ESN SNC 0 xdut.xstartup.sn 0 1
+EPG PGC 0 xdut.pg 0 1
+EPC PCC 0 xdut.pc 0 1
+XRIG PGC SNC 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRIC PCC SNC 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * DEAD STATE
 * After a slow battery ramp the PC diode can hold PC at VDD with PG, so every cascode is off.
-* The start-up must leave this state on its own.
-.ic v(xdut.pg)={vdd} v(xdut.pc)={vdd} v(xdut.su)=0 v(xdut.xcore.g2)=0 v(xdut.xcore.g4)=0 v(xdut.xcore.g5)=0
-+ v(xdut.xcore.da)=0 v(xdut.xcore.ng)=0 v(xdut.xstartup.sn)=0
+* The start-up must leave this state on its own. Under uic every node without an initial
+* condition starts at 0 V, so every nMOS node of the core and SN start at 0 V.
+.ic v(xdut.pg)={vdd} v(xdut.pc)={vdd} v(xdut.su)=0
 
 .control
-save i(vload1) i(vload2) v(xdut.xstartup.sn) @m.xdut.xstartup.xmig.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup.xmic.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmny8.msky130_fd_pr__nfet_01v8[id]
+save i(vload1) i(vload2) v(xdut.xstartup.sn) @m.xrig.msky130_fd_pr__nfet_01v8[id] @m.xric.msky130_fd_pr__nfet_01v8[id]
 
 * operating point, for the end-state check
 op
 let i1 = -i(vload1)
 let i2 = -i(vload2)
-let iref = @m.xdut.xcore.xmny8.msky130_fd_pr__nfet_01v8[id]
+* Iref from the mirror ratios: 40 units in a core branch, 80 in the DAC at mid code
+let iref = (i1 + i2) / 4
 wrdata op.dat i1 i2 iref
 
 tran 10u 3m uic
 let i1 = -i(vload1)
 let i2 = -i(vload2)
 let sn = v(xdut.xstartup.sn)
-let iinj = @m.xdut.xstartup.xmig.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xstartup.xmic.msky130_fd_pr__nfet_01v8[id]
+let iinj = @m.xrig.msky130_fd_pr__nfet_01v8[id] + @m.xric.msky130_fd_pr__nfet_01v8[id]
 wrdata restart.dat i1 i2 sn iinj
 .endc
 .end
