@@ -55,5 +55,27 @@ With the first start-up (injection devices W=0.42 L=1) the output peaked at 1 to
 
 - Cause: the pMOS gate line PG carries about 145 pF of unit gates, and near its operating point the loop's restoring current is a small difference of two 55 nA currents. The strong injection pulled PG to 0 V and left the loop far above its operating point.
 - What was tried: injection at L=1, 4 and 8 at slow_cold. L=8 started too late and left the output 30% low at 3 ms after the ramp. L=4 settles in 1134 us from the dead state and 1347 us after the ramp.
-- Fix: injection at L=4. The tail is still slow. In the whole-macro bench at slow_cold the outputs end 3.35% from 100 nA at 3 ms, inside the 5% limit but with little margin, and the startup row is not yet run on an extracted layout.
-- Still open: at the crossing sf, 1.98 V, 0 C, run once outside CI from the slow_cold decks with the sf models, the ramp start-up settles in 1165 us with SN at 10 uV and no leaker-locked state, but from the dead state the outputs end at 117.5 nA at 3 ms against an operating point of 107.9 nA.
+- Fix: injection at L=4. These figures were taken with the trapezoidal method, and the tails that they describe were partly its ringing (next entry).
+
+## Trapezoidal ringing read as a slow tail
+
+With the default trapezoidal method the startup bench at slow_cold alternated from one time step to the next from about 0.8 ms on (108.4, 100.1, 108.4 nA at 2.9 to 3 ms against an operating point of 104.0 nA), and SN flipped sign with it. The whole-macro bench read 3.35% at slow_cold, and the dead-state start at sf, 1.98 V, 0 C ended 8.9% high at 3 ms. Both were put down to a slow start-up tail.
+
+- Cause: the trapezoidal method rings on this macro's stiff, high-impedance nodes. A figure read at one time point then carries the error of whichever step it lands on.
+- Fix: every transient integrates with gear (the configuration's [spice] options, the shared-library decks and make sim). The settling measurement refuses a waveform that alternates from step to step by more than 0.5% of its final value after it settles, so that ringing fails with a clear error. It also takes the operating point, not the last sample, as the final value, because the last sample understated the time whenever the run ended unsettled (1347 us against the last sample, 1657 us against the operating point at slow_cold, both with ringing).
+- With gear, the whole-macro figure at slow_cold is 0.32% (`signoff sim signoff/smidge_bias.toml chip --corner slow_cold --samples 0`), and the dead-state start at sf, 1.98 V, 0 C (the restart deck on a scratch corner with the sf models) settles within 10% at 1.14 ms and ends 0.17% from its operating point.
+
+## Settling within 1% by 1 ms (stretch row)
+
+After the 100 us ramp the outputs take 2.1 to 2.25 ms to come within 1% of their operating point, against the stretch target of 1 ms (row startup_settled).
+
+- Cause: near its operating point the loop restores PG with 0.28 of a branch's transconductance (233 nS against 833 nS at slow_cold, with PG forced and swept by 30 mV either side), and PG carries an effective 110 pF, so the tail time constant is about 470 us. The output moves by e for 62 mV of PG. A start-up would have to leave PG within about 2 mV of its final value to meet the target, and the landing is set by the loop's own snap-on, not by the injection.
+- What was tried: XMIG at L=8 (20 to 30 us gained) and at L=20 (80 us at tt, and the operating point at 0 V supply stopped converging at slow_cold), a stronger sense device XMSE at W=4 L=0.5 (no change), and Sa : Sb of 1 : 16 with Mny twelve in series (1 − loop gain 0.40, tail 350 us, 1.6 to 1.7 ms to 1%, with the temperature coefficient moved to 415 to 438 ppm/C).
+- Result: no change was kept, and the stretch row stays unmet at 2243 us (slow_cold, `signoff sim signoff/smidge_bias.toml startup --corner slow_cold --samples 0`). A much faster tail needs a smaller PG capacitance or a loop with far more restoring current, which is a new core and not a resize.
+
+## DAC step over 1.5% in one of 40 mismatch samples
+
+The dac bench over 40 fixed-seed mismatch samples at tt gave a largest step of 1.5053% in sample 21, against the 1.5% of the trim_step row (stretch row trim_step_mismatch). The other 39 samples stay between 1.261% and 1.49%, and the smallest step of all 40 is 0.999%.
+
+- Cause: the step at the 31 to 32 carry compares 32 units with 31, so its spread is about 8 times the unit's. With the plan's unit sigma of 1% that leaves about one part in 160 over 1.5%, and one miss in 40 samples is within what that predicts. The units are now 0.8 um wide instead of 1 um, which raises the unit sigma a little.
+- Fix: none yet. A unit of twice the area would cut the spread by 1.4 and the share of parts over the limit by far more, but it doubles the DAC and the core mirror, whose units are the same device. The row stays a listed miss (`signoff sim signoff/smidge_bias.toml dac --corner tt --samples 40`, schematic).
