@@ -6,7 +6,7 @@ SEED ?=
 
 SEED_FLAG = $(if $(SEED),--seed $(SEED),)
 
-.PHONY: sim trim tables netlists pytest signoff test clean
+.PHONY: sim trim tables netlists pytest signoff test crossings clean
 
 sim:
 	$(PYTHON) -m smidge.sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
@@ -32,6 +32,10 @@ signoff:
 test: netlists pytest signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# outside CI: every crossing of the specification's ranges, into doc/crossings.md
+crossings:
+	$(PYTHON) -m smidge.crossings
 
 clean:
 	rm -rf build
