@@ -53,15 +53,15 @@ reason for none), the test or run that covers it, and where it stands in the fir
        inversion. Startup and chip benches fail when SN ends above 0.1 V, injection
        exceeds 0.2% of Iref or the end value is over 5% from the operating point.
      - startup and chip rows; crossing sf, 1.98 V, 0 C
-     - startup 1347 us at worst (slow_cold); at the crossing sf, 1.98 V, 0 C the ramp start settles in 1165 us with SN at 10 uV
+     - startup 1191 us at worst (slow_cold); every crossing of make crossings (doc/crossings.md)
+       settles, 1092 to 1201 us after the ramp and 1045 to 1203 us from the dead state
    * - R6
      - major
      - A unit sigma of 3% fails the 1.5% step at the 31 to 32 carry in about 20% of parts.
      - Unit of four series W=1 L=20 devices, sigma(I)/I near 1%.
      - dac bench over 40 mismatch samples, outside CI
-     - unit sigma 0.96% and largest carry step 1.447% over 40 seeds, measured on the DAC
-       alone with a stand-in bias while the units were 1 um wide; not repeated at 0.8 um,
-       and the whole-macro run is not done yet
+     - stretch rows trim_step_mismatch and trim_monotonic_mismatch, 40 samples on the whole
+       macro at tt: largest step 1.5053% in sample 21 (missed, one of 40), smallest 0.999%
    * - R7
      - minor
      - The error budget used half an LSB of mid code and left out the mismatch-driven TC.
@@ -92,14 +92,17 @@ reason for none), the test or run that covers it, and where it stands in the fir
      - Floating trim pins at power-up draw current and set an arbitrary code.
      - Pins valid before VDD reaches 1.62 V; long-channel input inverters (under 40 nA
        per floating pin at fs, 1.98 V, 70 C).
-     - chip bench with the pins at 0 through the ramp and the code loaded at 200 us
-     - not run yet
+     - own row late_code, the whole-macro bench with the pins at 0 V through the ramp and
+       the code loaded at 200 us
+     - met at every corner
    * - R12
      - minor
      - The crossings left out fast and hot at low supply.
      - Crossings ss, ff, sf and fs at 0 and 70 C and at 1.62 and 1.98 V.
      - crossing runs of each block's shortest bench
-     - make sim at all 16 crossings (doc/core.md); start-up, DAC and compliance not yet
+     - make sim at all 16 crossings (doc/core.md), and make crossings for the startup,
+       restart, dac, compliance, line and temp benches (doc/crossings.md): every binding row
+       holds
    * - R13
      - minor
      - A model that picks its own trim code can land one step from the transistors.
@@ -113,4 +116,26 @@ reason for none), the test or run that covers it, and where it stands in the fir
      - The start-up pulls PC low as well as PG (MIC beside MIG), and its port list carries
        PC.
      - restart row, from PG and PC at VDD and every nMOS node at 0 V with VDD steady
-     - 1129 us at tt, 1134 us at slow_cold, 1103 us at fast_hot; at sf, 1.98 V, 0 C still 8.9% high at 3 ms (open)
+     - met at every corner and at every crossing; the 8.9% at sf, 1.98 V, 0 C was
+       trapezoidal ringing (R15)
+   * - R15
+     - major
+     - With the default trapezoidal method the slow_cold startup output alternates from one
+       time step to the next (108.4, 100.1, 108.4 nA at 2.9 to 3 ms against 104.0 nA). The
+       whole-macro 3.35% at slow_cold and the 8.9% of the dead-state start at sf, 1.98 V,
+       0 C were this ringing.
+     - method=gear for every transient (signoff's [spice] options, the shared-library decks,
+       make sim). The settling measurement refuses a waveform that alternates by more than
+       0.5% of its final value after it settles, and the whole-macro bench applies the same
+       test to its transient.
+     - known-answer tests of the measurement on a ringing waveform; startup, restart, chip
+       and chip_late rows
+     - whole macro 0.32% at slow_cold; the same startup deck without gear ends 15% from its
+       operating point at slow_cold and fails
+   * - R16
+     - minor
+     - settle_us took the last sample as the final value, so a run that ends unsettled read
+       short (1347 us against the last sample, 1657 us against the operating point).
+     - The operating point at the same corner is the final value; the end-state checks stay.
+     - known-answer test on an unsettled tail; startup and restart rows
+     - done
