@@ -5,8 +5,11 @@ VDD ?= 1.8
 SEED ?=
 
 SEED_FLAG = $(if $(SEED),--seed $(SEED),)
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN = smidge_core smidge_startup
+REDUCED = build/reduced/smidge_core.spice
 
-.PHONY: sim trim tables netlists pytest signoff test crossings clean
+.PHONY: sim trim tables netlists layout png extracted extract pytest signoff test crossings clean
 
 sim:
 	$(PYTHON) -m smidge.sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
@@ -23,11 +26,31 @@ netlists:
 	$(PYTHON) circuit/dac_netlist.py --out build/smidge_dac.spice
 	cmp build/smidge_dac.spice circuit/smidge_dac.spice
 
+# LAYOUT AND EXTRACTION
+layout:
+	$(PYTHON) layout/core.py
+
+png: layout
+	$(PYTHON) layout/png.py build/gds/smidge_core.gds doc/smidge_core.png
+	$(PYTHON) layout/png.py build/gds/smidge_startup.gds doc/smidge_startup.png
+
+# Magic's netlists, and the core's with identical parallel devices merged for simulation
+extracted: layout
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	$(PYTHON) layout/reduce.py build/extracted/smidge_core.spice $(REDUCED)
+
+extract: extracted
+	for bench in dc temp startup; do \
+	  signoff sim signoff/smidge_bias.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
+	done
+
+# TESTS AND SIGN-OFF
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/smidge_bias.toml
+# every configuration runs, and any that fails fails the target
+signoff: extracted
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: netlists pytest signoff
 	@echo "Open items (signoff/pending):"

@@ -6,6 +6,7 @@ from pathlib import Path
 
 SIZE_KEYS = ("w", "l")
 PER_UNIT_KEYS = ("ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 class NetlistError(ValueError):
@@ -53,9 +54,9 @@ def merge_parallel(text):
     """Merge identical parallel MOS instances of a flat extracted netlist into m = mult = count.
 
     Devices are identical when their model, W and L are equal and their drain and source
-    (in either order), gate and bulk are on the same nets. The merged device keeps the
-    per-unit junction areas and perimeters, because m multiplies them. Every other line,
-    capacitors included, is kept as it is.
+    (in either order), gate and bulk are on the same nets. The merged device gets the mean
+    junction areas and perimeters of its units, because m multiplies them, so the group's
+    total junction is kept. Every other line, capacitors included, is kept as it is.
     Returns the new netlist and the device counts before and after.
     """
     out = []
@@ -82,12 +83,19 @@ def merge_parallel(text):
         before += count
         ends = tuple(sorted((drain, source)))
         key = (model, ends, gate, bulk) + tuple(round(_number(values[k], number), 12) for k in SIZE_KEYS)
-        if key in groups:
-            groups[key]["count"] += count
-        else:
+        if key not in groups:
             groups[key] = {"name": fields[0], "nets": (drain, gate, source, bulk), "model": model,
-                           "values": values, "count": count}
+                           "values": values, "count": 0, "sums": dict.fromkeys(PER_UNIT_KEYS, 0.0)}
             out.append(key)
+        group = groups[key]
+        group["count"] += count
+
+        # a unit drawn with drain and source the other way round adds its drain area to the source
+        swapped = drain != source and drain == group["nets"][2]
+        for name in PER_UNIT_KEYS:
+            if name in values:
+                side = SWAPPED[name] if swapped else name
+                group["sums"][side] += _number(values[name], number) * count
 
     lines = []
     for item in out:
@@ -95,7 +103,11 @@ def merge_parallel(text):
             lines.append(item)
             continue
         group = groups[item]
-        parameters = " ".join(f"{key}={value}" for key, value in group["values"].items())
+        values = dict(group["values"])
+        for key in PER_UNIT_KEYS:
+            if key in values:
+                values[key] = f"{group['sums'][key] / group['count']:.6g}"
+        parameters = " ".join(f"{key}={value}" for key, value in values.items())
         line = f"{group['name']} {' '.join(group['nets'])} {group['model']} {parameters}"
         if group["count"] > 1:
             line += f" m={group['count']} mult={group['count']}"

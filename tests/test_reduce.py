@@ -65,3 +65,13 @@ def test_command_line(tmp_path, capsys):
     empty = tmp_path / "empty.spice"
     empty.write_text(".subckt cell A\n.ends\n")
     assert reduce.main([str(empty), str(target)]) != 0
+
+
+def test_junctions_are_the_mean_of_the_units_on_their_own_sides():
+    text, _, _ = reduce.merge_parallel(
+        "X0 a g b VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.2 ps=2 w=1 l=20\n"
+        "X1 b g a VSS sky130_fd_pr__nfet_01v8 ad=0.6 pd=6 as=0.3 ps=3 w=1 l=20\n"
+    )
+    fields = devices(text)[0]
+    # drain a: 0.1 from X0 and 0.3 (the source of X1); source b: 0.2 and 0.6
+    assert fields[6:10] == ["ad=0.2", "pd=2", "as=0.4", "ps=4"]
