@@ -1,0 +1,55 @@
+smidge-bias start-up from a dead state with SU at its leakage level
+.include $ROOT/circuit/smidge_bias.spice
+
+Vdd VDD 0 {vdd}
+XDUT VDD 0 T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+
+* TRIM PINS, MID CODE
+RT0 T0 0 1k
+RT1 T1 0 1k
+RT2 T2 0 1k
+RT3 T3 0 1k
+RT4 T4 0 1k
+RT5 T5 VDD 1k
+
+* RECEIVING LOADS
+Vload1 VL1 0 1.8
+Vload2 VL2 0 1.8
+XL1 IOUT1 IOUT1 VL1 VL1 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* INJECTION REPLICA
+* The injection devices sit inside the drawn start-up, where no device probe reaches, so
+* copies of them with gate and drain on copies of SN, PG and PC carry the injection current.
+ESN SNC 0 xdut.xstartup.sn 0 1
+EPG PGC 0 xdut.pg 0 1
+EPC PCC 0 xdut.pc 0 1
+XRIG PGC SNC 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRIC PCC SNC 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* DEAD STATE
+* A dead loop need not hold SU at 0 V. The diode chain under SU carries only the branch's
+* leakage, so SU rests where the two balance, near 0.58 V (a DC solution of the extracted
+* macro at slow_cold has SU and PC at 0.577 V, PG at 0.89 V and the outputs at 0.09 nA).
+* PG and PC start at VDD and every other nMOS node and SN at 0 V.
+.ic v(xdut.pg)={vdd} v(xdut.pc)={vdd} v(xdut.su)=0.6
+
+.control
+save i(vload1) i(vload2) v(xdut.xstartup.sn) @m.xrig.msky130_fd_pr__nfet_01v8[id] @m.xric.msky130_fd_pr__nfet_01v8[id]
+
+* operating point, for the end-state check
+op
+let i1 = -i(vload1)
+let i2 = -i(vload2)
+* Iref from the mirror ratios: 40 units in a core branch, 80 in the DAC at mid code
+let iref = (i1 + i2) / 4
+wrdata op.dat i1 i2 iref
+
+tran 10u 3m uic
+let i1 = -i(vload1)
+let i2 = -i(vload2)
+let sn = v(xdut.xstartup.sn)
+let iinj = @m.xrig.msky130_fd_pr__nfet_01v8[id] + @m.xric.msky130_fd_pr__nfet_01v8[id]
+wrdata restart_leak.dat i1 i2 sn iinj
+.endc
+.end

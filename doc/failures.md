@@ -79,3 +79,10 @@ The dac bench over 40 fixed-seed mismatch samples at tt gave a largest step of 1
 
 - Cause: the step at the 31 to 32 carry compares 32 units with 31, so its spread is about 8 times the unit's. With the plan's unit sigma of 1% that leaves about one part in 160 over 1.5%, and one miss in 40 samples is within what that predicts. The units are now 0.8 um wide instead of 1 um, which raises the unit sigma a little.
 - Fix: none yet. A unit of twice the area would cut the spread by 1.4 and the share of parts over the limit by far more, but it doubles the DAC and the core mirror, whose units are the same device. The row stays a listed miss (`signoff sim signoff/smidge_bias.toml dac --corner tt --samples 40`, schematic).
+
+## Start-up dead with SU at its leakage level
+
+The DC operating point of the macro with Magic's netlist of the core, at slow_cold, came out at 0.09 nA on both outputs, with SU and PC at 0.577 V, PG at 0.89 V and SN at 2 mV. From PG and PC at VDD with SU at 0.3, 0.45 or 0.6 V (the restart deck with only SU changed) the outputs end at 2 to 15 pA at 3 ms at tt, slow_cold and fast_hot, on the schematic too. The restart row, which starts from SU at 0 V, passes.
+
+- Cause: the start-up takes a dead loop to mean SU at 0 V. The diode chain under SU carries only the branch's leakage, so a dead loop holds SU where the two balance, near 0.58 V. The leaker's gate is SU, so with VDD at 1.62 V the leaker is then below its threshold, and the sense device, whose gate is also SU, keeps SN near 1 mV. The injection never turns on.
+- Test: own row restart_leak, the restart deck with SU starting at 0.6 V.
