@@ -19,7 +19,7 @@ Note that Mn3 and Mn6 do not run in triode as in the reference. The regions benc
 
 ## First-order analysis
 
-The slopes bench simulates three loops with the core's own device sizes: the plain loop of the reference's Fig. 2 (Mna on VSS, Mn1 on VSS), the loop with sub-circuit A (Mna on VSS), and the whole core. Figures are end-point slopes over 0 to 70 C from `signoff sim signoff/smidge_bias.toml slopes --corner CORNER --samples 0`, schematic.
+The slopes bench simulates three loops with the core's own device sizes: the plain loop of the reference's Fig. 2 (Mna on VSS, Mn1 on VSS), the loop with sub-circuit A (Mna on VSS), and the whole core. Figures are end-point slopes over 0 to 70 C from `signoff sim signoff/smidge_bias.toml slopes --corner CORNER --samples 0 --schematic`.
 
 | Figure | Plain loop, tt | With A, tt | Core, tt | Core, slow_cold | Core, fast_hot |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ What remains in the whole macro is curvature. `make sim` at tt gives 108.38 nA a
 
 ## Regions
 
-The regions bench prints every listed device's margin to its intended region at mid code. Series stacks are judged at their drain-side section. From `signoff sim signoff/smidge_bias.toml regions --corner CORNER --samples 0`, schematic:
+The regions bench prints every listed device's margin to its intended region at mid code. Series stacks are judged at their drain-side section. From `signoff sim signoff/smidge_bias.toml regions --corner CORNER --samples 0 --schematic`:
 
 | Corner | Smallest saturation margin | Device | Smallest triode margin (overdrive − Vds) |
 |---|---|---|---|
@@ -66,4 +66,4 @@ The fs crossings give the largest coefficient (110 ppm/C), over the 100 ppm/C de
 
 ## Headroom
 
-The regions bench also prints the main node voltages at its operating point (`signoff sim signoff/smidge_bias.toml regions --corner CORNER --samples 0`, schematic). At slow_cold PG sits at 0.60 V and PC at 0.49 V. Mnb's stack (Mny's 72 mV, Mnb, MCb) fits under PG with 0.27 V across Mnb. SU, the highest nMOS gate, stays at 1.09 V, which leaves the branch-3 cascode 0.33 V above its saturation voltage. At fast_hot PG rises to 1.12 V and SU falls to 1.07 V.
+The regions bench also prints the main node voltages at its operating point (`signoff sim signoff/smidge_bias.toml regions --corner CORNER --samples 0 --schematic`). At slow_cold PG sits at 0.60 V and PC at 0.49 V. Mnb's stack (Mny's 72 mV, Mnb, MCb) fits under PG with 0.27 V across Mnb. SU, the highest nMOS gate, stays at 1.09 V, which leaves the branch-3 cascode 0.33 V above its saturation voltage. At fast_hot PG rises to 1.12 V and SU falls to 1.07 V.
