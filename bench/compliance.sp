@@ -23,6 +23,15 @@ RT5 t5_drive T5 1k
 VO1 IOUT1 0 1.0
 VO2 IOUT1 IOUT2 0
 
+* SWEEP FORM
+* ngspice's HSPICE mode solves every point of a DC sweep from scratch, which this macro only
+* passes with gmin stepping. An idle event-driven instance sends the sweep through the XSPICE
+* path, which starts each point from the last one. A warm-started point stops as soon as it is
+* within tolerance, so the sweep converges to 1 ppm and 0.1 pA.
+.option reltol=1e-6 abstol=1e-13
+Aevent idle event_hold
+.model event_hold d_pulldown
+
 .control
 set num_threads=1
 save v(IOUT1) i(VO1) i(VO2)

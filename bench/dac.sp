@@ -21,6 +21,15 @@ RT3 T3s T3 1k
 RT4 T4s T4 1k
 RT5 T5s T5 1k
 
+* SWEEP FORM
+* ngspice's HSPICE mode solves every point of a DC sweep from scratch, which this macro only
+* passes with gmin stepping. An idle event-driven instance sends the sweep through the XSPICE
+* path, which starts each point from the last one. A warm-started point stops as soon as it is
+* within tolerance, and a step is 1.3 nA, so the sweep converges to 1 ppm and 0.1 pA.
+.option reltol=1e-6 abstol=1e-13
+Aevent idle event_hold
+.model event_hold d_pulldown
+
 * RECEIVING LOADS
 Vload1 VL1 0 1.8
 Vload2 VL2 0 1.8

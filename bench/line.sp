@@ -18,6 +18,15 @@ Vload2 VL2 0 1.8
 XL1 IOUT1 IOUT1 VL1 VL1 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* SWEEP FORM
+* ngspice's HSPICE mode solves every point of a DC sweep from scratch, which this macro only
+* passes with gmin stepping. An idle event-driven instance sends the sweep through the XSPICE
+* path, which starts each point from the last one. A warm-started point stops as soon as it is
+* within tolerance, so the sweep converges to 1 ppm and 0.1 pA.
+.option reltol=1e-6 abstol=1e-13
+Aevent idle event_hold
+.model event_hold d_pulldown
+
 .control
 dc Vdd 1.62 1.98 0.02
 let i1 = -i(vload1)

@@ -10,12 +10,22 @@ from smidge.trim import LEAF_CELLS, METHOD, ROOT, TOP_LEVEL, header_lines
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TIMEOUT = 600
 
+# ngspice's HSPICE mode solves every point of a DC sweep from scratch, which this macro only
+# passes with gmin stepping. An idle event-driven instance sends the sweeps through the XSPICE
+# path instead, and that path starts each point from the last one.
+WARM_SWEEPS = ["Aevent idle event_hold", ".model event_hold d_pulldown"]
+
+# A warm-started point stops as soon as it is within tolerance, and the line and temperature
+# figures resolve a few pA, so the sweeps converge to 1 ppm and 0.1 pA.
+SWEEP_TOLERANCES = ".option reltol=1e-6 abstol=1e-13"
+
 
 def deck(temp, vdd):
     pins = [f"RT{bit} T{bit} 0 1k" for bit in range(5)] + ["RT5 T5 VDD 1k"]
     return [
         "smidge-bias output, line and temperature sweeps",
         METHOD,
+        SWEEP_TOLERANCES,
         ".include header.spice",
         *(f".include {ROOT / 'circuit' / (cell + '.spice')}" for cell in LEAF_CELLS),
         f".include {TOP_LEVEL}",
@@ -26,6 +36,7 @@ def deck(temp, vdd):
         "Vload2 VL2 0 1.8",
         "XL1 IOUT1 IOUT1 VL1 VL1 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        *WARM_SWEEPS,
         ".control",
         f"option temp={temp}",
         "op",

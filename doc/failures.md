@@ -86,3 +86,10 @@ The DC operating point of the macro with Magic's netlist of the core, at slow_co
 
 - Cause: the start-up takes a dead loop to mean SU at 0 V. The diode chain under SU carries only the branch's leakage, so a dead loop holds SU where the two balance, near 0.58 V. The leaker's gate is SU, so with VDD at 1.62 V the leaker is then below its threshold, and the sense device, whose gate is also SU, keeps SN near 1 mV. The injection never turns on.
 - Test: own row restart_leak, the restart deck with SU starting at 0.6 V.
+
+## Gmin stepping at every DC point
+
+Every point of every DC sweep went through gmin stepping, even for a 20 mV supply step, so the dac sweep took 37 s and `make sim` 19 s.
+
+- Cause: in HSPICE compatibility mode (`ngbehavior=hsa`, which every deck sets for the kit) ngspice solves each point of a DC sweep as a new operating point from the initial junction voltages, not from the last point. From there Newton falls into a limit cycle on the series pMOS stacks of this macro. A level-1 test sweep took 616 Newton iterations in hs mode and 230 without it.
+- Fix: each DC-sweep deck (dac, line, temp, compliance and make sim) holds an idle event-driven instance (`d_pulldown`, connected to nothing), which sends the sweep through the XSPICE path that starts each point from the last one. The sweeps also converge to reltol=1e-6 and abstol=1e-13, because a warm-started point otherwise stops a few pA from the cold-start answer, and the step, tc and compliance figures resolve a few pA. The dac sweep takes about 6 s and `make sim` 5 to 7 s, with every figure within 0.003% of before (`signoff sim` of each bench at tt, slow_cold and fast_hot on the schematic, and `make sim` at the three corners). The fix rests on how ngspice 45 runs a sweep, so a later ngspice can undo it; the times then show it.
