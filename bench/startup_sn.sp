@@ -1,22 +1,23 @@
 smidge-bias start-up sense node with the loop running
+.include $ROOT/circuit/smidge_core.spice
 
-* SUPPLY AND DUT
-Vdd VDD 0 {vdd}
+* SUPPLY, CORE AND DUT
+* The start-up senses the loop current on PG, so it is loaded by the real core (schematic),
+* which it must also start from the supply ramp.
+Vdd VDD 0 {vdd} PWL(0 0 100u {vdd})
+XCORE VDD 0 PG PC SU smidge_core
 XDUT VDD 0 PG PC SU smidge_startup
 
-* SU AT ITS RUNNING VOLTAGE
-Vsu SUS 0 1.07
-Rsu SUS SU 100k
-
-* MIRROR LOADS
-* PG sees a core branch in diode connection and PC the cascode bias diode
-XLPG PG PG VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=40 mult=40
-XLPCa VDD PC pc1 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLPCb pc1 PC PC VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
-
 .control
-op
-let sn = v(xdut.sn)*1e3
-echo "sn_mv = $&sn"
+save v(xdut.sn) v(su)
+tran 10u 3m
+meas tran sn_end find v(xdut.sn) at=3m
+meas tran su_end find v(su) at=3m
+if su_end < 0.9
+  echo "error: SU ends at $&su_end V, the core did not start"
+  quit 1
+end
+let sn_mv = sn_end * 1e3
+echo "sn_mv = $&sn_mv"
 .endc
 .end

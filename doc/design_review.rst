@@ -49,9 +49,11 @@ reason for none), the test or run that covers it, and where it stands in the fir
      - major
      - A leaker stronger than the sense device can lock the loop in a state that follows
        the supply.
-     - Leaker gate on SU, so it turns off as the loop runs, and a sense device in strong
-       inversion. Startup and chip benches fail when SN ends above 0.1 V, injection
-       exceeds 0.2% of Iref or the end value is over 5% from the operating point.
+     - The start-up senses the loop current: a core unit on PG feeds a diode stack whose top
+       node gates the leaker, and the sense device mirrors its bottom diode (sense against
+       leaker at least 33, at fast_hot). Startup and chip benches fail when SN ends above
+       0.1 V, injection exceeds 0.2% of Iref or the end value is over 5% from the operating
+       point.
      - startup and chip rows; crossing sf, 1.98 V, 0 C
      - startup 1191 us at worst (slow_cold); every crossing of make crossings (doc/crossings.md)
        settles, 1092 to 1201 us after the ramp and 1045 to 1203 us from the dead state
@@ -139,3 +141,25 @@ reason for none), the test or run that covers it, and where it stands in the fir
      - The operating point at the same corner is the final value; the end-state checks stay.
      - known-answer test on an unsettled tail; startup and restart rows
      - done
+   * - R17
+     - major
+     - Magic's netlist of the core holds each of its 1,324 drawn devices apart. The
+       slow_cold startup bench took 61 s on it, against 5 s on the same netlist with
+       identical parallel devices merged and 3 s on the schematic. The DAC's 444 separate
+       unit sections made make sim take 2 minutes on a clean clone.
+     - The DAC's units are one kit device per series section and bit, with m and mult.
+       The core is simulated from Magic's netlist with identical parallel devices merged
+       into m and mult (layout/reduce.py, make extracted), which signoff holds to the
+       schematic and to Magic's capacitance. DC sweeps start each point from the last one.
+     - CI wall time on a clean clone
+     - see README
+   * - R18
+     - blocker
+     - A dead loop holds SU near 0.58 V, where its diode chain's leakage balances the
+       branch's, not at 0 V. The first start-up, with leaker and sense gated by SU, then
+       never fires: from SU at 0.3 to 0.6 V the outputs end at 2 to 15 pA at every corner,
+       and the drawn start-up locked at fast_hot from the supply ramp.
+     - The start-up senses the loop current instead of SU (R5).
+     - own row restart_leak (dead state with SU at 0.6 V); dead-state starts from SU at
+       0 to 0.9 V and from the DC dead solution at the corners and four crossings
+     - met at every corner; the crossings settle in 1230 to 1358 us

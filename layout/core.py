@@ -32,8 +32,10 @@ WIDE_FINGERS = 16
 BIAS_W, BIAS_L = 1, 8       # MnD and MnE
 
 # START-UP
-LEAKER_SERIES, LEAKER_W, LEAKER_L = 2, 0.8, 20
-SENSE_W, SENSE_L = 1, 2
+COPY_SERIES = 4             # one core unit on PG
+STACK_SERIES = 3            # diodes under N1, each a Mn1 unit
+LEAKER_W, LEAKER_L = 1, 1
+SENSE_W, SENSE_L = 1, 20
 INJECT_W, INJECT_L = 0.42, 4
 
 # LAYERS
@@ -286,27 +288,44 @@ def write(d, path):
 def startup():
     d, straps = Drawing("smidge_startup"), []
 
-    # LEAKER
-    leaker = Row("p", LEAKER_W, LEAKER_L, "SU", ["VDD"], ["SN"], taps=["VDD"])
-    leaker.add(0, ["VDD"] + [None] * (LEAKER_SERIES - 1) + ["SN"])
-    (row, bottom), = stack([leaker], 0)[0]
-    x0, x1 = row.draw(d, bottom, straps)
-    up, down = row.extent()
-    d.box(NWELL, x0 - WELL, bottom - down - WELL, x1 + WELL, bottom + row.height() + up + WELL)
+    # COPY AND LEAKER
+    leaker = Row("p", LEAKER_W, LEAKER_L, "N1", ["SN"], ["VDD"], taps=["VDD"])
+    leaker.add(0, ["SN", "VDD"])
+    copy = Row("p", UNIT_W, UNIT_L, "PG", ["VDD"], ["N1"], taps=["VDD"])
+    copy.add(0, ["VDD"] + [None] * (COPY_SERIES - 1) + ["N1"])
+    placed, edge = stack([leaker, copy], 0)
+    extents = [row.draw(d, bottom, straps) for row, bottom in placed]
+    d.box(NWELL, min(x for x, _ in extents) - WELL, edge - WELL, max(x for _, x in extents) + WELL, WELL)
 
-    # SENSE AND INJECTION
-    sense = Row("n", SENSE_W, SENSE_L, "SU", ["SN"], ["VSS"], taps=["VSS"])
-    sense.add(0, ["SN", "VSS"])
+    # DIODE STACK AND SENSE
+    # Each diode has its own gate net, so each is a row. XMDc shares its gate N3 with the sense.
+    nodes = ["N%d" % (index + 1) for index in range(STACK_SERIES)]
+    diodes = []
+    for top, below in zip(nodes[:-1], nodes[1:]):
+        row = Row("n", LIFT_W, LIFT_L, top, [top], [below])
+        row.add(0, [top, below])
+        diodes.append(row)
+    sense = Row("n", SENSE_W, SENSE_L, nodes[-1], ["SN", nodes[-1]], ["VSS"], taps=["VSS"])
+    right = sense.add(0, ["SN", "VSS"])
+    sense.add(right + ISLAND_GAP, [nodes[-1], "VSS"], w=LIFT_W)
+
+    # INJECTION
     inject = Row("n", INJECT_W, INJECT_L, "SN", ["PG", "PC"], ["VSS"], taps=["VSS"])
     inject.add(0, ["PG", "VSS", "PC"])
-    for row, bottom in stack([sense, inject], bottom - down - WELL - WELL_GAP)[0]:
+    placed, edge = stack(diodes + [sense, inject], edge - WELL - WELL_GAP)
+    for row, bottom in placed:
         row.draw(d, bottom, straps)
 
     # CHANNEL
-    names = ["VDD", "VSS", "SU", "SN", "PG", "PC"]
+    # SU is a port of the cell that the start-up no longer uses, so its track carries only the label.
+    names = ["VDD", "VSS", "PG", "PC", "SN"] + nodes
     right = max(x for *_, x in straps) + CHANNEL_GAP
-    tracks = {net: right + index * TRACK_PITCH for index, net in enumerate(names)}
-    label(d, channel(d, straps, tracks), tracks, names)  # SN is labelled for the benches' probes
+    tracks = {net: right + index * TRACK_PITCH for index, net in enumerate(names + ["SU"])}
+    spans = channel(d, straps, tracks)
+    high = spans["VDD"][1]
+    d.box(MET2, tracks["SU"] - TRACK / 2, high - 2, tracks["SU"] + TRACK / 2, high + 0.16)
+    spans["SU"] = (high - 2, high)
+    label(d, spans, tracks, ["VDD", "VSS", "SU", "SN", "PG", "PC"])  # SN is labelled for the benches' probes
     return d
 
 

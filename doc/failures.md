@@ -82,10 +82,12 @@ The dac bench over 40 fixed-seed mismatch samples at tt gave a largest step of 1
 
 ## Start-up dead with SU at its leakage level
 
-The DC operating point of the macro with Magic's netlist of the core, at slow_cold, came out at 0.09 nA on both outputs, with SU and PC at 0.577 V, PG at 0.89 V and SN at 2 mV. From PG and PC at VDD with SU at 0.3, 0.45 or 0.6 V (the restart deck with only SU changed) the outputs end at 2 to 15 pA at 3 ms at tt, slow_cold and fast_hot, on the schematic too. The restart row, which starts from SU at 0 V, passes.
+The DC operating point of the macro with Magic's netlist of the core, at slow_cold, came out at 0.09 nA on both outputs, with SU and PC at 0.577 V, PG at 0.89 V and SN at 2 mV. From PG and PC at VDD with SU at 0.3, 0.45 or 0.6 V (the restart deck with only SU changed) the outputs ended at 2 to 15 pA at 3 ms at tt, slow_cold and fast_hot, on the schematic too. The restart row, which starts from SU at 0 V, passed. With the drawn start-up the startup, chip and chip_late benches also locked at fast_hot (outputs at 1.5 nA, SN at 0.6 V).
 
-- Cause: the start-up takes a dead loop to mean SU at 0 V. The diode chain under SU carries only the branch's leakage, so a dead loop holds SU where the two balance, near 0.58 V. The leaker's gate is SU, so with VDD at 1.62 V the leaker is then below its threshold, and the sense device, whose gate is also SU, keeps SN near 1 mV. The injection never turns on.
-- Test: own row restart_leak, the restart deck with SU starting at 0.6 V.
+- Cause: the leaker and the sense device both had their gates on SU, and the start-up took a dead loop to mean SU at 0 V. The diode chain under SU carries only the branch's leakage, so a dead loop holds SU near 0.58 V. The leaker is then below its threshold at 1.62 V and the sense device keeps SN low, so the injection never turns on.
+- What was tried: a copy of the loop current into two diodes gating the leaker, with the sense device mirroring the lower diode. The leaker turned on at fast_hot while the loop ran (sense against leaker 1.5). Three diodes with the old leaker (two W=0.8 L=20 in series) kept enough margin, but the leaker's 32 um2 gate held N1 high for over 3 ms after the bench's initial spike, and restart_leak stayed dead at slow_cold. Shorter diodes released N1 faster but lost the margin at ff, 1.98 V, 70 C.
+- Fix: the start-up senses the loop current. One core unit on PG feeds three Mn1-unit diodes, and their top node N1 is the gate of a W=1 L=1 leaker. A running loop lifts N1 to 1.5 V or more, so the leaker is off (sense against leaker at least 33, at fast_hot). A dead loop leaves N1 low, so SN rises and the injection fires. SU is no longer used inside the start-up. Dead-state starts from SU at 0, 0.3, 0.6 and 0.9 V and from the DC dead solution settle in 1230 to 1358 us at the three corners and at sf and fs with 1.62 and 1.98 V (scratch copies of the restart_leak deck, drawn core). The own row restart_leak keeps the case.
+- Still to note: after a running loop stops, a charged N1 takes up to 1.7 ms at slow_cold (140 us at tt) to let go before the start-up fires again. That state is slow, not stable, and no bench measures it.
 
 ## Gmin stepping at every DC point
 
