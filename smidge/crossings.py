@@ -19,12 +19,13 @@ DOC = Path("doc/crossings.md")
 PROCESSES = ("ss", "ff", "sf", "fs")
 TEMPS = (0, 70)
 SUPPLIES = (1.62, 1.98)
-BENCHES = ("startup", "restart", "dac", "compliance", "line", "temp")
+BENCHES = ("startup", "restart", "restart_leak", "dac", "compliance", "line", "temp")
 LONG_BENCHES = ("dac", "compliance")
 FIGURES = (
     "startup.settle_us",
     "startup.settle_1pct_us",
     "restart.settle_us",
+    "restart_leak.settle_us",
     "dac.range_down_pct",
     "dac.range_up_pct",
     "dac.step_max_pct",
@@ -196,7 +197,7 @@ def render(points, rows, results):
         "",
         "# Crossings",
         "",
-        "The startup, restart, dac, compliance, line and temp benches run with `signoff sim` at each crossing"
+        "The startup, restart, restart_leak, dac, compliance, line and temp benches run with `signoff sim` at each crossing"
         f" of process {', '.join(PROCESSES[:-1])} and {PROCESSES[-1]} with {TEMPS[0]} and {TEMPS[1]} C"
         f" and {SUPPLIES[0]:g} and {SUPPLIES[1]:g} V, on the schematic and without mismatch."
         " Every cell is the figure that signoff printed, and a miss gives the limit of its row.",

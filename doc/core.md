@@ -35,6 +35,15 @@ The plain loop at these sizes leaves Mny near weak inversion, so its current is 
 
 What remains in the whole macro is curvature. `make sim` at tt gives 108.38 nA at 0 C, 107.73 nA at 35 to 40 C and 108.06 nA at 70 C, a box coefficient of 86.6 ppm/C with an end-point slope of −42 ppm/C. The temp bench of the whole signoff run gives 86.5 ppm/C at tt, 75.5 ppm/C at slow_cold and 96.9 ppm/C at fast_hot, all under the 100 ppm/C design target.
 
+## Start-up
+
+The start-up senses the loop current, not a loop voltage. One core unit on PG copies Iref/40 (1.2 to 1.4 nA) into a stack of three Mn1-unit diodes, whose top node N1 is the gate of a small leaker pMOS (W=1 L=1) on the sense node SN. The sense nMOS mirrors the bottom diode at twice its width and pulls SN down. SN drives the two injection devices that pull PG and PC low.
+
+- While the loop runs, N1 sits at 1.5 V or more, the leaker is off and SN stays under 1 mV (sense against leaker at least 33, at fast_hot).
+- In a dead loop the copy carries only leakage, N1 falls, the leaker turns on and SN rises to VDD, which fires the injection.
+
+We sense the current because a dead loop does not hold SU at 0 V. Its diode chain carries only the branch's leakage, so SU rests near 0.58 V, and the first start-up, whose leaker and sense were both gated by SU, never fired from there (doc/failures.md). SU stays in the start-up's port list, unused, so the top level is unchanged. The own row restart_leak starts the macro from that state.
+
 ## Regions
 
 The regions bench prints every listed device's margin to its intended region at mid code. Series stacks are judged at their drain-side section. From `signoff sim signoff/smidge_bias.toml regions --corner CORNER --samples 0 --schematic`:
