@@ -55,15 +55,17 @@ reason for none), the test or run that covers it, and where it stands in the fir
        0.1 V, injection exceeds 0.2% of Iref or the end value is over 5% from the operating
        point.
      - startup and chip rows; crossing sf, 1.98 V, 0 C
-     - startup 1191 us at worst (slow_cold); every crossing of make crossings (doc/crossings.md)
-       settles, 1092 to 1201 us after the ramp and 1045 to 1203 us from the dead state
+     - startup 1570 us at worst (slow_cold, extracted); every crossing of make crossings
+       (doc/crossings.md, schematic) settles, 1181 to 1338 us after the ramp and 1103 to
+       1287 us from either dead state
    * - R6
      - major
      - A unit sigma of 3% fails the 1.5% step at the 31 to 32 carry in about 20% of parts.
      - Unit of four series W=1 L=20 devices, sigma(I)/I near 1%.
      - dac bench over 40 mismatch samples, outside CI
      - stretch rows trim_step_mismatch and trim_monotonic_mismatch, 40 samples on the whole
-       macro at tt: largest step 1.5053% in sample 21 (missed, one of 40), smallest 0.999%
+       macro at tt: largest step 1.463%, smallest 1.055% with the drawn core; before the
+       start-up changed, the same seeds gave 1.5053% in one sample of 40
    * - R7
      - minor
      - The error budget used half an LSB of mid code and left out the mismatch-driven TC.
@@ -152,7 +154,8 @@ reason for none), the test or run that covers it, and where it stands in the fir
        into m and mult (layout/reduce.py, make extracted), which signoff holds to the
        schematic and to Magic's capacitance. DC sweeps start each point from the last one.
      - CI wall time on a clean clone
-     - see README
+     - .ci/run on a clean clone: 7 min wall on 8 cores and 20 CPU-minutes, so about
+       12 minutes on 2 cores (estimated from the CPU time, not run)
    * - R18
      - blocker
      - A dead loop holds SU near 0.58 V, where its diode chain's leakage balances the

@@ -1,44 +1,56 @@
 # smidge-bias
 
-smidge-bias is a trimmed nanoampere current reference for battery-powered sensor-node chips on SKY130. It sinks two cascoded 100 nA outputs that hold within ±5% after a 6-bit production trim over 1.62 to 1.98 V and 0 to 70 C, and it draws about 0.5 uA from its supply. All figures so far are from the schematic. Every block is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, except the DAC, whose regular netlist is typed out by circuit/dac_netlist.py.
+smidge-bias is a trimmed nanoampere current reference for battery-powered sensor-node chips on SKY130. It sinks two cascoded 100 nA outputs that hold within ±5% after a 6-bit production trim over 1.62 to 1.98 V and 0 to 70 C, and it draws about 0.5 uA from its supply. Every block is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, except the DAC, whose regular netlist is typed out by circuit/dac_netlist.py. The core and the start-up are drawn by a short gdstk script (layout/core.py), and the sign-off simulates them extracted, with the DAC and the sink on the schematic.
 
 ```
  VDD ─┬──────────────┬──────────────────┬───────────────────┐
       │              │                  │                   │
  ┌────┴─────┐   ┌────┴─────┐ PG,PC ┌────┴─────┐  IDAC  ┌────┴─────┐
- │ startup  │SU─│   core   │──────>│   dac    │───────>│   sink   │──> IOUT1
- │ leaker   │──>PG,PC RBM+A+B│     │ 6 bit    │        │ cascoded │──> IOUT2
+ │ startup  │<─PG   core   │──────>│   dac    │───────>│   sink   │──> IOUT1
+ │ sense    │──>PG,PC RBM+A+B│     │ 6 bit    │        │ cascoded │──> IOUT2
  └────┬─────┘   └────┬─────┘       └─┬──┬─────┘        └────┬─────┘
       │              │        TRIM[5:0]  │                  │
  VSS ─┴──────────────┴───────────────────┴──────────────────┘
 ```
 
-The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan and Halonen ("A 352 nW, 30 ppm/°C all MOS nano ampere current reference circuit", section 2). Sub-circuit A lifts the gate of the triode device Mny by a PTAT voltage. Sub-circuit B drives the triode device Mnx, and we size its lift apart from A's so that the ratio of the two triode resistances falls with temperature and cancels the mobility term. The core sets about 55 nA in each of six branches. Its pMOS gate line PG feeds a DAC of 48 fixed and 63 switched units, and a wide-swing cascode mirror copies the DAC current 1 : 1 into both outputs. doc/core.md gives the design and its first-order analysis.
+The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan and Halonen ("A 352 nW, 30 ppm/°C all MOS nano ampere current reference circuit", section 2). Sub-circuit A lifts the gate of the triode device Mny by a PTAT voltage. Sub-circuit B drives the triode device Mnx, and we size its lift apart from A's so that the ratio of the two triode resistances falls with temperature and cancels the mobility term. The core sets about 55 nA in each of six branches. Its pMOS gate line PG feeds a DAC of 48 fixed and 63 switched units, and a wide-swing cascode mirror copies the DAC current 1 : 1 into both outputs. The start-up copies the loop current from PG and injects into PG and PC only while that copy is missing. doc/core.md gives the design, its first-order analysis and the layout.
 
 ## Results
 
-Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C), from the whole `signoff run signoff/smidge_bias.toml` that `make test` runs, on the schematic with estimated wire loads. The verdict of that run is SIGNOFF OPEN: every row but the model's is met, and the open items are listed in signoff/pending.
+Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C). The extracted column is the whole `signoff run signoff/smidge_bias.toml` of `make test`, run by .ci/run on a clean clone, with the core and the start-up extracted from their layout and the DAC and the sink on the schematic with estimated wire loads. Its verdict is SIGNOFF OPEN: every row but the model's is met, and the open items are listed in signoff/pending. The schematic column is the same run on a copy of the configuration without the layout keys. Rows marked own are the project's, stretch rows gate nothing, and the mismatch rows draw 40 fixed seeds, whose devices differ between the two netlists, so their samples differ too.
 
-| Row | Limit | Worst | Where |
+| Row | Limit | Schematic | Extracted | Where (extracted) |
+|---|---|---|---|---|
+| Output after trim, either output, 0 to 70 C and 1.62 to 1.98 V (accuracy) | 5% | 0.51% | 0.57% | slow_cold |
+| Box temperature coefficient, 0 to 70 C, mid code (tc) | 200 ppm/C | 96.9 ppm/C | 96.7 ppm/C | fast_hot |
+| Line sensitivity, 1.62 to 1.98 V, mid code (line) | 4 %/V | 0.96 %/V | 0.96 %/V | fast_hot |
+| Trim range below mid code (trim_range_down) | at least 35% | 39.9% | 39.9% | slow_cold, 0 C |
+| Trim range above mid code (trim_range_up) | at least 35% | 38.4% | 38.4% | slow_cold, 0 C |
+| Largest trim step (trim_step) | 1.5% | 1.25% | 1.25% | tt, 70 C |
+| Smallest trim step (trim_monotonic) | at least 0.1% | 1.23% | 1.23% | slow_cold, 0 C |
+| Settling within 10% after a 100 us supply ramp (startup) | 2000 us | 1338 us | 1570 us | slow_cold |
+| Settling from a dead state with SU at 0 V (restart, own) | 2000 us | 1287 us | 1509 us | slow_cold |
+| Settling from a dead state with SU at its leakage level (restart_leak, own) | 2000 us | 1283 us | 1511 us | slow_cold |
+| Supply current without the outputs (supply) | 1000 nA | 484 nA | 483 nA | tt |
+| Output change, 0.4 to 1.98 V (compliance) | 1% | 0.15% | 0.15% | slow_cold |
+| Whole macro, trim code on the pins, typical corner (function_typical) | 5% | 0.04% | 0.04% | tt |
+| Whole macro at every corner, trimmed at 27 C and 1.8 V (function) | 5% | 0.40% | 0.48% | slow_cold |
+| Whole macro with the code loaded 200 us after the ramp (late_code, own) | 5% | 0.40% | 0.48% | slow_cold |
+| Model against transistors (model) | 2% | not built | not built | |
+| After trim, 40 mismatch samples (accuracy_mismatch, stretch) | 5% | 1.80% | 1.82% | tt, sample 16 |
+| Untrimmed sigma/mean, 40 mismatch samples (untrimmed_spread, stretch) | 5% | 1.89% | 2.12% | tt |
+| Largest trim step, 40 mismatch samples (trim_step_mismatch, own, stretch) | 1.5% | 1.45% | 1.46% | tt, sample 10 |
+| Smallest trim step, 40 mismatch samples (trim_monotonic_mismatch, own, stretch) | at least 0.1% | 0.99% | 1.06% | tt, sample 11 |
+| Settling within 1% after the ramp (startup_settled, own, stretch) | 1000 us | 2398 us, missed | 2700 us, missed | slow_cold |
+
+The drawn cells have configurations of their own (signoff/smidge_core.toml and signoff/smidge_startup.toml, kind analog), which .ci/run also runs. Both end SIGNOFF PASS on that run, with zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row each on Magic's extracted netlist.
+
+| Cell | Size | Row | Extracted |
 |---|---|---|---|
-| Output after trim, either output, 0 to 70 C and 1.62 to 1.98 V (accuracy) | 5% | 0.51% | fast_hot |
-| Box temperature coefficient, 0 to 70 C, mid code (tc) | 200 ppm/C | 97 ppm/C | fast_hot |
-| Line sensitivity, 1.62 to 1.98 V, mid code (line) | 4 %/V | 0.96 %/V | fast_hot |
-| Trim range below mid code (trim_range_down) | at least 35% | 39.9% | slow_cold, 0 C |
-| Trim range above mid code (trim_range_up) | at least 35% | 38.4% | slow_cold, 0 C |
-| Largest trim step (trim_step) | 1.5% | 1.25% | tt, 70 C |
-| Smallest trim step (trim_monotonic) | at least 0.1% | 1.23% | slow_cold, 0 C |
-| Settling after a 100 us supply ramp (startup) | 2000 us | 1347 us | slow_cold |
-| Settling from a dead state at a steady supply (restart, own row) | 2000 us | 1134 us | slow_cold |
-| Supply current without the outputs (supply) | 1000 nA | 483 nA | tt |
-| Output change, 0.4 to 1.98 V (compliance) | 1% | 0.15% | slow_cold |
-| Whole macro, trim code on the pins, typical corner (function_typical) | 5% | 0.09% | tt |
-| Whole macro at every corner, trimmed at 27 C and 1.8 V (function) | 5% | 3.35% | slow_cold |
-| Model against transistors (model) | 2% | not built | |
-| After trim, 40 mismatch samples (accuracy_mismatch, stretch) | 5% | 1.86% | tt, sample 25 |
-| Untrimmed sigma/mean, 40 mismatch samples (untrimmed_spread, stretch) | 5% | 1.74% | tt |
+| smidge_core | 263.8 × 327.7 um | Core branch current, core alone (branch_current, 40 to 75 nA) | 52.3 to 56.6 nA |
+| smidge_startup | 89.5 × 17.3 um | Sense node SN with the loop running (sense_low, at most 100 mV) | 0.97 mV at most |
 
-The untrimmed output at mid code is 107.8 nA at tt. The rows that the specification marks extracted still run on the schematic, because the core and start-up are not drawn yet. The 3.35% of the function row at slow_cold is the start-up tail, which is still settling at the end of the 3 ms transient (doc/failures.md).
+The untrimmed output at mid code is 107.7 nA at tt, extracted (`make extract`). doc/crossings.md holds the start-up, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds. The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms (doc/failures.md).
 
 ## Use
 
@@ -46,7 +58,10 @@ The untrimmed output at mid code is 107.8 nA at tt. The rows that the specificat
 make sim CORNER=ss TEMP=0 VDD=1.62   # output current, line and temperature sweeps
 make trim CORNER=ff SEED=7           # production trim: code and residual error
 make tables                          # gm/ID and current-density tables under build/tables
-make test                            # DAC netlist check, pytest, signoff run, open items
+make layout && make extract          # GDS of the core and start-up, Magic's netlists, dc, temp and startup at CORNER
+make png                             # the layout pictures in doc/
+make crossings                       # start-up, DAC, compliance, line and temp benches at the 16 crossings
+make test                            # DAC netlist check, pytest, layout, every signoff configuration, open items
 ```
 
 `make sim` takes CORNER (tt, ss, ff, sf, fs), TEMP and VDD. `make trim` measures both outputs at mid code at 27 C and 1.8 V, estimates the code from the ideal DAC law, searches towards 100 nA, and checks both outputs at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V at the kept code, all in one ngspice process so that one mismatch draw (SEED) holds throughout. The test command that CI runs is `make test`, through .ci/run.
@@ -66,6 +81,8 @@ make test                            # DAC netlist check, pytest, signoff run, o
 | ngspice 45 with libngspice | every simulation; the trim and whole-macro benches drive the shared library |
 | SKY130 (sky130A) under $PDK_ROOT | device models, combined continuous set |
 | Python 3.11 with numpy and pytest | sizing tables, measurements, trim procedure and their tests |
-| signoff | the project's sign-off. It runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending |
+| gdstk, and KLayout's Python module | the layout script, and the layout pictures |
+| Magic, netgen and KLayout | extraction, LVS and DRC, run by signoff |
+| signoff | the project's sign-off. It runs every bench at the typical, slow and fast corners and holds each figure to the specification, and for the drawn cells it also runs DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending |
 
-Each device copy that is compared with another is a separate instance. The core's pMOS branches, which are never compared unit by unit, use the kit device's m together with mult, so that each branch keeps the unit's model bin and draws the mismatch of its 40-unit sum.
+Each device copy that is compared with another is a separate instance. The core's pMOS branches and the DAC's bits, which are never compared unit by unit, use the kit device's m together with mult, so that each keeps the unit's model bin and draws the mismatch of its sum. Magic's netlist of the drawn core holds all 1,324 devices apart, which made a transient twelve times slower, so the sign-off simulates it with identical parallel devices merged the same way (layout/reduce.py, `make extracted`), and signoff holds that netlist to the schematic and to Magic's capacitance.

@@ -71,8 +71,30 @@ Every saturated device keeps at least 50 mV above the model's saturation voltage
 | fs | 1.62 | 109.04 | 108.41 | 0.216 / 0.171 | 108.2 |
 | fs | 1.98 | 109.12 | 108.48 | 0.216 / 0.171 | 109.9 |
 
-The fs crossings give the largest coefficient (110 ppm/C), over the 100 ppm/C design target but under the 200 ppm/C limit. The ff crossings give the largest line sensitivity (1.0 %/V). The start-up, DAC and compliance benches have not been run at the crossings yet.
+The fs crossings give the largest coefficient (110 ppm/C), over the 100 ppm/C design target but under the 200 ppm/C limit. The ff crossings give the largest line sensitivity (1.0 %/V). `make crossings` runs the startup, restart, restart_leak, dac, compliance, line and temp benches at the same 16 crossings (doc/crossings.md, schematic). Every binding row holds there, and the 1% settling stretch row is missed at every crossing (2.14 to 2.42 ms).
 
 ## Headroom
 
 The regions bench also prints the main node voltages at its operating point (`signoff sim signoff/smidge_bias.toml regions --corner CORNER --samples 0 --schematic`). At slow_cold PG sits at 0.60 V and PC at 0.49 V. Mnb's stack (Mny's 72 mV, Mnb, MCb) fits under PG with 0.27 V across Mnb. SU, the highest nMOS gate, stays at 1.09 V, which leaves the branch-3 cascode 0.33 V above its saturation voltage. At fast_hot PG rises to 1.12 V and SU falls to 1.07 V.
+
+## Layout
+
+The core and the start-up are drawn by layout/core.py, one gdstk function a cell, and `make png` draws doc/smidge_core.png and doc/smidge_startup.png. The core is 263.8 × 327.7 um and the start-up 89.5 × 17.3 um.
+
+- The pMOS array holds 102 rows of ten W=0.8 L=20 fingers, with a shorted dummy at each row end and a dummy row at the top and bottom, in one n-well. Each branch runs in two mirrored halves (VDD, s1, s2, s3, p and back), and the inner node of every series section is strapped across all of its units through a met2 channel track, because netgen merges parallel devices but not series stacks.
+- Mna and Mnb share one row in common centroid (D B B A B B B B A B B D), and MCa and MCb sit above them in the same form (D B B A B B D). Every W=4 unit is a single-finger island in one orientation.
+- Mny is eight gates on one diffusion. Mnx is one diffusion from X to VSS and back, so that the two regions of each inner node join by a short strap. Mn2 and Mn5 are 16 fingers of W=8 L=4, and Mn4 is two rows of eight.
+- Every nMOS row has its VSS tap strap and every pMOS row a VDD tap. The ports are labelled on met2, and SN in the start-up as well, because the benches probe it.
+
+Magic extracts 1,324 devices from the core, 230 of them shorted dummies, and LVS matches 92 after netgen's merge. The whole-macro benches simulate that netlist with identical parallel devices merged (make extracted), 93 instances.
+
+What moved from the schematic to the extracted core and start-up, from the two whole signoff runs of the README:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Untrimmed output, mid code (nA) | 107.78 to 107.66 | 103.99 to 103.79 | 112.67 to 112.63 |
+| Box TC (ppm/C) | 86.6 to 86.0 | 75.5 to 74.6 | 96.9 to 96.7 |
+| Startup, 10% (us) | 1261 to 1345 | 1338 to 1570 | 1227 to 1308 |
+| Accuracy after trim (%) | 0.34 to 0.41 | 0.39 to 0.57 | 0.51 to 0.54 |
+
+The DC figures move by 0.2% at most, because the drawn devices are the schematic's and the wiring adds only capacitance. The start-up slows by 7% at tt and 17% at slow_cold. Its tail is set by the capacitance on PG against the loop's small restoring conductance, and the drawn core adds 6.7 pF of wiring on PG, 17 pF in all, and the junctions of its shared diffusions. We have not separated the share of each. The untrimmed outputs above are `signoff sim signoff/smidge_bias.toml dc --corner CORNER --samples 0` with and without `--schematic`.

@@ -78,7 +78,8 @@ After the 100 us ramp the outputs take 2.1 to 2.25 ms to come within 1% of their
 The dac bench over 40 fixed-seed mismatch samples at tt gave a largest step of 1.5053% in sample 21, against the 1.5% of the trim_step row (stretch row trim_step_mismatch). The other 39 samples stay between 1.261% and 1.49%, and the smallest step of all 40 is 0.999%.
 
 - Cause: the step at the 31 to 32 carry compares 32 units with 31, so its spread is about 8 times the unit's. With the plan's unit sigma of 1% that leaves about one part in 160 over 1.5%, and one miss in 40 samples is within what that predicts. The units are now 0.8 um wide instead of 1 um, which raises the unit sigma a little.
-- Fix: none yet. A unit of twice the area would cut the spread by 1.4 and the share of parts over the limit by far more, but it doubles the DAC and the core mirror, whose units are the same device. The row stays a listed miss (`signoff sim signoff/smidge_bias.toml dac --corner tt --samples 40`, schematic).
+- Fix: none. A unit of twice the area would cut the spread by 1.4 and the share of parts over the limit by far more, but it doubles the DAC and the core mirror, whose units are the same device (`signoff sim signoff/smidge_bias.toml dac --corner tt --samples 40`, schematic).
+- Since then the start-up has gained devices, which moves every seed's draws. The same 40 seeds now give at most 1.453% on the schematic and 1.463% with the drawn core (the whole signoff runs of the README), so the row is met, but one part in about 160 is still expected over 1.5%.
 
 ## Start-up dead with SU at its leakage level
 
