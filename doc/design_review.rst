@@ -146,8 +146,8 @@ reason for none), the test or run that covers it, and where it stands in the fir
    * - R17
      - major
      - Magic's netlist of the core holds each of its 1,324 drawn devices apart. The
-       slow_cold startup bench took 61 s on it, against 5 s on the same netlist with
-       identical parallel devices merged and 3 s on the schematic. The DAC's 444 separate
+       slow_cold startup bench takes 49 s on it, against 5 s on the same netlist with
+       identical parallel devices merged (the same 1569.8 us) and 3 s on the schematic. The DAC's 444 separate
        unit sections made make sim take 2 minutes on a clean clone.
      - The DAC's units are one kit device per series section and bit, with m and mult.
        The core is simulated from Magic's netlist with identical parallel devices merged

@@ -86,7 +86,7 @@ The core and the start-up are drawn by layout/core.py, one gdstk function a cell
 - Mny is eight gates on one diffusion. Mnx is one diffusion from X to VSS and back, so that the two regions of each inner node join by a short strap. Mn2 and Mn5 are 16 fingers of W=8 L=4, and Mn4 is two rows of eight.
 - Every nMOS row has its VSS tap strap and every pMOS row a VDD tap. The ports are labelled on met2, and SN in the start-up as well, because the benches probe it.
 
-Magic extracts 1,324 devices from the core, 230 of them shorted dummies, and LVS matches 92 after netgen's merge. The whole-macro benches simulate that netlist with identical parallel devices merged (make extracted), 93 instances.
+Magic extracts 1,324 devices from the core, 230 of them shorted dummies, and LVS matches 92 after netgen's merge. The whole-macro benches simulate that netlist with identical parallel devices merged (make extracted), 93 instances. At slow_cold the merged netlist gives the same untrimmed output (103.79 nA) and start-up settling (1569.8 us) as Magic's own, in 5 s of the startup bench instead of 49 s (`signoff sim ... --corner slow_cold --samples 0` on the configuration and on a scratch copy without its extracted key).
 
 What moved from the schematic to the extracted core and start-up, from the two whole signoff runs of the README:
 
