@@ -85,4 +85,4 @@ make test                            # DAC netlist check, pytest, layout, every 
 | Magic, netgen and KLayout | extraction, LVS and DRC, run by signoff |
 | signoff | the project's sign-off. It runs every bench at the typical, slow and fast corners and holds each figure to the specification, and for the drawn cells it also runs DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending |
 
-Each device copy that is compared with another is a separate instance. The core's pMOS branches and the DAC's bits, which are never compared unit by unit, use the kit device's m together with mult, so that each keeps the unit's model bin and draws the mismatch of its sum. Magic's netlist of the drawn core holds all 1,324 devices apart, which made a transient twelve times slower, so the sign-off simulates it with identical parallel devices merged the same way (layout/reduce.py, `make extracted`), and signoff holds that netlist to the schematic and to Magic's capacitance.
+Each device copy that is compared with another is a separate instance. The core's pMOS branches and the DAC's bits, which are never compared unit by unit, use the kit device's m together with mult, so that each keeps the unit's model bin and draws the mismatch of its sum. Magic's netlist of the drawn core holds all 1,324 devices apart, which made a transient ten times slower, so the sign-off simulates it with identical parallel devices merged the same way (layout/reduce.py, `make extracted`), and signoff holds that netlist to the schematic and to Magic's capacitance.
