@@ -37,6 +37,18 @@ echo "node Vdsy $&node V"
 let node = v(xdut.xcore.x)
 echo "node Vx $&node V"
 
+* START-UP
+* The copy unit meets the diode stack near VDD and runs in triode there, so its current
+* falls below Iref/40. The sense device mirrors the bottom diode at twice its width.
+let node = v(xdut.xstartup.n1)
+echo "node N1 $&node V"
+let node = v(xdut.xstartup.cp3) - v(xdut.xstartup.n1)
+echo "node copy_vsd $&node V"
+let node = @m.xdut.xstartup.xmdc.msky130_fd_pr__nfet_01v8[id] * 1e9
+echo "node copy $&node nA"
+let node = @m.xdut.xstartup.xmlk.msky130_fd_pr__pfet_01v8[id] * 1e9
+echo "node leaker $&node nA"
+
 * SATURATED DEVICES, VDS ABOVE VDSAT
 * Series stacks are judged at their drain-side section, because the other sections sit in
 * triode by construction.

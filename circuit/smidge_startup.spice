@@ -10,7 +10,8 @@ XMCPd N1 PG cp3 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18
 
 * DIODE STACK
 * Three Mn1 units in series lift N1 to 1.5 V or more at 1.4 nA, so the leaker is off while
-* the loop runs. At 1.62 V the stack meets VDD and the copy runs in triode, which is harmless.
+* the loop runs. At 1.8 V and below the stack meets VDD and the copy runs in triode (0.17 nA
+* at slow_cold), which still leaves the sense far above the leaker.
 XMDa N1 N1 N2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58          ; Mn1 unit, weak inversion at 1.4 nA
 XMDb N2 N2 N3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMDc N3 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

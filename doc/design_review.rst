@@ -50,8 +50,8 @@ reason for none), the test or run that covers it, and where it stands in the fir
      - A leaker stronger than the sense device can lock the loop in a state that follows
        the supply.
      - The start-up senses the loop current: a core unit on PG feeds a diode stack whose top
-       node gates the leaker, and the sense device mirrors its bottom diode (sense against
-       leaker at least 33, at fast_hot). Startup and chip benches fail when SN ends above
+       node gates the leaker, and the sense device mirrors its bottom diode (a 1.41 nA copy
+       against a 70 pA leaker at fast_hot, regions bench). Startup and chip benches fail when SN ends above
        0.1 V, injection exceeds 0.2% of Iref or the end value is over 5% from the operating
        point.
      - startup and chip rows; crossing sf, 1.98 V, 0 C

@@ -37,9 +37,18 @@ What remains in the whole macro is curvature. `make sim` at tt gives 108.38 nA a
 
 ## Start-up
 
-The start-up senses the loop current, not a loop voltage. One core unit on PG copies Iref/40 (1.2 to 1.4 nA) into a stack of three Mn1-unit diodes, whose top node N1 is the gate of a small leaker pMOS (W=1 L=1) on the sense node SN. The sense nMOS mirrors the bottom diode at twice its width and pulls SN down. SN drives the two injection devices that pull PG and PC low.
+The start-up senses the loop current, not a loop voltage. One core unit on PG copies up to Iref/40 into a stack of three Mn1-unit diodes, whose top node N1 is the gate of a small leaker pMOS (W=1 L=1) on the sense node SN. The sense nMOS mirrors the bottom diode at twice its width and pulls SN down. SN drives the two injection devices that pull PG and PC low.
 
-- While the loop runs, N1 sits at 1.5 V or more, the leaker is off and SN stays under 1 mV (sense against leaker at least 33, at fast_hot).
+- While the loop runs, N1 sits at 1.5 V or more, the leaker is off and SN stays under 1 mV.
+- The stack reaches VDD at 1.8 V and below, so the copy unit runs in triode there and carries less than Iref/40. The sense device, which mirrors the bottom diode at twice its width, still sinks far more than the leaker delivers.
+
+| Corner | N1 | Copy unit Vsd | Copy current | Leaker current |
+|---|---|---|---|---|
+| tt | 1.72 V | 36 mV | 1.21 nA | 4.5e-17 A |
+| slow_cold | 1.61 V | 1.7 mV | 0.17 nA | 8e-20 A |
+| fast_hot | 1.53 V | 389 mV | 1.41 nA | 70 pA |
+
+These are from `signoff sim signoff/smidge_bias.toml regions --corner CORNER --samples 0 --schematic`, which prints them as node lines. The smallest margin is at fast_hot, where the sense can sink about 2.8 nA against 70 pA.
 - In a dead loop the copy carries only leakage, N1 falls, the leaker turns on and SN rises to VDD, which fires the injection.
 
 We sense the current because a dead loop does not hold SU at 0 V. Its diode chain carries only the branch's leakage, so SU rests near 0.58 V, and the first start-up, whose leaker and sense were both gated by SU, never fired from there (doc/failures.md). SU stays in the start-up's port list, unused, so the top level is unchanged. The own row restart_leak starts the macro from that state.

@@ -87,7 +87,7 @@ The DC operating point of the macro with Magic's netlist of the core, at slow_co
 
 - Cause: the leaker and the sense device both had their gates on SU, and the start-up took a dead loop to mean SU at 0 V. The diode chain under SU carries only the branch's leakage, so a dead loop holds SU near 0.58 V. The leaker is then below its threshold at 1.62 V and the sense device keeps SN low, so the injection never turns on.
 - What was tried: a copy of the loop current into two diodes gating the leaker, with the sense device mirroring the lower diode. The leaker turned on at fast_hot while the loop ran (sense against leaker 1.5). Three diodes with the old leaker (two W=0.8 L=20 in series) kept enough margin, but the leaker's 32 um2 gate held N1 high for over 3 ms after the bench's initial spike, and restart_leak stayed dead at slow_cold. Shorter diodes released N1 faster but lost the margin at ff, 1.98 V, 70 C.
-- Fix: the start-up senses the loop current. One core unit on PG feeds three Mn1-unit diodes, and their top node N1 is the gate of a W=1 L=1 leaker. A running loop lifts N1 to 1.5 V or more, so the leaker is off (sense against leaker at least 33, at fast_hot). A dead loop leaves N1 low, so SN rises and the injection fires. SU is no longer used inside the start-up. Dead-state starts from SU at 0, 0.3, 0.6 and 0.9 V and from the DC dead solution settle in 1230 to 1358 us at the three corners and at sf and fs with 1.62 and 1.98 V (scratch copies of the restart_leak deck, drawn core). The own row restart_leak keeps the case.
+- Fix: the start-up senses the loop current. One core unit on PG feeds three Mn1-unit diodes, and their top node N1 is the gate of a W=1 L=1 leaker. A running loop lifts N1 to 1.5 V or more, so the leaker is off (the sense device can sink 33 times the leaker current at fast_hot, from a sweep of PG on the start-up alone, and the regions bench gives a 1.41 nA copy against a 70 pA leaker there). A dead loop leaves N1 low, so SN rises and the injection fires. SU is no longer used inside the start-up. Dead-state starts from SU at 0, 0.3, 0.6 and 0.9 V and from the DC dead solution settle in 1230 to 1358 us at the three corners and at sf and fs with 1.62 and 1.98 V (scratch copies of the restart_leak deck, drawn core). The own row restart_leak keeps the case.
 - Still to note: after a running loop stops, a charged N1 takes up to 1.7 ms at slow_cold (140 us at tt) to let go before the start-up fires again. That state is slow, not stable, and no bench measures it.
 
 ## Gmin stepping at every DC point
