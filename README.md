@@ -50,7 +50,7 @@ The drawn cells have configurations of their own (signoff/smidge_core.toml and s
 | smidge_core | 263.8 × 327.7 um | Core branch current, core alone (branch_current, 40 to 75 nA) | 52.3 to 56.6 nA |
 | smidge_startup | 89.5 × 17.3 um | Sense node SN with the loop running (sense_low, at most 100 mV) | 0.97 mV at most |
 
-The untrimmed output at mid code is 107.7 nA at tt, extracted (`make extract`). The function and late_code rows read both outputs at the end of a 3 ms transient, where the start-up tail is still 0.3 to 0.5% above the operating point (slow_cold the most), so part of their figure is that tail. doc/crossings.md holds the start-up, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds. The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms (doc/failures.md).
+The untrimmed output at mid code is 107.7 nA at tt, extracted (`make extract`). The function and late_code rows read both outputs at the end of a 3 ms transient, where the start-up tail is still 0.3 to 0.6% above the operating point (0.56% at slow_cold, from the chip log of that run), so part of their figure is that tail. doc/crossings.md holds the start-up, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds. The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms (doc/failures.md).
 
 ## Use
 
