@@ -1,33 +1,45 @@
-PYTHON ?= python3
 CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 SEED ?=
 
+# OWN PYTHON ENVIRONMENT
+# Every Python step, signoff's post scripts too, runs in .venv, made from requirements.txt
+# on first use, so a fresh clone needs nothing but make.
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 SEED_FLAG = $(if $(SEED),--seed $(SEED),)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN = smidge_core smidge_startup
 REDUCED = build/reduced/smidge_core.spice
+OSDI = build/model/smidge_bias.osdi
 
-.PHONY: sim trim tables netlists layout png extracted extract pytest signoff test crossings clean
+.PHONY: sim trim tables netlists layout png extracted extract model yield datasheet pytest signoff test crossings clean
 
-sim:
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $(PYTHON)
+
+sim: $(PYTHON)
 	$(PYTHON) -m smidge.sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
 
-trim:
+trim: $(PYTHON)
 	$(PYTHON) -m smidge.trim --corner $(CORNER) $(SEED_FLAG)
 
-tables:
+tables: $(PYTHON)
 	$(PYTHON) -m smidge.gmid --out build/tables
 
 # the DAC netlist is written by its script; the check fails when the two differ
-netlists:
+netlists: $(PYTHON)
 	mkdir -p build
 	$(PYTHON) circuit/dac_netlist.py --out build/smidge_dac.spice
 	cmp build/smidge_dac.spice circuit/smidge_dac.spice
 
 # LAYOUT AND EXTRACTION
-layout:
+layout: $(PYTHON)
 	$(PYTHON) layout/core.py
 
 png: layout
@@ -39,17 +51,32 @@ extracted: layout
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	$(PYTHON) layout/reduce.py build/extracted/smidge_core.spice $(REDUCED)
 
-extract: extracted
+extract: extracted $(OSDI)
 	for bench in dc temp startup; do \
 	  signoff sim signoff/smidge_bias.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 
+# MODEL, YIELD AND DATASHEET
+$(OSDI): model/smidge_bias.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: $(OSDI) extracted
+	signoff sim signoff/smidge_bias.toml model --corner $(CORNER) --samples 0
+
+# outside CI: the model over the mismatch population, into doc/yield.md
+yield: $(OSDI) $(PYTHON)
+	$(PYTHON) -m smidge.yields --jobs $(or $(JOBS),8)
+
+datasheet: $(OSDI) $(PYTHON)
+	$(PYTHON) -m smidge.datasheet
+
 # TESTS AND SIGN-OFF
-pytest:
+pytest: $(PYTHON) $(OSDI)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and any that fails fails the target
-signoff: extracted
+signoff: extracted $(OSDI)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: netlists pytest signoff
@@ -57,7 +84,7 @@ test: netlists pytest signoff
 	@cat signoff/pending
 
 # outside CI: every crossing of the specification's ranges, into doc/crossings.md
-crossings:
+crossings: $(PYTHON)
 	$(PYTHON) -m smidge.crossings
 
 clean:
