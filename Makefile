@@ -65,10 +65,11 @@ model: $(OSDI) extracted
 	signoff sim signoff/smidge_bias.toml model --corner $(CORNER) --samples 0
 
 # outside CI: the model over the mismatch population, into doc/yield.md
-yield: $(OSDI) $(PYTHON)
-	$(PYTHON) -m smidge.yields --jobs $(or $(JOBS),8)
+JOBS ?= 4
+yield: $(OSDI) extracted
+	$(PYTHON) -m smidge.yields --jobs $(JOBS)
 
-datasheet: $(OSDI) $(PYTHON)
+datasheet: $(OSDI) extracted
 	$(PYTHON) -m smidge.datasheet
 
 # TESTS AND SIGN-OFF

@@ -50,6 +50,7 @@ end
 dc VO1 0.4 1.98 0.02
 let iout1 = -i(VO1) - i(VO2)
 let iout2 = i(VO2)
+wrdata compliance.dat iout1 iout2
 if vecmin(iout1) < 10e-9 or vecmin(iout2) < 10e-9
   echo "error: an output falls below 10 nA during the sweep, the core is off"
   let stop = core_off_during_sweep

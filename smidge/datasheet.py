@@ -1,0 +1,871 @@
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import textwrap
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+from time import monotonic
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from smidge.measure import MID_CODE, read_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/smidge_bias.toml"
+CORNERS = ("tt", "slow_cold", "fast_hot")
+BENCHES = ("temp", "line", "dac", "compliance", "startup")
+SIM_FOLDER = Path("build/datasheet/sim")
+SIM_RECORD = Path("build/datasheet/sim.json")
+RUN_FOLDER = Path("build/signoff/smidge_bias")
+DOC = Path("doc")
+SHEET = DOC / "datasheet.md"
+YIELD_TABLE = DOC / "yield.csv"
+YIELD_PICTURE = DOC / "yield.png"
+LAYOUT_PICTURES = (("smidge_core", "smidge_core.png"), ("smidge_startup", "smidge_startup.png"))
+JOBS = 3  # the machine's cores are shared
+TIMEOUT = 3600  # s
+SPEC_LIMIT = 5  # %, error after trim
+RAMP_END = 100e-6  # s, supply ramp of the startup bench
+COLOURS = {"tt": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
+MARKERS = {"tt": "o", "slow_cold": "s", "fast_hot": "^"}  # tt and slow_cold overlap in some sweeps
+DPI = 100
+SOURCE_TAG = re.compile(r"\s*\((extracted|schematic|model)\)\s*$")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+YIELD_HEADER = ["corner", "error_low_pct", "error_high_pct", "parts"]
+VERDICTS = ("PASS", "OPEN", "FAIL")
+
+
+# CONFIGURATION
+
+def load_config(path):
+    """A signoff configuration with its included files: corners, rows, benches and drawn cells."""
+    path = Path(path)
+    try:
+        config = tomllib.loads((ROOT / path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{path}: {error}") from None
+    merged = {"corner": [], "spec": [], "bench": [], "cell": [], "cells": []}
+    included = config.get("include", [])
+    for other in [included] if isinstance(included, str) else included:
+        for key, entries in load_config(other).items():
+            merged[key] += entries
+    for key in ("corner", "spec", "bench", "cell"):
+        merged[key] += config.get(key, [])
+    merged["cells"] += config.get("library", {}).get("cells", [])
+    return merged
+
+
+def corner_text(config, name, vdd=None, temp=None):
+    """A corner with the supply and temperature that a run used, its own where not given.
+
+    "swept" leaves the quantity out.
+    """
+    for corner in config["corner"]:
+        if corner["name"] == name:
+            vdd = corner["vdd"] if vdd is None else vdd
+            temp = corner["temp"] if temp is None else temp
+            held = ([] if vdd == "swept" else [f"{vdd:g} V"]) + ([] if temp == "swept" else [f"{temp:g} C"])
+            return f"{name} ({', '.join([corner['process'], *held])})"
+    raise ValueError(f"{CONFIG} has no corner {name}")
+
+
+def source_of(about):
+    """The row's description without its source tag, and the tag (extracted, schematic, model or None)."""
+    found = SOURCE_TAG.search(about)
+    if not found:
+        return about.strip(), None
+    return about[:found.start()].strip(), found.group(1)
+
+
+def quantity(value, unit):
+    text = f"{value:g}" if isinstance(value, (int, float)) else value
+    return f"{text}{unit}" if unit.startswith("%") else f"{text} {unit}".strip()
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    statistic = f"{row['statistic']} " if row.get("statistic") else ""
+    if "min" in row and "max" in row:
+        return f"{statistic}{row['min']:g} to {quantity(row['max'], unit)}"
+    if "max" in row:
+        return f"{statistic}at most {quantity(row['max'], unit)}"
+    if "min" in row:
+        return f"{statistic}at least {quantity(row['min'], unit)}"
+    raise ValueError(f"row {row.get('name')} has neither min nor max")
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+# SIGNOFF OUTPUT
+
+@dataclass
+class Value:
+    row: str
+    where: str
+    value: float
+    unit: str
+    netlist: str
+
+
+def read_values(path):
+    """signoff's spec/values.csv: one figure of a row at one place of the run, a line each."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    with open(path, newline="") as file:
+        lines = list(csv.reader(file))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise ValueError(f"{path}: header {lines[0] if lines else 'missing'}, {','.join(VALUES_HEADER)} expected")
+    values = []
+    for line_number, fields in enumerate(lines[1:], start=2):
+        if not fields:
+            continue
+        if len(fields) != len(VALUES_HEADER):
+            raise ValueError(f"{path}:{line_number}: {len(fields)} fields, {len(VALUES_HEADER)} expected")
+        row, where, text, unit, netlist = (field.strip() for field in fields)
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{path}:{line_number}: value {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{line_number}: value {text!r} is not finite")
+        if not row or not where:
+            raise ValueError(f"{path}:{line_number}: row or place is empty")
+        values.append(Value(row, where, value, unit, netlist))
+    if not values:
+        raise ValueError(f"{path}: no values")
+    return values
+
+
+def read_report(path):
+    """report.json of a whole signoff run, with its spec check."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not JSON ({error})") from None
+    if not isinstance(report, dict):
+        raise ValueError(f"{path}: not a report")
+    verdict = report.get("verdict")
+    if verdict == "PARTIAL" or report.get("not_run"):
+        raise ValueError(f"{path}: a partial run (not run: {', '.join(report.get('not_run') or [])}), a whole run is needed")
+    if verdict not in VERDICTS:
+        raise ValueError(f"{path}: verdict {verdict!r}, one of {', '.join(VERDICTS)} expected")
+    spec = report.get("checks", {}).get("spec")
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise ValueError(f"{path}: no spec check with items")
+    for item in spec["items"]:
+        if not isinstance(item, dict) or not isinstance(item.get("name"), str) or not isinstance(item.get("status"), str):
+            raise ValueError(f"{path}: spec item {item!r} has no name or status")
+    if not isinstance(report.get("figures"), dict):
+        raise ValueError(f"{path}: no figures")
+    return report
+
+
+def read_bench_figures(path):
+    """NAME = VALUE lines that a command bench printed."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    figures = {}
+    for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        found = FIGURE_LINE.match(line)
+        if not found:
+            raise ValueError(f"{path}:{line_number}: not a figure line: {line.strip()!r}")
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            raise ValueError(f"{path}:{line_number}: {found.group(2)!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{line_number}: {found.group(2)!r} is not finite")
+        figures[found.group(1)] = value
+    return figures
+
+
+def pending_keys(path):
+    path = ROOT / path
+    if not path.is_file():
+        return set()
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")}
+
+
+# TRIM YIELD
+
+def read_yield(path):
+    """The yield sweep's histogram: per corner, bin edges in % and parts in each bin."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    with open(path, newline="") as file:
+        lines = list(csv.reader(file))
+    if not lines or lines[0] != YIELD_HEADER:
+        raise ValueError(f"{path}: header {lines[0] if lines else 'missing'}, {','.join(YIELD_HEADER)} expected")
+    bins = {}
+    for line_number, fields in enumerate(lines[1:], start=2):
+        if not fields:
+            continue
+        if len(fields) != len(YIELD_HEADER):
+            raise ValueError(f"{path}:{line_number}: {len(fields)} fields, {len(YIELD_HEADER)} expected")
+        corner = fields[0].strip()
+        try:
+            low, high = float(fields[1]), float(fields[2])
+            parts = int(fields[3])
+        except ValueError:
+            raise ValueError(f"{path}:{line_number}: not a number in {','.join(fields)!r}") from None
+        if not corner:
+            raise ValueError(f"{path}:{line_number}: no corner")
+        if not (math.isfinite(low) and math.isfinite(high)) or low >= high:
+            raise ValueError(f"{path}:{line_number}: bin {low:g} to {high:g} is empty or reversed")
+        if parts < 0:
+            raise ValueError(f"{path}:{line_number}: {parts} parts")
+        bins.setdefault(corner, []).append((low, high, parts))
+
+    histograms = {}
+    for corner, rows in bins.items():
+        edges = [rows[0][0]]
+        for low, high, _ in rows:
+            if not math.isclose(low, edges[-1], abs_tol=1e-9):
+                raise ValueError(f"{path}: {corner} bins are not contiguous at {edges[-1]:g} and {low:g} %")
+            edges.append(high)
+        parts = np.array([row[2] for row in rows])
+        if parts.sum() == 0:
+            raise ValueError(f"{path}: {corner} has no parts")
+        histograms[corner] = (np.array(edges), parts)
+    if not histograms:
+        raise ValueError(f"{path}: no bins")
+    return histograms
+
+
+# START-UP
+
+@dataclass
+class Overshoot:
+    ratio: float  # peak over final
+    peak: float  # A
+    peak_time: float  # s
+    lowest: float  # A, below zero where the output reverses
+    end_ratio: float  # last point over final
+
+
+def overshoot(time, current, final):
+    """Peak of a start-up waveform over its final value (the operating point)."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or len(time) < 2:
+        raise ValueError("time and current differ in shape or hold under two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise ValueError("a value is NaN or infinite")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time is not increasing")
+    if not math.isfinite(final) or final <= 0:
+        raise ValueError(f"final current {final:g} A is not positive")
+    peak = int(np.argmax(current))
+    return Overshoot(current[peak] / final, current[peak], time[peak], current.min(), current[-1] / final)
+
+
+# SIMULATION
+
+def sim_command(benches):
+    return ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(CORNERS), "--samples", "0",
+            "--out", str(SIM_FOLDER), "-j", str(JOBS)]
+
+
+def simulate(benches):
+    """Runs the benches into the datasheet's own folder and records the command."""
+    command = sim_command(benches)
+    print(f"datasheet: {' '.join(command)}", flush=True)
+    (ROOT / SIM_RECORD).unlink(missing_ok=True)
+    (ROOT / SIM_RECORD).parent.mkdir(parents=True, exist_ok=True)
+
+    # signoff's post scripts run python3 -m smidge.measure, which needs this environment's numpy
+    environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ.get('PATH', '')}")
+    started = monotonic()
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment, timeout=TIMEOUT)
+    seconds = monotonic() - started
+    log = ROOT / SIM_FOLDER.parent / "sim.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ValueError(f"signoff sim exited with {done.returncode}, see {log.relative_to(ROOT)}")
+    (ROOT / SIM_RECORD).write_text(json.dumps({"command": command, "seconds": round(seconds, 1)}) + "\n")
+    return seconds
+
+
+def recorded_run(benches):
+    """The command of the last simulation, which must be the one this script would run."""
+    path = ROOT / SIM_RECORD
+    if not path.is_file():
+        raise ValueError(f"{SIM_RECORD}: no recorded simulation, run without --reuse-sim first")
+    record = json.loads(path.read_text())
+    if record.get("command") != sim_command(benches):
+        raise ValueError(f"{SIM_RECORD}: made by {' '.join(record.get('command', []))!r}, not this script's command")
+    return record["seconds"]
+
+
+def runs(bench, corner):
+    """Run folders of a bench at a corner, with the place that signoff appended to the name."""
+    folder = ROOT / SIM_FOLDER / "spec" / bench
+    found = sorted(path for path in folder.glob(f"{corner}*")
+                   if path.is_dir() and (path.name == corner or path.name.startswith(corner + "_")))
+    if not found:
+        raise ValueError(f"{folder.relative_to(ROOT)}: no run at {corner}")
+    return [(path.name[len(corner) + 1:].replace("_", " ", 1), path) for path in found]
+
+
+def one_run(bench, corner):
+    found = runs(bench, corner)
+    if len(found) != 1:
+        raise ValueError(f"{bench} has {len(found)} runs at {corner}, one expected")
+    return found[0][1]
+
+
+def sim_values():
+    """Figures of the datasheet's own run, by row and place."""
+    values = {}
+    for value in read_values(ROOT / SIM_FOLDER / "spec" / "values.csv"):
+        values.setdefault(value.row, []).append(value)
+    return values
+
+
+def span(numbers, unit):
+    low, high = number(min(numbers)), number(max(numbers))
+    return quantity(low, unit) if low == high else f"{low} to {quantity(high, unit)}"
+
+
+def value_range(values, row):
+    if row not in values:
+        raise ValueError(f"the datasheet's run has no figure of row {row}")
+    return span([value.value for value in values[row]], values[row][0].unit)
+
+
+# PLOTS
+
+def footer(figure, command):
+    figure.text(0.01, 0.005, "\n".join(textwrap.wrap(command, 130)), fontsize=6, color="0.35",
+                va="bottom", ha="left", family="monospace")
+
+
+def save(figure, name, dpi=DPI):
+    path = ROOT / DOC / name
+    figure.savefig(path, dpi=dpi)
+    plt.close(figure)
+    size = path.stat().st_size
+    if size > 100_000:
+        raise ValueError(f"{DOC / name} is {size // 1000} kB, over 100 kB")
+    return name
+
+
+def plot_sweeps(config, bench, file, xlabel, title, name, command, held=None, reference=None):
+    """Both outputs of a sweep at each corner, in nA, or in % from their value at the reference point.
+
+    held gives the supply or temperature of the sweep, where not the corner's own, for the labels.
+    """
+    figure, axes = plt.subplots(figsize=(7, 4.4))
+    for corner in CORNERS:
+        x, (i1, i2) = read_wrdata(ROOT / one_run(bench, corner) / file, 2)
+        label = corner_text(config, corner, **(held or {}))
+        if reference is None:
+            y1, y2 = i1 * 1e9, i2 * 1e9
+        else:
+            at = np.interp(reference, x, i1)
+            y1, y2 = (i1 / at - 1) * 100, (i2 / at - 1) * 100
+            label += f", {number(at * 1e9)} nA"
+        axes.plot(x, y1, color=COLOURS[corner], marker=MARKERS[corner], markevery=3, markersize=4,
+                  markerfacecolor="none", label=label)
+        axes.plot(x, y2, color=COLOURS[corner], linestyle="--")
+    axes.set_xlabel(xlabel)
+    if reference is None:
+        axes.set_ylabel("Output current (nA)")
+    else:
+        axes.set_ylabel(f"Change from the value at {reference:g} V (%)")
+    axes.set_title(title + " (IOUT1 solid, IOUT2 dashed)", fontsize=10)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.14), frameon=False)
+    figure.subplots_adjust(bottom=0.27)
+    footer(figure, command)
+    return save(figure, name)
+
+
+def plot_dac(config, name, command):
+    figure, (transfer, steps) = plt.subplots(2, 1, figsize=(7, 6.4), sharex=True)
+    for corner in CORNERS:
+        for place, folder in runs("dac", corner):
+            codes, (i1, i2) = read_wrdata(ROOT / folder / "dac.dat", 2, min_points=64)
+            style = "-" if place.endswith(" 0") else ":"
+            label = corner_text(config, corner, temp=float(place.removeprefix("temp ")))
+            transfer.plot(codes, i1 * 1e9, color=COLOURS[corner], linestyle=style, label=label)
+            for current in (i1, i2):
+                steps.plot(codes[1:], np.diff(current) / current[MID_CODE] * 100, color=COLOURS[corner], linestyle=style,
+                           marker=".", markersize=2, linewidth=0.8)
+    transfer.set_ylabel("IOUT1 (nA)")
+    transfer.set_title("Trim DAC transfer and step size", fontsize=10)
+    transfer.grid(True, alpha=0.3)
+    transfer.legend(fontsize=7, ncol=2)
+    largest = row_entry(config, "trim_step")["max"]
+    steps.axhline(largest, color="0.3", linewidth=0.8, linestyle="--")
+    steps.text(0.5, largest - 0.01, f"largest step allowed (row trim_step), {largest:g}%", fontsize=7, va="top",
+               color="0.3")
+    steps.set_xlabel("Code (step from code - 1)")
+    steps.set_ylabel("Step, % of mid code\n(IOUT1 and IOUT2)")
+    steps.set_ylim(1.15, largest + 0.05)
+    steps.grid(True, alpha=0.3)
+    figure.subplots_adjust(bottom=0.13, hspace=0.08)
+    footer(figure, command)
+    return save(figure, name)
+
+
+def startup_data(corner):
+    folder = ROOT / one_run("startup", corner)
+    time, (i1, i2, _, _) = read_wrdata(folder / "startup.dat", 4)
+    _, operating = read_wrdata(folder / "op.dat", 3, min_points=1)
+    if len(operating[0]) != 1:
+        raise ValueError(f"{folder / 'op.dat'}: {len(operating[0])} rows, one operating point expected")
+    return time, (i1, i2), (float(operating[0][0]), float(operating[1][0]))
+
+
+def plot_startup(config, name, command):
+    figure, (whole, kick, errors) = plt.subplots(3, 1, figsize=(7, 8.4), height_ratios=(1, 1, 0.8))
+    for corner in CORNERS:
+        time, outputs, finals = startup_data(corner)
+        shown = time > 0
+        colour = COLOURS[corner]
+        current = outputs[0][shown]
+        positive = np.where(current > 0, current, np.nan)
+        sourcing = current < 0
+        for axes in (whole, kick):
+            axes.plot(time[shown], positive, color=colour, linewidth=1,
+                      label=corner_text(config, corner) if axes is whole else None)
+            axes.plot(time[shown][sourcing], -current[sourcing], color=colour, linestyle="none", marker="x",
+                      markersize=3)
+            axes.axhline(finals[0], color=colour, linewidth=0.6, linestyle=":")
+        late = time >= RAMP_END
+        for output, final, style in zip(outputs, finals, ("-", "--")):
+            errors.plot(time[late], (output[late] / final - 1) * 100, color=colour, linestyle=style, linewidth=0.9)
+
+    whole.plot([], [], color="0.3", linestyle="none", marker="x", label="magnitude where IOUT1 reverses")
+    whole.plot([], [], color="0.3", linestyle=":", label="operating point at full supply")
+    whole.set_title("Start-up from a 100 us supply ramp: whole transient, the kick, and the approach", fontsize=10)
+    whole.legend(fontsize=7, loc="upper left")
+    kick.set_xlim(30e-6, 3.2e-3)
+    for axes in (whole, kick):
+        axes.axvline(RAMP_END, color="0.5", linewidth=0.6)
+        axes.set_xscale("log")
+        axes.set_yscale("log")
+        axes.set_ylabel("IOUT1 (A)")
+        axes.set_xlabel("Time (s)", fontsize=8)
+        axes.grid(True, alpha=0.3)
+    for band in (10, 1):
+        for sign in (1, -1):
+            errors.axhline(sign * band, color="0.4", linewidth=0.6, linestyle="--" if band == 10 else ":")
+    errors.set_xscale("log")
+    errors.set_xlim(300e-6, 3.2e-3)
+    errors.set_ylim(-15, 15)
+    errors.set_xlabel("Time from the start of the ramp (s); ramp end at 100 us marked")
+    errors.set_ylabel("From operating point (%)\nIOUT1 solid, IOUT2 dashed", fontsize=8)
+    errors.grid(True, which="both", alpha=0.3)
+    figure.subplots_adjust(top=0.95, bottom=0.1, hspace=0.35)
+    footer(figure, command)
+    return save(figure, name, dpi=90)
+
+
+def results_section(config, report, values):
+    """The table of the whole sign-off run, row by row as the configuration lists them."""
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    by_row = {}
+    for value in values:
+        by_row.setdefault(value.row, []).append(value)
+    pending = pending_keys("signoff/pending")
+    netlists = sorted({value.netlist for value in values})
+
+    lines = [
+        "| Row | Description | Limit | Worst | Where | Range over the run | Source | Status |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for row in config["spec"]:
+        name = row["name"]
+        if name not in items:
+            raise ValueError(f"report.json has no spec item for row {name}")
+        about, tag = source_of(row.get("about", ""))
+        unit = row.get("unit", "")
+        worst = report["figures"].get(f"spec.{name}")
+        found = by_row.get(name, [])
+        if worst is None:
+            worst_text, where = "no figure", ""
+        else:
+            worst_text = quantity(number(worst), unit)
+            near = [value for value in found if math.isclose(value.value, worst, rel_tol=1e-6, abs_tol=1e-12)]
+            where = near[0].where if near else (f"{row.get('statistic', 'worst')} of {len(found)} values" if found else "")
+        spread = span([value.value for value in found], unit) if found else ""
+        status = {"pass": "met", "fail": "missed"}.get(items[name]["status"], items[name]["status"])
+        if row.get("stretch"):
+            status += ", stretch"
+        if f"smidge_bias:spec:{name}" in pending:
+            status += ", open item"
+        lines.append(f"| {name} | {about} | {limit_text(row)} | {worst_text} | {where} | {spread} | "
+                     f"{tag or 'as run'} | {status} |")
+    return lines, netlists
+
+
+def drawn_cells(config):
+    drawn = [cell["name"] for cell in config["cell"] if cell.get("layout")]
+    return drawn, [cell for cell in config["cells"] if cell not in drawn]
+
+
+def join(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def output_spread():
+    """Largest difference between IOUT1 and IOUT2 over every sweep of the run, as a share of IOUT1."""
+    spread = 0.0
+    for bench, file in (("temp", "temp.dat"), ("line", "line.dat"), ("compliance", "compliance.dat"), ("dac", "dac.dat")):
+        for corner in CORNERS:
+            for _, folder in runs(bench, corner):
+                _, (i1, i2) = read_wrdata(ROOT / folder / file, 2)
+                spread = max(spread, float(np.max(np.abs(i2 - i1) / np.abs(i1))))
+    return spread
+
+
+def render(config, sim, results, histograms, trip, pictures):
+    command = "`" + sim["command_text"] + "`"
+    drawn, schematic = drawn_cells(config)
+    corners = join([corner_text(config, corner) for corner in CORNERS])
+    values = sim["values"]
+    supplies = {corner["name"]: corner["vdd"] for corner in config["corner"]}
+    above_supply = [corner for corner in CORNERS if supplies[corner] < 1.98]
+    spread = output_spread()
+    lines = [
+        "<!-- Generated by smidge/datasheet.py (make datasheet); edit the script instead. -->",
+        "",
+        "# smidge-bias datasheet",
+        "",
+        "smidge-bias is a trimmed nanoampere current reference hard macro for SKY130 (sky130A) with two cascoded sink"
+        " outputs. Each output is trimmed to 100 nA by a 6-bit code at 27 C and 1.8 V, and the specification holds it"
+        " within ±5% over 1.62 to 1.98 V and 0 to 70 C, with at most 1 uA of supply current besides the outputs. A"
+        " resistor-less beta multiplier after Chouhan and Halonen (\"A 352 nW, 30 ppm/°C all MOS nano ampere current"
+        " reference circuit\", section 2) sets about 55 nA in each core branch. A pMOS DAC of 48 fixed and 63"
+        " switched units copies it, and a wide-swing cascode mirror sinks the DAC current 1 : 1 at both outputs. The"
+        " trim code is static and comes from the host's register or fuses. The macro has no clock.",
+        "",
+        "## Pins",
+        "",
+        "| Pin | Direction | Description |",
+        "|---|---|---|",
+        "| VDD, VSS | supply | 1.62 to 1.98 V |",
+        "| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid"
+        " levels before VDD reaches 1.62 V |",
+        "| IOUT1, IOUT2 | output, sink | 100 nA each after trim |",
+        "",
+    ]
+    if trip:
+        low, high = min(trip.values()), max(trip.values())
+        lines += [
+            "Each trim input drives a long-channel inverter that trips at about a third of VDD. The model bench"
+            f" measured the trip point at {number(low)} to {number(high)} V over the three corners, so a pin"
+            " reads as 0 below that and as 1 above it, and a level near VDD/2 already reads as 1. VIL and VIH with a"
+            " noise margin are not characterised, so the pins must be driven to full CMOS levels (VSS and VDD).",
+            "",
+            "| Corner | Trip point of the trim inputs |",
+            "|---|---|",
+            *(f"| {corner_text(config, corner)} | {number(trip[corner])} V |" for corner in CORNERS),
+            "",
+            f"The trip points come from {command} (model bench, figure vtrip_v).",
+            "",
+        ]
+    else:
+        lines += [
+            "Each trim input drives a long-channel inverter that trips at about a third of VDD. Its trip point is not"
+            " yet measured, because the configuration has no model bench. VIL and VIH are not characterised, so the"
+            " pins must be driven to full CMOS levels (VSS and VDD).",
+            "",
+        ]
+
+    lines += [
+        "## Operating and absolute ranges",
+        "",
+        "The sign-off simulates the macro over the operating ranges below. No absolute maximum rating beyond them has"
+        " been characterised, so the ratings of the kit's 1.8 V devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8) apply"
+        " to every pin.",
+        "",
+        "| Quantity | Min | Max | Note |",
+        "|---|---|---|---|",
+        "| Supply VDD | 1.62 V | 1.98 V | |",
+        "| Temperature | 0 C | 70 C | |",
+        "| Output voltage, IOUT1 and IOUT2 | 0.4 V | 1.98 V | may exceed VDD |",
+        "| Trim input level | VSS | VDD | full CMOS levels |",
+        "",
+        "## Results",
+        "",
+    ]
+    if results is None:
+        lines += [
+            "The results table is not filled. This datasheet was generated with --no-results, without a whole"
+            f" `signoff run {CONFIG}` in {RUN_FOLDER}, so no row of the specification is quoted here.",
+            "",
+        ]
+    else:
+        table, netlists, verdict = results
+        lines += [
+            f"Every figure is from the whole `signoff run {CONFIG}` in {RUN_FOLDER} (report.json and spec/values.csv),"
+            f" whose verdict is SIGNOFF {verdict}. Worst is the figure held to the limit, and the range runs over"
+            " every corner, temperature and sample of the row. The source is the one that the row's description"
+            f" names. In that run {join(drawn)} are simulated from their extracted layout and {join(schematic)} from"
+            f" their schematic, and signoff's values file lists the netlist as {join(netlists)}. A row without a"
+            " source of its own is marked as run.",
+            "",
+            *table,
+            "",
+        ]
+
+    compliance_note = (f" At {join(above_supply)} the output is above VDD at the top of the sweep." if above_supply else "")
+    lines += [
+        "## Curves",
+        "",
+        f"Every curve below is from one run, {command}, at {corners}. In it {join(drawn)} are simulated from their"
+        f" extracted layout and {join(schematic)} from their schematic, without mismatch, at mid code (untrimmed)"
+        " unless the DAC is swept. Each output sinks into a pMOS diode fed from its own 1.8 V source, except in the"
+        " compliance sweep, which forces the output voltage. Solid lines are IOUT1 and dashed lines IOUT2. The two"
+        f" outputs differ by at most {spread * 1e6:.2g} ppm in any sweep, so the dashed lines hide under the solid"
+        " ones. The figures quoted with each plot are signoff's own from the same run.",
+        "",
+        "### Temperature",
+        "",
+        "The temperature sweep runs from 0 to 70 C at 1.8 V at each corner's process. The box temperature coefficient"
+        f" (row tc) is {value_range(values, 'tc')}.",
+        "",
+        f"![Output current against temperature at each corner, 1.8 V, mid code ({sim['command_text']})]({pictures['temp']})",
+        "",
+        "### Supply",
+        "",
+        "The supply sweep runs from 1.62 to 1.98 V at 27 C at each corner's process, drawn as the change from the"
+        f" output at 1.8 V. The line sensitivity (row line) is {value_range(values, 'line')}.",
+        "",
+        f"![Output current against supply at each corner, 27 C, mid code ({sim['command_text']})]({pictures['line']})",
+        "",
+        "### Output voltage",
+        "",
+        "Both outputs are forced together from 0.4 to 1.98 V at each corner's supply and temperature, drawn as the"
+        f" change from the output at 1.0 V.{compliance_note} The change over the sweep (row compliance) is"
+        f" {value_range(values, 'compliance')}.",
+        "",
+        f"![Output current against output voltage at each corner, mid code ({sim['command_text']})]({pictures['compliance']})",
+        "",
+        "### Trim DAC",
+        "",
+        "Every code from 0 to 63 is applied through 1 kOhm at 0 C (solid) and 70 C (dotted) at each corner's process"
+        f" and supply. Code 0 lies {value_range(values, 'trim_range_down')} below mid code (row trim_range_down) and"
+        f" code 63 {value_range(values, 'trim_range_up')} above it (row trim_range_up). The smallest step is"
+        f" {value_range(values, 'trim_monotonic')} (row trim_monotonic) and the largest"
+        f" {value_range(values, 'trim_step')} (row trim_step), both in percent of the mid-code output.",
+        "",
+        f"![DAC transfer and step size at each corner, 0 and 70 C ({sim['command_text']})]({pictures['dac']})",
+        "",
+    ]
+    lines += startup_lines(config, sim, pictures)
+    lines += yield_lines(histograms, pictures)
+    undrawn = f" {join(schematic)} {'is' if len(schematic) == 1 else 'are'} not drawn yet." if schematic else ""
+    lines += [
+        "## Layout",
+        "",
+        f"{join(drawn)} are drawn by layout/core.py.{undrawn} The pictures are made by `make png` from the GDS of"
+        " `make layout`.",
+        "",
+        *(f"![Layout of {cell} (make png)]({file})\n" for cell, file in LAYOUT_PICTURES),
+    ]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def row_entry(config, name):
+    for row in config["spec"]:
+        if row["name"] == name:
+            return row
+    raise ValueError(f"{CONFIG} has no row {name}")
+
+
+def startup_lines(config, sim, pictures):
+    rows = []
+    ratios = []
+    ends = []
+    late_settling = []
+    tight = row_entry(config, "startup_settled")
+    for corner in CORNERS:
+        time, outputs, finals = startup_data(corner)
+        found = [overshoot(time, output, final) for output, final in zip(outputs, finals)]
+        worst = max(found, key=lambda item: item.ratio)
+        ratios.append(worst.ratio)
+        lowest = min(item.lowest for item in found)
+        end = max(found, key=lambda item: abs(item.end_ratio - 1))
+        ends.append(end.end_ratio - 1)
+        settle = [value.value for value in sim["values"].get("startup", []) if value.where == corner]
+        settle_1pct = [value.value for value in sim["values"].get("startup_settled", []) if value.where == corner]
+        if len(settle) != 1 or len(settle_1pct) != 1:
+            raise ValueError(f"the datasheet's run has no single startup and startup_settled figure at {corner}")
+        if settle_1pct[0] > tight["max"]:
+            late_settling.append(corner)
+        reverse = f"{number(-lowest * 1e9)} nA" if lowest < 0 else "none"
+        rows.append(f"| {corner_text(config, corner)} | {number(finals[0] * 1e9)} nA | {number(worst.peak * 1e9)} nA"
+                    f" | {worst.ratio:.1f} | {number(worst.peak_time * 1e6)} us | {reverse}"
+                    f" | {(end.end_ratio - 1) * 100:+.2f}% | {number(settle[0])} us | {number(settle_1pct[0])} us |")
+
+    end_time = f"{time[-1] * 1e3:g} ms"
+    side = "above" if min(ends) > 0 else "below" if max(ends) < 0 else "on either side of"
+    ending = (f"At {end_time}, the end of the transient, the outputs are still {100 * min(map(abs, ends)):.2f} to"
+              f" {100 * max(map(abs, ends)):.2f}% {side} their operating point.")
+    if late_settling:
+        where = "every corner" if len(late_settling) == len(CORNERS) else join(late_settling)
+        ending += f" The 1% settling of the startup_settled row ({limit_text(tight)}, stretch) is missed at {where}."
+    else:
+        ending += f" The 1% settling of the startup_settled row ({limit_text(tight)}, stretch) is met at every corner."
+    return [
+        "### Start-up",
+        "",
+        "The supply ramps from 0 to the corner's VDD in 100 us with the code on the pins (TRIM5 follows VDD). The"
+        " start-up pulls PG and PC low until the loop-current copy trips its sense, and PG carries the gates of about"
+        " 1,400 long pMOS sections, so the outputs overshoot far above their final value near the end of the ramp"
+        " and then settle with the loop's own time constant. The top plot shows the whole transient on log axes, and"
+        " the middle one the same waveform from 30 us. Where an output briefly reverses (current out of the pin),"
+        " its magnitude is drawn as crosses. The bottom plot shows both outputs against their operating point, with"
+        " the ±10% band of the startup row (dashed) and the ±1% band of the startup_settled row (dotted).",
+        "",
+        f"The peak over the final value (the operating point at full supply, from the same deck) is {min(ratios):.0f}"
+        f" to {max(ratios):.0f} over the three corners. {ending}",
+        "",
+        "| Corner | Final, IOUT1 | Peak | Peak over final | Peak at | Largest reverse current"
+        f" | At {end_time}, from final | 10% settling (startup) | 1% settling (startup_settled) |",
+        "|---|---|---|---|---|---|---|---|---|",
+        *rows,
+        "",
+        "The settling times are signoff's figures from the run. Peak, reverse current and the last point are read"
+        " from startup.dat and op.dat of the same run by smidge/datasheet.py.",
+        "",
+        f"![Start-up transient on log axes at each corner ({sim['command_text']})]({pictures['startup']})",
+        "",
+    ]
+
+
+def yield_lines(histograms, pictures):
+    lines = ["## Trim yield", ""]
+    if histograms is None:
+        return lines + [
+            f"The yield sweep has not been run, so {YIELD_TABLE} does not exist and no histogram is drawn."
+            " `make yield` runs it.",
+            "",
+        ]
+    rows = []
+    for corner, (edges, parts) in histograms.items():
+        filled = np.flatnonzero(parts)
+        low, high = edges[filled[0]], edges[filled[-1] + 1]
+        inside = "yes" if low >= -SPEC_LIMIT and high <= SPEC_LIMIT else "no"
+        rows.append(f"| {corner} | {parts.sum()} | {low:+.2f}% to {high:+.2f}% | {inside} |")
+    return lines + [
+        "The yield sweep trims model parts drawn over the mismatch population with the production procedure and"
+        " checks each part over 0 to 70 C and 1.62 to 1.98 V. The histogram is read from"
+        f" {YIELD_TABLE}, written by `make yield` (python -m smidge.yields), and the [trim yield notes](yield.md)"
+        " record that run. Each part's error is its worst over both outputs and every condition, signed.",
+        "",
+        "| Corner | Parts | Bins holding parts | Every part within ±5% |",
+        "|---|---|---|---|",
+        *rows,
+        "",
+        f"![Histogram of the worst error after trim, model parts at each corner (make yield)]({pictures['yield']})",
+        "",
+    ]
+
+
+# COMMAND LINE
+
+def load_results(config, folder=RUN_FOLDER):
+    """The results table of the whole sign-off run in folder, or ValueError when there is none."""
+    folder = ROOT / folder
+    report_path = folder / "report.json"
+    if not report_path.is_file():
+        raise ValueError(f"{report_path} is missing: run `signoff run {CONFIG}` (make signoff) first,"
+                         " or pass --no-results to leave the results table out")
+    report = read_report(report_path)
+    if report.get("name") != "smidge_bias":
+        raise ValueError(f"{report_path} is the report of {report.get('name')!r}, not smidge_bias")
+    values = read_values(folder / "spec" / "values.csv")
+    table, netlists = results_section(config, report, values)
+    return table, netlists, report["verdict"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m smidge.datasheet",
+                                     description="doc/datasheet.md and its plots from signoff's benches.")
+    parser.add_argument("--no-results", action="store_true",
+                        help="leave the results table of the whole sign-off run out, and say so")
+    parser.add_argument("--reuse-sim", action="store_true",
+                        help=f"plot the last run in {SIM_FOLDER} again instead of simulating")
+    args = parser.parse_args(argv)
+
+    started = monotonic()
+    try:
+        config = load_config(CONFIG)
+        results = None if args.no_results else load_results(config)
+        bench_names = {bench["name"] for bench in config["bench"]}
+        missing = [bench for bench in BENCHES if bench not in bench_names]
+        if missing:
+            raise ValueError(f"{CONFIG} has no bench {', '.join(missing)}")
+        benches = [*BENCHES, "model"] if "model" in bench_names else list(BENCHES)
+        seconds = recorded_run(benches) if args.reuse_sim else simulate(benches)
+
+        sim = {"command": sim_command(benches), "values": sim_values()}
+        sim["command_text"] = " ".join(sim["command"])
+        trip = None
+        if "model" in benches:
+            trip = {corner: read_bench_figures(ROOT / one_run("model", corner) / "command.log").get("vtrip_v")
+                    for corner in CORNERS}
+            lacking = [corner for corner, value in trip.items() if value is None]
+            if lacking:
+                raise ValueError(f"the model bench printed no vtrip_v at {', '.join(lacking)}")
+
+        histograms = read_yield(ROOT / YIELD_TABLE) if (ROOT / YIELD_TABLE).exists() else None
+        for _, file in LAYOUT_PICTURES:
+            if not (ROOT / DOC / file).is_file():
+                raise ValueError(f"{DOC / file} is missing: make png draws it")
+
+        command = sim["command_text"]
+        pictures = {
+            "temp": plot_sweeps(config, "temp", "temp.dat", "Temperature (C)", "Output against temperature, mid code",
+                                "datasheet_temp.png", command, {"vdd": 1.8, "temp": "swept"}),
+            "line": plot_sweeps(config, "line", "line.dat", "Supply VDD (V)", "Output against supply, mid code",
+                                "datasheet_line.png", command, {"vdd": "swept", "temp": 27}, reference=1.8),
+            "compliance": plot_sweeps(config, "compliance", "compliance.dat", "Output voltage (V)",
+                                      "Output against output voltage, mid code", "datasheet_compliance.png", command,
+                                      reference=1.0),
+            "dac": plot_dac(config, "datasheet_dac.png", command),
+            "startup": plot_startup(config, "datasheet_startup.png", command),
+        }
+        # make yield draws its own histogram beside the table that it writes
+        if histograms is not None:
+            if not (ROOT / YIELD_PICTURE).is_file():
+                raise ValueError(f"{YIELD_PICTURE} is missing although {YIELD_TABLE} exists: make yield draws both")
+            pictures["yield"] = YIELD_PICTURE.name
+        (ROOT / SHEET).write_text(render(config, sim, results, histograms, trip, pictures))
+    except (ValueError, subprocess.TimeoutExpired) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+
+    print(f"datasheet: wrote {SHEET} and {len(pictures)} plots in {monotonic() - started:.0f} s"
+          f" (signoff sim {seconds:.0f} s)" + ("; results table left out" if results is None else ""))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,156 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from smidge.datasheet import (load_results, overshoot, read_bench_figures, read_report, read_values, read_yield,
+                              results_section, source_of, yield_lines)
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+CONFIG = {
+    "spec": [
+        {"name": "tc", "max": 200, "unit": "ppm/C",
+         "about": "Box-method temperature coefficient, 0 to 70 C at 1.8 V (extracted)"},
+        {"name": "trim_range_down", "min": 35, "unit": "%", "about": "Trim range below nominal (schematic)"},
+        {"name": "startup_settled", "max": 1000, "unit": "us", "stretch": True,
+         "about": "Both outputs within 1% of their operating point"},
+    ],
+    "cell": [],
+    "cells": [],
+}
+
+
+# SIGNOFF OUTPUT
+
+def test_reads_values():
+    values = read_values(CASES / "datasheet_values.csv")
+    assert [value.row for value in values[:3]] == ["tc"] * 3
+    assert values[2].where == "fast_hot vdd=1.8"
+    assert values[2].value == 96.6681
+    assert values[-1].unit == "us"
+
+
+@pytest.mark.parametrize("name", ["missing.csv", "datasheet_values_header.csv", "datasheet_values_letter.csv",
+                                  "datasheet_values_short.csv", "datasheet_values_empty.csv",
+                                  "datasheet_values_nan.csv"])
+def test_garbled_values_fail(name):
+    with pytest.raises(ValueError):
+        read_values(CASES / name)
+
+
+def test_reads_report():
+    report = read_report(CASES / "datasheet_report.json")
+    assert report["verdict"] == "OPEN"
+    assert report["figures"]["spec.tc"] == 96.6681
+
+
+@pytest.mark.parametrize("name", ["missing.json", "datasheet_report_partial.json", "datasheet_report_cut.json",
+                                  "datasheet_report_no_spec.json", "datasheet_report_verdict.json"])
+def test_garbled_or_partial_report_fails(name):
+    with pytest.raises(ValueError):
+        read_report(CASES / name)
+
+
+def test_missing_run_fails_and_names_the_flag():
+    with pytest.raises(ValueError, match="--no-results"):
+        load_results(CONFIG, CASES / "no_signoff_run")
+
+
+def test_results_table():
+    report = read_report(CASES / "datasheet_report.json")
+    table, netlists = results_section(CONFIG, report, read_values(CASES / "datasheet_values.csv"))
+    rows = {line.split(" | ")[0].strip("| "): line.split(" | ") for line in table[2:]}
+    assert netlists == ["schematic"]
+    assert rows["tc"][3:7] == ["96.67 ppm/C", "fast_hot vdd=1.8", "74.64 to 96.67 ppm/C", "extracted"]
+    assert rows["trim_range_down"][3:7] == ["39.85%", "slow_cold temp=0", "39.85 to 39.86%", "schematic"]
+    assert rows["startup_settled"][6] == "as run"
+    assert rows["startup_settled"][7].startswith("missed, stretch")
+
+
+def test_row_without_report_item_fails():
+    config = {**CONFIG, "spec": CONFIG["spec"] + [{"name": "line", "max": 4, "unit": "%/V", "about": "Line"}]}
+    report = read_report(CASES / "datasheet_report.json")
+    with pytest.raises(ValueError, match="line"):
+        results_section(config, report, read_values(CASES / "datasheet_values.csv"))
+
+
+def test_source_tag():
+    assert source_of("Trim range below nominal (schematic)") == ("Trim range below nominal", "schematic")
+    assert source_of("Model against transistors (model)") == ("Model against transistors", "model")
+    assert source_of("Whole macro (extracted) in one transient") == ("Whole macro (extracted) in one transient", None)
+
+
+def test_reads_bench_figures():
+    assert read_bench_figures(CASES / "datasheet_model.log")["vtrip_v"] == 0.6083
+
+
+@pytest.mark.parametrize("name", ["missing.log", "datasheet_model_letter.log", "datasheet_model_prose.log"])
+def test_garbled_bench_figures_fail(name):
+    with pytest.raises(ValueError):
+        read_bench_figures(CASES / name)
+
+
+# TRIM YIELD
+
+def test_reads_yield():
+    histograms = read_yield(CASES / "datasheet_yield.csv")
+    assert list(histograms) == ["tt", "fast_hot"]
+    edges, parts = histograms["tt"]
+    assert list(edges) == [-1.0, -0.5, 0.0, 0.5, 1.0]
+    assert list(parts) == [3, 0, 12, 5]
+    assert histograms["fast_hot"][1].sum() == 8
+
+
+@pytest.mark.parametrize("name", ["missing.csv", "datasheet_yield_gap.csv", "datasheet_yield_letter.csv",
+                                  "datasheet_yield_negative.csv", "datasheet_yield_header.csv",
+                                  "datasheet_yield_no_parts.csv", "datasheet_yield_reversed.csv", "empty.dat"])
+def test_garbled_yield_fails(name):
+    with pytest.raises(ValueError):
+        read_yield(CASES / name)
+
+
+def test_missing_yield_draws_nothing():
+    text = "\n".join(yield_lines(None, {}))
+    assert "has not been run" in text
+    assert "![" not in text
+
+
+# START-UP
+
+def kick(final=100e-9, ratio=60.0, dip=0.0):
+    """A start-up with a known peak of ratio times final at 100 us and a reverse dip at 80 us."""
+    steps = np.arange(3001)
+    time = steps * 1e-6
+    current = np.where(steps < 100, 1e-12, final * (1 + (ratio - 1) * np.exp(-(steps - 100) * 1e-6 / 0.45e-3)))
+    current[80] = -dip
+    return time, current
+
+
+def test_overshoot_known_peak():
+    time, current = kick()
+    found = overshoot(time, current, 100e-9)
+    assert found.ratio == pytest.approx(60.0)
+    assert found.peak == pytest.approx(6e-6)
+    assert found.peak_time == pytest.approx(100e-6)
+    assert found.end_ratio == pytest.approx(1 + 59 * np.exp(-2.9 / 0.45), rel=1e-9)
+
+
+def test_overshoot_takes_the_peak_not_the_largest_magnitude():
+    time, current = kick(dip=8e-6)
+    found = overshoot(time, current, 100e-9)
+    assert found.ratio == pytest.approx(60.0)
+    assert found.lowest == pytest.approx(-8e-6)
+
+
+@pytest.mark.parametrize("final", [0.0, -100e-9, float("nan")])
+def test_overshoot_rejects_bad_final(final):
+    time, current = kick()
+    with pytest.raises(ValueError):
+        overshoot(time, current, final)
+
+
+def test_overshoot_rejects_reversed_time():
+    time, current = kick()
+    with pytest.raises(ValueError):
+        overshoot(time[::-1], current, 100e-9)

@@ -5,12 +5,12 @@ smidge-bias is a trimmed nanoampere current reference for battery-powered sensor
 ```
  VDD ─┬──────────────┬──────────────────┬───────────────────┐
       │              │                  │                   │
- ┌────┴─────┐   ┌────┴─────┐ PG,PC ┌────┴─────┐  IDAC  ┌────┴─────┐
- │ startup  │<─PG   core   │──────>│   dac    │───────>│   sink   │──> IOUT1
- │ sense    │──>PG,PC RBM+A+B│     │ 6 bit    │        │ cascoded │──> IOUT2
- └────┬─────┘   └────┬─────┘       └─┬──┬─────┘        └────┬─────┘
-      │              │        TRIM[5:0]  │                  │
- VSS ─┴──────────────┴───────────────────┴──────────────────┘
+ ┌────┴─────┐   ┌────┴─────┐  PG,PC ┌───┴──────┐  IDAC  ┌───┴──────┐
+ │ startup  │PG │   core   │───────>│   dac    │───────>│   sink   │──> IOUT1
+ │ sense    │<─>│ RBM+A+B  │        │  6 bit   │        │ cascoded │──> IOUT2
+ └────┬─────┘PC └────┬─────┘        └───┬──────┘        └───┬──────┘
+      │              │          TRIM[5:0]                   │
+ VSS ─┴──────────────┴──────────────────┴───────────────────┘
 ```
 
 The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan and Halonen ("A 352 nW, 30 ppm/°C all MOS nano ampere current reference circuit", section 2). Sub-circuit A lifts the gate of the triode device Mny by a PTAT voltage. Sub-circuit B drives the triode device Mnx, and we size its lift apart from A's so that the ratio of the two triode resistances falls with temperature and cancels the mobility term. The core sets about 55 nA in each of six branches. Its pMOS gate line PG feeds a DAC of 48 fixed and 63 switched units, and a wide-swing cascode mirror copies the DAC current 1 : 1 into both outputs. The start-up copies the loop current from PG and injects into PG and PC only while that copy is missing. doc/core.md gives the design, its first-order analysis and the layout.
@@ -54,17 +54,29 @@ The untrimmed output at mid code is 107.7 nA at tt, extracted (`make extract`). 
 
 ## Use
 
+A fresh clone needs the tools listed below on the PATH and PDK_ROOT pointing at the kit. Two commands then build and check everything:
+
+```
+git clone <this repository> smidge-bias && cd smidge-bias
+make test
+```
+
+The Makefile makes its own Python environment (.venv, from requirements.txt) on first use and runs every Python step in it, signoff's own post scripts too. The other targets:
+
 ```
 make sim CORNER=ss TEMP=0 VDD=1.62   # output current, line and temperature sweeps
 make trim CORNER=ff SEED=7           # production trim: code and residual error
 make tables                          # gm/ID and current-density tables under build/tables
 make layout && make extract          # GDS of the core and start-up, Magic's netlists, dc, temp and startup at CORNER
+make model                           # the Verilog-A model from block runs at CORNER, against the transistors
+make datasheet                       # doc/datasheet.md and its plots
+make yield                           # trim yield of the model over the mismatch population, into doc/yield.md
 make png                             # the layout pictures in doc/
 make crossings                       # start-up, DAC, compliance, line and temp benches at the 16 crossings
 make test                            # DAC netlist check, pytest, layout, every signoff configuration, open items
 ```
 
-`make sim` takes CORNER (tt, ss, ff, sf, fs), TEMP and VDD. `make trim` measures both outputs at mid code at 27 C and 1.8 V, estimates the code from the ideal DAC law, searches towards 100 nA, and checks both outputs at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V at the kept code, all in one ngspice process so that one mismatch draw (SEED) holds throughout. The test command that CI runs is `make test`, through .ci/run.
+`make sim` takes CORNER (tt, ss, ff, sf, fs), TEMP and VDD. `make trim` measures both outputs at mid code at 27 C and 1.8 V, estimates the code from the ideal DAC law, searches towards 100 nA, and checks both outputs at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V at the kept code, all in one ngspice process so that one mismatch draw (SEED) holds throughout. The test command that CI runs is `make test`, through .ci/run. `make yield` and `make crossings` take too long for CI and record their results in doc/.
 
 ## Pins
 
