@@ -112,7 +112,7 @@ reason for none), the test or run that covers it, and where it stands in the fir
      - A model that picks its own trim code can land one step from the transistors.
      - The model bench applies the transistors' code to the model.
      - model row
-     - the model is not built yet
+     - done: bench/model.py trims the whole macro on transistors and applies that code
    * - R14
      - major
      - The start-up pulls only PG low. After a slow ramp PC can sit at VDD with PG, every
@@ -166,3 +166,63 @@ reason for none), the test or run that covers it, and where it stands in the fir
      - own row restart_leak (dead state with SU at 0.6 V); dead-state starts from SU at
        0 to 0.9 V and from the DC dead solution at the corners and four crossings
      - met at every corner; the crossings settle in 1230 to 1358 us
+   * - R19
+     - major
+     - The outputs peak at 55 to 92 times their operating point in the first 100 us of a
+       start-up (extracted startup at tt 8.0 uA, restart_leak at fast_hot 10.3 uA), because
+       the injection pulls PG and PC low until the copy trips, and then settle with the
+       loop's 0.45 ms time constant.
+     - The datasheet shows the start-up on log time and current axes with the peak over the
+       final value. A start-up with bounded injection and an own stretch row on peak_ratio
+       are later work.
+     - datasheet start-up plot and table; startup_peak row (not built)
+     - peak 55 to 75 times the final value at the three corners, extracted (make
+       datasheet); the row is listed as not built in signoff/pending
+   * - Y1
+     - major
+     - The planned model equation had no DAC gain (53.9 nA against 107.8 nA at tt), one
+       weight for both the fixed units and bit 0, no run for q1, and a 2 ms core transient
+       that reads I0 0.35 to 0.69% high.
+     - G = IDAC(32)/Iref with the DAC on the core's own PG and PC, wf from a code-0 run,
+       the bit weights from each bit alone, the core at its DC operating point, q1 from the
+       supply current at 27 and 70 C.
+     - model row at every corner; the model bench's log of its parameters; tests of each
+       fit on known answers and of the compiled model against its equation
+     - see the model row in the README
+   * - Y2
+     - major
+     - After a 3 ms supply dip to 0.8 V at slow_cold the outputs reach 90% 4.1 ms after the
+       supply returns, because the start-up counts 0.15% of nominal as running.
+     - A start-up that trips at a real fraction of the loop current, and an own row
+       dip_recovery.
+     - dip_recovery row (not built)
+     - open, listed in signoff/pending
+   * - Y3
+     - major
+     - A yield sweep that runs the trim search per part with alter and op needs at least
+       60,000 operating points, and an op after alter on 1,000 model parts took 1.2 s.
+     - Lock-step trim: every part of a deck takes its next code in the same step, and each
+       step loads a new deck of at most 1,000 parts.
+     - unit tests of the lock-step driver against smidge.trim's search on made-up DAC laws;
+       make yield run time in doc/yield.md
+     - 30,000 parts in 360 operating points, 18 s of the run. An op after altering only VDD
+       on a 1,000-part deck took 0.08 s against 0.06 s fresh, so the slow alter was not
+       reproduced for that case; the trim pins were not altered in that test.
+   * - Y4
+     - minor
+     - The input inverters trip near a third of VDD (0.61 V at tt), where the plan's model
+       switched at VDD/2.
+     - The model's trip point and switch width come from a sweep of TRIM5 on the DAC at
+       each corner. The datasheet states the trip point.
+     - model bench (vtrip_v); datasheet pin section
+     - 0.594 to 0.623 V at the tt, ss and ff processes, each at 27 C and 1.8 V; VIL and
+       VIH with a noise margin are not characterised
+   * - Y5
+     - minor
+     - The yield verdict ignored the model's own error, and correlations between blocks
+       drawn with one seed in separate decks are noise, while the core's are real.
+     - Yield is printed against 5% and against 5% less model.error_pct. Each block (core,
+       DAC, sink, supply) is drawn from its own measured mean and covariance, independently
+       of the others.
+     - tests of the draw (means, covariance, uncorrelated blocks) in tests/test_yields.py
+     - i0 against a1 −0.994 measured and drawn; largest correlation between blocks 0.027

@@ -41,6 +41,7 @@ MARKERS = {"tt": "o", "slow_cold": "s", "fast_hot": "^"}  # tt and slow_cold ove
 DPI = 100
 SOURCE_TAG = re.compile(r"\s*\((extracted|schematic|model)\)\s*$")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed) ")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 YIELD_HEADER = ["corner", "error_low_pct", "error_high_pct", "parts"]
 VERDICTS = ("PASS", "OPEN", "FAIL")
@@ -486,7 +487,12 @@ def plot_startup(config, name, command):
 
 def results_section(config, report, values):
     """The table of the whole sign-off run, row by row as the configuration lists them."""
-    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    items = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+    # a stretch row gates nothing, so signoff reports it as a note and not as an item
+    for note in report["checks"]["spec"].get("notes", []):
+        found = STRETCH_NOTE.match(note)
+        if found:
+            items[found.group(1)] = {"met": "pass", "missed": "fail"}[found.group(2)]
     by_row = {}
     for value in values:
         by_row.setdefault(value.row, []).append(value)
@@ -501,7 +507,8 @@ def results_section(config, report, values):
         name = row["name"]
         if name not in items:
             raise ValueError(f"report.json has no spec item for row {name}")
-        about, tag = source_of(row.get("about", ""))
+        about, _ = source_of(row.get("about", ""))
+        source = "model" if row["figure"].startswith("model.") else "transistors"
         unit = row.get("unit", "")
         worst = report["figures"].get(f"spec.{name}")
         found = by_row.get(name, [])
@@ -512,13 +519,13 @@ def results_section(config, report, values):
             near = [value for value in found if math.isclose(value.value, worst, rel_tol=1e-6, abs_tol=1e-12)]
             where = near[0].where if near else (f"{row.get('statistic', 'worst')} of {len(found)} values" if found else "")
         spread = span([value.value for value in found], unit) if found else ""
-        status = {"pass": "met", "fail": "missed"}.get(items[name]["status"], items[name]["status"])
+        status = {"pass": "met", "fail": "missed"}.get(items[name], items[name])
         if row.get("stretch"):
             status += ", stretch"
         if f"smidge_bias:spec:{name}" in pending:
             status += ", open item"
         lines.append(f"| {name} | {about} | {limit_text(row)} | {worst_text} | {where} | {spread} | "
-                     f"{tag or 'as run'} | {status} |")
+                     f"{source} | {status} |")
     return lines, netlists
 
 
@@ -540,6 +547,13 @@ def output_spread():
                 _, (i1, i2) = read_wrdata(ROOT / folder / file, 2)
                 spread = max(spread, float(np.max(np.abs(i2 - i1) / np.abs(i1))))
     return spread
+
+
+def process_of(config, corner):
+    for entry in config["corner"]:
+        if entry["name"] == corner:
+            return entry["process"]
+    raise ValueError(f"{CONFIG} has no corner {corner}")
 
 
 def render(config, sim, results, histograms, trip, pictures):
@@ -577,13 +591,14 @@ def render(config, sim, results, histograms, trip, pictures):
         low, high = min(trip.values()), max(trip.values())
         lines += [
             "Each trim input drives a long-channel inverter that trips at about a third of VDD. The model bench"
-            f" measured the trip point at {number(low)} to {number(high)} V over the three corners, so a pin"
-            " reads as 0 below that and as 1 above it, and a level near VDD/2 already reads as 1. VIL and VIH with a"
-            " noise margin are not characterised, so the pins must be driven to full CMOS levels (VSS and VDD).",
+            " sweeps TRIM5 on the DAC at 27 C and 1.8 V at each corner's process, and measured the trip point at"
+            f" {number(low)} to {number(high)} V, so a pin reads as 0 below that and as 1 above it, and a level near"
+            " VDD/2 already reads as 1. VIL and VIH with a noise margin, and the trip point at other supplies and"
+            " temperatures, are not characterised, so the pins must be driven to full CMOS levels (VSS and VDD).",
             "",
-            "| Corner | Trip point of the trim inputs |",
+            "| Process | Trip point of the trim inputs at 27 C and 1.8 V |",
             "|---|---|",
-            *(f"| {corner_text(config, corner)} | {number(trip[corner])} V |" for corner in CORNERS),
+            *(f"| {process_of(config, corner)} ({corner}) | {number(trip[corner])} V |" for corner in CORNERS),
             "",
             f"The trip points come from {command} (model bench, figure vtrip_v).",
             "",
@@ -624,10 +639,11 @@ def render(config, sim, results, histograms, trip, pictures):
         lines += [
             f"Every figure is from the whole `signoff run {CONFIG}` in {RUN_FOLDER} (report.json and spec/values.csv),"
             f" whose verdict is SIGNOFF {verdict}. Worst is the figure held to the limit, and the range runs over"
-            " every corner, temperature and sample of the row. The source is the one that the row's description"
-            f" names. In that run {join(drawn)} are simulated from their extracted layout and {join(schematic)} from"
-            f" their schematic, and signoff's values file lists the netlist as {join(netlists)}. A row without a"
-            " source of its own is marked as run.",
+            " every corner, temperature and sample of the row. Every row on transistors simulates"
+            f" {join(drawn)} from their extracted layout and {join(schematic)} from their schematic with estimated"
+            f" wire loads, so a row that the specification states as extracted is met with {join(schematic)} not yet"
+            f" drawn. signoff's values file lists the netlist as {join(netlists)}. The model row compares the"
+            " Verilog-A model with the transistors.",
             "",
             *table,
             "",

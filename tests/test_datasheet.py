@@ -10,10 +10,10 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 CONFIG = {
     "spec": [
-        {"name": "tc", "max": 200, "unit": "ppm/C",
+        {"name": "tc", "figure": "temp.tc_ppm", "max": 200, "unit": "ppm/C",
          "about": "Box-method temperature coefficient, 0 to 70 C at 1.8 V (extracted)"},
-        {"name": "trim_range_down", "min": 35, "unit": "%", "about": "Trim range below nominal (schematic)"},
-        {"name": "startup_settled", "max": 1000, "unit": "us", "stretch": True,
+        {"name": "trim_range_down", "figure": "dac.range_down_pct", "min": 35, "unit": "%", "about": "Trim range below nominal (schematic)"},
+        {"name": "startup_settled", "figure": "startup.settle_1pct_us", "max": 1000, "unit": "us", "stretch": True,
          "about": "Both outputs within 1% of their operating point"},
     ],
     "cell": [],
@@ -62,14 +62,14 @@ def test_results_table():
     table, netlists = results_section(CONFIG, report, read_values(CASES / "datasheet_values.csv"))
     rows = {line.split(" | ")[0].strip("| "): line.split(" | ") for line in table[2:]}
     assert netlists == ["schematic"]
-    assert rows["tc"][3:7] == ["96.67 ppm/C", "fast_hot vdd=1.8", "74.64 to 96.67 ppm/C", "extracted"]
-    assert rows["trim_range_down"][3:7] == ["39.85%", "slow_cold temp=0", "39.85 to 39.86%", "schematic"]
-    assert rows["startup_settled"][6] == "as run"
+    assert rows["tc"][3:7] == ["96.67 ppm/C", "fast_hot vdd=1.8", "74.64 to 96.67 ppm/C", "transistors"]
+    assert rows["trim_range_down"][3:7] == ["39.85%", "slow_cold temp=0", "39.85 to 39.86%", "transistors"]
+    assert rows["startup_settled"][6] == "transistors"
     assert rows["startup_settled"][7].startswith("missed, stretch")
 
 
 def test_row_without_report_item_fails():
-    config = {**CONFIG, "spec": CONFIG["spec"] + [{"name": "line", "max": 4, "unit": "%/V", "about": "Line"}]}
+    config = {**CONFIG, "spec": CONFIG["spec"] + [{"name": "line", "figure": "line.ls_pct_per_v", "max": 4, "unit": "%/V", "about": "Line"}]}
     report = read_report(CASES / "datasheet_report.json")
     with pytest.raises(ValueError, match="line"):
         results_section(config, report, read_values(CASES / "datasheet_values.csv"))
@@ -154,3 +154,13 @@ def test_overshoot_rejects_reversed_time():
     time, current = kick()
     with pytest.raises(ValueError):
         overshoot(time[::-1], current, 100e-9)
+
+
+def test_stretch_row_read_from_its_note():
+    report = read_report(CASES / "datasheet_report.json")
+    spec = report["checks"]["spec"]
+    spec["items"] = [item for item in spec["items"] if item["name"] != "startup_settled"]
+    spec["notes"] = ["stretch row startup_settled, missed on the schematic: 2699.777 us (at most 1000) at slow_cold"]
+    table, _ = results_section(CONFIG, report, read_values(CASES / "datasheet_values.csv"))
+    rows = {line.split(" | ")[0].strip("| "): line.split(" | ") for line in table[2:]}
+    assert rows["startup_settled"][7].startswith("missed, stretch")

@@ -17,7 +17,7 @@ The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan
 
 ## Results
 
-Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C). The extracted column is the whole `signoff run signoff/smidge_bias.toml` of `make test`, run by .ci/run on a clean clone, with the core and the start-up extracted from their layout and the DAC and the sink on the schematic with estimated wire loads. Its verdict is SIGNOFF OPEN: every row but the model's is met, and the open items are listed in signoff/pending. The schematic column is the same run on a copy of the configuration without the layout keys. Rows marked own are the project's, stretch rows gate nothing, and the mismatch rows draw 40 fixed seeds, whose devices differ between the two netlists, so their samples differ too.
+Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C). The extracted column is the whole `signoff run signoff/smidge_bias.toml` of `make test`, with the core and the start-up extracted from their layout and the DAC and the sink on the schematic with estimated wire loads. Its verdict is SIGNOFF PASS: every row of the specification is met, and the model row compares the Verilog-A model with those transistors. The schematic column is the same run on a copy of the configuration without the layout keys (for the model row, `signoff sim signoff/smidge_bias.toml model --schematic --corner tt,slow_cold,fast_hot --samples 0`). Rows marked own are the project's, stretch rows gate nothing, and the mismatch rows draw 40 fixed seeds, whose devices differ between the two netlists, so their samples differ too. signoff/pending lists what is not built yet: the DAC and the sink are not drawn, and the own rows on the start-up overshoot and on recovery from a supply dip do not exist yet.
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slo
 | Whole macro, trim code on the pins, typical corner (function_typical) | 5% | 0.04% | 0.04% | tt |
 | Whole macro at every corner, trimmed at 27 C and 1.8 V (function) | 5% | 0.40% | 0.48% | slow_cold |
 | Whole macro with the code loaded 200 us after the ramp (late_code, own) | 5% | 0.40% | 0.48% | slow_cold |
-| Model against transistors (model) | 2% | not built | not built | |
+| Model against transistors, 0 to 70 C at 1.8 V and the corner's supply (model) | 2% | 0.120% | 0.121% | fast_hot |
 | After trim, 40 mismatch samples (accuracy_mismatch, stretch) | 5% | 1.80% | 1.82% | tt, sample 16 |
 | Untrimmed sigma/mean, 40 mismatch samples (untrimmed_spread, stretch) | 5% | 1.89% | 2.12% | tt |
 | Largest trim step, 40 mismatch samples (trim_step_mismatch, own, stretch) | 1.5% | 1.45% | 1.46% | tt, sample 10 |
@@ -78,6 +78,33 @@ make test                            # DAC netlist check, pytest, layout, every 
 
 `make sim` takes CORNER (tt, ss, ff, sf, fs), TEMP and VDD. `make trim` measures both outputs at mid code at 27 C and 1.8 V, estimates the code from the ideal DAC law, searches towards 100 nA, and checks both outputs at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V at the kept code, all in one ngspice process so that one mismatch draw (SEED) holds throughout. The test command that CI runs is `make test`, through .ci/run. `make yield` and `make crossings` take too long for CI and record their results in doc/.
 
+## Model
+
+model/smidge_bias.va is a Verilog-A model with the top level's ports, compiled by OpenVAF. Each output is
+
+```
+Iout,k = I0 · G · (1 + a1·ΔT + a2·ΔT²) · (1 + s·(VDD − 1.8)) · (wf + Σ wi·bi) / (wf + w5) · rk · (1 + g·(Vout,k − 1)) · tanh(Vout,k / vk)
+bi     = (1 + tanh((V(TRIMi) − vtrip) / vs)) / 2
+IDD    = Iq0 · (1 + q1·ΔT)          (without the output currents)
+```
+
+with ΔT = T − 27 C. Every parameter comes from a block simulation at the same corner, on the netlists that signoff gives the model bench (bench/model.py, `make model`). The bench wires the blocks itself, so a wiring slip in the top level shows up as model error.
+
+| Parameter | Block run |
+|---|---|
+| I0, a1, a2 | core and start-up alone, one branch copied into a pMOS diode, DC operating point at 0, 27 and 70 C and 1.8 V |
+| s | the same at 1.62 and 1.98 V, 27 C |
+| G | DAC current at code 32 over Iref, with the DAC on the core's own PG and PC and an ammeter between the DAC and the sink |
+| wf, w0 to w5 | DAC current at code 0 and with each bit alone |
+| vtrip, vs | TRIM5 swept on the DAC, half-way crossing and 10% to 90% width |
+| r1, r2, g | sink outputs held at 0.4 and 1.98 V |
+| vk | sink outputs held at 0.1 V |
+| Iq0, q1 | supply current at code 32 at 27 and 70 C, less the branch copy |
+
+The bench then trims the whole macro on transistors at 27 C and 1.8 V with the product procedure, gives the model the same code, pins and loads, and compares both outputs at 0 to 70 C at 1.8 V and at the corner's supply. The model differs by 0.06 to 0.12% over the three corners (the model row above). The planted fault tests/faults/top_trim_bits_swapped.patch exchanges TRIM4 and TRIM5 at the top level, and the model row then reads 21.6% at tt (`signoff sim` of the model bench at tt on a patched copy).
+
+The model carries the trim-yield sweep (`make yield`, doc/yield.md): 10,000 model parts a corner at tt, ss and ff, each drawn from block runs over 40 mismatch seeds and trimmed with the product procedure, all land within ±2.6% over 0 to 70 C and 1.62 to 1.98 V. doc/datasheet.md (`make datasheet`) gives the curves, the start-up transient and the results table of the sign-off run.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -92,7 +119,8 @@ make test                            # DAC netlist check, pytest, layout, every 
 |---|---|
 | ngspice 45 with libngspice | every simulation; the trim and whole-macro benches drive the shared library |
 | SKY130 (sky130A) under $PDK_ROOT | device models, combined continuous set |
-| Python 3.11 with numpy and pytest | sizing tables, measurements, trim procedure and their tests |
+| Python 3.11 with numpy, matplotlib and pytest | sizing tables, measurements, trim procedure, model bench, yield sweep, datasheet and their tests, in the Makefile's own .venv |
+| OpenVAF | compiles the Verilog-A model (build/model/smidge_bias.osdi) |
 | gdstk, and KLayout's Python module | the layout script, and the layout pictures |
 | Magic, netgen and KLayout | extraction, LVS and DRC, run by signoff |
 | signoff | the project's sign-off. It runs every bench at the typical, slow and fast corners and holds each figure to the specification, and for the drawn cells it also runs DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending |

@@ -12,13 +12,13 @@ smidge-bias is a trimmed nanoampere current reference hard macro for SKY130 (sky
 | TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V |
 | IOUT1, IOUT2 | output, sink | 100 nA each after trim |
 
-Each trim input drives a long-channel inverter that trips at about a third of VDD. The model bench measured the trip point at 0.5936 to 0.6226 V over the three corners, so a pin reads as 0 below that and as 1 above it, and a level near VDD/2 already reads as 1. VIL and VIH with a noise margin are not characterised, so the pins must be driven to full CMOS levels (VSS and VDD).
+Each trim input drives a long-channel inverter that trips at about a third of VDD. The model bench sweeps TRIM5 on the DAC at 27 C and 1.8 V at each corner's process, and measured the trip point at 0.5936 to 0.6226 V, so a pin reads as 0 below that and as 1 above it, and a level near VDD/2 already reads as 1. VIL and VIH with a noise margin, and the trip point at other supplies and temperatures, are not characterised, so the pins must be driven to full CMOS levels (VSS and VDD).
 
-| Corner | Trip point of the trim inputs |
+| Process | Trip point of the trim inputs at 27 C and 1.8 V |
 |---|---|
-| tt (tt, 1.8 V, 27 C) | 0.6083 V |
-| slow_cold (ss, 1.62 V, 0 C) | 0.6226 V |
-| fast_hot (ff, 1.98 V, 70 C) | 0.5936 V |
+| tt (tt) | 0.6083 V |
+| ss (slow_cold) | 0.6226 V |
+| ff (fast_hot) | 0.5936 V |
 
 The trip points come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 3` (model bench, figure vtrip_v).
 
@@ -35,7 +35,31 @@ The sign-off simulates the macro over the operating ranges below. No absolute ma
 
 ## Results
 
-The results table is not filled. This datasheet was generated with --no-results, without a whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias, so no row of the specification is quoted here.
+Every figure is from the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias (report.json and spec/values.csv), whose verdict is SIGNOFF PASS. Worst is the figure held to the limit, and the range runs over every corner, temperature and sample of the row. Every row on transistors simulates smidge_core and smidge_startup from their extracted layout and smidge_dac and smidge_sink from their schematic with estimated wire loads, so a row that the specification states as extracted is met with smidge_dac and smidge_sink not yet drawn. signoff's values file lists the netlist as schematic. The model row compares the Verilog-A model with the transistors.
+
+| Row | Description | Limit | Worst | Where | Range over the run | Source | Status |
+|---|---|---|---|---|---|---|---|
+| accuracy | Error of either output from 100 nA after trim at 27 C and 1.8 V, over 0 to 70 C and 1.62 to 1.98 V | at most 5% | 0.5709% | slow_cold | 0.4088 to 0.5709% | transistors | met |
+| tc | Box-method temperature coefficient of either output, 0 to 70 C at 1.8 V, mid code | at most 200 ppm/C | 96.67 ppm/C | fast_hot vdd=1.8 | 74.64 to 96.67 ppm/C | transistors | met |
+| line | Line sensitivity of either output, 1.62 to 1.98 V at 27 C, mid code | at most 4%/V | 0.9625%/V | fast_hot temp=27 | 0.1991 to 0.9625%/V | transistors | met |
+| trim_range_down | Trim range below nominal, code 0 against mid code | at least 35% | 39.85% | slow_cold temp=0 | 39.85 to 39.88% | transistors | met |
+| trim_range_up | Trim range above nominal, code 63 against mid code | at least 35% | 38.37% | slow_cold temp=0 | 38.37 to 38.44% | transistors | met |
+| trim_step | Largest step between adjacent codes, share of nominal | at most 1.5% | 1.249% | tt temp=70 | 1.249% | transistors | met |
+| trim_monotonic | Smallest step between adjacent codes, share of nominal; monotonic means every step is positive, resolved to 0.1% | at least 0.1% | 1.233% | slow_cold temp=0 | 1.233 to 1.237% | transistors | met |
+| startup | Both outputs within 90% of final, counted from the start of a 100 us supply ramp; the slow corner is 1.62 V and 0 C | at most 2000 us | 1570 us | slow_cold | 1308 to 1570 us | transistors | met |
+| supply | Supply current without the output currents, 1.8 V, 27 C | at most 1000 nA | 483.3 nA | tt | 483.3 nA | transistors | met |
+| compliance | Change of either output current for output voltage 0.4 to 1.98 V | at most 1% | 0.1513% | slow_cold | 0.1275 to 0.1513% | transistors | met |
+| function_typical | Whole macro in one transient: supply ramp, trim code from the trim procedure on its pins, both outputs into their loads | at most 5% | 0.0367% | tt | 0.0367% | transistors | met |
+| function | Whole macro in one transient at every corner, trimmed at 27 C and 1.8 V | at most 5% | 0.483% | slow_cold | 0.0367 to 0.483% | transistors | met |
+| model | Verilog-A model against the transistors, both trimmed at 27 C, output current over 0 to 70 C | at most 2% | 0.1214% | fast_hot | 0.0646 to 0.1214% | model | met |
+| accuracy_mismatch | Error after trim, every one of 40 fixed-seed mismatch samples | at most 5% | 1.82% | tt sample 16 | 0.4126 to 1.82% | transistors | met, stretch |
+| untrimmed_spread | Untrimmed output at mid code, sigma over mean of 40 fixed-seed mismatch samples | sigma/mean at most 0.05 | 0.02119 | tt, sigma/mean of 40 samples | 0.02119 | transistors | met, stretch |
+| restart | Both outputs within 10% of final from a dead state at a steady supply, PG and PC at VDD and every nMOS node at 0 V | at most 2000 us | 1509 us | slow_cold | 1236 to 1509 us | transistors | met |
+| restart_leak | Both outputs within 10% of final from a dead state with SU at 0.6 V, its leakage level, PG and PC at VDD and every other nMOS node at 0 V, steady supply | at most 2000 us | 1510 us | slow_cold | 1236 to 1510 us | transistors | met |
+| late_code | Whole macro in one transient with the trim pins at 0 V through the supply ramp and the code loaded at 200 us, error from 100 nA at the end | at most 5% | 0.483% | slow_cold | 0.0326 to 0.483% | transistors | met |
+| startup_settled | Both outputs within 1% of their operating point, counted from the start of a 100 us supply ramp | at most 1000 us | 2700 us | slow_cold | 2388 to 2700 us | transistors | missed, stretch |
+| trim_step_mismatch | Largest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at most 1.5% | 1.463% | tt sample 10 | 1.266 to 1.463% | transistors | met, stretch |
+| trim_monotonic_mismatch | Smallest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at least 0.1% | 1.055% | tt sample 11 | 1.055 to 1.224% | transistors | met, stretch |
 
 ## Curves
 
