@@ -11,8 +11,7 @@ sys.path.insert(0, str(ROOT))
 from smidge.measure import INJECTION_LIMIT, OP_AGREEMENT, SN_LIMIT, error_pct, settle_us  # noqa: E402
 from smidge.spice import SpiceError  # noqa: E402
 from smidge.trim import (  # noqa: E402
-    BITS, FIXED_UNITS, LOAD_VDD, METHOD, MID_CODE, TOP_LEVEL, TRIM_TEMP, TRIM_VDD, Condition, TrimBench,
-    estimate_code, load_device, search, validate,
+    BITS, FIXED_UNITS, LOAD_VDD, METHOD, TOP_LEVEL, TRIM_VDD, Condition, TrimBench, load_device, trim_search,
 )
 
 RAMP = 100e-6
@@ -107,10 +106,7 @@ def main(argv=None):
             bench = ChipBench([header, netlist, TOP_LEVEL], log)
 
             # TRIM AT 27 C AND 1.8 V
-            trim_point = Condition(TRIM_TEMP, TRIM_VDD)
-            mid = validate(sum(bench.outputs(MID_CODE, trim_point)) / 2, "mid-code current")
-            estimate, _ = estimate_code(mid)
-            code = search(lambda trial: sum(bench.outputs(trial, trim_point)) / 2, estimate).code
+            code = trim_search(bench)[3].code
             log.write(f"# trim code {code}\n")
 
             # OPERATING POINT AT THE CORNER

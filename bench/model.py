@@ -8,9 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 from smidge.model import BlockBench, extract_parameters, load_osdi, model_deck  # noqa: E402
 from smidge.spice import Spice, SpiceError  # noqa: E402
-from smidge.trim import (  # noqa: E402
-    BITS, MID_CODE, OUTPUTS, TOP_LEVEL, TRIM_TEMP, TRIM_VDD, Condition, TrimBench, estimate_code, search, validate,
-)
+from smidge.trim import OUTPUTS, TOP_LEVEL, TRIM_VDD, Condition, TrimBench, trim_search  # noqa: E402
 
 # the model is judged between the block runs' temperatures as well as at them
 TEMPERATURES = (0, 10, 20, 27, 40, 50, 60, 70)
@@ -19,10 +17,7 @@ TEMPERATURES = (0, 10, 20, 27, 40, 50, 60, 70)
 def transistor_currents(header, netlist, conditions, log):
     """Trim the whole macro at 27 C and 1.8 V with the product procedure, then read both outputs."""
     bench = TrimBench([header, netlist, TOP_LEVEL], log)
-    trim_point = Condition(TRIM_TEMP, TRIM_VDD)
-    mid = validate(sum(bench.outputs(MID_CODE, trim_point)) / 2, "mid-code current")
-    estimate, _ = estimate_code(mid)
-    code = search(lambda trial: sum(bench.outputs(trial, trim_point)) / 2, estimate).code
+    code = trim_search(bench)[3].code
     log.write(f"# transistors trimmed to code {code}\n")
     return code, {condition: bench.outputs(code, condition) for condition in conditions}
 

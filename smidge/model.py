@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from smidge.spice import Spice, SpiceError
-from smidge.trim import BITS, FIXED_UNITS, LOWEST, METHOD, MID_CODE, ROOT, load_device
+from smidge.trim import BITS, FIXED_UNITS, LOAD_VDD, LOWEST, METHOD, MID_CODE, ROOT, load_device
 
 OSDI = ROOT / "build" / "model" / "smidge_bias.osdi"
 MODULE = "smidge_bias"
@@ -340,7 +340,7 @@ def model_deck(header, parameters, code):
     pins = " ".join(f"T{bit}" for bit in range(BITS))
     deck += ["", f"NDUT VDD 0 {pins} IOUT1 IOUT2 smidge_model", ""]
     for number in (1, 2):
-        deck += [load_device(f"LOAD{number}", f"IOUT{number}", f"LOAD{number}"), f"VLOAD{number} LOAD{number} 0 1.8"]
+        deck += [load_device(f"LOAD{number}", f"IOUT{number}", f"LOAD{number}"), f"VLOAD{number} LOAD{number} 0 {LOAD_VDD}"]
     deck += ["", ".save i(VLOAD1) i(VLOAD2) v(IOUT1) v(IOUT2)", ".end"]
     return deck
 

@@ -217,14 +217,19 @@ class TrimBench:
         return currents
 
 
-def trim_transistors(includes, log):
-    """Trim at 27 C and 1.8 V, then check both outputs over temperature and supply at the kept code."""
-    bench = TrimBench(includes, log)
+def trim_search(bench):
+    """The trim at 27 C and 1.8 V on a bench: mid-code mean, estimate, whether clamped, and the search."""
     trim_point = Condition(TRIM_TEMP, TRIM_VDD)
-
     mid = validate(sum(bench.outputs(MID_CODE, trim_point)) / 2, "mid-code current")
     estimate, clamped = estimate_code(mid)
     found = search(lambda code: sum(bench.outputs(code, trim_point)) / 2, estimate)
+    return mid, estimate, clamped, found
+
+
+def trim_transistors(includes, log):
+    """Trim at 27 C and 1.8 V, then check both outputs over temperature and supply at the kept code."""
+    bench = TrimBench(includes, log)
+    mid, estimate, clamped, found = trim_search(bench)
 
     records = []
     for temp in TEMPERATURES:
