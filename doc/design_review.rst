@@ -206,9 +206,11 @@ reason for none), the test or run that covers it, and where it stands in the fir
        step loads a new deck of at most 1,000 parts.
      - unit tests of the lock-step driver against smidge.trim's search on made-up DAC laws;
        make yield run time in doc/yield.md
-     - 30,000 parts in 360 operating points, 18 s of the run. An op after altering only VDD
-       on a 1,000-part deck took 0.08 s against 0.06 s fresh, so the slow alter was not
-       reproduced for that case; the trim pins were not altered in that test.
+     - 30,000 parts in 360 operating points, 18 s of the make yield run in doc/yield.md.
+       In one timing run made while writing the sweep, and not kept in the project, an op
+       after altering only VDD on a 1,000-part deck took 0.08 s against 0.06 s fresh. The
+       trim pins were not altered there, so the slow alter is neither reproduced nor ruled
+       out for them, and the sweep loads a new deck for every step.
    * - Y4
      - minor
      - The input inverters trip near a third of VDD (0.61 V at tt), where the plan's model
@@ -216,8 +218,9 @@ reason for none), the test or run that covers it, and where it stands in the fir
      - The model's trip point and switch width come from a sweep of TRIM5 on the DAC at
        each corner. The datasheet states the trip point.
      - model bench (vtrip_v); datasheet pin section
-     - 0.594 to 0.623 V at the tt, ss and ff processes, each at 27 C and 1.8 V; VIL and
-       VIH with a noise margin are not characterised
+     - 0.594 to 0.623 V at the tt, ss and ff processes, each at 27 C and 1.8 V (vtrip_v
+       of the model bench in the whole sign-off run); VIL and VIH with a noise margin are
+       not characterised
    * - Y5
      - minor
      - The yield verdict ignored the model's own error, and correlations between blocks
