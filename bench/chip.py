@@ -20,12 +20,9 @@ EDGE = 10e-9
 STOP = 3e-3
 STEP = 2e-6
 CORE_UNITS = 40
-INJECTION = ("xrig", "xric")
+INJECTION = ("i(VRIG)", "i(VRIC)")
+INJECTION_SECTIONS = 8
 SN = "v(xdut.xstartup.sn)"
-
-
-def device_current(name):
-    return f"@m.{name}.msky130_fd_pr__nfet_01v8[id]"
 
 
 def pin_wave(level, late):
@@ -51,17 +48,15 @@ def chip_deck(includes):
         deck += [load_device(f"LOAD{number}", f"IOUT{number}", f"LOAD{number}"), f"VLOAD{number} LOAD{number} 0 {LOAD_VDD}"]
 
     # INJECTION REPLICA
-    # The injection devices sit inside the drawn start-up, where no device probe reaches, so
-    # copies of them with gate and drain on copies of SN, PG and PC carry the injection current.
-    deck += [
-        "",
-        "ESN SNC 0 xdut.xstartup.sn 0 1",
-        "EPG PGC 0 xdut.pg 0 1",
-        "EPC PCC 0 xdut.pc 0 1",
-        "XRIG PGC SNC 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42",
-        "XRIC PCC SNC 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42",
-    ]
-    saves = ["i(VLOAD1)", "i(VLOAD2)", "i(VDD)", SN] + [device_current(name) for name in INJECTION]
+    # The injection chains sit inside the drawn start-up, where no device probe reaches, so
+    # copies of them with gates and drains on copies of SN, PG and PC carry the injection current.
+    deck += ["", "ESN SNC 0 xdut.xstartup.sn 0 1", "EPG PGC 0 xdut.pg 0 1", "EPC PCC 0 xdut.pc 0 1"]
+    for name, node in (("RIG", "PGC"), ("RIC", "PCC")):
+        nets = [f"{name}{index}" for index in range(INJECTION_SECTIONS)] + ["0"]
+        deck.append(f"V{name} {node} {nets[0]} 0")
+        deck += [f"X{name}{index} {nets[index]} SNC {nets[index + 1]} 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20"
+                 " ad=0.145 as=0.145 pd=1.58 ps=1.58" for index in range(INJECTION_SECTIONS)]
+    saves = ["i(VLOAD1)", "i(VLOAD2)", "i(VDD)", SN, *INJECTION]
     deck += ["", ".save " + " ".join(saves), ".end"]
     return deck
 
@@ -82,7 +77,7 @@ class ChipBench(TrimBench):
             "time": self.spice.vector("time"),
             "outputs": [-self.spice.vector("i(VLOAD1)"), -self.spice.vector("i(VLOAD2)")],
             "sn": self.spice.vector(SN),
-            "injection": sum(self.spice.vector(device_current(name)) for name in INJECTION),
+            "injection": sum(self.spice.vector(name) for name in INJECTION),
         }
         return wave
 

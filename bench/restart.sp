@@ -19,13 +19,25 @@ XL1 IOUT1 IOUT1 VL1 VL1 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 
 XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INJECTION REPLICA
-* The injection devices sit inside the drawn start-up, where no device probe reaches, so
-* copies of them with gate and drain on copies of SN, PG and PC carry the injection current.
+* The injection chains sit inside the drawn start-up, where no device probe reaches, so
+* copies of them with gates and drains on copies of SN, PG and PC carry the injection current.
 ESN SNC 0 xdut.xstartup.sn 0 1
 EPG PGC 0 xdut.pg 0 1
 EPC PCC 0 xdut.pc 0 1
-XRIG PGC SNC 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRIC PCC SNC 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+VRIG PGC RG 0
+VRIC PCC RC 0
+XRIG RG SNC injection_chain
+XRIC RC SNC injection_chain
+.subckt injection_chain D G
+X1 D G s1 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+X2 s1 G s2 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+X3 s2 G s3 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+X4 s3 G s4 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+X5 s4 G s5 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+X6 s5 G s6 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+X7 s6 G s7 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+X8 s7 G 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends
 
 * DEAD STATE
 * After a slow battery ramp the PC diode can hold PC at VDD with PG, so every cascode is off.
@@ -34,7 +46,7 @@ XRIC PCC SNC 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps
 .ic v(xdut.pg)={vdd} v(xdut.pc)={vdd} v(xdut.su)=0
 
 .control
-save i(vload1) i(vload2) v(xdut.xstartup.sn) @m.xrig.msky130_fd_pr__nfet_01v8[id] @m.xric.msky130_fd_pr__nfet_01v8[id]
+save i(vload1) i(vload2) v(xdut.xstartup.sn) i(vrig) i(vric)
 
 * operating point, for the end-state check
 op
@@ -48,7 +60,7 @@ tran 10u 3m uic
 let i1 = -i(vload1)
 let i2 = -i(vload2)
 let sn = v(xdut.xstartup.sn)
-let iinj = @m.xrig.msky130_fd_pr__nfet_01v8[id] + @m.xric.msky130_fd_pr__nfet_01v8[id]
+let iinj = i(vrig) + i(vric)
 wrdata restart.dat i1 i2 sn iinj
 .endc
 .end

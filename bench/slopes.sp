@@ -6,7 +6,7 @@ smidge-bias first-order thermal analysis of the core
 * reference's Fig. 2 and the loop with sub-circuit A. Zero-volt sources tie Mna's source
 * to VSS and the cascode gates to SU.
 
-.subckt rbm_plain VDD VSS PG PC SU
+.subckt rbm_plain VDD VSS PG PC SU G4 DA
 * Mna on VSS, Mn1 on VSS, cascode gates on SU
 XMP1a p1a PG VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=40 mult=40
 XMP1b p1b PG p1a VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=40 mult=40
@@ -61,7 +61,7 @@ Vx X VSS 0
 Vg4 G4 SU 0
 .ends
 
-.subckt rbm_a VDD VSS PG PC SU
+.subckt rbm_a VDD VSS PG PC SU G4 DA
 * Mna on VSS, Mn1 on sub-circuit A
 XMP1a p1a PG VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=40 mult=40
 XMP1b p1b PG p1a VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=40 mult=40
@@ -124,12 +124,12 @@ Vg4 G4 SU 0
 .ends
 
 Vdd VDD 0 {vdd}
-XP VDD 0 PGp PCp SUp rbm_plain
-XSp VDD 0 PGp PCp SUp smidge_startup
-XA VDD 0 PGa PCa SUa rbm_a
-XSa VDD 0 PGa PCa SUa smidge_startup
-XC VDD 0 PGc PCc SUc smidge_core
-XSc VDD 0 PGc PCc SUc smidge_startup
+XP VDD 0 PGp PCp SUp G4p DAp rbm_plain
+XSp VDD 0 PGp PCp G4p DAp smidge_startup
+XA VDD 0 PGa PCa SUa G4a DAa rbm_a
+XSa VDD 0 PGa PCa G4a DAa smidge_startup
+XC VDD 0 PGc PCc SUc G4c DAc smidge_core
+XSc VDD 0 PGc PCc G4c DAc smidge_startup
 
 .control
 save all @m.xp.xmny8.msky130_fd_pr__nfet_01v8[vgs] @m.xp.xmny8.msky130_fd_pr__nfet_01v8[vth] @m.xp.xmny8.msky130_fd_pr__nfet_01v8[id] @m.xa.xmny8.msky130_fd_pr__nfet_01v8[vgs] @m.xa.xmny8.msky130_fd_pr__nfet_01v8[vth] @m.xa.xmny8.msky130_fd_pr__nfet_01v8[id] @m.xc.xmny8.msky130_fd_pr__nfet_01v8[vgs] @m.xc.xmny8.msky130_fd_pr__nfet_01v8[vth] @m.xc.xmny8.msky130_fd_pr__nfet_01v8[id]

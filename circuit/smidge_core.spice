@@ -1,4 +1,4 @@
-.subckt smidge_core VDD VSS PG PC SU
+.subckt smidge_core VDD VSS PG PC SU G4 DA
 
 * PMOS MIRROR
 * Each branch is 40 DAC units (four series W=0.8 L=20 sections) and one cascode on PC. The

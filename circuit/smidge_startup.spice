@@ -1,34 +1,66 @@
-.subckt smidge_startup VDD VSS PG PC SU
+.subckt smidge_startup VDD VSS PG PC G4 DA
 
-* LOOP CURRENT COPY
-* One core unit on PG, so N1 follows the loop current and not a loop voltage. SU is left
-* unused: a dead loop holds it near 0.58 V, which no SU-gated device tells from a running one.
-XMCPa cp1 PG VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18     ; core unit, Iref/40
-XMCPb cp2 PG cp1 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMCPc cp3 PG cp2 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMCPd N1 PG cp3 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
-
-* DIODE STACK
-* Three Mn1 units in series lift N1 to 1.5 V or more at 1.4 nA, so the leaker is off while
-* the loop runs. At 1.8 V and below the stack meets VDD and the copy runs in triode (0.17 nA
-* at slow_cold), which still leaves the sense far above the leaker.
-XMDa N1 N1 N2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58          ; Mn1 unit, weak inversion at 1.4 nA
+* LIVE DETECT
+* Eight core units copy the loop current into three Mn1-sized diodes. Any loop current lifts
+* N1 and turns the leaker off, so the leaker only acts on a dead loop.
+XMCA N1 PG VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2 mult=2   ; two L=20 sections, eight core units
+XMDa N1 N1 N2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; Mn1 unit
 XMDb N2 N2 N3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMDc N3 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLK D N1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; charges D within microseconds when N1 is low
 
-* LEAKER
-* Gate on N1, which only the loop current lifts, so it is low in every dead state. The small
-* gate lets the stack pull N1 down within 2 ms of the loop stopping.
-XMLK SN N1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             ; 1 um2 gate, off at Vsg 0.47 V
+* REPLICA
+* One pair unit over a copy of Mnx on G4, so X sits where the core's X does at every corner
+* and the test devices see the pair's own current law. The replica's nodes are small and
+* follow PG within microseconds, where DA and SU lag by hundreds.
+XMCC R PG VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2 mult=2   ; eight core units, a fifth of a branch
+XMR R R X VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; pair device, weak inversion
+XMX1 X G4 x1 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; Mnx unit, ten in series for a fifth of the branch current
+XMX2 x1 G4 x2 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX3 x2 G4 x3 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX4 x3 G4 x4 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX5 x4 G4 x5 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX6 x5 G4 x6 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX7 x6 G4 x7 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX8 x7 G4 x8 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX9 x8 G4 x9 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX10 x9 G4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* SENSE
-XMSE SN N3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; twice XMDc, sinks 2 Icopy
+* COMPARATOR
+* Four core units pull D up against the test devices, which sink the replica's current
+* times about exp(V(X)/Vt). With PG swept open-loop at eight corners, the test devices sink
+* 1.41 to 1.59 times the pull-up at the operating point and lose below 31 to 38% of it. XMTD, on the core's own DA, keeps D high until the pair
+* conducts, which holds the injection through the core's lag after a dead start.
+XMCB D PG VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18   ; four core units
+XMTa D R t1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; replica pair device
+XMTb t1 R t2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTc t2 R t3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTD t3 DA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; pair unit on DA
+
+* INVERTERS
+XMI1p E D VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI1n E D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI2p SN E VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI2n SN E VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * INJECTION
-* SN pulls PC as well as PG, because a mirror held off by its cascodes never starts. L=4
-* limits the kick to a few uA: at L=1 the loop overshot to 4 uA from a dead state and had
-* not settled 3 ms later at slow_cold, and at L=8 it started too late.
-XMIG PG SN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMIC PC SN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Eight L=20 sections in series hold the pull on PG and PC to 0.3 to 1.5 uA, so PG falls
+* by a few mV per us and the loop's own lag of about 10 us adds little overshoot.
+XMIG1 PG SN ig1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; W/L 1/320
+XMIG2 ig1 SN ig2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIG3 ig2 SN ig3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIG4 ig3 SN ig4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIG5 ig4 SN ig5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIG6 ig5 SN ig6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIG7 ig6 SN ig7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIG8 ig7 SN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIC1 PC SN ic1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIC2 ic1 SN ic2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIC3 ic2 SN ic3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIC4 ic3 SN ic4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIC5 ic4 SN ic5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIC6 ic5 SN ic6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIC7 ic6 SN ic7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIC8 ic7 SN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends

@@ -19,13 +19,15 @@ DOC = Path("doc/crossings.md")
 PROCESSES = ("ss", "ff", "sf", "fs")
 TEMPS = (0, 70)
 SUPPLIES = (1.62, 1.98)
-BENCHES = ("startup", "restart", "restart_leak", "dac", "compliance", "line", "temp")
+BENCHES = ("startup", "restart", "restart_leak", "dip", "dac", "compliance", "line", "temp")
 LONG_BENCHES = ("dac", "compliance")
 FIGURES = (
     "startup.settle_us",
     "startup.settle_1pct_us",
+    "startup.peak_ratio",
     "restart.settle_us",
     "restart_leak.settle_us",
+    "dip.recovery_us",
     "dac.range_down_pct",
     "dac.range_up_pct",
     "dac.step_max_pct",
@@ -80,7 +82,7 @@ class Row:
     @property
     def limit(self):
         bound = f"at most {self.max:g}" if self.max is not None else f"at least {self.min:g}"
-        return f"{bound} {self.unit}" + " (stretch)" * self.stretch
+        return f"{bound} {self.unit}".strip() + " (stretch)" * self.stretch
 
 
 def spec_rows(path):
@@ -197,7 +199,7 @@ def render(points, rows, results):
         "",
         "# Crossings",
         "",
-        "The startup, restart, restart_leak, dac, compliance, line and temp benches run with `signoff sim` at each crossing"
+        f"The {join(BENCHES)} benches run with `signoff sim` at each crossing"
         f" of process {', '.join(PROCESSES[:-1])} and {PROCESSES[-1]} with {TEMPS[0]} and {TEMPS[1]} C"
         f" and {SUPPLIES[0]:g} and {SUPPLIES[1]:g} V, on the schematic and without mismatch."
         " Every cell is the figure that signoff printed, and a miss gives the limit of its row.",
@@ -219,7 +221,8 @@ def render(points, rows, results):
             lacking.append(figure.replace(".", " "))
             continue
         name, result = worst
-        by_crossing.setdefault(name, []).append(f"{figure.replace('.', ' ')} ({number(result.value)} {rows[figure].unit})")
+        value = f"{number(result.value)} {rows[figure].unit}".strip()
+        by_crossing.setdefault(name, []).append(f"{figure.replace('.', ' ')} ({value})")
     sentences = [f"{name} is the worst crossing for {join(parts)}." for name, parts in by_crossing.items()]
     if lacking:
         sentences.append(f"No crossing gave a value for {join(lacking)}.")
@@ -260,7 +263,7 @@ def run(config, point, bench):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m smidge.crossings",
-                                     description="Start-up, DAC, compliance, line and temperature benches at the 16 crossings.")
+                                     description="Start-up, supply dip, DAC, compliance, line and temperature benches at the 16 crossings.")
     parser.add_argument("--parallel", type=int, default=PARALLEL, help="signoff runs at once")
     args = parser.parse_args(argv)
 

@@ -15,6 +15,7 @@ TAIL_STEPS = 10
 SN_LIMIT = 0.1  # V
 INJECTION_LIMIT = 0.002  # share of Iref
 OP_AGREEMENT = 0.05
+SUPPLY_TOLERANCE = 1e-4  # share of the full supply
 
 
 # WRDATA FILES
@@ -171,6 +172,11 @@ def settle_us(time, current, final, band=SETTLE_BAND):
     return time[last_exit] * 1e6 if len(outside) else time[0] * 1e6
 
 
+def peak_ratio(outputs, operating):
+    """Largest output over its own operating point."""
+    return max(float(np.max(current)) / op for current, op in zip(outputs, operating))
+
+
 def error_pct(currents, target=100e-9):
     """Worst error from target in %: magnitude, signed value and index."""
     currents = np.asarray(currents, dtype=float)
@@ -183,6 +189,52 @@ def error_pct(currents, target=100e-9):
     errors = (currents - target) / target * 100
     worst = int(np.argmax(np.abs(errors)))
     return abs(float(errors[worst])), float(errors[worst]), worst
+
+
+# SUPPLY DIPS
+
+@dataclass
+class Dip:
+    level: float  # V, lowest supply
+    start: int  # first sample below the full supply
+    back: int  # first sample at the full supply again
+    end: int  # last sample of the recovery window
+
+    @property
+    def name(self):
+        return f"{self.level * 10:02.0f}"
+
+
+def supply_dips(supply):
+    """Each dip of a supply that starts and ends at its full value, with its recovery window.
+
+    A dip runs from the first sample below the full supply to the first sample back at it, and
+    its recovery window from there to the start of the next dip or the end of the transient.
+    """
+    supply = np.asarray(supply, dtype=float)
+    full = supply[0]
+    if full <= 0:
+        raise ValueError(f"the supply starts at {full:g} V, not a positive full supply")
+    low = supply < full * (1 - SUPPLY_TOLERANCE)
+    if np.any(supply > full * (1 + SUPPLY_TOLERANCE)):
+        raise ValueError(f"the supply rises above its starting value {full:g} V")
+    if low[-1]:
+        raise ValueError("the supply does not return to its full value before the end")
+    edges = np.diff(low.astype(int))
+    starts = np.flatnonzero(edges == 1) + 1
+    backs = np.flatnonzero(edges == -1) + 1
+    if len(starts) == 0:
+        raise ValueError("the supply never dips")
+    ends = [*(starts[1:] - 1), len(supply) - 1]
+    dips = [Dip(float(supply[start:back].min()), int(start), int(back), int(end))
+            for start, back, end in zip(starts, backs, ends)]
+    for dip in dips:
+        if abs(dip.level * 10 - round(dip.level * 10)) > 0.01:
+            raise ValueError(f"a dip reaches {dip.level:.4g} V, and only a whole tenth of a volt names its figure")
+    names = [dip.name for dip in dips]
+    if len(set(names)) != len(names):
+        raise ValueError(f"two dips reach the same level ({', '.join(names)})")
+    return dips
 
 
 # COMMAND LINE
@@ -217,30 +269,87 @@ class CheckFailed(Exception):
     pass
 
 
+def _operating_point(path):
+    _, operating = read_wrdata(path, 3, min_points=1)
+    if len(operating[0]) != 1:
+        raise ValueError(f"{path.name}: {len(operating[0])} rows, one operating point expected")
+    op1, op2, iref = (float(values[0]) for values in operating)
+    for name, value in (("i1", op1), ("i2", op2), ("Iref", iref)):
+        if value <= 0:
+            raise ValueError(f"{path.name}: operating point {name} {value:g} A is not positive")
+    return (op1, op2), iref
+
+
+def _end_state(index, outputs, operating, sn, injection, iref):
+    """Why the sample at index is not the settled state, or an empty list."""
+    faults = []
+    if sn[index] > SN_LIMIT:
+        faults.append(f"SN is {sn[index]:.3g} V, above {SN_LIMIT} V")
+    if injection[index] > INJECTION_LIMIT * iref:
+        faults.append(f"injection is {injection[index]:.3g} A, above {INJECTION_LIMIT:.1%} of Iref ({iref:.3g} A)")
+    for name, current, op in zip(("i1", "i2"), outputs, operating):
+        if abs(current[index] - op) > OP_AGREEMENT * op:
+            faults.append(
+                f"{name} is {current[index]:.4g} A, more than {OP_AGREEMENT:.0%} from its operating point {op:.4g} A"
+            )
+    return faults
+
+
 def _settle(folder, args):
     time, (i1, i2, sn, injection) = read_wrdata(folder / args.wave, 4)
-    _, operating = read_wrdata(folder / args.op, 3, min_points=1)
-    if len(operating[0]) != 1:
-        raise ValueError(f"{args.op}: {len(operating[0])} rows, one operating point expected")
-    op1, op2, iref = (float(values[0]) for values in operating)
-    if iref <= 0:
-        raise ValueError(f"{args.op}: Iref {iref:g} A is not positive")
+    operating, iref = _operating_point(folder / args.op)
+    outputs = (i1, i2)
 
-    if sn[-1] > SN_LIMIT:
-        raise CheckFailed(f"SN ends at {sn[-1]:.3g} V, above {SN_LIMIT} V")
-    if injection[-1] > INJECTION_LIMIT * iref:
-        raise CheckFailed(
-            f"injection ends at {injection[-1]:.3g} A, above {INJECTION_LIMIT:.1%} of Iref ({iref:.3g} A)"
-        )
-    for name, wave, op in (("i1", i1, op1), ("i2", i2, op2)):
-        if op <= 0:
-            raise ValueError(f"{args.op}: operating point {name} {op:g} A is not positive")
-        if abs(wave[-1] - op) > OP_AGREEMENT * op:
-            raise CheckFailed(
-                f"{name} ends at {wave[-1]:.4g} A, more than {OP_AGREEMENT:.0%} from its operating point {op:.4g} A"
+    faults = _end_state(-1, outputs, operating, sn, injection, iref)
+    if faults:
+        raise CheckFailed("at the end, " + "; ".join(faults))
+    _figure("settle_us", max(settle_us(time, current, op) for current, op in zip(outputs, operating)))
+    _figure("settle_1pct_us", max(settle_us(time, current, op, TIGHT_BAND) for current, op in zip(outputs, operating)))
+    _figure("peak_ratio", peak_ratio(outputs, operating))
+
+
+def _dip(folder, args):
+    time, (i1, i2, sn, injection, supply) = read_wrdata(folder / args.wave, 5)
+    operating, iref = _operating_point(folder / args.op)
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{args.wave}: time is not increasing")
+    outputs = (i1, i2)
+    dips = supply_dips(supply)
+
+    # END OF EACH RECOVERY WINDOW
+    faults = []
+    for dip in dips:
+        where = f"{(time[dip.end] - time[dip.back]) * 1e6:.0f} us after the supply's return from {dip.level:.1f} V"
+        outside = [
+            f"{name} {(current[dip.end] - op) / op:+.1%}"
+            for name, current, op in zip(("i1", "i2"), outputs, operating)
+            if abs(current[dip.end] - op) > SETTLE_BAND * op
+        ]
+        if outside:
+            faults.append(
+                f"{where}, {' and '.join(outside)} from the operating point, outside {SETTLE_BAND:.0%}: not recovered"
             )
-    _figure("settle_us", max(settle_us(time, i1, op1), settle_us(time, i2, op2)))
-    _figure("settle_1pct_us", max(settle_us(time, i1, op1, TIGHT_BAND), settle_us(time, i2, op2, TIGHT_BAND)))
+        else:
+            faults += [f"{where}, {fault}" for fault in _end_state(dip.end, outputs, operating, sn, injection, iref)]
+    if faults:
+        raise CheckFailed("; ".join(faults))
+
+    # RECOVERY FROM EACH DIP
+    recovery = {}
+    peaks = []
+    for dip in dips:
+        window = slice(dip.back, dip.end + 1)
+        since = time[window] - time[dip.back]
+        try:
+            recovery[dip.name] = max(settle_us(since, current[window], op) for current, op in zip(outputs, operating))
+        except ValueError as error:
+            raise ValueError(f"after the supply's return from {dip.level:.1f} V, {error}") from None
+        peaks.append(peak_ratio([current[window] for current in outputs], operating))
+
+    _figure("recovery_us", max(recovery.values()))
+    for name, value in recovery.items():
+        _figure(f"recovery_{name}_us", value)
+    _figure("peak_ratio", max(peaks))
 
 
 def main(argv=None):
@@ -261,6 +370,10 @@ def main(argv=None):
     kind.add_argument("wave", help="transient of i1 i2 v(sn) iinj")
     kind.add_argument("op", help="operating point of i1 i2 iref")
     kind.set_defaults(run=_settle)
+    kind = kinds.add_parser("dip", help="recovery of i1 i2 after each supply dip")
+    kind.add_argument("wave", help="transient of i1 i2 v(sn) iinj vdd")
+    kind.add_argument("op", help="operating point of i1 i2 iref")
+    kind.set_defaults(run=_dip)
     args = parser.parse_args(argv)
 
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")

@@ -58,6 +58,14 @@ def test_every_figure_has_one_row():
     assert rows["restart.settle_us"].name == "restart"
     assert rows["startup.settle_1pct_us"].stretch
     assert rows["dac.range_down_pct"].min is not None
+    assert rows["dip.recovery_us"].name == "dip_recovery"
+    assert not rows["dip.recovery_us"].stretch
+    assert rows["startup.peak_ratio"].name == "startup_peak"
+    assert rows["startup.peak_ratio"].stretch
+
+
+def test_every_figure_comes_from_a_listed_bench():
+    assert {figure.split(".")[0] for figure in crossings.FIGURES} == set(crossings.BENCHES)
 
 
 # OUTPUT AND TABLE
@@ -67,6 +75,21 @@ def test_met_and_missed_rows():
     assert printed["startup"] == Result("met", 1347.2, "at most 2000")
     assert cell(printed["startup"]) == "1347"
     assert cell(printed["startup_settled"]) == "2243 (over 1000)"
+
+
+def test_unitless_row():
+    row = Row("startup_peak", "startup.peak_ratio", "", max=2, stretch=True)
+    assert row.limit == "at most 2 (stretch)"
+    printed = parse_output("row startup_peak, missed on the schematic: 74.5774 (at most 2) at tt\n", 0)
+    assert cell(printed["startup_peak"]) == "74.58 (over 2)"
+    text = render([Crossing("ss", 0, 1.62)], {row.figure: row}, {("ss_0C_1v62", row.figure): printed["startup_peak"]})
+    assert "| Crossing | startup peak_ratio, at most 2 (stretch) |" in text
+    assert "ss_0C_1v62 is the worst crossing for startup peak_ratio (74.58)." in text
+
+
+def test_text_names_every_bench():
+    text = render([], {}, {})
+    assert "The startup, restart, restart_leak, dip, dac, compliance, line and temp benches run" in text
 
 
 def test_under_a_minimum():

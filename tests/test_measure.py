@@ -4,7 +4,17 @@ import numpy as np
 import pytest
 
 from smidge import measure
-from smidge.measure import alternation, box_tc_ppm, dac_figures, error_pct, line_sensitivity, read_wrdata, settle_us
+from smidge.measure import (
+    alternation,
+    box_tc_ppm,
+    dac_figures,
+    error_pct,
+    line_sensitivity,
+    peak_ratio,
+    read_wrdata,
+    settle_us,
+    supply_dips,
+)
 
 CASES = Path(__file__).resolve().parent / "cases"
 UNIT = 1.25e-9
@@ -288,7 +298,31 @@ def write_settle(folder, sn_final=0.02, injection_final=50e-12, scale2=1.0, op=(
 def test_cli_settle(tmp_path, capsys):
     write_settle(tmp_path)
     assert measure.main(["--dir", str(tmp_path), "settle", "wave.dat", "op.dat"]) == 0
-    assert figures(capsys) == {"settle_us": pytest.approx(450), "settle_1pct_us": pytest.approx(450)}
+    assert figures(capsys) == {
+        "settle_us": pytest.approx(450),
+        "settle_1pct_us": pytest.approx(450),
+        "peak_ratio": pytest.approx(1.12),
+    }
+
+
+def test_peak_ratio_is_over_each_outputs_own_operating_point():
+    high = np.array([0, 300e-9, 100e-9])
+    low = np.array([0, 110e-9, 50e-9])
+    assert peak_ratio([high, low], (100e-9, 50e-9)) == pytest.approx(3.0)
+    assert peak_ratio([high, low], (200e-9, 50e-9)) == pytest.approx(2.2)
+
+
+def test_cli_settle_peak_of_the_smaller_output(tmp_path, capsys):
+    # i2 at 100 nA over an operating point of 40 nA peaks at 2.5 times it, above i1's 1.12
+    write_settle(tmp_path, op=(100e-9, 40e-9, 35e-9), scale2=0.4)
+    wave = tmp_path / "wave.dat"
+    rows = wave.read_text().splitlines()
+    fields = rows[500].split()
+    fields[3] = "1.00000000e-07"
+    rows[500] = " ".join(fields)
+    wave.write_text("\n".join(rows) + "\n")
+    assert measure.main(["--dir", str(tmp_path), "settle", "wave.dat", "op.dat"]) == 0
+    assert figures(capsys)["peak_ratio"] == pytest.approx(2.5)
 
 
 @pytest.mark.parametrize(
@@ -311,6 +345,179 @@ def test_cli_settle_needs_both_files(tmp_path, capsys):
     write_settle(tmp_path)
     (tmp_path / "op.dat").unlink()
     assert measure.main(["--dir", str(tmp_path), "settle", "wave.dat", "op.dat"]) != 0
+    assert capsys.readouterr().out == ""
+
+
+# SUPPLY DIPS
+
+DIP_EDGES = (0, 100, 110, 3110, 3120, 7120, 7130, 10130, 10140, 14140)  # us
+
+
+def dip_supply(time, vdd=1.8, levels=(0.8, 0.9)):
+    """Full supply, 3 ms at the first level, 4 ms back, 3 ms at the second, 4 ms back, 10 us edges."""
+    volts = [vdd, vdd, levels[0], levels[0], vdd, vdd, levels[1], levels[1], vdd, vdd]
+    return np.interp(time, np.array(DIP_EDGES) * 1e-6, volts)
+
+
+def dip_run(vdd=1.8, levels=(0.8, 0.9)):
+    """Both outputs at zero through each dip, a kick on the supply's return and a known last exit.
+
+    i1 (100 nA) is back in its band 850 us after the first return and 400 us after the second;
+    i2 (50 nA) is back after 600 us and 1300 us. The kicks are 3 and 2.4 times the operating
+    point, and a 5 times spike inside the second dip is before the supply's return.
+    """
+    time = np.arange(0, 1415) * 10e-6
+    at = np.rint(time * 1e6).astype(int)
+    supply = dip_supply(time, vdd, levels)
+    low = supply < vdd - 1e-6
+    i1 = np.where(low, 0.0, 100e-9)
+    i2 = np.where(low, 0.0, 50e-9)
+    for back, late1, late2 in ((3120, 850, 600), (10140, 400, 1300)):
+        window = (at >= back) & (at < back + 200)
+        i1[window] = 20e-9
+        i2[window] = 10e-9
+        i1[at == back + late1] = 112e-9
+        i1[at == back + late1 + 10] = 108e-9
+        i2[(at > back + 200) & (at <= back + late2)] = 40e-9
+    i1[at == 3320] = 300e-9
+    i2[at == 10340] = 120e-9
+    i1[at == 9000] = 500e-9
+    sn = np.where(low, 0.5, 0.02)
+    injection = np.where(low, 20e-9, 20e-12)
+    return time, [i1, i2, sn, injection, supply]
+
+
+def write_dip(folder, time, waves, op=(100e-9, 50e-9, 37.5e-9)):
+    write_wrdata(folder / "dip.dat", time, *waves)
+    write_wrdata(folder / "op.dat", [0.0], *[[value] for value in op])
+
+
+def run_dip(folder):
+    return measure.main(["--dir", str(folder), "dip", "dip.dat", "op.dat"])
+
+
+def test_supply_dips_from_the_supply_waveform():
+    time = np.arange(0, 1415) * 10e-6
+    dips = supply_dips(dip_supply(time, vdd=1.62))
+    assert [dip.name for dip in dips] == ["08", "09"]
+    assert [dip.level for dip in dips] == pytest.approx([0.8, 0.9])
+    assert [time[dip.start] * 1e6 for dip in dips] == pytest.approx([110, 7130])
+    assert [time[dip.back] * 1e6 for dip in dips] == pytest.approx([3120, 10140])
+    assert [time[dip.end] * 1e6 for dip in dips] == pytest.approx([7120, 14140])
+
+
+def test_supply_dips_on_an_uneven_time_axis():
+    # samples on the edges, as a simulator puts them, and none at the exact corners
+    time = np.sort(np.concatenate([np.arange(0, 1415) * 10e-6, np.arange(3110.5, 3120, 1) * 1e-6]))
+    dips = supply_dips(dip_supply(time))
+    assert time[dips[0].back] * 1e6 == pytest.approx(3120)
+    assert time[dips[0].back - 1] * 1e6 == pytest.approx(3119.5)
+
+
+@pytest.mark.parametrize(
+    "volts, message",
+    [
+        ([1.8, 1.8, 1.8], "never dips"),
+        ([1.8, 0.8, 0.8], "does not return"),
+        ([1.8, 0.85, 1.8], "whole tenth"),
+        ([1.8, 0.8, 1.8, 0.8, 1.8], "same level"),
+        ([1.8, 1.9, 0.8, 1.8], "rises above"),
+        ([0.0, 0.8, 0.0], "positive"),
+    ],
+)
+def test_supply_dips_refused(volts, message):
+    with pytest.raises(ValueError, match=message):
+        supply_dips(volts)
+
+
+def test_cli_dip(tmp_path, capsys):
+    time, waves = dip_run()
+    write_dip(tmp_path, time, waves)
+    assert run_dip(tmp_path) == 0
+    assert figures(capsys) == {
+        "recovery_us": pytest.approx(1300),
+        "recovery_08_us": pytest.approx(850),
+        "recovery_09_us": pytest.approx(1300),
+        "peak_ratio": pytest.approx(3.0),
+    }
+
+
+def test_cli_dip_later_first_dip_and_the_other_peak(tmp_path, capsys):
+    time, (i1, i2, sn, injection, supply) = dip_run(vdd=1.62)
+    at = np.rint(time * 1e6).astype(int)
+    i1[at == 3320] = 100e-9
+    i2[at == 3120 + 1900] = 56e-9
+    write_dip(tmp_path, time, [i1, i2, sn, injection, supply])
+    assert run_dip(tmp_path) == 0
+    assert figures(capsys) == {
+        "recovery_us": pytest.approx(1900),
+        "recovery_08_us": pytest.approx(1900),
+        "recovery_09_us": pytest.approx(1300),
+        "peak_ratio": pytest.approx(2.4),
+    }
+
+
+def test_cli_dip_without_disturbance_reads_zero(tmp_path, capsys):
+    time, (i1, i2, sn, injection, supply) = dip_run()
+    write_dip(tmp_path, time, [np.full_like(time, 100e-9), np.full_like(time, 50e-9), sn, injection, supply])
+    assert run_dip(tmp_path) == 0
+    assert figures(capsys) == {
+        "recovery_us": 0.0,
+        "recovery_08_us": 0.0,
+        "recovery_09_us": 0.0,
+        "peak_ratio": pytest.approx(1.0),
+    }
+
+
+def test_cli_dip_not_recovered_in_its_window(tmp_path, capsys):
+    # the first dip leaves i2 at 80% up to the start of the second dip
+    time, (i1, i2, sn, injection, supply) = dip_run()
+    at = np.rint(time * 1e6).astype(int)
+    i2[(at >= 3120) & (at <= 7120)] = 40e-9
+    write_dip(tmp_path, time, [i1, i2, sn, injection, supply])
+    assert run_dip(tmp_path) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "4000 us after the supply's return from 0.8 V, i2 -20.0%" in captured.err
+    assert "not recovered" in captured.err
+
+
+@pytest.mark.parametrize(
+    "sample, wave, value, message",
+    [
+        (7120, 2, 0.5, "SN is 0.5 V"),  # SN high at the end of the first window
+        (14140, 3, 1e-9, "injection is 1e-09 A"),  # injection above 0.2% of Iref
+        (7120, 0, 107e-9, "i1 is 1.07e-07 A"),  # inside the band, 7% from the operating point
+    ],
+)
+def test_cli_dip_end_state(tmp_path, capsys, sample, wave, value, message):
+    time, waves = dip_run()
+    at = np.rint(time * 1e6).astype(int)
+    waves[wave][at == sample] = value
+    write_dip(tmp_path, time, waves)
+    assert run_dip(tmp_path) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
+
+
+def test_cli_dip_refuses_ringing_after_recovery(tmp_path, capsys):
+    time, (i1, i2, sn, injection, supply) = dip_run()
+    at = np.rint(time * 1e6).astype(int)
+    ringing = (at > 12000) & (at < 12200)
+    i2[ringing & (at % 20 == 0)] = 51e-9
+    write_dip(tmp_path, time, [i1, i2, sn, injection, supply])
+    assert run_dip(tmp_path) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "from 0.9 V" in captured.err
+    assert "alternates" in captured.err
+
+
+def test_cli_dip_needs_the_supply(tmp_path, capsys):
+    time, waves = dip_run()
+    write_dip(tmp_path, time, waves[:4])
+    assert run_dip(tmp_path) != 0
     assert capsys.readouterr().out == ""
 
 
