@@ -43,7 +43,9 @@ X8 s7 G 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * After a slow battery ramp the PC diode can hold PC at VDD with PG, so every cascode is off.
 * The start-up must leave this state on its own. Under uic every node without an initial
 * condition starts at 0 V, so every nMOS node of the core and SN start at 0 V.
-.ic v(xdut.pg)={vdd} v(xdut.pc)={vdd} v(xdut.su)=0
+* The outputs start at the load supply, where a load carrying no current sits, so the
+* loads do not discharge them at t = 0.
+.ic v(xdut.pg)={vdd} v(xdut.pc)={vdd} v(xdut.su)=0 v(iout1)=1.8 v(iout2)=1.8
 
 .control
 save i(vload1) i(vload2) v(xdut.xstartup.sn) i(vrig) i(vric)

@@ -44,7 +44,9 @@ X8 s7 G 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * leakage, so SU rests where the two balance, near 0.58 V (a DC solution of the extracted
 * macro at slow_cold has SU and PC at 0.577 V, PG at 0.89 V and the outputs at 0.09 nA).
 * PG and PC start at VDD and every other nMOS node and SN at 0 V.
-.ic v(xdut.pg)={vdd} v(xdut.pc)={vdd} v(xdut.su)=0.6
+* The outputs start at the load supply, where a load carrying no current sits, so the
+* loads do not discharge them at t = 0.
+.ic v(xdut.pg)={vdd} v(xdut.pc)={vdd} v(xdut.su)=0.6 v(iout1)=1.8 v(iout2)=1.8
 
 .control
 save i(vload1) i(vload2) v(xdut.xstartup.sn) i(vrig) i(vric)

@@ -32,11 +32,13 @@ WIDE_FINGERS = 16
 BIAS_W, BIAS_L = 1, 8       # MnD and MnE
 
 # START-UP
-COPY_SERIES = 4             # one core unit on PG
 STACK_SERIES = 3            # diodes under N1, each a Mn1 unit
 LEAKER_W, LEAKER_L = 1, 1
-SENSE_W, SENSE_L = 1, 20
-INJECT_W, INJECT_L = 0.42, 4
+TEST_W, TEST_L = 2, 8       # replica pair device and test devices
+TEST_SERIES = 3
+REPLICA_SERIES = 10         # Mnx units under the replica
+INJECT_SERIES = 8
+INVERTER_W, INVERTER_L = 0.42, 1
 
 # LAYERS
 NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
@@ -285,47 +287,62 @@ def write(d, path):
 
 # START-UP
 
+def folded(w, l, gate, first, last, series, middle):
+    """A series chain in two rows, joined at their right ends by a shared strap on the node middle."""
+    upper = Row("n", w, l, gate, [first], [middle], taps=["VSS"])
+    upper.add(0, [first] + [None] * (series // 2 - 1) + [middle])
+    lower = Row("n", w, l, gate, [middle], [last], taps=["VSS"])
+    lower.add(0, [last] + [None] * (series - series // 2 - 1) + [middle])
+    return [upper, lower]
+
+
+def inverters(kind, supply):
+    first = Row(kind, INVERTER_W, INVERTER_L, "D", ["E"], [supply], taps=[supply])
+    first.add(0, ["E", supply])
+    second = Row(kind, INVERTER_W, INVERTER_L, "E", [supply], ["SN"], taps=[supply])
+    second.add(0, [supply, "SN"])
+    return [first, second]
+
+
 def startup():
     d, straps = Drawing("smidge_startup"), []
 
-    # COPY AND LEAKER
-    leaker = Row("p", LEAKER_W, LEAKER_L, "N1", ["SN"], ["VDD"], taps=["VDD"])
-    leaker.add(0, ["SN", "VDD"])
-    copy = Row("p", UNIT_W, UNIT_L, "PG", ["VDD"], ["N1"], taps=["VDD"])
-    copy.add(0, ["VDD"] + [None] * (COPY_SERIES - 1) + ["N1"])
-    placed, edge = stack([leaker, copy], 0)
+    # COPIES, LEAKER AND INVERTERS
+    copies = Row("p", UNIT_W, UNIT_L, "PG", ["N1", "R", "D"], ["VDD"], taps=["VDD"])
+    copies.add(0, ["D", "VDD", "N1", "VDD", "R", "VDD"])
+    leaker = Row("p", LEAKER_W, LEAKER_L, "N1", ["VDD"], ["D"], taps=["VDD"])
+    leaker.add(0, ["VDD", "D"])
+    placed, edge = stack([copies, leaker, *inverters("p", "VDD")], 0)
     extents = [row.draw(d, bottom, straps) for row, bottom in placed]
     d.box(NWELL, min(x for x, _ in extents) - WELL, edge - WELL, max(x for _, x in extents) + WELL, WELL)
 
-    # DIODE STACK AND SENSE
-    # Each diode has its own gate net, so each is a row. XMDc shares its gate N3 with the sense.
-    nodes = ["N%d" % (index + 1) for index in range(STACK_SERIES)]
-    diodes = []
-    for top, below in zip(nodes[:-1], nodes[1:]):
-        row = Row("n", LIFT_W, LIFT_L, top, [top], [below])
-        row.add(0, [top, below])
-        diodes.append(row)
-    sense = Row("n", SENSE_W, SENSE_L, nodes[-1], ["SN", nodes[-1]], ["VSS"], taps=["VSS"])
-    right = sense.add(0, ["SN", "VSS"])
-    sense.add(right + ISLAND_GAP, [nodes[-1], "VSS"], w=LIFT_W)
+    # COMPARATOR
+    enable = Row("n", PAIR_W, PAIR_L, "DA", ["VSS"], ["t3"], taps=["VSS"])
+    enable.add(0, ["t3", "VSS"])
+    test = Row("n", TEST_W, TEST_L, "R", ["D", "t3"], ["R", "X"])
+    right = test.add(0, ["R", "X"])
+    test.add(right + ISLAND_GAP, ["D"] + [None] * (TEST_SERIES - 1) + ["t3"])
 
-    # INJECTION
-    inject = Row("n", INJECT_W, INJECT_L, "SN", ["PG", "PC"], ["VSS"], taps=["VSS"])
-    inject.add(0, ["PG", "VSS", "PC"])
-    placed, edge = stack(diodes + [sense, inject], edge - WELL - WELL_GAP)
-    for row, bottom in placed:
+    # REPLICA, INJECTION AND DIODE STACK
+    # Each diode is a single finger drawn as a dummy, whose tie to its left region is the
+    # gate-drain connection.
+    replica = folded(TRIODE_W, TRIODE_L, "G4", "X", "VSS", REPLICA_SERIES, "x5")
+    inject = folded(LIFT_W, LIFT_L, "SN", "VSS", "PG", INJECT_SERIES, "ig4")
+    inject += folded(LIFT_W, LIFT_L, "SN", "PC", "VSS", INJECT_SERIES, "ic4")
+    nodes = ["N%d" % (index + 1) for index in range(STACK_SERIES)]
+    diodes = Row("n", LIFT_W, LIFT_L, None, ["N3", "VSS"], ["N1", "N2"], taps=["VSS"])
+    x = 0
+    for top, bottom in zip(nodes, nodes[1:] + ["VSS"]):
+        x = diodes.add(x, [top, bottom], dummies={0}) + ISLAND_GAP
+    rows = [*inverters("n", "VSS"), enable, test, *replica, *inject, diodes]
+    for row, bottom in stack(rows, edge - WELL - WELL_GAP)[0]:
         row.draw(d, bottom, straps)
 
     # CHANNEL
-    # SU is a port of the cell that the start-up no longer uses, so its track carries only the label.
-    names = ["VDD", "VSS", "PG", "PC", "SN"] + nodes
+    labelled = ["VDD", "VSS", "PG", "PC", "G4", "DA", "SN"]  # SN for the benches' probes
     right = max(x for *_, x in straps) + CHANNEL_GAP
-    tracks = {net: right + index * TRACK_PITCH for index, net in enumerate(names + ["SU"])}
-    spans = channel(d, straps, tracks)
-    high = spans["VDD"][1]
-    d.box(MET2, tracks["SU"] - TRACK / 2, high - 2, tracks["SU"] + TRACK / 2, high + 0.16)
-    spans["SU"] = (high - 2, high)
-    label(d, spans, tracks, ["VDD", "VSS", "SU", "SN", "PG", "PC"])  # SN is labelled for the benches' probes
+    tracks = {net: right + index * TRACK_PITCH for index, net in enumerate(labelled + ["N1", "D", "E", "R"])}
+    label(d, channel(d, straps, tracks), tracks, labelled)
     return d
 
 
@@ -439,7 +456,7 @@ def core():
     tracks = {net: x for net, x in place.items() if net not in inner_slots}
     for branch in range(1, len(DRAINS) + 2):
         tracks |= {f"P{branch}s{section}": place[f"s{section}"] for section in range(1, SECTIONS)}
-    label(d, channel(d, straps, tracks), tracks, ["VDD", "VSS", "PG", "PC", "SU"])
+    label(d, channel(d, straps, tracks), tracks, ["VDD", "VSS", "PG", "PC", "SU", "G4", "DA"])
     return d
 
 

@@ -15,6 +15,7 @@ TAIL_STEPS = 10
 SN_LIMIT = 0.1  # V
 INJECTION_LIMIT = 0.002  # share of Iref
 OP_AGREEMENT = 0.05
+PEAK_START = 1e-6  # s
 SUPPLY_TOLERANCE = 1e-4  # share of the full supply
 
 
@@ -172,8 +173,18 @@ def settle_us(time, current, final, band=SETTLE_BAND):
     return time[last_exit] * 1e6 if len(outside) else time[0] * 1e6
 
 
-def peak_ratio(outputs, operating):
-    """Largest output over its own operating point."""
+def peak_ratio(outputs, operating, time=None):
+    """Largest output over its own operating point.
+
+    With `time`, the first microsecond is left out. A transient under uic starts from
+    initial conditions that disagree with the device charges, and the displacement current
+    of that first step reaches microamps in the loads without any circuit action behind it.
+    """
+    if time is not None:
+        kept = np.asarray(time) >= PEAK_START
+        if not np.any(kept):
+            raise ValueError(f"no sample after {PEAK_START * 1e6:g} us")
+        outputs = [np.asarray(current)[kept] for current in outputs]
     return max(float(np.max(current)) / op for current, op in zip(outputs, operating))
 
 
@@ -305,7 +316,7 @@ def _settle(folder, args):
         raise CheckFailed("at the end, " + "; ".join(faults))
     _figure("settle_us", max(settle_us(time, current, op) for current, op in zip(outputs, operating)))
     _figure("settle_1pct_us", max(settle_us(time, current, op, TIGHT_BAND) for current, op in zip(outputs, operating)))
-    _figure("peak_ratio", peak_ratio(outputs, operating))
+    _figure("peak_ratio", peak_ratio(outputs, operating, time))
 
 
 def _dip(folder, args):

@@ -312,6 +312,16 @@ def test_peak_ratio_is_over_each_outputs_own_operating_point():
     assert peak_ratio([high, low], (200e-9, 50e-9)) == pytest.approx(2.2)
 
 
+def test_peak_ratio_leaves_out_the_first_microsecond():
+    # a displacement spike at the first step of a uic transient, then a 1.5 times overshoot
+    time = np.array([0, 2e-9, 0.5e-6, 1e-6, 20e-6, 40e-6])
+    current = np.array([0, 4.7e-6, 0, 20e-9, 150e-9, 100e-9])
+    assert peak_ratio([current], (100e-9,)) == pytest.approx(47)
+    assert peak_ratio([current], (100e-9,), time) == pytest.approx(1.5)
+    with pytest.raises(ValueError, match="no sample after"):
+        peak_ratio([current[:3]], (100e-9,), time[:3])
+
+
 def test_cli_settle_peak_of_the_smaller_output(tmp_path, capsys):
     # i2 at 100 nA over an operating point of 40 nA peaks at 2.5 times it, above i1's 1.12
     write_settle(tmp_path, op=(100e-9, 40e-9, 35e-9), scale2=0.4)

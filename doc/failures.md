@@ -96,3 +96,16 @@ Every point of every DC sweep went through gmin stepping, even for a 20 mV suppl
 
 - Cause: in HSPICE compatibility mode (`ngbehavior=hsa`, which every deck sets for the kit) ngspice solves each point of a DC sweep as a new operating point from the initial junction voltages, not from the last point. From there Newton falls into a limit cycle on the series pMOS stacks of this macro. A level-1 test sweep took 616 Newton iterations in hs mode and 230 without it.
 - Fix: each DC-sweep deck (dac, line, temp, compliance and make sim) holds an idle event-driven instance (`d_pulldown`, connected to nothing), which sends the sweep through the XSPICE path that starts each point from the last one. The sweeps also converge to reltol=1e-6 and abstol=1e-13, because a warm-started point otherwise stops a few pA from the cold-start answer, and the step, tc and compliance figures resolve a few pA. The dac sweep takes about 6 s and `make sim` 5 to 7 s, with every figure within 0.003% of before (`signoff sim` of each bench at tt, slow_cold and fast_hot on the schematic, and `make sim` at the three corners). The fix rests on how ngspice 45 runs a sweep, so a later ngspice can undo it; the times then show it.
+
+## Start-up blind to a partly running loop
+
+After a 3 ms supply dip to 0.8 or 0.9 V the outputs took 1.6 to 4.1 ms to come back within 10% (2737 us at tt after the dip to 0.8 V, `signoff sim signoff/smidge_bias.toml dip`, extracted start-up), and from a supply ramp they peaked at 55 to 92 times their operating point.
+
+- Cause: the start-up sensed only whether any loop current flowed. The leaker and the sense device balanced at about 2 pA in the diode stack, so 0.15% of the nominal loop current counted as running, and the loop then regrew on its own against PG's capacitance. The injection devices (W=0.42 L=4) pulled PG at several uA, so by the time the copy tripped, PG was far below its operating point.
+- What was tried, each on the schematic at tt, slow_cold and fast_hot with the startup bench and a dip deck (build/dev, not kept):
+  - A ratio comparator on the core's own DA: a copy from PG against a pair unit on DA with its source at VSS, whose current grows as exp(V(X)/Vt) with the loop current. It trips at 31% of the operating point with PG swept open-loop, but after the dip to 0.9 V the large DA node held its dip level while the supply step lifted PG, so the comparator read running at 2 to 10% of the loop current. Recovery stayed at 2.35 ms at slow_cold.
+  - A local replica of the pair (a copy into one pair device over a copy of Mnx on G4), the comparator on the replica's gate. The replica follows PG within microseconds, and every dip recovered in 0.4 to 1.7 ms, but G4 lags by hundreds of microseconds after a dead start, so the replica released the injection at 20% of the loop current and the startup row went to 2147 us at tt.
+  - The Mnx copy gated by a small local diode stack instead of G4. Its nine triode gates load the stack, which then lags for 800 us, and the release came at 10% of the loop current (startup 2.1 to 2.3 ms).
+  - Hysteresis (one more copy unit while the injection runs) moved the release higher, but the latch it forms stopped the DC operating point at tt, which found PG at −0.46 V.
+- Fix: the replica comparator on G4, with a pair unit on the core's DA in series with the test devices, so the injection holds until the core's own pair conducts, and no hysteresis. Injection chains of eight W=0.5 L=20 sections pull PG by a few mV per us. With PG swept open-loop, the comparator trips at 31 to 38% of the operating point at eight corners and crossings and has 1.41 to 1.59 times the pull-up in hand at the operating point. The dip recovery is 0.76 to 1.34 ms, the startup row 0.29 to 1.01 ms, and the peak 2.3 to 2.6 times the operating point (schematic, `signoff sim ... startup restart restart_leak dip --corner tt,slow_cold,fast_hot`).
+- The nfet at W=0.42 L=20, tried first for the injection, stops the transient at ss with a timestep too small at the first time point. W=0.5 L=20, the Mn1 unit, runs at every corner.
