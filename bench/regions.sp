@@ -28,7 +28,7 @@ let node = v(xdut.pc)
 echo "node PC $&node V"
 let node = v(xdut.su)
 echo "node SU $&node V"
-let node = v(xdut.xcore.g4)
+let node = v(xdut.g4)
 echo "node G4 $&node V"
 let node = v(xdut.xcore.sb) - v(xdut.xcore.y)
 echo "node Mnb_vds $&node V"
@@ -38,16 +38,16 @@ let node = v(xdut.xcore.x)
 echo "node Vx $&node V"
 
 * START-UP
-* The copy unit meets the diode stack near VDD and runs in triode there, so its current
-* falls below Iref/40. The sense device mirrors the bottom diode at twice its width.
+* The comparator node D sits a few tens of mV above VSS while the test devices hold it, and
+* the replica's X follows the core's X.
 let node = v(xdut.xstartup.n1)
 echo "node N1 $&node V"
-let node = v(xdut.xstartup.cp3) - v(xdut.xstartup.n1)
-echo "node copy_vsd $&node V"
-let node = @m.xdut.xstartup.xmdc.msky130_fd_pr__nfet_01v8[id] * 1e9
-echo "node copy $&node nA"
-let node = @m.xdut.xstartup.xmlk.msky130_fd_pr__pfet_01v8[id] * 1e9
-echo "node leaker $&node nA"
+let node = v(xdut.xstartup.d)
+echo "node D $&node V"
+let node = v(xdut.xstartup.r)
+echo "node R $&node V"
+let node = v(xdut.xstartup.x)
+echo "node X_replica $&node V"
 
 * SATURATED DEVICES, VDS ABOVE VDSAT
 * Series stacks are judged at their drain-side section, because the other sections sit in

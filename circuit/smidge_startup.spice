@@ -45,7 +45,7 @@ XMI2p SN E VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 
 XMI2n SN E VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * INJECTION
-* Eight L=20 sections in series hold the pull on PG and PC to 0.3 to 1.5 uA, so PG falls
+* Eight L=20 sections in series hold the two pulls to 1.6 uA together, so PG falls
 * by a few mV per us and the loop's own lag of about 10 us adds little overshoot.
 XMIG1 PG SN ig1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; W/L 1/320
 XMIG2 ig1 SN ig2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

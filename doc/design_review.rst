@@ -49,15 +49,15 @@ reason for none), the test or run that covers it, and where it stands in the fir
      - major
      - A leaker stronger than the sense device can lock the loop in a state that follows
        the supply.
-     - The start-up senses the loop current: a core unit on PG feeds a diode stack whose top
-       node gates the leaker, and the sense device mirrors its bottom diode (a 1.41 nA copy
-       against a 70 pA leaker at fast_hot, regions bench). Startup and chip benches fail when SN ends above
-       0.1 V, injection exceeds 0.2% of Iref or the end value is over 5% from the operating
-       point.
+     - The start-up compares the loop current with a replica of the core's pair, and the
+       leaker on the dead-loop stack N1 only charges the comparator node D. While the
+       loop runs, the test devices sink 1.55 to 1.78 times the copy at every corner and
+       crossing swept, so D stays near 30 mV with the leaker off. Startup and chip benches
+       fail when SN ends above 0.1 V, injection exceeds 0.2% of Iref or the end value is
+       over 5% from the operating point.
      - startup and chip rows; crossing sf, 1.98 V, 0 C
-     - startup 1570 us at worst (slow_cold, extracted); every crossing of make crossings
-       (doc/crossings.md, schematic) settles, 1181 to 1338 us after the ramp and 1103 to
-       1287 us from either dead state
+     - startup 965 us at worst (tt, extracted); the crossings of make crossings
+       (doc/crossings.md, schematic)
    * - R6
      - major
      - A unit sigma of 3% fails the 1.5% step at the 31 to 32 carry in about 20% of parts.
@@ -173,12 +173,14 @@ reason for none), the test or run that covers it, and where it stands in the fir
        start-up (extracted startup at tt 8.0 uA, restart_leak at fast_hot 10.3 uA), because
        the injection pulls PG and PC low until the copy trips, and then settle with the
        loop's 0.45 ms time constant.
-     - The datasheet shows the start-up on log time and current axes with the peak over the
-       final value. A start-up with bounded injection and an own stretch row on peak_ratio
-       are later work.
-     - datasheet start-up plot and table; startup_peak row (not built)
-     - peak 55 to 75 times the final value at the three corners, extracted (make
-       datasheet); the row is listed as not built in signoff/pending
+     - Injection chains of eight W=0.5 L=20 sections, so PG falls by a few mV per us, held
+       until the core's own pair conducts. The startup, restart, restart_leak and dip
+       benches print peak_ratio, and an own stretch row holds the startup's to 2.
+     - startup_peak row at three corners; the datasheet's start-up plot on a log current
+       axis
+     - peak 1.69 to 2.71 times the operating point, extracted (README). The remaining peak
+       comes from the sink's cascode bias, which charges about 150 us after its input
+       diode (doc/failures.md), and the stretch row stays listed in signoff/pending
    * - Y1
      - major
      - The planned model equation had no DAC gain (53.9 nA against 107.8 nA at tt), one
@@ -194,10 +196,13 @@ reason for none), the test or run that covers it, and where it stands in the fir
      - major
      - After a 3 ms supply dip to 0.8 V at slow_cold the outputs reach 90% 4.1 ms after the
        supply returns, because the start-up counts 0.15% of nominal as running.
-     - A start-up that trips at a real fraction of the loop current, and an own row
-       dip_recovery.
-     - dip_recovery row (not built)
-     - open, listed in signoff/pending
+     - The start-up compares a copy of the loop current with a replica of the core's pair,
+       whose current grows as exp(V(X)/Vt), and injects below 26 to 33% of the operating
+       point. An own row dip_recovery holds the recovery to 2 ms.
+     - dip_recovery row at three corners and the 16 crossings; PG swept open-loop at eight
+       corners and over 10 mismatch samples at tt for the trip point
+     - met, 391 to 1046 us extracted (README); trip at 19 to 31% over the mismatch samples
+       with 1.65 to 1.78 times the pull-up in hand at the operating point (doc/failures.md)
    * - Y3
      - major
      - A yield sweep that runs the trim search per part with alter and op needs at least

@@ -23,7 +23,7 @@ from smidge.measure import MID_CODE, read_wrdata
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/smidge_bias.toml"
 CORNERS = ("tt", "slow_cold", "fast_hot")
-BENCHES = ("temp", "line", "dac", "compliance", "startup")
+BENCHES = ("temp", "line", "dac", "compliance", "startup", "dip")
 SIM_FOLDER = Path("build/datasheet/sim")
 SIM_RECORD = Path("build/datasheet/sim.json")
 RUN_FOLDER = Path("build/signoff/smidge_bias")
@@ -752,15 +752,17 @@ def startup_lines(config, sim, pictures):
         "### Start-up",
         "",
         "The supply ramps from 0 to the corner's VDD in 100 us with the code on the pins (TRIM5 follows VDD). The"
-        " start-up pulls PG and PC low until the loop-current copy trips its sense, and PG carries the gates of about"
-        " 1,400 long pMOS sections, so the outputs overshoot far above their final value near the end of the ramp"
-        " and then settle with the loop's own time constant. The top plot shows the whole transient on log axes, and"
+        " start-up pulls PG and PC low through long injection chains, a few mV per us on the 1,400 pMOS gates of PG,"
+        " until the loop carries about a third of its operating current and the core's own pair conducts. The loop"
+        " then settles with its own time constant of about 0.45 ms. The outputs peak once, about 150 us after the"
+        " start-up lets go, while the sink's cascode bias catches up with its input. The top plot shows the whole"
+        " transient on log axes, and"
         " the middle one the same waveform from 30 us. Where an output briefly reverses (current out of the pin),"
         " its magnitude is drawn as crosses. The bottom plot shows both outputs against their operating point, with"
         " the ±10% band of the startup row (dashed) and the ±1% band of the startup_settled row (dotted).",
         "",
-        f"The peak over the final value (the operating point at full supply, from the same deck) is {min(ratios):.0f}"
-        f" to {max(ratios):.0f} over the three corners. {ending}",
+        f"The peak over the final value (the operating point at full supply, from the same deck) is {min(ratios):.1f}"
+        f" to {max(ratios):.1f} over the three corners. {ending}",
         "",
         "| Corner | Final, IOUT1 | Peak | Peak over final | Peak at | Largest reverse current"
         f" | At {end_time}, from final | 10% settling (startup) | 1% settling (startup_settled) |",
@@ -771,6 +773,31 @@ def startup_lines(config, sim, pictures):
         " from startup.dat and op.dat of the same run by smidge/datasheet.py.",
         "",
         f"![Start-up transient on log axes at each corner ({sim['command_text']})]({pictures['startup']})",
+        "",
+        *dip_lines(config, sim),
+    ]
+
+
+def dip_lines(config, sim):
+    row = row_entry(config, "dip_recovery")
+    values = sim["values"].get("dip_recovery", [])
+    found = {value.where: value.value for value in values}
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise ValueError(f"the datasheet's run has no dip_recovery figure at {join(missing)}")
+    cells = " | ".join(f"{number(found[corner])} us" for corner in CORNERS)
+    return [
+        "### Supply dips",
+        "",
+        "A battery that sags while a radio transmits can leave the loop running at a few percent of its current."
+        " The start-up then injects again, because it compares the loop current with a replica of the core's pair"
+        " and not only with zero. The dip bench holds the supply at 0.8 V and then at 0.9 V for 3 ms each, with"
+        " 10 us edges, and reads when both outputs are back within 10% of their operating point for good, counted"
+        f" from the supply's return. The later of the two dips is the dip_recovery row ({limit_text(row)}).",
+        "",
+        "| | " + " | ".join(corner_text(config, corner) for corner in CORNERS) + " |",
+        "|---|" + "---|" * len(CORNERS),
+        f"| Recovery after the later dip | {cells} |",
         "",
     ]
 

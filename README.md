@@ -13,44 +13,46 @@ smidge-bias is a trimmed nanoampere current reference for battery-powered sensor
  VSS ─┴──────────────┴──────────────────┴───────────────────┘
 ```
 
-The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan and Halonen ("A 352 nW, 30 ppm/°C all MOS nano ampere current reference circuit", section 2). Sub-circuit A lifts the gate of the triode device Mny by a PTAT voltage. Sub-circuit B drives the triode device Mnx, and we size its lift apart from A's so that the ratio of the two triode resistances falls with temperature and cancels the mobility term. The core sets about 55 nA in each of six branches. Its pMOS gate line PG feeds a DAC of 48 fixed and 63 switched units, and a wide-swing cascode mirror copies the DAC current 1 : 1 into both outputs. The start-up copies the loop current from PG and injects into PG and PC only while that copy is missing. doc/core.md gives the design, its first-order analysis and the layout.
+The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan and Halonen ("A 352 nW, 30 ppm/°C all MOS nano ampere current reference circuit", section 2). Sub-circuit A lifts the gate of the triode device Mny by a PTAT voltage. Sub-circuit B drives the triode device Mnx, and we size its lift apart from A's so that the ratio of the two triode resistances falls with temperature and cancels the mobility term. The core sets about 55 nA in each of six branches. Its pMOS gate line PG feeds a DAC of 48 fixed and 63 switched units, and a wide-swing cascode mirror copies the DAC current 1 : 1 into both outputs. The start-up compares a copy of the loop current with a small replica of the core's pair, whose current grows as exp(V(X)/Vt), and pulls PG and PC down through long injection chains while the loop carries less than about a third of its operating current, so it also restarts a loop that a supply dip has left running slowly. doc/core.md gives the design, its first-order analysis and the layout.
 
 ## Results
 
-Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C). The extracted column is the whole `signoff run signoff/smidge_bias.toml` of `make test`, with the core and the start-up extracted from their layout and the DAC and the sink on the schematic with estimated wire loads. Its verdict is SIGNOFF PASS: every row of the specification is met, and the model row compares the Verilog-A model with those transistors. The schematic column is the same run on a copy of the configuration without the layout keys (for the model row, `signoff sim signoff/smidge_bias.toml model --schematic --corner tt,slow_cold,fast_hot --samples 0`). Rows marked own are the project's, stretch rows gate nothing, and the mismatch rows draw 40 fixed seeds, whose devices differ between the two netlists, so their samples differ too. signoff/pending lists what is not built yet: the DAC and the sink are not drawn, and the own rows on the start-up overshoot and on recovery from a supply dip do not exist yet.
+Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C). The extracted column is the whole `signoff run signoff/smidge_bias.toml` of `make test`, with the core and the start-up extracted from their layout and the DAC and the sink on the schematic with estimated wire loads. Its verdict is SIGNOFF PASS: every row of the specification is met, and the model row compares the Verilog-A model with those transistors. The schematic column is the same run on a copy of the configuration without the layout keys. Rows marked own are the project's, stretch rows gate nothing, and the mismatch rows draw 40 fixed seeds, whose devices differ between the two netlists, so their samples differ too. signoff/pending lists what is not built or not met yet: the DAC and the sink are not drawn, and three stretch rows are missed (the output peak after start-up, the 1% settling and one mismatch sample's trim step).
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
 | Output after trim, either output, 0 to 70 C and 1.62 to 1.98 V (accuracy) | 5% | 0.51% | 0.57% | slow_cold |
-| Box temperature coefficient, 0 to 70 C, mid code (tc) | 200 ppm/C | 96.9 ppm/C | 96.7 ppm/C | fast_hot |
+| Box temperature coefficient, 0 to 70 C, mid code (tc) | 200 ppm/C | 97.0 ppm/C | 96.8 ppm/C | fast_hot |
 | Line sensitivity, 1.62 to 1.98 V, mid code (line) | 4 %/V | 0.96 %/V | 0.96 %/V | fast_hot |
 | Trim range below mid code (trim_range_down) | at least 35% | 39.9% | 39.9% | slow_cold, 0 C |
 | Trim range above mid code (trim_range_up) | at least 35% | 38.4% | 38.4% | slow_cold, 0 C |
 | Largest trim step (trim_step) | 1.5% | 1.25% | 1.25% | tt, 70 C |
 | Smallest trim step (trim_monotonic) | at least 0.1% | 1.23% | 1.23% | slow_cold, 0 C |
-| Settling within 10% after a 100 us supply ramp (startup) | 2000 us | 1338 us | 1570 us | slow_cold |
-| Settling from a dead state with SU at 0 V (restart, own) | 2000 us | 1287 us | 1509 us | slow_cold |
-| Settling from a dead state with SU at its leakage level (restart_leak, own) | 2000 us | 1283 us | 1511 us | slow_cold |
-| Supply current without the outputs (supply) | 1000 nA | 484 nA | 483 nA | tt |
+| Settling within 10% after a 100 us supply ramp (startup) | 2000 us | 974 us | 965 us | tt |
+| Settling from a dead state with SU at 0 V (restart, own) | 2000 us | 1186 us | 856 us | tt |
+| Settling from a dead state with SU at its leakage level (restart_leak, own) | 2000 us | 950 us | 974 us | tt |
+| Recovery within 10% after 3 ms supply dips to 0.8 and 0.9 V (dip_recovery, own) | 2000 us | 1033 us | 1046 us | fast_hot |
+| Supply current without the outputs (supply) | 1000 nA | 499 nA | 498 nA | tt |
 | Output change, 0.4 to 1.98 V (compliance) | 1% | 0.15% | 0.15% | slow_cold |
-| Whole macro, trim code on the pins, typical corner (function_typical) | 5% | 0.04% | 0.04% | tt |
-| Whole macro at every corner, trimmed at 27 C and 1.8 V (function) | 5% | 0.40% | 0.48% | slow_cold |
-| Whole macro with the code loaded 200 us after the ramp (late_code, own) | 5% | 0.40% | 0.48% | slow_cold |
-| Model against transistors, 0 to 70 C at 1.8 V and the corner's supply (model) | 2% | 0.120% | 0.121% | fast_hot |
-| After trim, 40 mismatch samples (accuracy_mismatch, stretch) | 5% | 1.80% | 1.82% | tt, sample 16 |
-| Untrimmed sigma/mean, 40 mismatch samples (untrimmed_spread, stretch) | 5% | 1.89% | 2.12% | tt |
-| Largest trim step, 40 mismatch samples (trim_step_mismatch, own, stretch) | 1.5% | 1.45% | 1.46% | tt, sample 10 |
-| Smallest trim step, 40 mismatch samples (trim_monotonic_mismatch, own, stretch) | at least 0.1% | 0.99% | 1.06% | tt, sample 11 |
-| Settling within 1% after the ramp (startup_settled, own, stretch) | 1000 us | 2398 us, missed | 2700 us, missed | slow_cold |
+| Whole macro, trim code on the pins, typical corner (function_typical) | 5% | 0.31% | 0.57% | tt |
+| Whole macro at every corner, trimmed at 27 C and 1.8 V (function) | 5% | 0.31% | 0.57% | tt |
+| Whole macro with the code loaded 200 us after the ramp (late_code, own) | 5% | 0.31% | 0.57% | tt |
+| Model against transistors, 0 to 70 C at 1.8 V and the corner's supply (model) | 2% | 0.120% | 0.122% | fast_hot |
+| After trim, 40 mismatch samples (accuracy_mismatch, stretch) | 5% | 1.77% | 1.64% | tt, sample 1 |
+| Untrimmed sigma/mean, 40 mismatch samples (untrimmed_spread, stretch) | 5% | 1.79% | 2.10% | tt |
+| Largest trim step, 40 mismatch samples (trim_step_mismatch, own, stretch) | 1.5% | 1.50% | 1.62%, missed | tt, sample 21 |
+| Smallest trim step, 40 mismatch samples (trim_monotonic_mismatch, own, stretch) | at least 0.1% | 0.95% | 1.05% | tt, sample 20 |
+| Settling within 1% after the ramp (startup_settled, own, stretch) | 1000 us | 2114 us, missed | 2155 us, missed | tt |
+| Larger output's peak over its operating point after the ramp (startup_peak, own, stretch) | 2 | 2.48, missed | 2.71, missed | slow_cold |
 
 The drawn cells have configurations of their own (signoff/smidge_core.toml and signoff/smidge_startup.toml, kind analog), which .ci/run also runs. Both end SIGNOFF PASS on that run, with zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row each on Magic's extracted netlist.
 
 | Cell | Size | Row | Extracted |
 |---|---|---|---|
 | smidge_core | 263.8 × 327.7 um | Core branch current, core alone (branch_current, 40 to 75 nA) | 52.3 to 56.6 nA |
-| smidge_startup | 89.5 × 17.3 um | Sense node SN with the loop running (sense_low, at most 100 mV) | 0.97 mV at most |
+| smidge_startup | 111.2 × 43.7 um | Sense node SN with the loop running (sense_low, at most 100 mV) | 67 nV at most |
 
-The untrimmed output at mid code is 107.7 nA at tt, extracted (`make extract`). The function and late_code rows read both outputs at the end of a 3 ms transient, where the start-up tail is still 0.3 to 0.6% above the operating point (0.56% at slow_cold, from the chip log of that run), so part of their figure is that tail. doc/crossings.md holds the start-up, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds. The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms (doc/failures.md).
+The untrimmed output at mid code is 107.7 nA at tt, extracted (`make extract`). The function and late_code rows read both outputs at the end of a 3 ms transient, where the start-up tail is still 0.1 to 0.2% below the operating point (0.19% at tt, from the chip log of that run), so part of their figure is that tail. doc/crossings.md holds the start-up, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds. The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms, and the peak row is missed because the sink's cascode bias charges about 150 us after its input diode (doc/failures.md). The start-up's comparator trips at 26 to 33% of the operating loop current with PG swept open-loop at eight corners and crossings, and at 19 to 31% over 10 mismatch samples at tt, with 1.55 to 1.78 times its pull-up in hand at the operating point.
 
 ## Use
 

@@ -37,21 +37,23 @@ What remains in the whole macro is curvature. `make sim` at tt gives 108.38 nA a
 
 ## Start-up
 
-The start-up senses the loop current, not a loop voltage. One core unit on PG copies up to Iref/40 into a stack of three Mn1-unit diodes, whose top node N1 is the gate of a small leaker pMOS (W=1 L=1) on the sense node SN. The sense nMOS mirrors the bottom diode at twice its width and pulls SN down. SN drives the two injection devices that pull PG and PC low.
+The start-up compares the loop current with a fraction of its own operating value. Four core units on PG pull the comparator node D up, and three test devices in series pull it down. The test devices sit on the gate R of a small replica of the pair, one pair-sized device over ten Mnx units on G4, fed by eight core units from PG. Because the replica's source X rises with its current as the core's X does, the test devices sink the replica current times about exp(V(X)/Vt), which grows faster than the copy. Two inverters turn D into SN, which drives two chains of eight W=0.5 L=20 devices that pull PG and PC down.
 
-- While the loop runs, N1 sits at 1.5 V or more, the leaker is off and SN stays under 1 mV.
-- The stack reaches VDD at 1.8 V and below, so the copy unit runs in triode there and carries less than Iref/40. The sense device, which mirrors the bottom diode at twice its width, still sinks far more than the leaker delivers.
+- While the loop runs, the test devices sink 1.55 to 1.78 times what the copy delivers, D sits about 30 mV above VSS and SN at zero.
+- Below 26 to 33% of the operating current the copy wins, D rises and the injection runs (PG swept open-loop at tt, slow_cold, fast_hot and five crossings; 19 to 31% over 10 mismatch samples at tt).
+- In a dead loop both sides carry nothing. A copy of eight core units into three Mn1-unit diodes then leaves N1 low, and a W=1 L=1 leaker on N1 charges D. Any loop current lifts N1 above 1.5 V and turns the leaker off.
+- A pair unit on the core's own DA sits in series with the test devices, so the injection also runs until the core's pair conducts. After a dead start the replica follows PG within microseconds, while DA and G4 follow hundreds of microseconds later, and the replica alone let go at 20% of the loop current.
+- The two injection chains draw 1.3 to 1.6 uA together at most (startup bench), so PG falls by a few mV per us and lands near its operating point.
 
-| Corner | N1 | Copy unit Vsd | Copy current | Leaker current |
-|---|---|---|---|---|
-| tt | 1.72 V | 36 mV | 1.21 nA | 4.5e-17 A |
-| slow_cold | 1.61 V | 1.7 mV | 0.17 nA | 8e-20 A |
-| fast_hot | 1.53 V | 389 mV | 1.41 nA | 70 pA |
+| Corner | N1 | D | R | X, replica | X, core |
+|---|---|---|---|---|---|
+| tt | 1.79 V | 31 mV | 0.50 V | 28.7 mV | 33.5 mV |
+| slow_cold | 1.62 V | 29 mV | 0.54 V | 27.2 mV | 31.4 mV |
+| fast_hot | 1.86 V | 35 mV | 0.44 V | 31.2 mV | 37.0 mV |
 
-These are from `signoff sim signoff/smidge_bias.toml regions --corner CORNER --samples 0 --schematic`, which prints them as node lines. The smallest margin is at fast_hot, where the sense can sink about 2.8 nA against 70 pA.
-- In a dead loop the copy carries only leakage, N1 falls, the leaker turns on and SN rises to VDD, which fires the injection.
+These are from `signoff sim signoff/smidge_bias.toml regions --corner CORNER --samples 0 --schematic`, which prints them as node lines.
 
-We sense the current because a dead loop does not hold SU at 0 V. Its diode chain carries only the branch's leakage, so SU rests near 0.58 V, and the first start-up, whose leaker and sense were both gated by SU, never fired from there (doc/failures.md). SU stays in the start-up's port list, unused, so the top level is unchanged. The own row restart_leak starts the macro from that state.
+We compare against a replica because the first start-up, which fired only when no loop current flowed, counted 0.15% of the operating current as running, and after a supply dip the loop regrew on its own against PG's capacitance for up to 4 ms. The own row dip_recovery holds the recovery after dips to 0.8 and 0.9 V to 2 ms, and restart_leak starts the macro from a dead loop that holds SU at its leakage level (doc/failures.md).
 
 ## Regions
 
@@ -88,7 +90,7 @@ The regions bench also prints the main node voltages at its operating point (`si
 
 ## Layout
 
-The core and the start-up are drawn by layout/core.py, one gdstk function a cell, and `make png` draws doc/smidge_core.png and doc/smidge_startup.png. The core is 263.8 × 327.7 um and the start-up 89.5 × 17.3 um.
+The core and the start-up are drawn by layout/core.py, one gdstk function a cell, and `make png` draws doc/smidge_core.png and doc/smidge_startup.png. The core is 263.8 × 327.7 um and the start-up 111.2 × 43.7 um.
 
 - The pMOS array holds 102 rows of ten W=0.8 L=20 fingers, with a shorted dummy at each row end and a dummy row at the top and bottom, in one n-well. Each branch runs in two mirrored halves (VDD, s1, s2, s3, p and back), and the inner node of every series section is strapped across all of its units through a met2 channel track, because netgen merges parallel devices but not series stacks.
 - Mna and Mnb share one row in common centroid (D B B A B B B B A B B D), and MCa and MCb sit above them in the same form (D B B A B B D). Every W=4 unit is a single-finger island in one orientation.

@@ -79,7 +79,7 @@ The dac bench over 40 fixed-seed mismatch samples at tt gave a largest step of 1
 
 - Cause: the step at the 31 to 32 carry compares 32 units with 31, so its spread is about 8 times the unit's. With the plan's unit sigma of 1% that leaves about one part in 160 over 1.5%, and one miss in 40 samples is within what that predicts. The units are now 0.8 um wide instead of 1 um, which raises the unit sigma a little.
 - Fix: none. A unit of twice the area would cut the spread by 1.4 and the share of parts over the limit by far more, but it doubles the DAC and the core mirror, whose units are the same device (`signoff sim signoff/smidge_bias.toml dac --corner tt --samples 40`, schematic).
-- Since then the start-up has gained devices, which moves every seed's draws. The same 40 seeds now give at most 1.453% on the schematic and 1.463% with the drawn core (the whole signoff runs of the README), so the row is met, but one part in about 160 is still expected over 1.5%.
+- Since then the start-up has gained devices twice, which moves every seed's draws. With the loop-current start-up the same 40 seeds gave at most 1.453% on the schematic and 1.463% with the drawn core. With the replica start-up they give 1.621% with the drawn core and start-up (sample 21, the whole signoff run of the README), so the row is missed again by one sample in 40, as the unit's spread predicts.
 
 ## Start-up dead with SU at its leakage level
 
@@ -107,5 +107,13 @@ After a 3 ms supply dip to 0.8 or 0.9 V the outputs took 1.6 to 4.1 ms to come b
   - A local replica of the pair (a copy into one pair device over a copy of Mnx on G4), the comparator on the replica's gate. The replica follows PG within microseconds, and every dip recovered in 0.4 to 1.7 ms, but G4 lags by hundreds of microseconds after a dead start, so the replica released the injection at 20% of the loop current and the startup row went to 2147 us at tt.
   - The Mnx copy gated by a small local diode stack instead of G4. Its nine triode gates load the stack, which then lags for 800 us, and the release came at 10% of the loop current (startup 2.1 to 2.3 ms).
   - Hysteresis (one more copy unit while the injection runs) moved the release higher, but the latch it forms stopped the DC operating point at tt, which found PG at −0.46 V.
-- Fix: the replica comparator on G4, with a pair unit on the core's DA in series with the test devices, so the injection holds until the core's own pair conducts, and no hysteresis. Injection chains of eight W=0.5 L=20 sections pull PG by a few mV per us. With PG swept open-loop, the comparator trips at 31 to 38% of the operating point at eight corners and crossings and has 1.41 to 1.59 times the pull-up in hand at the operating point. The dip recovery is 0.76 to 1.34 ms, the startup row 0.29 to 1.01 ms, and the peak 2.3 to 2.6 times the operating point (schematic, `signoff sim ... startup restart restart_leak dip --corner tt,slow_cold,fast_hot`).
+- Fix: the replica comparator on G4, with a pair unit on the core's DA in series with the test devices, so the injection holds until the core's own pair conducts, and no hysteresis. Injection chains of eight W=0.5 L=20 sections pull PG by a few mV per us. The replica and test devices at W=0.5 L=4 tripped at 8 to 40% of the operating point over 10 mismatch samples at tt, so they are W=2 L=8, which gives 19 to 31% over the same samples with 1.65 to 1.78 times the pull-up in hand at the operating point. With PG swept open-loop, the comparator trips at 26 to 33% at eight corners and crossings, with 1.55 to 1.78 in hand.
+- With the drawn start-up and core, the dip recovery is 391 to 1046 us, the startup row 833 to 965 us and the restart rows 567 to 974 us at tt, slow_cold and fast_hot (`signoff sim signoff/smidge_bias.toml startup restart restart_leak dip --corner tt,slow_cold,fast_hot --samples 0`).
 - The nfet at W=0.42 L=20, tried first for the injection, stops the transient at ss with a timestep too small at the first time point. W=0.5 L=20, the Mn1 unit, runs at every corner.
+
+## Output peak after start-up (stretch row)
+
+With the bounded injection the loop lands within a few percent of its operating point, but the outputs still peak at 1.69 to 2.71 times it about 150 us after the start-up lets go (startup_peak, at most 2).
+
+- Cause: the sink's cascode gate NC carries the gates of three W=30 L=10 cascodes, about 8 pF, and charges from its 25 nA bias branch, while the input diode's gate IDAC, about 10 pF, charges from the DAC's 110 nA. Until NC arrives the input cascode is off, IDAC rises to 0.67 V against 0.49 V at tt, and the outputs overshoot when their cascodes open (node voltages from a startup transient at tt on the schematic).
+- No fix yet. The peak is set in the sink, which is not drawn, and a faster NC needs either more bias current or smaller cascodes, both of which trade against the compliance row.
