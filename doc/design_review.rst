@@ -174,13 +174,14 @@ reason for none), the test or run that covers it, and where it stands in the fir
        the injection pulls PG and PC low until the copy trips, and then settle with the
        loop's 0.45 ms time constant.
      - Injection chains of eight W=0.5 L=20 sections, so PG falls by a few mV per us, held
-       until the core's own pair conducts. The startup, restart, restart_leak and dip
-       benches print peak_ratio, and an own stretch row holds the startup's to 2.
+       until the loop carries about a third of its current and the core's own pair
+       conducts. The sink's cascode bias carries 50 nA so that NC keeps pace with the input
+       diode. The startup, restart, restart_leak and dip benches print peak_ratio, and an
+       own stretch row holds the startup's to 2.
      - startup_peak row at three corners; the datasheet's start-up plot on a log current
        axis
-     - peak 1.69 to 2.71 times the operating point, extracted (README). The remaining peak
-       comes from the sink's cascode bias, which charges about 150 us after its input
-       diode (doc/failures.md), and the stretch row stays listed in signoff/pending
+     - met, the outputs approach from below (peak 0.997 to 0.998 of the operating point,
+       extracted, README); 25 nA of bias left a peak of 2.7 (doc/failures.md)
    * - Y1
      - major
      - The planned model equation had no DAC gain (53.9 nA against 107.8 nA at tt), one
@@ -201,7 +202,7 @@ reason for none), the test or run that covers it, and where it stands in the fir
        point. An own row dip_recovery holds the recovery to 2 ms.
      - dip_recovery row at three corners and the 16 crossings; PG swept open-loop at eight
        corners and over 10 mismatch samples at tt for the trip point
-     - met, 391 to 1046 us extracted (README); trip at 19 to 31% over the mismatch samples
+     - met, 390 to 1100 us extracted (README); trip at 19 to 31% over the mismatch samples
        with 1.65 to 1.78 times the pull-up in hand at the operating point (doc/failures.md)
    * - Y3
      - major

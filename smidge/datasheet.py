@@ -754,9 +754,9 @@ def startup_lines(config, sim, pictures):
         "The supply ramps from 0 to the corner's VDD in 100 us with the code on the pins (TRIM5 follows VDD). The"
         " start-up pulls PG and PC low through long injection chains, a few mV per us on the 1,400 pMOS gates of PG,"
         " until the loop carries about a third of its operating current and the core's own pair conducts. The loop"
-        " then settles with its own time constant of about 0.45 ms. The outputs peak once, about 150 us after the"
-        " start-up lets go, while the sink's cascode bias catches up with its input. The top plot shows the whole"
-        " transient on log axes, and"
+        " then settles with its own time constant of about 0.45 ms, and the sink's cascode bias keeps pace with its"
+        " input diode, so the outputs approach their final value from below. The top plot shows the whole transient"
+        " on log axes, and"
         " the middle one the same waveform from 30 us. Where an output briefly reverses (current out of the pin),"
         " its magnitude is drawn as crosses. The bottom plot shows both outputs against their operating point, with"
         " the ±10% band of the startup row (dashed) and the ±1% band of the startup_settled row (dotted).",

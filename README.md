@@ -17,7 +17,7 @@ The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan
 
 ## Results
 
-Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C). The extracted column is the whole `signoff run signoff/smidge_bias.toml` of `make test`, with the core and the start-up extracted from their layout and the DAC and the sink on the schematic with estimated wire loads. Its verdict is SIGNOFF PASS: every row of the specification is met, and the model row compares the Verilog-A model with those transistors. The schematic column is the same run on a copy of the configuration without the layout keys. Rows marked own are the project's, stretch rows gate nothing, and the mismatch rows draw 40 fixed seeds, whose devices differ between the two netlists, so their samples differ too. signoff/pending lists what is not built or not met yet: the DAC and the sink are not drawn, and three stretch rows are missed (the output peak after start-up, the 1% settling and one mismatch sample's trim step).
+Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C). The extracted column is the whole `signoff run signoff/smidge_bias.toml` of `make test`, with the core and the start-up extracted from their layout and the DAC and the sink on the schematic with estimated wire loads. Its verdict is SIGNOFF PASS: every row of the specification is met, and the model row compares the Verilog-A model with those transistors. The schematic column is the same run on a copy of the configuration without the layout keys. Rows marked own are the project's, stretch rows gate nothing, and the mismatch rows draw 40 fixed seeds, whose devices differ between the two netlists, so their samples differ too. signoff/pending lists what is not built or not met yet: the DAC and the sink are not drawn, and two stretch rows are missed (the 1% settling and one mismatch sample's trim step).
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
@@ -28,22 +28,22 @@ Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slo
 | Trim range above mid code (trim_range_up) | at least 35% | 38.4% | 38.4% | slow_cold, 0 C |
 | Largest trim step (trim_step) | 1.5% | 1.25% | 1.25% | tt, 70 C |
 | Smallest trim step (trim_monotonic) | at least 0.1% | 1.23% | 1.23% | slow_cold, 0 C |
-| Settling within 10% after a 100 us supply ramp (startup) | 2000 us | 974 us | 965 us | tt |
-| Settling from a dead state with SU at 0 V (restart, own) | 2000 us | 1186 us | 856 us | tt |
-| Settling from a dead state with SU at its leakage level (restart_leak, own) | 2000 us | 950 us | 974 us | tt |
-| Recovery within 10% after 3 ms supply dips to 0.8 and 0.9 V (dip_recovery, own) | 2000 us | 1033 us | 1046 us | fast_hot |
-| Supply current without the outputs (supply) | 1000 nA | 499 nA | 498 nA | tt |
+| Settling within 10% after a 100 us supply ramp (startup) | 2000 us | 1092 us | 1063 us | tt |
+| Settling from a dead state with SU at 0 V (restart, own) | 2000 us | 1315 us | 841 us | tt |
+| Settling from a dead state with SU at its leakage level (restart_leak, own) | 2000 us | 1106 us | 979 us | tt |
+| Recovery within 10% after 3 ms supply dips to 0.8 and 0.9 V (dip_recovery, own) | 2000 us | 1114 us | 1100 us | fast_hot |
+| Supply current without the outputs (supply) | 1000 nA | 523 nA | 522 nA | tt |
 | Output change, 0.4 to 1.98 V (compliance) | 1% | 0.15% | 0.15% | slow_cold |
-| Whole macro, trim code on the pins, typical corner (function_typical) | 5% | 0.31% | 0.57% | tt |
-| Whole macro at every corner, trimmed at 27 C and 1.8 V (function) | 5% | 0.31% | 0.57% | tt |
-| Whole macro with the code loaded 200 us after the ramp (late_code, own) | 5% | 0.31% | 0.57% | tt |
+| Whole macro, trim code on the pins, typical corner (function_typical) | 5% | 0.35% | 0.64% | tt |
+| Whole macro at every corner, trimmed at 27 C and 1.8 V (function) | 5% | 0.35% | 0.64% | tt |
+| Whole macro with the code loaded 200 us after the ramp (late_code, own) | 5% | 0.35% | 0.64% | tt |
 | Model against transistors, 0 to 70 C at 1.8 V and the corner's supply (model) | 2% | 0.120% | 0.122% | fast_hot |
 | After trim, 40 mismatch samples (accuracy_mismatch, stretch) | 5% | 1.77% | 1.64% | tt, sample 1 |
 | Untrimmed sigma/mean, 40 mismatch samples (untrimmed_spread, stretch) | 5% | 1.79% | 2.10% | tt |
 | Largest trim step, 40 mismatch samples (trim_step_mismatch, own, stretch) | 1.5% | 1.50% | 1.62%, missed | tt, sample 21 |
 | Smallest trim step, 40 mismatch samples (trim_monotonic_mismatch, own, stretch) | at least 0.1% | 0.95% | 1.05% | tt, sample 20 |
-| Settling within 1% after the ramp (startup_settled, own, stretch) | 1000 us | 2114 us, missed | 2155 us, missed | tt |
-| Larger output's peak over its operating point after the ramp (startup_peak, own, stretch) | 2 | 2.48, missed | 2.71, missed | slow_cold |
+| Settling within 1% after the ramp (startup_settled, own, stretch) | 1000 us | 2282 us, missed | 2303 us, missed | tt |
+| Larger output's peak over its operating point after the ramp (startup_peak, own, stretch) | 2 | 0.9995 | 0.9978 | fast_hot |
 
 The drawn cells have configurations of their own (signoff/smidge_core.toml and signoff/smidge_startup.toml, kind analog), which .ci/run also runs. Both end SIGNOFF PASS on that run, with zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row each on Magic's extracted netlist.
 
@@ -52,7 +52,11 @@ The drawn cells have configurations of their own (signoff/smidge_core.toml and s
 | smidge_core | 263.8 × 327.7 um | Core branch current, core alone (branch_current, 40 to 75 nA) | 52.3 to 56.6 nA |
 | smidge_startup | 111.2 × 43.7 um | Sense node SN with the loop running (sense_low, at most 100 mV) | 67 nV at most |
 
-The untrimmed output at mid code is 107.7 nA at tt, extracted (`make extract`). The function and late_code rows read both outputs at the end of a 3 ms transient, where the start-up tail is still 0.1 to 0.2% below the operating point (0.19% at tt, from the chip log of that run), so part of their figure is that tail. doc/crossings.md holds the start-up, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds. The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms, and the peak row is missed because the sink's cascode bias charges about 150 us after its input diode (doc/failures.md). The start-up's comparator trips at 26 to 33% of the operating loop current with PG swept open-loop at eight corners and crossings, and at 19 to 31% over 10 mismatch samples at tt, with 1.55 to 1.78 times its pull-up in hand at the operating point.
+The untrimmed output at mid code is 107.7 nA at tt, extracted (`make extract`). The function and late_code rows read both outputs at the end of a 3 ms transient, where the start-up tail is still 0.24 to 0.27% below the operating point (0.27% at tt, from the chip log of that run), so part of their figure is that tail. doc/crossings.md holds the start-up, supply-dip, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds. The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms, and the peak row is missed because the sink's cascode bias charges about 150 us after its input diode (doc/failures.md). The start-up's comparator trips at 26 to 33% of the operating loop current with PG swept open-loop at eight corners and crossings, and at 19 to 31% over 10 mismatch samples at tt, with 1.55 to 1.78 times its pull-up in hand at the operating point.
+
+The start-up from a 100 us supply ramp, on log axes, from the datasheet's run (`make datasheet`, which runs `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip model --corner tt,slow_cold,fast_hot --samples 0`): the injection runs until the loop carries about a third of its current, and the outputs then approach their operating point from below with the loop's 0.45 ms tail.
+
+![Start-up transient at tt, slow_cold and fast_hot (make datasheet)](doc/datasheet_startup.png)
 
 ## Use
 
@@ -74,7 +78,7 @@ make model                           # the Verilog-A model from block runs at CO
 make datasheet                       # doc/datasheet.md and its plots
 make yield                           # trim yield of the model over the mismatch population, into doc/yield.md
 make png                             # the layout pictures in doc/
-make crossings                       # start-up, DAC, compliance, line and temp benches at the 16 crossings
+make crossings                       # start-up, dip, DAC, compliance, line and temp benches at the 16 crossings
 make test                            # DAC netlist check, pytest, layout, every signoff configuration, open items
 ```
 

@@ -82,7 +82,7 @@ Every saturated device keeps at least 50 mV above the model's saturation voltage
 | fs | 1.62 | 109.04 | 108.41 | 0.216 / 0.171 | 108.2 |
 | fs | 1.98 | 109.12 | 108.48 | 0.216 / 0.171 | 109.9 |
 
-The fs crossings give the largest coefficient (110 ppm/C), over the 100 ppm/C design target but under the 200 ppm/C limit. The ff crossings give the largest line sensitivity (1.0 %/V). `make crossings` runs the startup, restart, restart_leak, dac, compliance, line and temp benches at the same 16 crossings (doc/crossings.md, schematic). Every binding row holds there, and the 1% settling stretch row is missed at every crossing (2.14 to 2.42 ms).
+The fs crossings give the largest coefficient (110 ppm/C), over the 100 ppm/C design target but under the 200 ppm/C limit. The ff crossings give the largest line sensitivity (1.0 %/V). `make crossings` runs the startup, restart, restart_leak, dip, dac, compliance, line and temp benches at the same 16 crossings (doc/crossings.md, schematic). Every binding row holds there (the dip recovery at most 1432 us, at fs, 70 C, 1.62 V), the output peak stays at or under 1.59 times the operating point, and the 1% settling stretch row is missed at every crossing (1.33 to 2.74 ms).
 
 ## Headroom
 

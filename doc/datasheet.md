@@ -46,26 +46,26 @@ Every figure is from the whole `signoff run signoff/smidge_bias.toml` in build/s
 | trim_range_up | Trim range above nominal, code 63 against mid code | at least 35% | 38.37% | slow_cold temp=0 | 38.37 to 38.44% | transistors | met |
 | trim_step | Largest step between adjacent codes, share of nominal | at most 1.5% | 1.249% | tt temp=70 | 1.249% | transistors | met |
 | trim_monotonic | Smallest step between adjacent codes, share of nominal; monotonic means every step is positive, resolved to 0.1% | at least 0.1% | 1.233% | slow_cold temp=0 | 1.233 to 1.237% | transistors | met |
-| startup | Both outputs within 90% of final, counted from the start of a 100 us supply ramp; the slow corner is 1.62 V and 0 C | at most 2000 us | 965.2 us | tt | 833.3 to 965.2 us | transistors | met |
-| supply | Supply current without the output currents, 1.8 V, 27 C | at most 1000 nA | 498 nA | tt | 498 nA | transistors | met |
-| compliance | Change of either output current for output voltage 0.4 to 1.98 V | at most 1% | 0.1513% | slow_cold | 0.1275 to 0.1513% | transistors | met |
-| function_typical | Whole macro in one transient: supply ramp, trim code from the trim procedure on its pins, both outputs into their loads | at most 5% | 0.565% | tt | 0.565% | transistors | met |
-| function | Whole macro in one transient at every corner, trimmed at 27 C and 1.8 V | at most 5% | 0.565% | tt | 0.1473 to 0.565% | transistors | met |
-| model | Verilog-A model against the transistors, both trimmed at 27 C, output current over 0 to 70 C | at most 2% | 0.1217% | fast_hot | 0.0646 to 0.1217% | model | met |
+| startup | Both outputs within 90% of final, counted from the start of a 100 us supply ramp; the slow corner is 1.62 V and 0 C | at most 2000 us | 1063 us | tt | 958.7 to 1063 us | transistors | met |
+| supply | Supply current without the output currents, 1.8 V, 27 C | at most 1000 nA | 522.2 nA | tt | 522.2 nA | transistors | met |
+| compliance | Change of either output current for output voltage 0.4 to 1.98 V | at most 1% | 0.1514% | slow_cold | 0.1276 to 0.1514% | transistors | met |
+| function_typical | Whole macro in one transient: supply ramp, trim code from the trim procedure on its pins, both outputs into their loads | at most 5% | 0.6446% | tt | 0.6446% | transistors | met |
+| function | Whole macro in one transient at every corner, trimmed at 27 C and 1.8 V | at most 5% | 0.6446% | tt | 0.2162 to 0.6446% | transistors | met |
+| model | Verilog-A model against the transistors, both trimmed at 27 C, output current over 0 to 70 C | at most 2% | 0.1217% | fast_hot | 0.0647 to 0.1217% | model | met |
 | accuracy_mismatch | Error after trim, every one of 40 fixed-seed mismatch samples | at most 5% | 1.636% | tt sample 1 | 0.3857 to 1.636% | transistors | met, stretch |
 | untrimmed_spread | Untrimmed output at mid code, sigma over mean of 40 fixed-seed mismatch samples | sigma/mean at most 0.05 | 0.02095 | tt, sigma/mean of 40 samples | 0.02095 | transistors | met, stretch |
-| restart | Both outputs within 10% of final from a dead state at a steady supply, PG and PC at VDD and every nMOS node at 0 V | at most 2000 us | 856.1 us | tt | 566.7 to 856.1 us | transistors | met |
-| restart_leak | Both outputs within 10% of final from a dead state with SU at 0.6 V, its leakage level, PG and PC at VDD and every other nMOS node at 0 V, steady supply | at most 2000 us | 974 us | tt | 835.7 to 974 us | transistors | met |
-| dip_recovery | Both outputs within 10% of their operating point after a 3 ms supply dip to 0.8 V and to 0.9 V with 10 us edges, counted from the supply's return, the later of the two | at most 2000 us | 1046 us | fast_hot | 390.9 to 1046 us | transistors | met |
-| late_code | Whole macro in one transient with the trim pins at 0 V through the supply ramp and the code loaded at 200 us, error from 100 nA at the end | at most 5% | 0.5653% | tt | 0.1473 to 0.5653% | transistors | met |
-| startup_settled | Both outputs within 1% of their operating point, counted from the start of a 100 us supply ramp | at most 1000 us | 2155 us | tt | 2043 to 2155 us | transistors | missed, stretch |
-| startup_peak | The larger output's peak over its operating point from the 100 us supply ramp | at most 2 | 2.707 | slow_cold | 1.689 to 2.707 | transistors | missed, stretch |
+| restart | Both outputs within 10% of final from a dead state at a steady supply, PG and PC at VDD and every nMOS node at 0 V | at most 2000 us | 841.2 us | tt | 577.6 to 841.2 us | transistors | met |
+| restart_leak | Both outputs within 10% of final from a dead state with SU at 0.6 V, its leakage level, PG and PC at VDD and every other nMOS node at 0 V, steady supply | at most 2000 us | 979.1 us | tt | 781.2 to 979.1 us | transistors | met |
+| dip_recovery | Both outputs within 10% of their operating point after a 3 ms supply dip to 0.8 V and to 0.9 V with 10 us edges, counted from the supply's return, the later of the two | at most 2000 us | 1100 us | fast_hot | 389.5 to 1100 us | transistors | met |
+| late_code | Whole macro in one transient with the trim pins at 0 V through the supply ramp and the code loaded at 200 us, error from 100 nA at the end | at most 5% | 0.6439% | tt | 0.2124 to 0.6439% | transistors | met |
+| startup_settled | Both outputs within 1% of their operating point, counted from the start of a 100 us supply ramp | at most 1000 us | 2303 us | tt | 2219 to 2303 us | transistors | missed, stretch |
+| startup_peak | The larger output's peak over its operating point from the 100 us supply ramp | at most 2 | 0.9978 | fast_hot | 0.9974 to 0.9978 | transistors | met, stretch |
 | trim_step_mismatch | Largest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at most 1.5% | 1.621% | tt sample 21 | 1.253 to 1.621% | transistors | missed, stretch |
 | trim_monotonic_mismatch | Smallest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at least 0.1% | 1.046% | tt sample 20 | 1.046 to 1.226% | transistors | met, stretch |
 
 ## Curves
 
-Every curve below is from one run, `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 3`, at tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C). In it smidge_core and smidge_startup are simulated from their extracted layout and smidge_dac and smidge_sink from their schematic, without mismatch, at mid code (untrimmed) unless the DAC is swept. Each output sinks into a pMOS diode fed from its own 1.8 V source, except in the compliance sweep, which forces the output voltage. Solid lines are IOUT1 and dashed lines IOUT2. The two outputs differ by at most 0.0022 ppm in any sweep, so the dashed lines hide under the solid ones. The figures quoted with each plot are signoff's own from the same run.
+Every curve below is from one run, `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 3`, at tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C). In it smidge_core and smidge_startup are simulated from their extracted layout and smidge_dac and smidge_sink from their schematic, without mismatch, at mid code (untrimmed) unless the DAC is swept. Each output sinks into a pMOS diode fed from its own 1.8 V source, except in the compliance sweep, which forces the output voltage. Solid lines are IOUT1 and dashed lines IOUT2. The two outputs differ by at most 0.0021 ppm in any sweep, so the dashed lines hide under the solid ones. The figures quoted with each plot are signoff's own from the same run.
 
 ### Temperature
 
@@ -81,7 +81,7 @@ The supply sweep runs from 1.62 to 1.98 V at 27 C at each corner's process, draw
 
 ### Output voltage
 
-Both outputs are forced together from 0.4 to 1.98 V at each corner's supply and temperature, drawn as the change from the output at 1.0 V. At tt and slow_cold the output is above VDD at the top of the sweep. The change over the sweep (row compliance) is 0.1275 to 0.1513%.
+Both outputs are forced together from 0.4 to 1.98 V at each corner's supply and temperature, drawn as the change from the output at 1.0 V. At tt and slow_cold the output is above VDD at the top of the sweep. The change over the sweep (row compliance) is 0.1276 to 0.1514%.
 
 ![Output current against output voltage at each corner, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 3)](datasheet_compliance.png)
 
@@ -93,15 +93,15 @@ Every code from 0 to 63 is applied through 1 kOhm at 0 C (solid) and 70 C (dotte
 
 ### Start-up
 
-The supply ramps from 0 to the corner's VDD in 100 us with the code on the pins (TRIM5 follows VDD). The start-up pulls PG and PC low through long injection chains, a few mV per us on the 1,400 pMOS gates of PG, until the loop carries about a third of its operating current and the core's own pair conducts. The loop then settles with its own time constant of about 0.45 ms. The outputs peak once, about 150 us after the start-up lets go, while the sink's cascode bias catches up with its input. The top plot shows the whole transient on log axes, and the middle one the same waveform from 30 us. Where an output briefly reverses (current out of the pin), its magnitude is drawn as crosses. The bottom plot shows both outputs against their operating point, with the ±10% band of the startup row (dashed) and the ±1% band of the startup_settled row (dotted).
+The supply ramps from 0 to the corner's VDD in 100 us with the code on the pins (TRIM5 follows VDD). The start-up pulls PG and PC low through long injection chains, a few mV per us on the 1,400 pMOS gates of PG, until the loop carries about a third of its operating current and the core's own pair conducts. The loop then settles with its own time constant of about 0.45 ms, and the sink's cascode bias keeps pace with its input diode, so the outputs approach their final value from below. The top plot shows the whole transient on log axes, and the middle one the same waveform from 30 us. Where an output briefly reverses (current out of the pin), its magnitude is drawn as crosses. The bottom plot shows both outputs against their operating point, with the ±10% band of the startup row (dashed) and the ±1% band of the startup_settled row (dotted).
 
-The peak over the final value (the operating point at full supply, from the same deck) is 1.7 to 2.7 over the three corners. At 3 ms, the end of the transient, the outputs are still 0.15 to 0.19% below their operating point. The 1% settling of the startup_settled row (at most 1000 us, stretch) is missed at every corner.
+The peak over the final value (the operating point at full supply, from the same deck) is 1.0 to 1.0 over the three corners. At 3 ms, the end of the transient, the outputs are still 0.22 to 0.26% below their operating point. The 1% settling of the startup_settled row (at most 1000 us, stretch) is missed at every corner.
 
 | Corner | Final, IOUT1 | Peak | Peak over final | Peak at | Largest reverse current | At 3 ms, from final | 10% settling (startup) | 1% settling (startup_settled) |
 |---|---|---|---|---|---|---|---|---|
-| tt (tt, 1.8 V, 27 C) | 107.7 nA | 229.6 nA | 2.1 | 290.7 us | 2.384 nA | -0.19% | 965.2 us | 2155 us |
-| slow_cold (ss, 1.62 V, 0 C) | 103.8 nA | 281 nA | 2.7 | 361.8 us | 1.505 nA | -0.15% | 833.3 us | 2043 us |
-| fast_hot (ff, 1.98 V, 70 C) | 112.6 nA | 190.2 nA | 1.7 | 242.1 us | 5.21 nA | -0.15% | 905.4 us | 2075 us |
+| tt (tt, 1.8 V, 27 C) | 107.7 nA | 107.4 nA | 1.0 | 3000 us | 8.076 nA | -0.26% | 1063 us | 2303 us |
+| slow_cold (ss, 1.62 V, 0 C) | 103.8 nA | 103.5 nA | 1.0 | 3000 us | 6.369 nA | -0.23% | 958.7 us | 2219 us |
+| fast_hot (ff, 1.98 V, 70 C) | 112.6 nA | 112.4 nA | 1.0 | 3000 us | 12.36 nA | -0.22% | 1004 us | 2224 us |
 
 The settling times are signoff's figures from the run. Peak, reverse current and the last point are read from startup.dat and op.dat of the same run by smidge/datasheet.py.
 
@@ -113,7 +113,7 @@ A battery that sags while a radio transmits can leave the loop running at a few 
 
 | | tt (tt, 1.8 V, 27 C) | slow_cold (ss, 1.62 V, 0 C) | fast_hot (ff, 1.98 V, 70 C) |
 |---|---|---|---|
-| Recovery after the later dip | 598 us | 390.9 us | 1046 us |
+| Recovery after the later dip | 605.3 us | 389.5 us | 1100 us |
 
 ## Trim yield
 

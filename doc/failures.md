@@ -108,12 +108,12 @@ After a 3 ms supply dip to 0.8 or 0.9 V the outputs took 1.6 to 4.1 ms to come b
   - The Mnx copy gated by a small local diode stack instead of G4. Its nine triode gates load the stack, which then lags for 800 us, and the release came at 10% of the loop current (startup 2.1 to 2.3 ms).
   - Hysteresis (one more copy unit while the injection runs) moved the release higher, but the latch it forms stopped the DC operating point at tt, which found PG at −0.46 V.
 - Fix: the replica comparator on G4, with a pair unit on the core's DA in series with the test devices, so the injection holds until the core's own pair conducts, and no hysteresis. Injection chains of eight W=0.5 L=20 sections pull PG by a few mV per us. The replica and test devices at W=0.5 L=4 tripped at 8 to 40% of the operating point over 10 mismatch samples at tt, so they are W=2 L=8, which gives 19 to 31% over the same samples with 1.65 to 1.78 times the pull-up in hand at the operating point. With PG swept open-loop, the comparator trips at 26 to 33% at eight corners and crossings, with 1.55 to 1.78 in hand.
-- With the drawn start-up and core, the dip recovery is 391 to 1046 us, the startup row 833 to 965 us and the restart rows 567 to 974 us at tt, slow_cold and fast_hot (`signoff sim signoff/smidge_bias.toml startup restart restart_leak dip --corner tt,slow_cold,fast_hot --samples 0`).
+- With the drawn start-up and core, the dip recovery was 391 to 1046 us, the startup row 833 to 965 us and the restart rows 567 to 974 us at tt, slow_cold and fast_hot (`signoff sim signoff/smidge_bias.toml startup restart restart_leak dip --corner tt,slow_cold,fast_hot --samples 0`).
 - The nfet at W=0.42 L=20, tried first for the injection, stops the transient at ss with a timestep too small at the first time point. W=0.5 L=20, the Mn1 unit, runs at every corner.
 
 ## Output peak after start-up (stretch row)
 
-With the bounded injection the loop lands within a few percent of its operating point, but the outputs still peak at 1.69 to 2.71 times it about 150 us after the start-up lets go (startup_peak, at most 2).
+With the bounded injection the loop landed within a few percent of its operating point, but the outputs still peaked at 1.69 to 2.71 times it about 150 us after the start-up let go (startup_peak, at most 2, whole signoff run with the drawn core and start-up).
 
-- Cause: the sink's cascode gate NC carries the gates of three W=30 L=10 cascodes, about 8 pF, and charges from its 25 nA bias branch, while the input diode's gate IDAC, about 10 pF, charges from the DAC's 110 nA. Until NC arrives the input cascode is off, IDAC rises to 0.67 V against 0.49 V at tt, and the outputs overshoot when their cascodes open (node voltages from a startup transient at tt on the schematic).
-- No fix yet. The peak is set in the sink, which is not drawn, and a faster NC needs either more bias current or smaller cascodes, both of which trade against the compliance row.
+- Cause: the sink's cascode gate NC carries the gates of three W=30 L=10 cascodes, about 8 pF, and charged from its 25 nA bias branch, while the input diode's gate IDAC, about 10 pF, charges from the DAC's 110 nA. Until NC arrived the input cascode was off, IDAC rose to 0.67 V against 0.49 V at tt, and the outputs overshot when their cascodes opened (node voltages from a startup transient at tt on the schematic).
+- Fix: the bias branch carries 50 nA (36 units, XMnb two units, the bias cascode 4.5 um), which keeps NC's voltage and charges it twice as fast. The outputs now approach their operating point from below (peak 0.997 to 0.998 of it), the compliance row is unchanged at 0.15%, and the supply current rises by 24 nA to 522 nA at tt (whole signoff run of the README).
