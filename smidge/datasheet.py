@@ -736,7 +736,7 @@ def startup_lines(config, sim, pictures):
             late_settling.append(corner)
         reverse = f"{number(-lowest * 1e9)} nA" if lowest < 0 else "none"
         rows.append(f"| {corner_text(config, corner)} | {number(finals[0] * 1e9)} nA | {number(worst.peak * 1e9)} nA"
-                    f" | {worst.ratio:.1f} | {number(worst.peak_time * 1e6)} us | {reverse}"
+                    f" | {worst.ratio:.3f} | {number(worst.peak_time * 1e6)} us | {reverse}"
                     f" | {(end.end_ratio - 1) * 100:+.2f}% | {number(settle[0])} us | {number(settle_1pct[0])} us |")
 
     end_time = f"{time[-1] * 1e3:g} ms"
@@ -761,8 +761,7 @@ def startup_lines(config, sim, pictures):
         " its magnitude is drawn as crosses. The bottom plot shows both outputs against their operating point, with"
         " the ±10% band of the startup row (dashed) and the ±1% band of the startup_settled row (dotted).",
         "",
-        f"The peak over the final value (the operating point at full supply, from the same deck) is {min(ratios):.1f}"
-        f" to {max(ratios):.1f} over the three corners. {ending}",
+        f"{peak_text(ratios)} {ending}",
         "",
         "| Corner | Final, IOUT1 | Peak | Peak over final | Peak at | Largest reverse current"
         f" | At {end_time}, from final | 10% settling (startup) | 1% settling (startup_settled) |",
@@ -776,6 +775,14 @@ def startup_lines(config, sim, pictures):
         "",
         *dip_lines(config, sim),
     ]
+
+
+def peak_text(ratios):
+    if max(ratios) <= 1:
+        return ("The outputs never rise above their final value (the operating point at full supply, from the same"
+                " deck) at any of the three corners, so their peak is the last point of the transient.")
+    return (f"The peak over the final value (the operating point at full supply, from the same deck) is"
+            f" {min(ratios):.2f} to {max(ratios):.2f} over the three corners.")
 
 
 def dip_lines(config, sim):

@@ -95,13 +95,13 @@ Every code from 0 to 63 is applied through 1 kOhm at 0 C (solid) and 70 C (dotte
 
 The supply ramps from 0 to the corner's VDD in 100 us with the code on the pins (TRIM5 follows VDD). The start-up pulls PG and PC low through long injection chains, a few mV per us on the 1,400 pMOS gates of PG, until the loop carries about a third of its operating current and the core's own pair conducts. The loop then settles with its own time constant of about 0.45 ms, and the sink's cascode bias keeps pace with its input diode, so the outputs approach their final value from below. The top plot shows the whole transient on log axes, and the middle one the same waveform from 30 us. Where an output briefly reverses (current out of the pin), its magnitude is drawn as crosses. The bottom plot shows both outputs against their operating point, with the ±10% band of the startup row (dashed) and the ±1% band of the startup_settled row (dotted).
 
-The peak over the final value (the operating point at full supply, from the same deck) is 1.0 to 1.0 over the three corners. At 3 ms, the end of the transient, the outputs are still 0.22 to 0.26% below their operating point. The 1% settling of the startup_settled row (at most 1000 us, stretch) is missed at every corner.
+The outputs never rise above their final value (the operating point at full supply, from the same deck) at any of the three corners, so their peak is the last point of the transient. At 3 ms, the end of the transient, the outputs are still 0.22 to 0.26% below their operating point. The 1% settling of the startup_settled row (at most 1000 us, stretch) is missed at every corner.
 
 | Corner | Final, IOUT1 | Peak | Peak over final | Peak at | Largest reverse current | At 3 ms, from final | 10% settling (startup) | 1% settling (startup_settled) |
 |---|---|---|---|---|---|---|---|---|
-| tt (tt, 1.8 V, 27 C) | 107.7 nA | 107.4 nA | 1.0 | 3000 us | 8.076 nA | -0.26% | 1063 us | 2303 us |
-| slow_cold (ss, 1.62 V, 0 C) | 103.8 nA | 103.5 nA | 1.0 | 3000 us | 6.369 nA | -0.23% | 958.7 us | 2219 us |
-| fast_hot (ff, 1.98 V, 70 C) | 112.6 nA | 112.4 nA | 1.0 | 3000 us | 12.36 nA | -0.22% | 1004 us | 2224 us |
+| tt (tt, 1.8 V, 27 C) | 107.7 nA | 107.4 nA | 0.997 | 3000 us | 8.076 nA | -0.26% | 1063 us | 2303 us |
+| slow_cold (ss, 1.62 V, 0 C) | 103.8 nA | 103.5 nA | 0.998 | 3000 us | 6.369 nA | -0.23% | 958.7 us | 2219 us |
+| fast_hot (ff, 1.98 V, 70 C) | 112.6 nA | 112.4 nA | 0.998 | 3000 us | 12.36 nA | -0.22% | 1004 us | 2224 us |
 
 The settling times are signoff's figures from the run. Peak, reverse current and the last point are read from startup.dat and op.dat of the same run by smidge/datasheet.py.
 
