@@ -212,7 +212,7 @@ reason for none), the test or run that covers it, and where it stands in the fir
        step loads a new deck of at most 1,000 parts.
      - unit tests of the lock-step driver against smidge.trim's search on made-up DAC laws;
        make yield run time in doc/yield.md
-     - 30,000 parts in 360 operating points, 18 s of the make yield run in doc/yield.md.
+     - 30,000 parts in 360 operating points, 15 s of the make yield run in doc/yield.md.
        In one timing run made while writing the sweep, and not kept in the project, an op
        after altering only VDD on a 1,000-part deck took 0.08 s against 0.06 s fresh. The
        trim pins were not altered there, so the slow alter is neither reproduced nor ruled
@@ -235,4 +235,4 @@ reason for none), the test or run that covers it, and where it stands in the fir
        DAC, sink, supply) is drawn from its own measured mean and covariance, independently
        of the others.
      - tests of the draw (means, covariance, uncorrelated blocks) in tests/test_yields.py
-     - i0 against a1 −0.994 measured and drawn; largest correlation between blocks 0.027
+     - i0 against a1 −0.993 to −0.994 measured and drawn; largest correlation between blocks 0.028

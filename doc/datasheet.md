@@ -121,9 +121,9 @@ The yield sweep trims model parts drawn over the mismatch population with the pr
 
 | Corner | Parts | Bins holding parts | Every part within ±5% |
 |---|---|---|---|
-| tt | 10000 | -2.00% to +2.75% | yes |
+| tt | 10000 | -1.75% to +2.50% | yes |
 | slow_cold | 10000 | -2.00% to +2.50% | yes |
-| fast_hot | 10000 | -2.00% to +2.75% | yes |
+| fast_hot | 10000 | -2.25% to +2.75% | yes |
 
 ![Histogram of the worst error after trim, model parts at each corner (make yield)](yield.png)
 

@@ -17,35 +17,35 @@ We estimate the trim yield on the Verilog-A model, which evaluates a thousand pa
 
 | Item | Value |
 |---|---|
-| Command | `python -m smidge.yields --jobs 3`, which is what `make yield JOBS=3` runs |
+| Command | `python -m smidge.yields --jobs 4`, which is what `make yield JOBS=4` runs |
 | Parameter sets | 120 block extractions, seeds 1 to 40 at each corner |
 | Model parts | 10,000 a corner, numpy seed 1 |
-| Jobs | 3 processes, one ngspice thread each |
-| Model error | `signoff sim signoff/smidge_bias.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/yield/model` |
-| Wall time | 5.9 min in all: model error 18 s, block extractions 319 s, trim and check 18 s |
+| Jobs | 4 processes, one ngspice thread each |
+| Model error | `signoff sim signoff/smidge_bias.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 4 --out build/yield/model` |
+| Wall time | 9.4 min in all: model error 20 s, block extractions 526 s, trim and check 15 s |
 | Operating points | 360 decks of model parts |
 
 ## Yield
 
 | Corner | Process | model.error_pct | Within ±5% | Limit less model error | Within that limit |
 |---|---|---|---|---|---|
-| tt | tt | 0.0646% | 10,000 of 10,000 (100.00%) | ±4.94% | 10,000 of 10,000 (100.00%) |
+| tt | tt | 0.0647% | 10,000 of 10,000 (100.00%) | ±4.94% | 10,000 of 10,000 (100.00%) |
 | slow_cold | ss | 0.0839% | 10,000 of 10,000 (100.00%) | ±4.92% | 10,000 of 10,000 (100.00%) |
-| fast_hot | ff | 0.1214% | 10,000 of 10,000 (100.00%) | ±4.88% | 10,000 of 10,000 (100.00%) |
+| fast_hot | ff | 0.1217% | 10,000 of 10,000 (100.00%) | ±4.88% | 10,000 of 10,000 (100.00%) |
 
 ## Error and codes
 
 | Corner | Median | 99th percentile | Worst | Codes used | At a range limit | Untrimmed sigma/mean | Most frequent worst condition |
 |---|---|---|---|---|---|---|---|
-| tt | 0.94% | 1.90% | +2.54% | 22 to 32 | 0 of 10,000 (0.00%) | 1.87% | IOUT1 at 0 C 1.98 V (2,721 parts) |
-| slow_cold | 0.93% | 1.84% | +2.39% | 24 to 36 | 0 of 10,000 (0.00%) | 1.85% | IOUT1 at 0 C 1.98 V (2,354 parts) |
-| fast_hot | 1.07% | 2.04% | +2.56% | 18 to 29 | 0 of 10,000 (0.00%) | 1.87% | IOUT1 at 0 C 1.98 V (3,044 parts) |
+| tt | 0.95% | 1.87% | +2.38% | 21 to 32 | 0 of 10,000 (0.00%) | 1.89% | IOUT1 at 0 C 1.98 V (2,823 parts) |
+| slow_cold | 0.93% | 1.86% | +2.45% | 25 to 36 | 0 of 10,000 (0.00%) | 1.87% | IOUT1 at 0 C 1.98 V (2,453 parts) |
+| fast_hot | 1.07% | 2.05% | +2.67% | 18 to 29 | 0 of 10,000 (0.00%) | 1.89% | IOUT1 at 0 C 1.98 V (3,161 parts) |
 
 Median, percentile and worst are taken over the parts' worst errors, and the worst keeps its sign. The untrimmed spread is that of the mean output at code 32, 27 C and 1.8 V. Each part's search measured exactly 2 codes.
 
 doc/yield.csv holds the histogram of the signed worst error in 0.25% bins, which the figure plots.
 
-![Signed worst error after trim, 10,000 model parts a corner, from `python -m smidge.yields --jobs 3`](yield.png)
+![Signed worst error after trim, 10,000 model parts a corner, from `python -m smidge.yields --jobs 4`](yield.png)
 
 ## Draw
 
@@ -53,9 +53,9 @@ The draw keeps the core's correlation and adds none between blocks. With this ma
 
 | Corner | i0 against a1, measured sets | i0 against a1, drawn parts | Largest between blocks, drawn parts |
 |---|---|---|---|
-| tt | -0.994 | -0.994 | 0.019 |
-| slow_cold | -0.994 | -0.994 | 0.024 |
-| fast_hot | -0.994 | -0.994 | 0.027 |
+| tt | -0.994 | -0.994 | 0.024 |
+| slow_cold | -0.993 | -0.993 | 0.020 |
+| fast_hot | -0.994 | -0.994 | 0.028 |
 
 ## Limits of the estimate
 
