@@ -154,9 +154,9 @@ reason for none), the test or run that covers it, and where it stands in the fir
        into m and mult (layout/reduce.py, make extracted), which signoff holds to the
        schematic and to Magic's capacitance. DC sweeps start each point from the last one.
      - CI wall time on a clean clone
-     - .ci/run on a clean clone with the model bench and its fault: 5.1 min wall on 8
-       cores and 17 CPU-minutes, so about 9 minutes on 2 cores (estimated from the CPU
-       time, not run)
+     - .ci/run on a clean clone with an empty HOME, with the model and dip benches and
+       both circuit faults: 7.2 min wall on 8 cores and 20 CPU-minutes, so about 11 minutes
+       on 2 cores (estimated from the CPU time, not run)
    * - R18
      - blocker
      - A dead loop holds SU near 0.58 V, where its diode chain's leakage balances the

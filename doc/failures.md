@@ -72,6 +72,7 @@ After the 100 us ramp the outputs take 2.1 to 2.25 ms to come within 1% of their
 - Cause: near its operating point the loop restores PG with 0.28 of a branch's transconductance (233 nS against 833 nS at slow_cold, with PG forced and swept by 30 mV either side), and PG carries an effective 110 pF, so the tail time constant is about 470 us. The output moves by e for 62 mV of PG. A start-up would have to leave PG within about 2 mV of its final value to meet the target, and the landing is set by the loop's own snap-on, not by the injection.
 - What was tried: XMIG at L=8 (20 to 30 us gained) and at L=20 (80 us at tt, and the operating point at 0 V supply stopped converging at slow_cold), a stronger sense device XMSE at W=4 L=0.5 (no change), and Sa : Sb of 1 : 16 with Mny twelve in series (1 − loop gain 0.40, tail 350 us, 1.6 to 1.7 ms to 1%, with the temperature coefficient moved to 415 to 438 ppm/C).
 - Result: no change was kept, and the stretch row stays unmet at 2243 us (slow_cold, `signoff sim signoff/smidge_bias.toml startup --corner slow_cold --samples 0`). A much faster tail needs a smaller PG capacitance or a loop with far more restoring current, which is a new core and not a resize.
+- With the replica start-up the injection lets go when the loop carries about a third of its current, and the loop covers the rest on its own 0.45 ms tail, so the row reads 2.22 to 2.30 ms with the drawn core and start-up (the whole signoff run of the README) and 1.33 to 2.74 ms over the 16 crossings. Holding the injection to a higher fraction needs hysteresis in the comparator, whose latch stopped the DC operating point (the start-up entry below).
 
 ## DAC step over 1.5% in one of 40 mismatch samples
 
