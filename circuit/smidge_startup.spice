@@ -10,11 +10,11 @@ XMDc N3 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 
 XMLK D N1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; charges D within microseconds when N1 is low
 
 * REPLICA
-* One pair unit over a copy of Mnx on G4, so X sits where the core's X does at every corner
-* and the test devices see the pair's own current law. The replica's nodes are small and
+* A weak-inversion diode over a copy of Mnx on G4, so X sits where the core's X does at every
+* corner and the test devices see the pair's own current law. The replica's nodes are small and
 * follow PG within microseconds, where DA and SU lag by hundreds.
 XMCC R PG VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2 mult=2   ; eight core units, a fifth of a branch
-XMR R R X VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; weak inversion, 16 um2 for a trip spread of a few percent
+XMR R R X VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 16 um2 for a trip spread of a few percent
 XMX1 X G4 x1 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; Mnx unit, ten in series for a fifth of the branch current
 XMX2 x1 G4 x2 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMX3 x2 G4 x3 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -28,12 +28,13 @@ XMX10 x9 G4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=
 
 * COMPARATOR
 * Four core units pull D up against the test devices, which sink the replica's current
-* times about exp(V(X)/Vt). With PG swept open-loop at eight corners, the test devices sink
-* 1.55 to 1.78 times the pull-up at the operating point and lose below 26 to 33% of it.
+* times about exp(V(X)/Vt). With PG swept open-loop at three corners and five crossings,
+* they sink 1.55 to 1.78 times the pull-up at the operating point and lose below 26 to 33%
+* of it.
 * XMTD, on the core's own DA, keeps D high until the pair conducts, which holds the
 * injection through the core's lag after a dead start.
 XMCB D PG VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18   ; four core units
-XMTa D R t1 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; replica pair device
+XMTa D R t1 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; matched to XMR
 XMTb t1 R t2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTc t2 R t3 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTD t3 DA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; pair unit on DA

@@ -34,7 +34,7 @@ BIAS_W, BIAS_L = 1, 8       # MnD and MnE
 # START-UP
 STACK_SERIES = 3            # diodes under N1, each a Mn1 unit
 LEAKER_W, LEAKER_L = 1, 1
-TEST_W, TEST_L = 2, 8       # replica pair device and test devices
+TEST_W, TEST_L = 2, 8       # replica diode and test devices
 TEST_SERIES = 3
 REPLICA_SERIES = 10         # Mnx units under the replica
 INJECT_SERIES = 8
