@@ -132,6 +132,16 @@ let margin = abs(@m.xdut.xsink.xmpb4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdu
 echo "region xsink.xmpb4 saturation margin $&margin V"
 let satmin = min(satmin, margin)
 
+let margin = abs(@m.xdut.xstartup.xmcc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xstartup.xmcc.msky130_fd_pr__pfet_01v8[vdsat])
+echo "region xstartup.xmcc saturation margin $&margin V"
+let satmin = min(satmin, margin)
+let margin = abs(@m.xdut.xstartup.xmcb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xstartup.xmcb.msky130_fd_pr__pfet_01v8[vdsat])
+echo "region xstartup.xmcb saturation margin $&margin V"
+let satmin = min(satmin, margin)
+let margin = abs(@m.xdut.xstartup.xmr.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xstartup.xmr.msky130_fd_pr__nfet_01v8[vdsat])
+echo "region xstartup.xmr saturation margin $&margin V"
+let satmin = min(satmin, margin)
+
 * TRIODE DEVICES, OVERDRIVE ABOVE VDS
 let trimin = 10
 let margin = @m.xdut.xcore.xmny1.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xmny1.msky130_fd_pr__nfet_01v8[vth] - @m.xdut.xcore.xmny1.msky130_fd_pr__nfet_01v8[vds]
@@ -145,6 +155,13 @@ echo "region xcore.xmnx1a triode margin $&margin V"
 let trimin = min(trimin, margin)
 let margin = @m.xdut.xcore.xmnx4a.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xmnx4a.msky130_fd_pr__nfet_01v8[vth] - @m.xdut.xcore.xmnx4a.msky130_fd_pr__nfet_01v8[vds]
 echo "region xcore.xmnx4a triode margin $&margin V"
+let trimin = min(trimin, margin)
+
+let margin = @m.xdut.xstartup.xmx1.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xstartup.xmx1.msky130_fd_pr__nfet_01v8[vth] - @m.xdut.xstartup.xmx1.msky130_fd_pr__nfet_01v8[vds]
+echo "region xstartup.xmx1 triode margin $&margin V"
+let trimin = min(trimin, margin)
+let margin = @m.xdut.xstartup.xmx10.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xstartup.xmx10.msky130_fd_pr__nfet_01v8[vth] - @m.xdut.xstartup.xmx10.msky130_fd_pr__nfet_01v8[vds]
+echo "region xstartup.xmx10 triode margin $&margin V"
 let trimin = min(trimin, margin)
 
 * COMPOSITE CASCODE LOWER DEVICES, REPORTED ONLY

@@ -28,8 +28,8 @@ XMX10 x9 G4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=
 
 * COMPARATOR
 * Four core units pull D up against the test devices, which sink the replica's current
-* times about exp(V(X)/Vt). With PG swept open-loop at three corners and five crossings,
-* they sink 1.55 to 1.78 times the pull-up at the operating point and lose below 26 to 33%
+* times about exp(V(X)/Vt). With PG swept open-loop at the 16 crossings (bench/trip.sp),
+* they sink 1.51 to 1.73 times the pull-up at the operating point and lose below 25 to 33%
 * of it.
 * XMTD, on the core's own DA, keeps D high until the pair conducts, which holds the
 * injection through the core's lag after a dead start.

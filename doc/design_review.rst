@@ -51,8 +51,8 @@ reason for none), the test or run that covers it, and where it stands in the fir
        the supply.
      - The start-up compares the loop current with a replica of the core's pair, and the
        leaker on the dead-loop stack N1 only charges the comparator node D. While the
-       loop runs, the test devices sink 1.55 to 1.78 times the copy at every corner and
-       crossing swept, so D stays near 30 mV with the leaker off. Startup and chip benches
+       loop runs, the test devices sink 1.51 to 1.73 times the copy at every corner and
+       crossing (trip bench), so D stays near 30 mV with the leaker off. Startup and chip benches
        fail when SN ends above 0.1 V, injection exceeds 0.2% of Iref or the end value is
        over 5% from the operating point.
      - startup and chip rows; crossing sf, 1.98 V, 0 C
@@ -198,12 +198,13 @@ reason for none), the test or run that covers it, and where it stands in the fir
      - After a 3 ms supply dip to 0.8 V at slow_cold the outputs reach 90% 4.1 ms after the
        supply returns, because the start-up counts 0.15% of nominal as running.
      - The start-up compares a copy of the loop current with a replica of the core's pair,
-       whose current grows as exp(V(X)/Vt), and injects below 26 to 33% of the operating
+       whose current grows as exp(V(X)/Vt), and injects below 25 to 33% of the operating
        point. An own row dip_recovery holds the recovery to 2 ms.
-     - dip_recovery row at three corners and the 16 crossings; PG swept open-loop at eight
-       corners and over 10 mismatch samples at tt for the trip point
-     - met, 390 to 1100 us extracted (README); trip at 19 to 31% over the mismatch samples
-       with 1.65 to 1.78 times the pull-up in hand at the operating point (doc/failures.md)
+     - dip_recovery row at three corners and the 16 crossings; the trip bench at the three
+       corners, the 16 crossings and over 10 mismatch samples at tt
+     - met, 390 to 1100 us extracted (README); trip at 20 to 30% over 10 mismatch samples
+       at tt with 1.62 to 1.73 times the pull-up in hand at the operating point (trip bench,
+       doc/core.md)
    * - Y3
      - major
      - A yield sweep that runs the trim search per part with alter and op needs at least

@@ -248,6 +248,53 @@ def supply_dips(supply):
     return dips
 
 
+# START-UP COMPARATOR
+
+@dataclass
+class Trip:
+    trip: float  # loop current at which the pull-up wins, share of the operating point
+    hold: float  # test devices' net pull-down over the pull-up, at the operating point
+
+
+def _crossing(x, y, index):
+    """x where y crosses zero between samples index and index + 1."""
+    y0, y1 = y[index], y[index + 1]
+    return float(x[index] + (x[index + 1] - x[index]) * y0 / (y0 - y1))
+
+
+def comparator_trip(pg, output, pg_current, net, pullup):
+    """Trip point and hold ratio of the start-up comparator from an open-loop sweep of PG.
+
+    The loop's operating point is where the source on PG changes from sinking to sourcing as
+    PG rises. From there towards higher PG (less loop current) the trip is the first point
+    where the net current into D, pull-up less pull-down, turns positive.
+    """
+    pg, output, pg_current, net, pullup = (np.asarray(v, dtype=float) for v in (pg, output, pg_current, net, pullup))
+    if len(pg) < 3 or np.any(np.diff(pg) <= 0):
+        raise ValueError("PG is not a rising sweep of three points or more")
+    falls = np.flatnonzero((pg_current[:-1] > 0) & (pg_current[1:] <= 0))
+    if not len(falls):
+        raise ValueError("the source on PG never changes sign: no loop equilibrium in the sweep")
+    k = int(falls[0])
+    where = _crossing(pg, pg_current, k)
+    operating = float(np.interp(where, pg[k:k + 2], output[k:k + 2]))
+    if operating <= 0:
+        raise ValueError(f"the output at the loop equilibrium is {operating:g} A, not positive")
+    net_op = float(np.interp(where, pg[k:k + 2], net[k:k + 2]))
+    pullup_op = float(np.interp(where, pg[k:k + 2], pullup[k:k + 2]))
+    if pullup_op <= 0:
+        raise ValueError(f"the pull-up at the loop equilibrium is {pullup_op:g} A, not positive")
+    if net_op >= 0:
+        raise ValueError("the pull-up wins at the operating point, so the injection would run there")
+    beyond = np.flatnonzero((net[k:-1] <= 0) & (net[k + 1:] > 0)) + k
+    if not len(beyond):
+        raise ValueError("the pull-up never wins towards lower loop current")
+    j = int(beyond[0])
+    trip_pg = _crossing(pg, net, j)
+    trip_output = float(np.interp(trip_pg, pg[j:j + 2], output[j:j + 2]))
+    return Trip(trip_output / operating, 1 - net_op / pullup_op)
+
+
 # COMMAND LINE
 
 def _figure(name, value):
@@ -363,6 +410,13 @@ def _dip(folder, args):
     _figure("peak_ratio", max(peaks))
 
 
+def _trip(folder, args):
+    pg, (output, pg_current, net, pullup) = read_wrdata(folder / args.file, 4, min_points=3)
+    found = comparator_trip(pg, output, pg_current, net, pullup)
+    _figure("trip_pct", found.trip * 100)
+    _figure("hold_ratio", found.hold)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m smidge.measure")
     parser.add_argument("--dir", help="folder of the files (default $SIGNOFF_DIR, else the current one)")
@@ -385,6 +439,9 @@ def main(argv=None):
     kind.add_argument("wave", help="transient of i1 i2 v(sn) iinj vdd")
     kind.add_argument("op", help="operating point of i1 i2 iref")
     kind.set_defaults(run=_dip)
+    kind = kinds.add_parser("trip", help="start-up comparator's trip and hold ratio from an open-loop PG sweep")
+    kind.add_argument("file", help="sweep of iout, the current of the PG source, the net into D and the pull-up")
+    kind.set_defaults(run=_trip)
     args = parser.parse_args(argv)
 
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")

@@ -7,6 +7,7 @@ from smidge import measure
 from smidge.measure import (
     alternation,
     box_tc_ppm,
+    comparator_trip,
     dac_figures,
     error_pct,
     line_sensitivity,
@@ -555,3 +556,48 @@ def test_error_pct_rejects_bad_input():
         error_pct([])
     with pytest.raises(ValueError):
         error_pct([100e-9, np.nan])
+
+
+def trip_sweep():
+    """A made-up open-loop sweep: equilibrium at PG 0.85 V, trip where the output is 30 nA."""
+    pg = np.linspace(0.5, 1.5, 201)
+    output = 100e-9 * np.exp((0.85 - pg) / 0.035)
+    pg_current = 1e-9 * (0.85 - pg)
+    pullup = output / 25
+    # the test devices sink 1.6 times the pull-up at 100 nA and exactly the pull-up at 30 nA
+    hold = 1 + 0.6 * np.log(output / 30e-9) / np.log(100 / 30)
+    net = pullup * (1 - hold)
+    return pg, output, pg_current, net, pullup
+
+
+def test_comparator_trip_known_answer():
+    # linear interpolation over 5 mV steps of an exponential leaves a few tenths of a percent
+    found = comparator_trip(*trip_sweep())
+    assert found.trip == pytest.approx(0.30, rel=5e-3)
+    assert found.hold == pytest.approx(1.6, rel=5e-3)
+
+
+def test_comparator_trip_needs_an_equilibrium():
+    pg, output, pg_current, net, pullup = trip_sweep()
+    with pytest.raises(ValueError, match="no loop equilibrium"):
+        comparator_trip(pg, output, np.abs(pg_current) + 1e-12, net, pullup)
+
+
+def test_comparator_trip_refuses_injection_at_the_operating_point():
+    pg, output, pg_current, net, pullup = trip_sweep()
+    with pytest.raises(ValueError, match="pull-up wins at the operating point"):
+        comparator_trip(pg, output, pg_current, np.abs(net) + 1e-15, pullup)
+
+
+def test_comparator_trip_needs_a_trip():
+    pg, output, pg_current, net, pullup = trip_sweep()
+    with pytest.raises(ValueError, match="never wins"):
+        comparator_trip(pg, output, pg_current, -np.abs(net) - 1e-15, pullup)
+
+
+def test_cli_trip(tmp_path, capsys):
+    pg, *vectors = trip_sweep()
+    rows = [" ".join(f"{x:.10e} {value:.10e}" for value in values) for x, *values in zip(pg, *vectors)]
+    (tmp_path / "trip.dat").write_text("\n".join(rows) + "\n")
+    assert measure.main(["--dir", str(tmp_path), "trip", "trip.dat"]) == 0
+    assert figures(capsys) == {"trip_pct": pytest.approx(30, rel=5e-3), "hold_ratio": pytest.approx(1.6, rel=5e-3)}

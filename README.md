@@ -52,7 +52,7 @@ The drawn cells have configurations of their own (signoff/smidge_core.toml and s
 | smidge_core | 263.8 × 327.7 um | Core branch current, core alone (branch_current, 40 to 75 nA) | 52.3 to 56.6 nA |
 | smidge_startup | 111.2 × 43.7 um | Sense node SN with the loop running (sense_low, at most 100 mV) | 67 nV at most |
 
-The untrimmed output at mid code is 107.7 nA at tt, extracted (`make extract`). The function and late_code rows read both outputs at the end of a 3 ms transient, where the start-up tail is still 0.24 to 0.27% below the operating point (0.27% at tt, from the chip log of that run), so part of their figure is that tail. doc/crossings.md holds the start-up, supply-dip, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds. The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms, and the peak row is missed because the sink's cascode bias charges about 150 us after its input diode (doc/failures.md). The start-up's comparator trips at 26 to 33% of the operating loop current with PG swept open-loop at eight corners and crossings, and at 19 to 31% over 10 mismatch samples at tt, with 1.55 to 1.78 times its pull-up in hand at the operating point.
+The untrimmed output at mid code is 107.7 nA at tt, extracted (`make extract`). The function and late_code rows read both outputs at the end of a 3 ms transient, where the start-up tail is still 0.24 to 0.27% below the operating point (0.27% at tt, from the chip log of that run), so part of their figure is that tail. doc/crossings.md holds the start-up, supply-dip, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds. The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms (doc/failures.md). The start-up's comparator trips at 25 to 33% of the operating loop current over the 16 crossings and at 20 to 30% over 10 mismatch samples at tt, with 1.51 to 1.73 times its pull-up in hand at the operating point (the trip bench, doc/core.md).
 
 The start-up from a 100 us supply ramp, on log axes, from the datasheet's run (`make datasheet`, which runs `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip model --corner tt,slow_cold,fast_hot --samples 0`): the injection runs until the loop carries about a third of its current, and the outputs then approach their operating point from below with the loop's 0.45 ms tail.
 

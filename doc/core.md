@@ -39,11 +39,11 @@ What remains in the whole macro is curvature. `make sim` at tt gives 108.38 nA a
 
 The start-up compares the loop current with a fraction of its own operating value. Four core units on PG pull the comparator node D up, and three test devices in series pull it down. The test devices sit on the gate R of a small replica of the pair, one pair-sized device over ten Mnx units on G4, fed by eight core units from PG. Because the replica's source X rises with its current as the core's X does, the test devices sink the replica current times about exp(V(X)/Vt), which grows faster than the copy. Two inverters turn D into SN, which drives two chains of eight W=0.5 L=20 devices that pull PG and PC down.
 
-- While the loop runs, the test devices sink 1.55 to 1.78 times what the copy delivers, D sits about 30 mV above VSS and SN at zero.
-- Below 26 to 33% of the operating current the copy wins, D rises and the injection runs (PG swept open-loop at tt, slow_cold, fast_hot and five crossings; 19 to 31% over 10 mismatch samples at tt).
+- While the loop runs, the test devices sink 1.51 to 1.73 times what the copy delivers, D sits about 30 mV above VSS and SN at zero.
+- Below 25 to 33% of the operating current the copy wins, D rises and the injection runs, and over 10 mismatch samples at tt below 20 to 30%.
 - In a dead loop both sides carry nothing. A copy of eight core units into three Mn1-unit diodes then leaves N1 low, and a W=1 L=1 leaker on N1 charges D. Any loop current lifts N1 above 1.5 V and turns the leaker off.
 - A pair unit on the core's own DA sits in series with the test devices, so the injection also runs until the core's pair conducts. After a dead start the replica follows PG within microseconds, while DA and G4 follow hundreds of microseconds later, and the replica alone let go at 20% of the loop current.
-- The two injection chains draw 1.3 to 1.6 uA together at most (startup bench), so PG falls by a few mV per us and lands near its operating point.
+- The two injection chains draw 1.3 to 1.6 uA together at most (`signoff sim signoff/smidge_bias.toml startup --corner tt,slow_cold,fast_hot --samples 0`, drawn start-up), so PG falls by a few mV per us and lands near its operating point.
 
 | Corner | N1 | D | R | X, replica | X, core |
 |---|---|---|---|---|---|
@@ -52,6 +52,16 @@ The start-up compares the loop current with a fraction of its own operating valu
 | fast_hot | 1.86 V | 35 mV | 0.44 V | 31.2 mV | 37.0 mV |
 
 These are from `signoff sim signoff/smidge_bias.toml regions --corner CORNER --samples 0 --schematic`, which prints them as node lines.
+
+The trip bench (bench/trip.sp) holds PG, D and SN, sweeps PG, and reads the comparator against the loop current of each PG level. It prints the loop current at which the pull-up wins, in percent of the operating point (trip_pct), and the test devices' net pull-down over the pull-up at the operating point (hold_ratio). It has no row.
+
+| Run | trip_pct | hold_ratio |
+|---|---|---|
+| tt, slow_cold, fast_hot, drawn core and start-up | 29.3 to 29.9 | 1.59 to 1.63 |
+| 16 crossings, schematic | 25.4 to 33.0 | 1.51 to 1.73 |
+| 10 mismatch samples at tt, schematic | 19.6 to 29.7 | 1.62 to 1.73 |
+
+The runs are `signoff sim signoff/smidge_bias.toml trip --corner tt,slow_cold,fast_hot --samples 0`, the same on the crossing configuration that `make crossings` writes (build/crossings/crossings.toml) with `--schematic`, and `--corner tt --samples 10 --schematic`.
 
 We compare against a replica because the first start-up, which fired only when no loop current flowed, counted 0.15% of the operating current as running, and after a supply dip the loop regrew on its own against PG's capacitance for up to 4 ms. The own row dip_recovery holds the recovery after dips to 0.8 and 0.9 V to 2 ms, and restart_leak starts the macro from a dead loop that holds SU at its leakage level (doc/failures.md).
 

@@ -108,7 +108,7 @@ After a 3 ms supply dip to 0.8 or 0.9 V the outputs took 1.6 to 4.1 ms to come b
   - A local replica of the pair (a copy into one pair device over a copy of Mnx on G4), the comparator on the replica's gate. The replica follows PG within microseconds, and every dip recovered in 0.4 to 1.7 ms, but G4 lags by hundreds of microseconds after a dead start, so the replica released the injection at 20% of the loop current and the startup row went to 2147 us at tt.
   - The Mnx copy gated by a small local diode stack instead of G4. Its nine triode gates load the stack, which then lags for 800 us, and the release came at 10% of the loop current (startup 2.1 to 2.3 ms).
   - Hysteresis (one more copy unit while the injection runs) moved the release higher, but the latch it forms stopped the DC operating point at tt, which found PG at −0.46 V.
-- Fix: the replica comparator on G4, with a pair unit on the core's DA in series with the test devices, so the injection holds until the core's own pair conducts, and no hysteresis. Injection chains of eight W=0.5 L=20 sections pull PG by a few mV per us. The replica and test devices at W=0.5 L=4 tripped at 8 to 40% of the operating point over 10 mismatch samples at tt, so they are W=2 L=8, which gives 19 to 31% over the same samples with 1.65 to 1.78 times the pull-up in hand at the operating point. With PG swept open-loop, the comparator trips at 26 to 33% at eight corners and crossings, with 1.55 to 1.78 in hand.
+- Fix: the replica comparator on G4, with a pair unit on the core's DA in series with the test devices, so the injection holds until the core's own pair conducts, and no hysteresis. Injection chains of eight W=0.5 L=20 sections pull PG by a few mV per us. The replica and test devices at W=0.5 L=4 tripped at 8 to 40% of the operating point over 10 mismatch samples at tt (a scratch sweep of PG, not kept), so they are W=2 L=8, which gives 20 to 30% over the same samples with 1.62 to 1.73 times the pull-up in hand at the operating point. Over the 16 crossings the comparator trips at 25 to 33% with 1.51 to 1.73 in hand (the trip bench, doc/core.md).
 - With the drawn start-up and core, the dip recovery was 391 to 1046 us, the startup row 833 to 965 us and the restart rows 567 to 974 us at tt, slow_cold and fast_hot (`signoff sim signoff/smidge_bias.toml startup restart restart_leak dip --corner tt,slow_cold,fast_hot --samples 0`).
 - The nfet at W=0.42 L=20, tried first for the injection, stops the transient at ss with a timestep too small at the first time point. W=0.5 L=20, the Mn1 unit, runs at every corner.
 
