@@ -15,6 +15,7 @@ INVERTER_P_LENGTH = 20
 CASCODE_WIDTH = 5
 CASCODE_COPIES = 2
 CASCODE_LENGTH = 1
+DUMP_COPIES = 2
 
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -23,9 +24,12 @@ REASONS = {
     "fixed": "the core mirror unit, 48 of them",
     "unit": "one LSB, the core mirror unit",
     "switch": "bit 5 drops 0.4 mV at ss 1.62 V against the stack's 0.15 V",
+    "dump": "as the bit's summing switch, so a unit sees the same drop either way",
     "cascode": "two copies of the core's W=5 cascode in its bin, so sum sits at the core's unit drain voltage",
-    "inverter_p": "floating pin draws under 40 nA at fs 1.98 V 70 C, gmid pfet_01v8 L=20",
+    "dump_cascode": "copies of the output cascode on PC, so dump sits within tens of mV of sum",
+    "inverter_p": "weak pull-up, limits the current while a pin sits near the trip point",
     "inverter_n": "long channel, far stronger than the pMOS at mid supply",
+    "buffer_p": "as the input inverter, so each bit's two gates swing alike",
 }
 
 
@@ -62,8 +66,10 @@ def netlist():
         f".subckt smidge_dac VDD VSS PG PC {pins} IDAC",
         "",
         "* INPUT INVERTERS",
-        "* Every pfet_01v8 with L of 8 to 20 um is 0.8 um wide, because the kit's bins at W=0.42",
-        "* and at W=1 um stop ngspice at ss with a negative pclm.",
+        "* Each pin drives an inverter (trimb) and a second one after it (trimt), which steer the",
+        "* bit to the summing node and to the dump node. Every pfet_01v8 with L of 8 to 20 um is",
+        "* 0.8 um wide, because the kit's bins at W=0.42 and at W=1 um stop ngspice at ss with a",
+        "* negative pclm.",
     ]
     for bit in range(BITS):
         first = bit == 0
@@ -75,6 +81,14 @@ def netlist():
             f"Minn{bit}", f"trimb{bit}", f"TRIM{bit}", "VSS", "VSS", NFET,
             INVERTER_N_WIDTH, INVERTER_N_LENGTH, REASONS["inverter_n"] if first else None,
         ))
+        lines.append(device(
+            f"Mbfp{bit}", f"trimt{bit}", f"trimb{bit}", "VDD", "VDD", PFET,
+            INVERTER_P_WIDTH, INVERTER_P_LENGTH, REASONS["buffer_p"] if first else None,
+        ))
+        lines.append(device(
+            f"Mbfn{bit}", f"trimt{bit}", f"trimb{bit}", "VSS", "VSS", NFET,
+            INVERTER_N_WIDTH, INVERTER_N_LENGTH,
+        ))
 
     lines += [
         "",
@@ -84,6 +98,17 @@ def netlist():
         lines.append(device(
             f"Mcas{copy}", "IDAC", "PC", "sum", "VDD", PFET, CASCODE_WIDTH, CASCODE_LENGTH,
             REASONS["cascode"] if copy == 1 else None,
+        ))
+    lines += [
+        "",
+        "* DUMP",
+        "* An off bit's current goes to VSS through a cascode like the output's, so that every",
+        "* unit stays saturated whatever the code and the charge on PG does not depend on it.",
+    ]
+    for copy in range(1, DUMP_COPIES + 1):
+        lines.append(device(
+            f"Mdump{copy}", "VSS", "PC", "dump", "VDD", PFET, CASCODE_WIDTH, CASCODE_LENGTH,
+            REASONS["dump_cascode"] if copy == 1 else None,
         ))
     lines += [
         "",
@@ -101,6 +126,10 @@ def netlist():
         lines.append(device(
             f"Msw{bit}", "sum", f"trimb{bit}", f"bit{bit}", "VDD", PFET,
             SWITCH_WIDTHS[bit], SWITCH_LENGTH, REASONS["switch"] if bit == 0 else None,
+        ))
+        lines.append(device(
+            f"Mdp{bit}", "dump", f"trimt{bit}", f"bit{bit}", "VDD", PFET,
+            SWITCH_WIDTHS[bit], SWITCH_LENGTH, REASONS["dump"] if bit == 0 else None,
         ))
         lines += units(f"b{bit}", f"bit{bit}", 2 ** bit, REASONS["unit"] if bit == 0 else None)
 

@@ -19,7 +19,7 @@ DOC = Path("doc/crossings.md")
 PROCESSES = ("ss", "ff", "sf", "fs")
 TEMPS = (0, 70)
 SUPPLIES = (1.62, 1.98)
-BENCHES = ("startup", "restart", "restart_leak", "dip", "dac", "compliance", "line", "temp")
+BENCHES = ("startup", "restart", "restart_leak", "dip", "code_step", "dac", "compliance", "line", "temp")
 LONG_BENCHES = ("dac", "compliance")
 FIGURES = (
     "startup.settle_us",
@@ -28,6 +28,7 @@ FIGURES = (
     "restart.settle_us",
     "restart_leak.settle_us",
     "dip.recovery_us",
+    "code_step.settle_us",
     "dac.range_down_pct",
     "dac.range_up_pct",
     "dac.step_max_pct",

@@ -17,6 +17,7 @@ INJECTION_LIMIT = 0.002  # share of Iref
 OP_AGREEMENT = 0.05
 PEAK_START = 1e-6  # s
 SUPPLY_TOLERANCE = 1e-4  # share of the full supply
+HALF_LSB = 0.00625  # share of the operating point, half of the 1.25% nominal step
 
 
 # WRDATA FILES
@@ -410,6 +411,82 @@ def _dip(folder, args):
     _figure("peak_ratio", max(peaks))
 
 
+def glitch(current, old, new):
+    """Largest excursion outside the span from the old to the new operating point, share of the new one."""
+    current = np.asarray(current, dtype=float)
+    low, high = min(old, new), max(old, new)
+    return float(max(np.max(current - high), np.max(low - current), 0.0)) / new
+
+
+def code_changes(time, pins):
+    """Indices of the samples just after each pin crossing of half its full level, merged per change.
+
+    Crossings closer than 1 us belong to one code change, because the pins of one write move
+    within a few tens of nanoseconds of each other.
+    """
+    found = []
+    for pin in pins:
+        pin = np.asarray(pin, dtype=float)
+        high = pin > pin.max() / 2
+        found += list(np.flatnonzero(high[1:] != high[:-1]) + 1)
+    changes = []
+    for index in sorted(found):
+        if not changes or time[index] - time[changes[-1]] > 1e-6:
+            changes.append(int(index))
+    return changes
+
+
+def _code_step(folder, args):
+    time, (i1, i2, *pins) = read_wrdata(folder / args.wave, 4)
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{args.wave}: time is not increasing")
+    outputs = (i1, i2)
+    codes = [args.start, *args.codes]
+    operating = {}
+    for code in codes:
+        _, values = read_wrdata(folder / f"op{code:02d}.dat", 2, min_points=1)
+        operating[code] = [float(value[0]) for value in values]
+        if any(value <= 0 for value in operating[code]):
+            raise ValueError(f"op{code:02d}.dat: an operating point is not positive")
+    changes = code_changes(time, pins)
+    if len(changes) != len(args.codes):
+        raise ValueError(f"{len(changes)} code changes found on the pins, {len(args.codes)} expected")
+
+    # STATE BEFORE EACH CHANGE
+    ends = [*(index - 1 for index in changes), len(time) - 1]
+    faults = []
+    for code, end in zip(codes, ends):
+        for name, current, op in zip(("i1", "i2"), outputs, operating[code]):
+            if abs(current[end] - op) > HALF_LSB * op:
+                faults.append(
+                    f"{name} is {(current[end] - op) / op:+.2%} from its operating point at code {code}"
+                    f" at {time[end] * 1e6:.0f} us, outside half an LSB: not settled"
+                )
+    if faults:
+        raise CheckFailed("; ".join(faults))
+
+    # SETTLING AFTER EACH CHANGE
+    settle, peaks = {}, []
+    for before, after, start, end in zip(codes, args.codes, changes, ends[1:]):
+        window = slice(start, end + 1)
+        since = time[window] - time[start]
+        name = f"{before:02d}_{after:02d}"
+        try:
+            settle[name] = max(
+                settle_us(since, current[window], op, HALF_LSB) for current, op in zip(outputs, operating[after])
+            )
+        except ValueError as error:
+            raise ValueError(f"after the change from code {before} to {after}, {error}") from None
+        peaks.append(max(
+            glitch(current[window], old, op) for current, old, op in zip(outputs, operating[before], operating[after])
+        ))
+
+    _figure("settle_us", max(settle.values()))
+    for name, value in settle.items():
+        _figure(f"settle_{name}_us", value)
+    _figure("glitch_pct", max(peaks) * 100)
+
+
 def _trip(folder, args):
     pg, (output, pg_current, net, pullup) = read_wrdata(folder / args.file, 4, min_points=3)
     found = comparator_trip(pg, output, pg_current, net, pullup)
@@ -439,6 +516,11 @@ def main(argv=None):
     kind.add_argument("wave", help="transient of i1 i2 v(sn) iinj vdd")
     kind.add_argument("op", help="operating point of i1 i2 iref")
     kind.set_defaults(run=_dip)
+    kind = kinds.add_parser("code_step", help="settling of i1 i2 within half an LSB after each code change")
+    kind.add_argument("wave", help="transient of i1 i2 and two trim pins that together move at every change")
+    kind.add_argument("--start", type=int, required=True, help="code at the start of the transient")
+    kind.add_argument("--codes", type=int, nargs="+", required=True, help="code after each change, in order")
+    kind.set_defaults(run=_code_step)
     kind = kinds.add_parser("trip", help="start-up comparator's trip and hold ratio from an open-loop PG sweep")
     kind.add_argument("file", help="sweep of iout, the current of the PG source, the net into D and the pull-up")
     kind.set_defaults(run=_trip)

@@ -197,7 +197,11 @@ class TrimBench:
         self.code, self.condition = code, condition
 
     def outputs(self, code, condition):
-        """Both output currents (positive sinks) at one code and condition."""
+        """Both output currents (positive sinks) at one code and condition.
+
+        Each is an operating point, so it assumes a settled code. On a tester the outputs need
+        the code-write wait of the datasheet (the code_step bench) before they are read.
+        """
         self.set(code, condition)
         self.spice.op()
         currents = [-self.spice.value(f"i(VLOAD{number})") for number in (1, 2)]

@@ -89,7 +89,7 @@ def test_unitless_row():
 
 def test_text_names_every_bench():
     text = render([], {}, {})
-    assert "The startup, restart, restart_leak, dip, dac, compliance, line and temp benches run" in text
+    assert "The startup, restart, restart_leak, dip, code_step, dac, compliance, line and temp benches run" in text
 
 
 def test_under_a_minimum():
