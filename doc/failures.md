@@ -118,3 +118,10 @@ With the bounded injection the loop landed within a few percent of its operating
 
 - Cause: the sink's cascode gate NC carries the gates of three W=30 L=10 cascodes, about 8 pF, and charged from its 25 nA bias branch, while the input diode's gate IDAC, about 10 pF, charges from the DAC's 110 nA. Until NC arrived the input cascode was off, IDAC rose to 0.67 V against 0.49 V at tt, and the outputs overshot when their cascodes opened (node voltages from a startup transient at tt on the schematic).
 - Fix: the bias branch carries 50 nA (36 units, XMnb two units, the bias cascode 4.5 um), which keeps NC's voltage and charges it twice as fast. The outputs now approach their operating point from below (peak 0.997 to 0.998 of it), the compliance row is unchanged at 0.15%, and the supply current rises by 24 nA to 522 nA at tt (whole signoff run of the README).
+
+## Code change while running
+
+A change of the trim code from 63 to 0 at tt left both outputs 3.7% below the new operating point 500 us later, and 0 to 63 left them 2.3% above it (`signoff sim signoff/smidge_bias.toml code_step --corner tt --schematic` on the DAC with series switches only). Production trim jumps from mid code to the estimated code, so a tester that reads within a millisecond would mis-trim.
+
+- Cause: an off bit's unit stack had no path for its current, so its drain and then its inner nodes rose to VDD. The gate charge that the switched units hold on PG then depended on the code, and the loop restored PG through its 0.45 ms tail.
+- Fix: every bit is steered between the summing node and a dump node, through two switches driven from an inverter and a second inverter after it. The dump node sits on two copies of the output cascode on PC and sends the current to VSS, so every unit stays saturated whatever the code. The same bench now settles within half an LSB in 12.3 to 13.3 us at tt, slow_cold and fast_hot, the trim steps are unchanged (1.23 to 1.25%), and the supply current rises by about 40 nA to 543 to 597 nA (`signoff sim signoff/smidge_bias.toml code_step dac supply --corner tt,slow_cold,fast_hot --schematic --samples 0`).
