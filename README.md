@@ -1,6 +1,6 @@
 # smidge-bias
 
-smidge-bias is a trimmed nanoampere current reference for battery-powered sensor-node chips on SKY130. It sinks two cascoded 100 nA outputs that hold within ±5% after a 6-bit production trim over 1.62 to 1.98 V and 0 to 70 C, and it draws about 0.5 uA from its supply. Every block is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, except the DAC, whose regular netlist is typed out by circuit/dac_netlist.py. The core and the start-up are drawn by a short gdstk script (layout/core.py), and the sign-off simulates them extracted, with the DAC and the sink on the schematic.
+smidge-bias is a trimmed nanoampere current reference for battery-powered sensor-node chips on SKY130. It sinks two cascoded 100 nA outputs that hold within ±5% after a 6-bit production trim over 1.62 to 1.98 V and 0 to 70 C, and it draws about 0.5 uA from its supply. Every block is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, except the DAC, whose regular netlist is typed out by circuit/dac_netlist.py. The core, the start-up and the sink are drawn by short gdstk scripts (layout/core.py and layout/sink.py), and the sign-off simulates them extracted, with the DAC on the schematic.
 
 ```
  VDD ─┬──────────────┬──────────────────┬───────────────────┐
@@ -17,7 +17,7 @@ The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan
 
 ## Results
 
-Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C). The extracted column is the whole `signoff run signoff/smidge_bias.toml` of `make test`, with the core and the start-up extracted from their layout and the DAC and the sink on the schematic with estimated wire loads. Its verdict is SIGNOFF PASS: every row of the specification is met, and the model row compares the Verilog-A model with those transistors. The schematic column is the same run on a copy of the configuration without the layout keys. Rows marked own are the project's, stretch rows gate nothing, and the mismatch rows draw 40 fixed seeds, whose devices differ between the two netlists, so their samples differ too. signoff/pending lists what is not built or not met yet: the DAC and the sink are not drawn, and two stretch rows are missed (the 1% settling and one mismatch sample's trim step).
+Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C). The extracted column is the whole `signoff run signoff/smidge_bias.toml` of `make test`, with the core and the start-up extracted from their layout and the DAC and the sink on the schematic with estimated wire loads. Its verdict is SIGNOFF PASS: every row of the specification is met, and the model row compares the Verilog-A model with those transistors. The schematic column is the same run on a copy of the configuration without the layout keys. Rows marked own are the project's, stretch rows gate nothing, and the mismatch rows draw 40 fixed seeds, whose devices differ between the two netlists, so their samples differ too. signoff/pending lists what is not built or not met yet: the DAC is not drawn, and two stretch rows are missed (the 1% settling and one mismatch sample's trim step).
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
@@ -45,12 +45,13 @@ Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slo
 | Settling within 1% after the ramp (startup_settled, own, stretch) | 1000 us | 2282 us, missed | 2303 us, missed | tt |
 | Larger output's peak over its operating point after the ramp (startup_peak, own, stretch) | 2 | 0.9995 | 0.9978 | fast_hot |
 
-The drawn cells have configurations of their own (signoff/smidge_core.toml and signoff/smidge_startup.toml, kind analog), which .ci/run also runs. Both end SIGNOFF PASS on that run, with zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row each on Magic's extracted netlist.
+The drawn cells have configurations of their own (signoff/smidge_core.toml, signoff/smidge_startup.toml and signoff/smidge_sink.toml, kind analog), which .ci/run also runs. Each ends SIGNOFF PASS, with zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row on Magic's extracted netlist. The core and the start-up are from the run above, and the sink, drawn since, from its own `signoff run signoff/smidge_sink.toml`.
 
 | Cell | Size | Row | Extracted |
 |---|---|---|---|
 | smidge_core | 263.8 × 327.7 um | Core branch current, core alone (branch_current, 40 to 75 nA) | 52.3 to 56.6 nA |
 | smidge_startup | 111.2 × 43.7 um | Sense node SN with the loop running (sense_low, at most 100 mV) | 67 nV at most |
+| smidge_sink | 307.1 × 65.0 um | Largest deviation of either output from IDAC, sink alone, outputs at 0.4 V and at the supply (copy_ratio, at most 1%) | 0.078 to 0.131% |
 
 The untrimmed output at mid code is 107.7 nA at tt, extracted (`make extract`). The function and late_code rows read both outputs at the end of a 3 ms transient, where the start-up tail is still 0.24 to 0.27% below the operating point (0.27% at tt, from the chip log of that run), so part of their figure is that tail. doc/crossings.md holds the start-up, supply-dip, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds. The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms (doc/failures.md). The start-up's comparator trips at 25 to 33% of the operating loop current over the 16 crossings and at 20 to 30% over 10 mismatch samples at tt, with 1.51 to 1.73 times its pull-up in hand at the operating point (the trip bench, doc/core.md).
 
@@ -73,7 +74,7 @@ The Makefile makes its own Python environment (.venv, from requirements.txt) on 
 make sim CORNER=ss TEMP=0 VDD=1.62   # output current, line and temperature sweeps
 make trim CORNER=ff SEED=7           # production trim: code and residual error
 make tables                          # gm/ID and current-density tables under build/tables
-make layout && make extract          # GDS of the core and start-up, Magic's netlists, dc, temp and startup at CORNER
+make layout && make extract          # GDS of the drawn cells, Magic's netlists, dc, temp and startup at CORNER
 make model                           # the Verilog-A model from block runs at CORNER, against the transistors
 make datasheet                       # doc/datasheet.md and its plots
 make yield                           # trim yield of the model over the mismatch population, into doc/yield.md
@@ -131,4 +132,4 @@ The model carries the trim-yield sweep (`make yield`, doc/yield.md): 10,000 mode
 | Magic, netgen and KLayout | extraction, LVS and DRC, run by signoff |
 | signoff | the project's sign-off. It runs every bench at the typical, slow and fast corners and holds each figure to the specification, and for the drawn cells it also runs DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending |
 
-Each device copy that is compared with another is a separate instance. The core's pMOS branches and the DAC's bits, which are never compared unit by unit, use the kit device's m together with mult, so that each keeps the unit's model bin and draws the mismatch of its sum. Magic's netlist of the drawn core holds all 1,324 devices apart, which made a transient ten times slower, so the sign-off simulates it with identical parallel devices merged the same way (layout/reduce.py, `make extracted`), and signoff holds that netlist to the schematic and to Magic's capacitance.
+Each device copy that is compared with another is a separate instance. The core's pMOS branches and the DAC's bits, which are never compared unit by unit, use the kit device's m together with mult, so that each keeps the unit's model bin and draws the mismatch of its sum. Magic's netlist of the drawn core holds all 1,324 devices apart, which made a transient ten times slower, so the sign-off simulates it with identical parallel devices merged the same way (layout/reduce.py, `make extracted`), and signoff holds that netlist to the schematic and to Magic's capacitance. The sink's 199 drawn devices are merged likewise.

@@ -119,3 +119,43 @@ What moved from the schematic to the extracted core and start-up, from the two w
 | Accuracy after trim (%) | 0.34 to 0.41 | 0.39 to 0.57 | 0.51 to 0.54 |
 
 The DC figures move by 0.2% at most, because the drawn devices are the schematic's and the wiring adds only capacitance. The start-up slows by 7% at tt and 17% at slow_cold. Its tail is set by the capacitance on PG against the loop's small restoring conductance, and the drawn core adds 6.7 pF of wiring on PG, 17 pF in all, and the junctions of its shared diffusions. We have not separated the share of each. The untrimmed outputs above are `signoff sim signoff/smidge_bias.toml dc --corner CORNER --samples 0` with and without `--schematic`.
+
+## Sink layout
+
+The sink is drawn by layout/sink.py on the same row primitives, and `make png` draws doc/smidge_sink.png. The cell is 307.1 × 65.0 um. The bias branch fills the upper part in its own n-well, and the mirror sits below it in two matched rows.
+
+- The input diode and both outputs are four W=5 L=20 fingers each, and their cascodes four W=7.5 L=10 lvt fingers each. In the schematic each of the six devices is the kit device with m = mult = 4, so it keeps its own mismatch draw.
+- The lower devices share one row in the order D A B C C B A A B C C B A D, where A is the input diode, B and C are the outputs and D is a dummy shorted to VSS. Every device has its centroid at the middle of the row. Each finger is a single-finger island with its drain on the left.
+- The cascodes repeat the pattern in their own row, centred over the lower row and covered by the LVTN marker.
+- The 36 bias units are twelve rows of twelve W=0.8 L=20 fingers, each row one series section. The rows run VDD, pb1, pb2, pb3, pb4 and back in three halves, and every inner node is strapped across all 36 of its units through a channel track, because netgen merges parallel devices but not series stacks. Each row has a shorted dummy at both ends, and a VDD strap lies between its gate bar and the section strap under it.
+- The bias cascode XMpbc sits under the array at its right end and shares the pb4 strap. The nMOS diode XMnb, two fingers, sits at the right end between the n-well and the mirror's cascode row.
+- Every row has its tap strap. The ports are labelled on the met2 tracks along the right edge.
+
+The fingers replace one W=20 and one W=30 device each. W=5 lies on the lower edge of the kit's 5 to 7 um bin, where the combined models join without a step, and W=7.5 stays in the bin of the W=30 device. The split moved the untrimmed output by 0.001 nA at each corner (107.777 to 107.778 nA at tt, 103.987 to 103.988 nA at slow_cold, 112.669 to 112.670 nA at fast_hot), the copy error of the sink alone at tt from 0.090% to 0.095%, and the saturation margins of the lower devices by less than 1 mV. These come from the dc and regions benches of signoff/smidge_bias.toml and the sink_ratio bench, with `--schematic`, before and after the split.
+
+| Check or row | Result |
+|---|---|
+| DRC, KLayout and Magic rules | no violation |
+| LVS | 12 devices and 7 ports match |
+| Wiring capacitance | 3.34 pF, of which 1.00 pF on PG and 0.09 pF on NC |
+| Copy error at tt, slow_cold and fast_hot, extracted (copy_ratio, at most 1%) | 0.095%, 0.078%, 0.131% |
+
+These are from `signoff run signoff/smidge_sink.toml`, which ends SIGNOFF PASS. The sink_ratio bench feeds IDAC with 110 nA, sets PG from a diode-connected copy of a core branch on 55 nA and PC from the core's two-section diode on a quarter of that, and holds both outputs at 0.4 V and at the corner's supply. The worst case is always the outputs at the supply, where they run above IDAC.
+
+Magic extracts 199 devices from the sink, 28 of them shorted dummies. The whole-macro benches simulate them with identical parallel devices merged (layout/reduce.py, `make extracted`), 19 instances. On the startup deck at tt, ngspice takes about 13 s with Magic's netlist, 7 s with the merged one and 7 s with the sink's schematic. The merged netlist gives the same DC figures as Magic's and a 10% settling 6 us later (1085.2 against 1079.0 us).
+
+Two details of the drawing come from the start-up transient. In a first drawing the gate bars of the array lay next to the section straps, which coupled PG to every section node by about 115 fF. When the injection pulled PG down it pulled the section nodes with it, NC arrived after IDAC, and at slow_cold the outputs rose to 1.24 times their operating point when the injection let go. The VDD strap brings that coupling to 49 fF. In the same drawing the NC and PC straps ran side by side across the cell (34 fF), which doubled the iterations of the startup bench, so XMpbc and XMnb now sit at the channel end.
+
+What moved when the sink is simulated from its layout:
+
+| Figure | Schematic | Core and start-up drawn | Sink drawn too |
+|---|---|---|---|
+| Untrimmed output at tt, slow_cold, fast_hot (nA) | 107.78, 103.99, 112.67 | 107.66, 103.79, 112.63 | 107.66, 103.79, 112.63 |
+| Output change from 0.4 to 1.98 V at slow_cold (%) | 0.1595 | 0.1596 | 0.1596 |
+| Start-up within 10% at tt, slow_cold, fast_hot (us) | 594.5, 1091.1, 360.1 | 1058.9, 959.0, 992.7 | 1085.2, 991.8, 1017.8 |
+| Start-up within 1% at tt, slow_cold, fast_hot (us) | 1764.5, 2281.1, 1510.1 | 2298.9, 2219.0, 2212.7 | 2335.2, 2271.8, 2247.8 |
+| Peak ratio at tt, slow_cold, fast_hot | 0.9992, 0.9976, 0.9995 | 0.9974, 0.9977, 0.9978 | 0.9971, 0.9974, 0.9977 |
+
+The runs are `signoff sim signoff/smidge_bias.toml dc --corner tt,slow_cold,fast_hot --samples 0`, the same for compliance at slow_cold and for startup at the three corners, with `--schematic` for the first column and without the sink's layout key for the second.
+
+The drawn sink leaves the DC figures unchanged, because its wiring adds only capacitance. The start-up reaches 10% 25 to 33 us (3%) later, and 1% 35 to 53 us later. The sink adds 1.00 pF of wiring to PG, against the core's own 6.68 pF. On linear and log axes the outputs follow the same path as with the sink's schematic and start 4 to 6 us later. Their first rise when the injection lets go reaches 84, 94 and 90 nA at tt, slow_cold and fast_hot (85, 89 and 90 nA with the sink's schematic), and they then approach the operating point from below. The dip and restart benches have not been run with the drawn sink.
