@@ -65,6 +65,24 @@ The runs are `signoff sim signoff/smidge_bias.toml trip --corner tt,slow_cold,fa
 
 We compare against a replica because the first start-up, which fired only when no loop current flowed, counted 0.15% of the operating current as running, and after a supply dip the loop regrew on its own against PG's capacitance for up to 4 ms. The own row dip_recovery holds the recovery after dips to 0.8 and 0.9 V to 2 ms, and restart_leak starts the macro from a dead loop that holds SU at its leakage level (doc/failures.md).
 
+## DAC
+
+The DAC mirrors PG through 111 units identical to one unit of a core branch. 48 fixed units feed the summing node, and bit k adds 2^k units. Each bit's drain node is steered by two pMOS switches, one to the summing node and one to a dump node, driven from an inverter on the pin and a second inverter after it. The summing node feeds IDAC through two copies of the core's W=5 cascode on PC, and the dump node sends the off bits' current to VSS through two more copies on PC.
+
+- Every unit carries its current whatever the code, so its sections stay where they are and the gate charge on PG does not depend on the code. PG moves by less than 10 uV between codes 0, 32 and 63 at every corner.
+- The dump node sits 11 mV above the summing node at code 0 and 41 mV below it at code 32. At code 63 nothing flows into it and it falls about 0.33 V below the summing node, which only adds to a unit's headroom when its bit is next turned off.
+- The supply current no longer depends on the code, because all 111 units always flow. It is about 40 nA more than with series switches alone.
+
+| Corner | Summing node, code 0 / 32 / 63 | Dump node, code 0 / 32 / 63 | PG |
+|---|---|---|---|
+| tt | 1.608 / 1.630 / 1.644 V | 1.619 / 1.589 / 1.311 V | 0.845 V |
+| slow_cold | 1.441 / 1.463 / 1.476 V | 1.452 / 1.422 / 1.156 V | 0.602 V |
+| fast_hot | 1.772 / 1.795 / 1.810 V | 1.784 / 1.753 / 1.463 V | 1.119 V |
+
+These are operating points of the whole macro on the schematic at each corner's supply, from a probe deck run once with `signoff sim` and not kept.
+
+The code_step bench changes the code from 63 to 0, 0 to 63, 63 to 32 and 32 to 31 while the macro runs, each held 500 us, with the pins driven through 1 kOhm with 10 ns edges, and reads the last time that either output is more than half an LSB (0.625%) from the operating point of the new code. The own row code_settle holds that to 100 us. A change first couples through the switches' gates for under a microsecond, and the outputs then follow IDAC with a time constant of a few microseconds, set by the sink's input diode.
+
 ## Regions
 
 The regions bench prints every listed device's margin to its intended region at mid code. Series stacks are judged at their drain-side section. From `signoff sim signoff/smidge_bias.toml regions --corner CORNER --samples 0 --schematic`:
