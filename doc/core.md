@@ -79,7 +79,7 @@ The DAC mirrors PG through 111 units identical to one unit of a core branch. 48 
 | slow_cold | 1.441 / 1.463 / 1.476 V | 1.452 / 1.422 / 1.156 V | 0.602 V |
 | fast_hot | 1.772 / 1.795 / 1.810 V | 1.784 / 1.753 / 1.463 V | 1.119 V |
 
-These are operating points of the whole macro on the schematic at each corner's supply, from a probe deck run once with `signoff sim` and not kept.
+These are operating points of the whole macro at each corner's supply, from `signoff sim signoff/smidge_bias.toml dac_nodes --corner tt,slow_cold,fast_hot --schematic`. The bench probes nodes inside the DAC, so it runs on the schematic only.
 
 The code_step bench changes the code from 63 to 0, 0 to 63, 63 to 32 and 32 to 31 while the macro runs, each held 500 us, with the pins driven through 1 kOhm with 10 ns edges, and reads the last time that either output is more than half an LSB (0.625%) from the operating point of the new code. The own row code_settle holds that to 100 us. A change first couples through the switches' gates for under a microsecond, and the outputs then follow IDAC with a time constant of a few microseconds, set by the sink's input diode.
 
