@@ -12,8 +12,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 SEED_FLAG = $(if $(SEED),--seed $(SEED),)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN = smidge_core smidge_startup
-REDUCED = build/reduced/smidge_core.spice
+DRAWN = smidge_core smidge_startup smidge_dac
+REDUCED = build/reduced/smidge_core.spice build/reduced/smidge_dac.spice
 OSDI = build/model/smidge_bias.osdi
 
 .PHONY: sim trim tables netlists layout png extracted extract model yield datasheet pytest signoff test crossings clean
@@ -41,15 +41,19 @@ netlists: $(PYTHON)
 # LAYOUT AND EXTRACTION
 layout: $(PYTHON)
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/dac.py
 
 png: layout
 	$(PYTHON) layout/png.py build/gds/smidge_core.gds doc/smidge_core.png
 	$(PYTHON) layout/png.py build/gds/smidge_startup.gds doc/smidge_startup.png
+	$(PYTHON) layout/png.py build/gds/smidge_dac.gds doc/smidge_dac.png
 
-# Magic's netlists, and the core's with identical parallel devices merged for simulation
+# Magic's netlists, and the core's and the DAC's with identical parallel devices merged for simulation
 extracted: layout
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
-	$(PYTHON) layout/reduce.py build/extracted/smidge_core.spice $(REDUCED)
+	for reduced in $(REDUCED); do \
+	  $(PYTHON) layout/reduce.py build/extracted/$$(basename $$reduced) $$reduced || exit 1; \
+	done
 
 extract: extracted $(OSDI)
 	for bench in dc temp startup; do \

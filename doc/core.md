@@ -119,3 +119,74 @@ What moved from the schematic to the extracted core and start-up, from the two w
 | Accuracy after trim (%) | 0.34 to 0.41 | 0.39 to 0.57 | 0.51 to 0.54 |
 
 The DC figures move by 0.2% at most, because the drawn devices are the schematic's and the wiring adds only capacitance. The start-up slows by 7% at tt and 17% at slow_cold. Its tail is set by the capacitance on PG against the loop's small restoring conductance, and the drawn core adds 6.7 pF of wiring on PG, 17 pF in all, and the junctions of its shared diffusions. We have not separated the share of each. The untrimmed outputs above are `signoff sim signoff/smidge_bias.toml dc --corner CORNER --samples 0` with and without `--schematic`.
+
+## DAC layout
+
+The DAC is drawn by layout/dac.py, and `make png` draws doc/smidge_dac.png. The cell is 257.1 × 208.7 um. The unit array fills the top, the output and dump cascodes sit in one row under it, and the input inverters and switches sit in six slices along the bottom edge, one for each bit. Every net reaches a met2 track in the channel on the right, as in the core.
+
+![Layout of smidge_dac (make png)](smidge_dac.png)
+
+### Unit array
+
+Each unit is four series sections of W=0.8 L=20, drawn as four single-finger islands stacked in one column. Four finger rows, one for each section, make a band, and the array holds 13 bands of nine units. The nets of each section are strapped in the gap under its row, so every unit of a group shares that group's three inner nodes (f_1 to f_3 for the fixed units, b5_1 to b5_3 for bit 5 and so on), because netgen merges parallel devices but not series stacks. Neighbouring bands meet on their drain straps (sum and the bit nodes) and a VDD strap over an n-tap, which keeps every p-diffusion within 15 um of a tap.
+
+The map gives one character for each unit: 0 to 5 for the bits, f for the 48 fixed units and d for a dummy. The outer d columns are the dummy fingers at the ends of every row.
+
+```
+d d f f f f f f f d d
+d 5 5 4 5 f 5 4 5 5 d
+d f 3 f f f f f 3 f d
+d 5 4 5 4 f 4 5 4 5 d
+d f f 3 f f f 3 f f d
+d 5 5 4 5 f 5 4 5 5 d
+d d 2 2 1 0 1 2 2 d d
+d 5 5 4 5 f 5 4 5 5 d
+d f f 3 f f f 3 f f d
+d 5 4 5 4 f 4 5 4 5 d
+d f 3 f f f f f 3 f d
+d 5 5 4 5 f 5 4 5 5 d
+d d f f f f f f f d d
+```
+
+Every bit is placed symmetrically about the centre in both directions. Bit 0 is the centre unit, bits 1 and 2 share the centre band, and bits 3 to 5 and the fixed units are spread over the other bands, so a linear gradient moves every bit by the same share. The bands differ in how many nets they strap, so the gaps between rows are padded to be symmetric about the middle, and the script asserts that the centroid of every group, taken from the drawn fingers, lies at the array's centre.
+
+### Dummies
+
+A dummy finger closes each end of every finger row, so that a dummy unit stands at both ends of each band, and a row of dummy fingers runs above and below the array. The six spare places of the 9 × 13 grid are the ends of the first, the middle and the last band. A dummy has its gate, source and drain tied together on the fixed units' node of its row, so that Magic extracts a device that LVS drops and its junction leakage lands in the fixed current, whatever the code. On an earlier layout the dummies sat on the first net strapped under their row, which in the middle band is a bit 2 node, and at fast_hot the change from code 3 to 4 came out at 1.2534%, where no step of the final layout exceeds 1.249% (dac_alone bench).
+
+### Cascodes, inverters and switches
+
+The two output cascodes are one diffusion of two W=5 L=1 fingers from sum to IDAC, and the two dump cascodes a second one from dump to VSS, both on PC. Each slice holds its bit's switch to sum, its switch to dump, then the pMOS and the nMOS of its two inverters, with tracks of its own for TRIMk, trimbk, trimtk and bitk. The trim pins are labelled on those tracks. Because the slices have their straps at the same heights, each bitk leaves its slice up its own track to a strap of its own above the slices. The switches of bits 4 and 5 (W=2 and W=4) are drawn as two and four fingers of W=1, so that every slice has the same row heights. LVS merges the fingers, and the extracted DAC simulates them in the W=1 bin.
+
+### Extraction
+
+Magic extracts 642 devices, 150 of them shorted dummies, and `make extracted` merges identical parallel devices into 71 instances (build/reduced/smidge_dac.spice), which signoff/smidge_bias.toml names as the DAC's extracted netlist. The merge matters for the long benches. At tt the whole-macro dac bench took 20 s with the merged netlist, 143 s with Magic's own and 17 s with the schematic, and the code_step bench 15 s, 37 s and 14 s (`signoff sim ... dac` and `code_step` with `-j 1`, the last two on scratch copies of the configuration). The drawn DAC adds 3.30 pF of wiring to PG, 0.82 pF to sum and 0.09 pF to dump.
+
+signoff/smidge_dac.toml checks the cell alone. It has zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row on Magic's netlist, dac_step. Its bench (bench/dac_alone.sp) builds PG from one core branch, diode-connected through its cascode and fed by 55 nA, and PC from a copy of the core's PC diode fed by 13.75 nA, holds IDAC at 0.5 V (the sink's input sits at 0.45 to 0.53 V over the three corners), sweeps the code from 0 to 63 and prints the largest and smallest step as a share of the mid-code current.
+
+| Corner | Largest step (dac_step, at most 1.5%) | Smallest step | IDAC at mid code |
+|---|---|---|---|
+| tt | 1.2489% | 1.2350% | 110.03 nA |
+| slow_cold | 1.2488% | 1.2340% | 110.02 nA |
+| fast_hot | 1.2487% | 1.2349% | 110.16 nA |
+
+These are from `signoff run signoff/smidge_dac.toml`, which ends SIGNOFF PASS. On the schematic the largest step is 1.2490 to 1.2495%. The planted fault tests/faults/dac_pins_reversed.patch wires each trim pin to the inverter of the mirrored bit in layout/dac.py, and LVS of smidge_dac fails on it.
+
+### Drawn against schematic
+
+The whole-macro benches at tt, from `signoff sim signoff/smidge_bias.toml dac code_step supply dc --corner tt --samples 0`, once with `--schematic`, once on a scratch copy without the DAC's cell entry, and once as configured. The sink is on its schematic in all three.
+
+| Figure at tt | All schematic | Core and start-up drawn | Core, start-up and DAC drawn |
+|---|---|---|---|
+| Largest step at 0 / 70 C (%) | 1.2490 / 1.2494 | 1.2490 / 1.2494 | 1.2488 / 1.2487 |
+| Smallest step at 0 / 70 C (%) | 1.2350 / 1.2360 | 1.2350 / 1.2360 | 1.2348 / 1.2353 |
+| Range down / up at 0 C (%) | 39.863 / 38.400 | 39.863 / 38.400 | 39.857 / 38.394 |
+| Code settling, slowest change (us) | 12.3 | 12.3 | 18.7 |
+| Supply current (nA) | 564.6 | 564.0 | 564.0 |
+| Output at mid code (nA) | 107.78 | 107.66 | 107.68 |
+
+At slow_cold and fast_hot (`signoff sim signoff/smidge_bias.toml dac code_step --corner slow_cold,fast_hot --samples 0`, with and without `--schematic`) the largest step moves from 1.2494% to 1.2487% and 1.2488%, the smallest from 1.2336% and 1.2362% to 1.2334% and 1.2360%, and the code settling from 12.5 to 19.3 us and from 13.3 to 18.3 us.
+
+The DC figures move by less than 0.01 points of step. The code step settles 6 us later, well inside its 100 us row. On log time and error axes the waveforms show the same single exponential approach as with the schematic DAC, only slower, and then a tail of 0.1 to 0.3% that the loop removes over the next few hundred microseconds. The 32 to 31 change swings from 109.4 to 100.4 nA about its final 106.4 nA, where with the schematic DAC it swings from 112.1 to 103.3 nA. Both wiring loads take part. Leaving out the capacitors on sum in a scratch copy of the merged netlist gives 16.2 us at tt, and leaving out those on PG gives 17.0 us.
+
+The DAC's wiring on PG also lengthens the loop's tail after a start. On the startup bench (`signoff sim signoff/smidge_bias.toml startup --corner CORNER --samples 0`, and the same on the scratch copy) the outputs come within 10% in 1148 us instead of 1007 us at tt and in 1060 us instead of 867 us at slow_cold, and within 1% in 2398 and 2340 us instead of 2227 and 2117 us. The dip bench at slow_cold recovers in 363 us against 393 us, but as the supply returns the outputs now spike for about a microsecond, to 1.80 times their operating point against 1.22 with the schematic DAC. No row holds that peak, and we have not yet traced its path. Of the 3.30 pF on PG, 1.86 pF is to VDD, 1.16 pF to the units' inner nodes and 0.25 pF to sum.
