@@ -7,7 +7,8 @@ UNIT_STACK = 4
 UNIT_WIDTH = 0.8
 UNIT_LENGTH = 20
 SWITCH_LENGTH = 1
-SWITCH_WIDTHS = (1, 1, 1, 1, 2, 4)
+SWITCH_WIDTH = 1
+SWITCH_FINGERS = (1, 1, 1, 1, 2, 4)
 INVERTER_N_WIDTH = 0.42
 INVERTER_N_LENGTH = 4
 INVERTER_P_WIDTH = 0.8
@@ -23,7 +24,7 @@ NFET = "sky130_fd_pr__nfet_01v8"
 REASONS = {
     "fixed": "the core mirror unit, 48 of them",
     "unit": "one LSB, the core mirror unit",
-    "switch": "bit 5 drops 0.4 mV at ss 1.62 V against the stack's 0.15 V",
+    "switch": "W=1 fingers, two and four for bits 4 and 5; bit 5 drops 0.4 mV at ss 1.62 V",
     "dump": "as the bit's summing switch, so a unit sees the same drop either way",
     "cascode": "two copies of the core's W=5 cascode in its bin, so sum sits at the core's unit drain voltage",
     "dump_cascode": "copies of the output cascode on PC, so dump sits within tens of mV of sum",
@@ -125,11 +126,11 @@ def netlist():
         lines += ["", f"* BIT {bit}"]
         lines.append(device(
             f"Msw{bit}", "sum", f"trimb{bit}", f"bit{bit}", "VDD", PFET,
-            SWITCH_WIDTHS[bit], SWITCH_LENGTH, REASONS["switch"] if bit == 0 else None,
+            SWITCH_WIDTH, SWITCH_LENGTH, REASONS["switch"] if bit == 0 else None, SWITCH_FINGERS[bit],
         ))
         lines.append(device(
             f"Mdp{bit}", "dump", f"trimt{bit}", f"bit{bit}", "VDD", PFET,
-            SWITCH_WIDTHS[bit], SWITCH_LENGTH, REASONS["dump"] if bit == 0 else None,
+            SWITCH_WIDTH, SWITCH_LENGTH, REASONS["dump"] if bit == 0 else None, SWITCH_FINGERS[bit],
         ))
         lines += units(f"b{bit}", f"bit{bit}", 2 ** bit, REASONS["unit"] if bit == 0 else None)
 

@@ -174,7 +174,7 @@ A dummy finger closes each end of every finger row, so that a dummy unit stands 
 
 ### Cascodes, inverters and switches
 
-The two output cascodes are one diffusion of two W=5 L=1 fingers from sum to IDAC, and the two dump cascodes a second one from dump to VSS, both on PC. Each slice holds its bit's switch to sum, its switch to dump, then the pMOS and the nMOS of its two inverters, with tracks of its own for TRIMk, trimbk, trimtk and bitk. The trim pins are labelled on those tracks. Because the slices have their straps at the same heights, each bitk leaves its slice up its own track to a strap of its own above the slices. The switches of bits 4 and 5 (W=2 and W=4) are drawn as two and four fingers of W=1, so that every slice has the same row heights. LVS merges the fingers, and the extracted DAC simulates them in the W=1 bin.
+The two output cascodes are one diffusion of two W=5 L=1 fingers from sum to IDAC, and the two dump cascodes a second one from dump to VSS, both on PC. Each slice holds its bit's switch to sum, its switch to dump, then the pMOS and the nMOS of its two inverters, with tracks of its own for TRIMk, trimbk, trimtk and bitk. The trim pins are labelled on those tracks. Because the slices have their straps at the same heights, each bitk leaves its slice up its own track to a strap of its own above the slices. The switches of bits 4 and 5 are two and four W=1 fingers, in the schematic too (the kit device with m = mult), so that every slice has the same row heights and both netlists simulate the switches in one bin.
 
 ### Extraction
 
