@@ -2,6 +2,7 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 SEED ?=
+JOBS ?= 4
 
 # OWN PYTHON ENVIRONMENT
 # Every Python step, signoff's post scripts too, runs in .venv, made from requirements.txt
@@ -15,6 +16,9 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN = smidge_core smidge_startup
 REDUCED = build/reduced/smidge_core.spice
 OSDI = build/model/smidge_bias.osdi
+REPORT = build/signoff/smidge_bias/report.json
+SIGNOFF_SOURCES = $(wildcard circuit/*.spice circuit/*.py bench/*.sp bench/*.py layout/*.py model/*.va smidge/*.py \
+	signoff/*.toml signoff/pending tests/faults/*.patch)
 
 .PHONY: sim trim tables netlists layout png extracted extract model yield datasheet pytest signoff test crossings clean
 
@@ -51,9 +55,11 @@ extracted: layout
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	$(PYTHON) layout/reduce.py build/extracted/smidge_core.spice $(REDUCED)
 
+# Benches run into folders of their own, because signoff empties its output folder first and
+# the default one holds the whole sign-off run that the datasheet reads.
 extract: extracted $(OSDI)
 	for bench in dc temp startup; do \
-	  signoff sim signoff/smidge_bias.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
+	  signoff sim signoff/smidge_bias.toml $$bench --corner $(CORNER) --samples 0 --out build/extract/$$bench || exit 1; \
 	done
 
 # MODEL, YIELD AND DATASHEET
@@ -62,15 +68,21 @@ $(OSDI): model/smidge_bias.va
 	openvaf $< -o $@
 
 model: $(OSDI) extracted
-	signoff sim signoff/smidge_bias.toml model --corner $(CORNER) --samples 0
+	signoff sim signoff/smidge_bias.toml model --corner $(CORNER) --samples 0 --out build/model/signoff
 
-# outside CI: the model over the mismatch population, into doc/yield.md
-JOBS ?= 4
-yield: $(OSDI) extracted
+# outside CI: the model over the mismatch population, into doc/yield.md, beside the trim on
+# transistors of the whole sign-off run
+yield: $(REPORT) $(OSDI) extracted
 	$(PYTHON) -m smidge.yields --jobs $(JOBS)
 
-datasheet: $(OSDI) extracted
-	$(PYTHON) -m smidge.datasheet
+# The datasheet quotes the whole sign-off run, made again when a source is newer. A run that
+# ends SIGNOFF FAIL still writes its report, and the datasheet states that verdict.
+$(REPORT): $(SIGNOFF_SOURCES) $(OSDI) | extracted
+	rm -f $@
+	signoff run signoff/smidge_bias.toml -j $(JOBS) || test -f $@
+
+datasheet: $(REPORT) $(OSDI) extracted
+	$(PYTHON) -m smidge.datasheet --jobs $(JOBS)
 
 # TESTS AND SIGN-OFF
 pytest: $(PYTHON) $(OSDI)
@@ -84,8 +96,9 @@ test: netlists pytest signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# outside CI: every crossing of the specification's ranges, into doc/crossings.md
-crossings: $(PYTHON)
+# outside CI: every crossing of the specification's ranges, and the dip bench over mismatch
+# samples on the sign-off's netlists, into doc/crossings.md
+crossings: $(PYTHON) $(OSDI) extracted
 	$(PYTHON) -m smidge.crossings
 
 clean:

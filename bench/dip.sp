@@ -1,10 +1,11 @@
-smidge-bias recovery from 3 ms supply dips to 0.8 V and 0.9 V
+smidge-bias recovery from 3 ms supply dips to 0.8 V, 0.9 V and 1.0 V
 .include $ROOT/circuit/smidge_bias.spice
 
 * SUPPLY DIPS
-* 3 ms at 0.8 V, 4 ms at the full supply, 3 ms at 0.9 V, 4 ms at the full supply, 10 us edges
+* 3 ms at each level with 10 us edges, then 4 ms at the full supply
 Vdd VDD 0 DC {vdd} PWL(0 {vdd} 100u {vdd} 110u 0.8 3.11m 0.8 3.12m {vdd}
-+ 7.12m {vdd} 7.13m 0.9 10.13m 0.9 10.14m {vdd})
++ 7.12m {vdd} 7.13m 0.9 10.13m 0.9 10.14m {vdd}
++ 14.14m {vdd} 14.15m 1.0 17.15m 1.0 17.16m {vdd})
 XDUT VDD 0 T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
 
 * TRIM PINS, MID CODE
@@ -53,7 +54,7 @@ let i2 = -i(vload2)
 let iref = (i1 + i2) / 4
 wrdata op.dat i1 i2 iref
 
-tran 10u 14.14m
+tran 10u 21.16m
 let i1 = -i(vload1)
 let i2 = -i(vload2)
 let sn = v(xdut.xstartup.sn)

@@ -37,6 +37,7 @@ def main():
     print(f"error_pct = {result.error_pct:.4f}")
     print(f"error_signed_pct = {result.error_signed_pct:.4f}")
     print(f"trim_code = {result.code}")
+    print(f"mid_na = {result.mid_current * 1e9:.4f}")
     return 0
 
 

@@ -23,7 +23,7 @@ from smidge.measure import MID_CODE, read_wrdata
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/smidge_bias.toml"
 CORNERS = ("tt", "slow_cold", "fast_hot")
-BENCHES = ("temp", "line", "dac", "compliance", "startup", "dip")
+BENCHES = ("temp", "line", "dac", "compliance", "startup", "dip", "pins")
 SIM_FOLDER = Path("build/datasheet/sim")
 SIM_RECORD = Path("build/datasheet/sim.json")
 RUN_FOLDER = Path("build/signoff/smidge_bias")
@@ -33,6 +33,7 @@ YIELD_TABLE = DOC / "yield.csv"
 YIELD_PICTURE = DOC / "yield.png"
 LAYOUT_PICTURES = (("smidge_core", "smidge_core.png"), ("smidge_startup", "smidge_startup.png"))
 JOBS = 3  # the machine's cores are shared
+PIN_BITS = 6
 TIMEOUT = 3600  # s
 SPEC_LIMIT = 5  # %, error after trim
 RAMP_END = 100e-6  # s, supply ramp of the startup bench
@@ -283,14 +284,22 @@ def overshoot(time, current, final):
 
 # SIMULATION
 
-def sim_command(benches):
+def sim_command(benches, jobs=JOBS):
     return ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(CORNERS), "--samples", "0",
-            "--out", str(SIM_FOLDER), "-j", str(JOBS)]
+            "--out", str(SIM_FOLDER), "-j", str(jobs)]
 
 
-def simulate(benches):
+def without_jobs(command):
+    found = list(command)
+    if "-j" in found:
+        at = found.index("-j")
+        del found[at:at + 2]
+    return found
+
+
+def simulate(benches, jobs=JOBS):
     """Runs the benches into the datasheet's own folder and records the command."""
-    command = sim_command(benches)
+    command = sim_command(benches, jobs)
     print(f"datasheet: {' '.join(command)}", flush=True)
     (ROOT / SIM_RECORD).unlink(missing_ok=True)
     (ROOT / SIM_RECORD).parent.mkdir(parents=True, exist_ok=True)
@@ -305,18 +314,19 @@ def simulate(benches):
     if done.returncode != 0:
         raise ValueError(f"signoff sim exited with {done.returncode}, see {log.relative_to(ROOT)}")
     (ROOT / SIM_RECORD).write_text(json.dumps({"command": command, "seconds": round(seconds, 1)}) + "\n")
-    return seconds
+    return seconds, command
 
 
 def recorded_run(benches):
-    """The command of the last simulation, which must be the one this script would run."""
+    """The last simulation and its command, which must be the one this script would run on some number of cores."""
     path = ROOT / SIM_RECORD
     if not path.is_file():
         raise ValueError(f"{SIM_RECORD}: no recorded simulation, run without --reuse-sim first")
     record = json.loads(path.read_text())
-    if record.get("command") != sim_command(benches):
-        raise ValueError(f"{SIM_RECORD}: made by {' '.join(record.get('command', []))!r}, not this script's command")
-    return record["seconds"]
+    command = record.get("command", [])
+    if without_jobs(command) != without_jobs(sim_command(benches)):
+        raise ValueError(f"{SIM_RECORD}: made by {' '.join(command)!r}, not this script's command")
+    return record["seconds"], command
 
 
 def runs(bench, corner):
@@ -334,6 +344,11 @@ def one_run(bench, corner):
     if len(found) != 1:
         raise ValueError(f"{bench} has {len(found)} runs at {corner}, one expected")
     return found[0][1]
+
+
+def run_figures(bench, corner, log):
+    """NAME = VALUE figures that a bench printed at a corner of the datasheet's run."""
+    return read_bench_figures(ROOT / one_run(bench, corner) / log)
 
 
 def sim_values():
@@ -427,6 +442,27 @@ def plot_dac(config, name, command):
     steps.set_ylim(1.15, largest + 0.05)
     steps.grid(True, alpha=0.3)
     figure.subplots_adjust(bottom=0.13, hspace=0.08)
+    footer(figure, command)
+    return save(figure, name)
+
+
+def plot_pins(config, name, command):
+    figure, (supply, output) = plt.subplots(2, 1, figsize=(7, 6.4))
+    for corner in CORNERS:
+        folder = ROOT / one_run("pins", corner)
+        _, (level, idd, _, _) = read_wrdata(folder / "pins_all.dat", 4, min_points=3)
+        supply.plot(level, idd * 1e9, color=COLOURS[corner], label=corner_text(config, corner))
+        _, (level, i1, _) = read_wrdata(folder / f"pins_{PIN_BITS - 1}.dat", 3, min_points=3)
+        output.plot(level, i1 * 1e9, color=COLOURS[corner], label=corner_text(config, corner))
+    supply.set_title("Supply current without the outputs, all six trim pins at one level", fontsize=10)
+    supply.set_ylabel("Supply current (nA)")
+    output.set_title("IOUT1 against TRIM5, the other pins at mid code", fontsize=10)
+    output.set_ylabel("IOUT1 (nA)")
+    for axes in (supply, output):
+        axes.set_xlabel("Pin level (V)")
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7)
+    figure.subplots_adjust(top=0.95, bottom=0.12, hspace=0.4)
     footer(figure, command)
     return save(figure, name)
 
@@ -587,30 +623,7 @@ def render(config, sim, results, histograms, trip, pictures):
         "| IOUT1, IOUT2 | output, sink | 100 nA each after trim |",
         "",
     ]
-    if trip:
-        low, high = min(trip.values()), max(trip.values())
-        lines += [
-            "Each trim input drives a long-channel inverter that trips at about a third of VDD. The model bench"
-            " sweeps TRIM5 on the DAC at 27 C and 1.8 V at each corner's process, and measured the trip point at"
-            f" {number(low)} to {number(high)} V, so a pin reads as 0 below that and as 1 above it, and a level near"
-            " VDD/2 already reads as 1. VIL and VIH with a noise margin, and the trip point at other supplies and"
-            " temperatures, are not characterised, so the pins must be driven to full CMOS levels (VSS and VDD).",
-            "",
-            "| Process | Trip point of the trim inputs at 27 C and 1.8 V |",
-            "|---|---|",
-            *(f"| {process_of(config, corner)} ({corner}) | {number(trip[corner])} V |" for corner in CORNERS),
-            "",
-            f"The trip points come from {command} (model bench, figure vtrip_v).",
-            "",
-        ]
-    else:
-        lines += [
-            "Each trim input drives a long-channel inverter that trips at about a third of VDD. Its trip point is not"
-            " yet measured, because the configuration has no model bench. VIL and VIH are not characterised, so the"
-            " pins must be driven to full CMOS levels (VSS and VDD).",
-            "",
-        ]
-
+    lines += pin_lines(config, sim, pictures, trip)
     lines += [
         "## Operating and absolute ranges",
         "",
@@ -624,6 +637,10 @@ def render(config, sim, results, histograms, trip, pictures):
         "| Temperature | 0 C | 70 C | |",
         "| Output voltage, IOUT1 and IOUT2 | 0.4 V | 1.98 V | may exceed VDD |",
         "| Trim input level | VSS | VDD | full CMOS levels |",
+        "",
+        "The Verilog-A model (model/smidge_bias.va) takes its output-voltage terms from the sink held at 0.1, 0.4 and"
+        " 1.98 V. It is not accurate below 0.1 V of output voltage, and below VSS it has no output junction, so a"
+        " chip simulation that takes an output there must use the transistors.",
         "",
         "## Results",
         "",
@@ -707,6 +724,64 @@ def render(config, sim, results, histograms, trip, pictures):
     return "\n".join(lines).rstrip() + "\n"
 
 
+PIN_FIGURES = ("vil_v", "vih_v", "fall_pct", "idd_low_na", "idd_peak_na", "idd_peak_level_v", "idd_high_na")
+
+
+def pin_rows(config, figures):
+    """The pin table, a row a corner, from the pins bench's figures at each corner."""
+    rows = []
+    for corner in CORNERS:
+        found = figures.get(corner, {})
+        missing = [name for name in PIN_FIGURES if name not in found]
+        if missing:
+            raise ValueError(f"the pins bench printed no {', '.join(missing)} at {corner}")
+        rows.append(f"| {corner_text(config, corner)} | {number(found['vil_v'])} V | {number(found['vih_v'])} V"
+                    f" | {found['fall_pct']:.1f}% | {number(found['idd_low_na'])} nA | {number(found['idd_peak_na'])} nA at"
+                    f" {number(found['idd_peak_level_v'])} V | {number(found['idd_high_na'])} nA |")
+    return rows
+
+
+def pin_lines(config, sim, pictures, trip):
+    figures = {corner: run_figures("pins", corner, "post.log") for corner in CORNERS}
+    rows = pin_rows(config, figures)
+    peaks = [figures[corner]["idd_peak_na"] for corner in CORNERS]
+    lines = [
+        "Each trim input drives a long-channel inverter that trips at about a third of VDD. The pins bench sweeps"
+        " each pin alone from VSS to VDD through 1 kOhm, with the others at mid code. A pin reads as 0 while both"
+        " outputs stay within a tenth of an LSB (0.125% of the mid-code output) of their value with the pin at VSS,"
+        " and as 1 while they stay that close to their value with the pin at VDD. VIL is the highest level up to"
+        " which a pin reads 0 and VIH the lowest level from which it reads 1. The table gives the lowest VIL and"
+        " the highest VIH of the six pins at each corner. Between VIL and VIH a bit's summing and dump switches"
+        " conduct together, so the outputs can fall below both of their settled values (the largest fall is given"
+        " in percent of the mid-code output).",
+        "",
+        "The same bench sweeps all six pins together and reads the supply current without the outputs. While the"
+        " pins sit between the rails the input inverters conduct, and near the trip point the macro draws"
+        f" {number(min(peaks) / 1000)} to {number(max(peaks) / 1000)} uA over the three corners, against at most"
+        " 1 uA with the pins at VSS or VDD. The pins must therefore be driven to full CMOS levels, and a pin must"
+        " never float.",
+        "",
+        "| Corner | VIL | VIH | Fall between VIL and VIH | Supply, pins at VSS | Peak supply, pins between the rails"
+        " | Supply, pins at VDD |",
+        "|---|---|---|---|---|---|---|",
+        *rows,
+        "",
+        f"These figures and the plot come from {'`' + sim['command_text'] + '`'} (pins bench).",
+        "",
+        f"![Supply current and IOUT1 against the trim pin level at each corner ({sim['command_text']})]"
+        f"({pictures['pins']})",
+        "",
+    ]
+    if trip:
+        lines += [
+            "The model switches each bit at vtrip, which the model bench measures by sweeping TRIM5 on the DAC at"
+            f" 27 C and 1.8 V at each corner's process: {number(min(trip.values()))} to"
+            f" {number(max(trip.values()))} V in the same run.",
+            "",
+        ]
+    return lines
+
+
 def row_entry(config, name):
     for row in config["spec"]:
         if row["name"] == name:
@@ -785,6 +860,25 @@ def peak_text(ratios):
             f" {min(ratios):.2f} to {max(ratios):.2f} over the three corners.")
 
 
+DIP_LEVELS = ("08", "09", "10")  # the dip bench's figure names, tenths of a volt
+
+
+def dip_rows(config, figures, found):
+    """The dip table: each dip's recovery and the row's figure, a column a corner."""
+    lines = ["| | " + " | ".join(corner_text(config, corner) for corner in CORNERS) + " |",
+             "|---|" + "---|" * len(CORNERS)]
+    for level in DIP_LEVELS:
+        name = f"recovery_{level}_us"
+        missing = [corner for corner in CORNERS if name not in figures.get(corner, {})]
+        if missing:
+            raise ValueError(f"the dip bench printed no {name} at {join(missing)}")
+        cells = " | ".join(f"{number(figures[corner][name])} us" for corner in CORNERS)
+        lines.append(f"| Recovery after the dip to {int(level) / 10:.1f} V | {cells} |")
+    cells = " | ".join(f"{number(found[corner])} us" for corner in CORNERS)
+    lines.append(f"| Slowest, row dip_recovery | {cells} |")
+    return lines
+
+
 def dip_lines(config, sim):
     row = row_entry(config, "dip_recovery")
     values = sim["values"].get("dip_recovery", [])
@@ -792,19 +886,19 @@ def dip_lines(config, sim):
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
         raise ValueError(f"the datasheet's run has no dip_recovery figure at {join(missing)}")
-    cells = " | ".join(f"{number(found[corner])} us" for corner in CORNERS)
+    figures = {corner: run_figures("dip", corner, "post.log") for corner in CORNERS}
     return [
         "### Supply dips",
         "",
         "A battery that sags while a radio transmits can leave the loop running at a few percent of its current."
         " The start-up then injects again, because it compares the loop current with a replica of the core's pair"
-        " and not only with zero. The dip bench holds the supply at 0.8 V and then at 0.9 V for 3 ms each, with"
-        " 10 us edges, and reads when both outputs are back within 10% of their operating point for good, counted"
-        f" from the supply's return. The later of the two dips is the dip_recovery row ({limit_text(row)}).",
+        " and not only with zero. The dip bench holds the supply at 0.8 V, then at 0.9 V and then at 1.0 V for"
+        " 3 ms each, with 10 us edges and 4 ms at the full supply after each, and reads when both outputs are back"
+        " within 10% of their operating point for good, counted from the supply's return. The slowest of the three"
+        f" is the dip_recovery row ({limit_text(row)}). A dip that leaves the loop just above the comparator's trip,"
+        " about a third of its current, is the slowest, because the loop then regrows alone with its 0.45 ms tail.",
         "",
-        "| | " + " | ".join(corner_text(config, corner) for corner in CORNERS) + " |",
-        "|---|" + "---|" * len(CORNERS),
-        f"| Recovery after the later dip | {cells} |",
+        *dip_rows(config, figures, found),
         "",
     ]
 
@@ -845,7 +939,7 @@ def load_results(config, folder=RUN_FOLDER):
     folder = ROOT / folder
     report_path = folder / "report.json"
     if not report_path.is_file():
-        raise ValueError(f"{report_path} is missing: run `signoff run {CONFIG}` (make signoff) first,"
+        raise ValueError(f"{report_path} is missing: run `signoff run {CONFIG}` first (make datasheet does),"
                          " or pass --no-results to leave the results table out")
     report = read_report(report_path)
     if report.get("name") != "smidge_bias":
@@ -862,7 +956,10 @@ def main(argv=None):
                         help="leave the results table of the whole sign-off run out, and say so")
     parser.add_argument("--reuse-sim", action="store_true",
                         help=f"plot the last run in {SIM_FOLDER} again instead of simulating")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="simulations at once")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
 
     started = monotonic()
     try:
@@ -873,9 +970,9 @@ def main(argv=None):
         if missing:
             raise ValueError(f"{CONFIG} has no bench {', '.join(missing)}")
         benches = [*BENCHES, "model"] if "model" in bench_names else list(BENCHES)
-        seconds = recorded_run(benches) if args.reuse_sim else simulate(benches)
+        seconds, command = recorded_run(benches) if args.reuse_sim else simulate(benches, args.jobs)
 
-        sim = {"command": sim_command(benches), "values": sim_values()}
+        sim = {"command": command, "values": sim_values()}
         sim["command_text"] = " ".join(sim["command"])
         trip = None
         if "model" in benches:
@@ -901,6 +998,7 @@ def main(argv=None):
                                       reference=1.0),
             "dac": plot_dac(config, "datasheet_dac.png", command),
             "startup": plot_startup(config, "datasheet_startup.png", command),
+            "pins": plot_pins(config, "datasheet_pins.png", command),
         }
         # make yield draws its own histogram beside the table that it writes
         if histograms is not None:

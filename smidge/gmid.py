@@ -2,11 +2,13 @@ import argparse
 import concurrent.futures
 import csv
 import math
+import multiprocessing
 import os
 import pathlib
-import subprocess
 import sys
 import time
+
+from smidge.spice import Spice, SpiceError
 
 DEVICES = {
     "nfet_01v8": "n",
@@ -23,7 +25,6 @@ VGS_STEP = 0.01
 POINTS = round(VGS_STOP / VGS_STEP) + 1
 DENSITIES = (1e-9, 1e-8, 1e-7)  # A/um
 JOBS = 2
-TIMEOUT_S = 120
 
 COLUMNS = ("L", "Vgs", "ID", "ID_per_W", "gm_over_id", "vdsat", "gm_over_gds")
 QUANTITIES = ("id", "gm", "gds", "vdsat")
@@ -60,127 +61,88 @@ def model_header(corner):
     return "\n".join(lines)
 
 
-def probe(index, device, quantity):
-    return f"@m.x{index}.msky130_fd_pr__{device}[{quantity}]"
+def probe(device, quantity):
+    return f"@m.x1.msky130_fd_pr__{device}[{quantity}]"
 
 
-def write_deck(path, device, corner, temperature):
+def vectors(device):
+    return ["v(g)"] + [probe(device, quantity) for quantity in QUANTITIES]
+
+
+def deck(device, corner, temperature, length):
     sign = 1 if DEVICES[device] == "n" else -1
     area = 0.29 * WIDTH
     perimeter = 2 * (WIDTH + 0.29)
 
     # Drive a pMOS with negative gate and drain voltages so that every device
     # keeps its source and bulk at ground.
-    lines = [
-        f"gm/ID sweep {device} {corner} {temperature} C",
-        model_header(corner),
+    return [
+        f"gm/ID sweep {device} {corner} {temperature} C L={length:g}",
+        *model_header(corner).splitlines(),
         f".temp {temperature}",
         "Vg g 0 0",
         f"Vd d 0 {sign * VDS}",
-    ]
-    for index, length in enumerate(LENGTHS):
-        lines.append(
-            f"X{index} d g 0 0 sky130_fd_pr__{device} W={WIDTH:g} L={length:g} "
-            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
-        )
-
-    vectors = ["v(g)"]
-    for index in range(len(LENGTHS)):
-        vectors += [probe(index, device, quantity) for quantity in QUANTITIES]
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(vectors),
-        f"dc Vg 0 {sign * VGS_STOP:g} {sign * VGS_STEP:g}",
-        "wrdata sweep.dat " + " ".join(vectors),
-        ".endc",
+        f"X1 d g 0 0 sky130_fd_pr__{device} W={WIDTH:g} L={length:g} "
+        f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}",
+        ".save " + " ".join(vectors(device)),
         ".end",
-        "",
     ]
-    path.write_text("\n".join(lines))
 
 
-def run_ngspice(folder):
-    output = folder / "sweep.dat"
-    if output.exists():
-        output.unlink()
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "sweep.sp"],
-            cwd=folder,
-            env=environment,
-            capture_output=True,
-            text=True,
-            timeout=TIMEOUT_S,
-        )
-    except subprocess.TimeoutExpired as error:
-        raise TableError(f"{folder}: ngspice exceeded {TIMEOUT_S} s") from error
-    log = result.stdout + result.stderr
-    (folder / "sweep.log").write_text(log)
-    if result.returncode != 0:
-        raise TableError(f"{folder}: ngspice exited with {result.returncode}")
-    for line in log.splitlines():
-        if "error" in line.lower() or "fatal" in line.lower():
-            raise TableError(f"{folder}: {line.strip()}")
-    if not output.is_file():
-        raise TableError(f"{folder}: ngspice wrote no sweep.dat")
-    return output
-
-
-def parse_sweep(path):
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    expected = 2 + len(LENGTHS) * len(QUANTITIES)
-    if len(header) != expected:
-        raise TableError(f"{path}: {len(header)} columns, expected {expected}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != expected:
-            raise TableError(f"{path}:{number}: {len(fields)} fields")
+def run_sweep(path, device, lines):
+    """The gate sweep in the shared library: every saved vector by name, or None where the kit refuses the size."""
+    sign = 1 if DEVICES[device] == "n" else -1
+    path.with_suffix(".sp").write_text("\n".join(lines) + "\n")
+    with open(path.with_suffix(".log"), "w") as log:
         try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise TableError(f"{path}:{number}: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise TableError(f"{path}:{number}: value not finite")
-        rows.append(values)
-    if len(rows) != POINTS:
-        raise TableError(f"{path}: {len(rows)} points, expected {POINTS}")
+            spice = Spice(log)
+            spice.load(lines)
+            spice.command(f"dc vg 0 {sign * VGS_STOP:g} {sign * VGS_STEP:g}")
+            return {name: spice.vector(name) for name in vectors(device)}
+        except SpiceError as error:
+            # The kit's ss pfet_01v8 at W = 1 um, L = 8 um fails BSIM4's check (Pclm negative),
+            # which ngspice reports as a fatal error for that device size alone.
+            if "parameter checking" in str(error):
+                return None
+            raise TableError(f"{path}: {error}") from None
 
-    curves = {length: [] for length in LENGTHS}
-    for step, values in enumerate(rows):
-        vgs = abs(values[1])
+
+def curve_of(name, device, length, sweep):
+    """One length's points from its sweep, refusing a short or garbled one."""
+    lengths = {len(values) for values in sweep.values()}
+    if set(sweep) != set(vectors(device)) or lengths != {POINTS}:
+        raise TableError(f"{name}, L={length:g}: {len(sweep)} vectors of {sorted(lengths)} points,"
+                         f" expected {len(vectors(device))} of {POINTS}")
+    for vector, values in sweep.items():
+        if not all(math.isfinite(value) for value in values):
+            raise TableError(f"{name}, L={length:g}: {vector} holds a value that is not finite")
+
+    curve = []
+    for step, gate in enumerate(sweep["v(g)"]):
+        vgs = abs(float(gate))
         if abs(vgs - step * VGS_STEP) > VGS_STEP / 100:
-            raise TableError(f"{path}: point {step} at Vgs {vgs}")
-        for index, length in enumerate(LENGTHS):
-            start = 2 + index * len(QUANTITIES)
-            drain, gm, gds, vdsat = (abs(value) for value in values[start:start + 4])
-            if drain <= 0 or gds <= 0:
-                raise TableError(f"{path}: zero ID or gds at L={length}, Vgs={vgs:.2f}")
-            curves[length].append({
-                "L": length,
-                "Vgs": round(vgs, 4),
-                "ID": drain,
-                "ID_per_W": drain / WIDTH,
-                "gm_over_id": gm / drain,
-                "vdsat": vdsat,
-                "gm_over_gds": gm / gds,
-            })
-    return curves
+            raise TableError(f"{name}, L={length:g}: point {step} at Vgs {vgs}")
+        drain, gm, gds, vdsat = (abs(float(sweep[probe(device, quantity)][step])) for quantity in QUANTITIES)
+        if drain <= 0 or gds <= 0:
+            raise TableError(f"{name}: zero ID or gds at L={length}, Vgs={vgs:.2f}")
+        curve.append({
+            "L": length,
+            "Vgs": round(vgs, 4),
+            "ID": drain,
+            "ID_per_W": drain / WIDTH,
+            "gm_over_id": gm / drain,
+            "vdsat": vdsat,
+            "gm_over_gds": gm / gds,
+        })
+    return curve
 
 
 def write_csv(path, curves):
     with path.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=COLUMNS)
         writer.writeheader()
-        for length in LENGTHS:
-            for point in curves[length]:
+        for length, curve in curves.items():
+            for point in curve:
                 writer.writerow({key: f"{point[key]:.6g}" for key in COLUMNS})
 
 
@@ -202,11 +164,21 @@ def sweep(out, device, corner, temperature):
     name = f"{device}_{corner}_{temperature}"
     folder = out / "decks" / name
     folder.mkdir(parents=True, exist_ok=True)
-    write_deck(folder / "sweep.sp", device, corner, temperature)
-    curves = parse_sweep(run_ngspice(folder))
+    curves = {}
+    refused = []
+    for length in LENGTHS:
+        found = run_sweep(folder / f"L{length:g}", device, deck(device, corner, temperature, length))
+        if found is None:
+            refused.append(length)
+        else:
+            curves[length] = curve_of(name, device, length, found)
     write_csv(out / f"{name}.csv", curves)
+
     rows = []
     for length in LENGTHS:
+        if length in refused:
+            rows.append((device, corner, temperature, length, *["kit refuses"] * (2 * len(DENSITIES))))
+            continue
         cells = []
         for density in DENSITIES:
             try:
@@ -214,7 +186,7 @@ def sweep(out, device, corner, temperature):
             except TableError as error:
                 raise TableError(f"{name}: {error}") from error
         rows.append((device, corner, temperature, length, *cells))
-    return name, rows
+    return name, rows, refused
 
 
 def write_summary(path, results):
@@ -223,7 +195,8 @@ def write_summary(path, results):
         "",
         "Vgs (V) and gm/ID (1/V) at three current densities, from DC sweeps at W = 1 um "
         f"with |Vds| = {VDS} V and source and bulk at the rail. pMOS voltages are magnitudes. "
-        "A density that the device exceeds at Vgs = 0 reads as below 0.",
+        "A density that the device exceeds at Vgs = 0 reads as below 0. Kit refuses marks a size that fails the kit "
+        "model's own parameter check, so that size has no rows in its CSV file.",
         "",
         "| Device | Corner | T (C) | L (um) | Vgs at 1 nA/um | gm/ID at 1 nA/um "
         "| Vgs at 10 nA/um | gm/ID at 10 nA/um | Vgs at 100 nA/um | gm/ID at 100 nA/um |",
@@ -251,13 +224,16 @@ def main(argv=None):
         for temperature in TEMPERATURES
     ]
     results = {}
+    # ngspice holds one circuit a process, so the sweeps share out over processes
+    context = multiprocessing.get_context("spawn")
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=JOBS, mp_context=context) as pool:
             futures = {pool.submit(sweep, args.out, *job): job for job in jobs}
             for future in concurrent.futures.as_completed(futures):
-                name, rows = future.result()
+                name, rows, refused = future.result()
                 results[futures[future]] = rows
-                print(f"{name}.csv")
+                lacking = f", no L={', '.join(f'{length:g}' for length in refused)} um (kit refuses)" if refused else ""
+                print(f"{name}.csv{lacking}")
     except TableError as error:
         print(f"gmid: {error}", file=sys.stderr)
         return 1

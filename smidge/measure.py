@@ -18,6 +18,9 @@ OP_AGREEMENT = 0.05
 PEAK_START = 1e-6  # s
 SUPPLY_TOLERANCE = 1e-4  # share of the full supply
 HALF_LSB = 0.00625  # share of the operating point, half of the 1.25% nominal step
+MID_UNITS = 80  # DAC units at mid code
+PIN_BITS = 6
+PIN_TOLERANCE = 0.1  # LSB
 
 
 # WRDATA FILES
@@ -296,6 +299,64 @@ def comparator_trip(pg, output, pg_current, net, pullup):
     return Trip(trip_output / operating, 1 - net_op / pullup_op)
 
 
+# TRIM PIN LEVELS
+
+def pin_levels(level, outputs, bit):
+    """VIL and VIH of one trim pin, swept from 0 V to the supply with the others at mid code.
+
+    The pin reads as 0 while both outputs stay within a tenth of an LSB of their value with
+    the pin at 0 V, and as 1 while they stay that close to their value with the pin at the
+    supply. VIL is the highest level up to which the pin reads 0 throughout, and VIH the lowest
+    level from which it reads 1 up to the supply, both interpolated between samples. The LSB is
+    the mid-code output over 80, and mid code is the top of the sweep for TRIM5 and its bottom
+    for every other pin.
+    """
+    level = np.asarray(level, dtype=float)
+    outputs = [np.asarray(current, dtype=float) for current in outputs]
+    for current in outputs:
+        _series(level, current, min_points=3)
+    if np.any(np.diff(level) <= 0):
+        raise ValueError(f"TRIM{bit}: the level is not a rising sweep")
+    if not 0 <= bit < PIN_BITS:
+        raise ValueError(f"no trim pin {bit}")
+
+    mid = [current[-1] if bit == PIN_BITS - 1 else current[0] for current in outputs]
+    if min(mid) <= 0:
+        raise ValueError(f"TRIM{bit}: the mid-code output is not positive")
+    lsb = np.array(mid) / MID_UNITS
+    for current, unit in zip(outputs, lsb):
+        steps = (current[-1] - current[0]) / unit
+        if not 0.5 <= steps / 2 ** bit <= 1.5:
+            raise ValueError(f"TRIM{bit} moves an output by {steps:.3g} LSB, {2 ** bit} expected")
+
+    low = np.max([np.abs(current - current[0]) / unit for current, unit in zip(outputs, lsb)], axis=0)
+    high = np.max([np.abs(current - current[-1]) / unit for current, unit in zip(outputs, lsb)], axis=0)
+    first = int(np.flatnonzero(low > PIN_TOLERANCE)[0])
+    last = int(np.flatnonzero(high > PIN_TOLERANCE)[-1])
+    vil = _crossing(level, low - PIN_TOLERANCE, first - 1)
+    vih = _crossing(level, high - PIN_TOLERANCE, last)
+    return vil, vih
+
+
+def pin_fall(outputs, bit):
+    """Largest fall of either output below both of its rail values during one pin's sweep, share of mid code."""
+    falls = []
+    for current in outputs:
+        current = np.asarray(current, dtype=float)
+        mid = current[-1] if bit == PIN_BITS - 1 else current[0]
+        falls.append((min(current[0], current[-1]) - current.min()) / mid)
+    return max(falls)
+
+
+def pin_supply(level, idd):
+    """Supply current with every pin at 0 V, at its peak and where, and with every pin at the supply."""
+    level, idd = _series(level, idd, min_points=3)
+    if np.any(np.diff(level) <= 0):
+        raise ValueError("the level is not a rising sweep")
+    peak = int(np.argmax(idd))
+    return float(idd[0]), float(idd[peak]), float(level[peak]), float(idd[-1])
+
+
 # COMMAND LINE
 
 def _figure(name, value):
@@ -494,6 +555,27 @@ def _trip(folder, args):
     _figure("hold_ratio", found.hold)
 
 
+def _pins(folder, args):
+    _, (level, idd, _, _) = read_wrdata(folder / "pins_all.dat", 4, min_points=3)
+    low, peak, peak_level, high = pin_supply(level, idd)
+    found = {}
+    falls = []
+    for bit in range(PIN_BITS):
+        _, (level, i1, i2) = read_wrdata(folder / f"pins_{bit}.dat", 3, min_points=3)
+        found[bit] = pin_levels(level, (i1, i2), bit)
+        falls.append(pin_fall((i1, i2), bit))
+    _figure("vil_v", min(vil for vil, _ in found.values()))
+    _figure("vih_v", max(vih for _, vih in found.values()))
+    _figure("fall_pct", max(falls) * 100)
+    for bit, (vil, vih) in found.items():
+        _figure(f"vil{bit}_v", vil)
+        _figure(f"vih{bit}_v", vih)
+    _figure("idd_peak_na", peak * 1e9)
+    _figure("idd_peak_level_v", peak_level)
+    _figure("idd_low_na", low * 1e9)
+    _figure("idd_high_na", high * 1e9)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m smidge.measure")
     parser.add_argument("--dir", help="folder of the files (default $SIGNOFF_DIR, else the current one)")
@@ -524,6 +606,8 @@ def main(argv=None):
     kind = kinds.add_parser("trip", help="start-up comparator's trip and hold ratio from an open-loop PG sweep")
     kind.add_argument("file", help="sweep of iout, the current of the PG source, the net into D and the pull-up")
     kind.set_defaults(run=_trip)
+    kind = kinds.add_parser("pins", help="VIL, VIH and supply current of the trim pins from pins_*.dat")
+    kind.set_defaults(run=_pins)
     args = parser.parse_args(argv)
 
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")

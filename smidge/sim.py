@@ -1,14 +1,13 @@
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from smidge.measure import box_tc_ppm, line_sensitivity, read_wrdata
+from smidge.measure import box_tc_ppm, line_sensitivity
+from smidge.spice import Spice, SpiceError
 from smidge.trim import LEAF_CELLS, METHOD, ROOT, TOP_LEVEL, header_lines
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-TIMEOUT = 600
 
 # ngspice's HSPICE mode solves every point of a DC sweep from scratch, which this macro only
 # passes with gmin stepping. An idle event-driven instance sends the sweeps through the XSPICE
@@ -20,15 +19,13 @@ WARM_SWEEPS = ["Aevent idle event_hold", ".model event_hold d_pulldown"]
 SWEEP_TOLERANCES = ".option reltol=1e-6 abstol=1e-13"
 
 
-def deck(temp, vdd):
+def deck(includes, vdd):
     pins = [f"RT{bit} T{bit} 0 1k" for bit in range(5)] + ["RT5 T5 VDD 1k"]
     return [
         "smidge-bias output, line and temperature sweeps",
         METHOD,
         SWEEP_TOLERANCES,
-        ".include header.spice",
-        *(f".include {ROOT / 'circuit' / (cell + '.spice')}" for cell in LEAF_CELLS),
-        f".include {TOP_LEVEL}",
+        *(f".include {Path(path).resolve()}" for path in includes),
         f"Vdd VDD 0 {vdd}",
         "XDUT VDD 0 T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias",
         *pins,
@@ -37,24 +34,28 @@ def deck(temp, vdd):
         "XL1 IOUT1 IOUT1 VL1 VL1 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         *WARM_SWEEPS,
-        ".control",
-        f"option temp={temp}",
-        "op",
-        "let i1 = -i(vload1)",
-        "let i2 = -i(vload2)",
-        "wrdata point.dat i1 i2",
-        "dc Vdd 1.62 1.98 0.02",
-        "let i1 = -i(vload1)",
-        "let i2 = -i(vload2)",
-        "wrdata line.dat i1 i2",
-        f"alter Vdd dc={vdd}",
-        "dc temp 0 70 5",
-        "let i1 = -i(vload1)",
-        "let i2 = -i(vload2)",
-        "wrdata temp.dat i1 i2",
-        ".endc",
+        ".save i(vload1) i(vload2)",
         ".end",
     ]
+
+
+def outputs(spice):
+    return [-spice.vector(f"i(vload{number})") for number in (1, 2)]
+
+
+def sweeps(spice, temp, vdd):
+    """Both outputs at the operating point, over the supply and over temperature."""
+    spice.temperature(temp)
+    spice.op()
+    if spice.transient_op:
+        raise SpiceError("the operating point fell back to a transient")
+    point = outputs(spice)
+    spice.command("dc vdd 1.62 1.98 0.02")
+    vdds, line = spice.vector("v-sweep"), outputs(spice)
+    spice.alter("vdd", vdd)
+    spice.command("dc temp 0 70 5")
+    temps, temp_sweep = spice.vector("temp-sweep"), outputs(spice)
+    return point, (vdds, line), (temps, temp_sweep)
 
 
 def main(argv=None):
@@ -71,28 +72,21 @@ def main(argv=None):
         return 1
     folder = Path(args.dir) / f"{args.corner}_{args.temp:g}C_{args.vdd:g}V"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text("\n".join(header_lines(args.corner, None, pdk_root)[:-2]) + "\n")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    (folder / "sim.sp").write_text("\n".join(deck(args.temp, args.vdd)) + "\n")
-    for name in ("point.dat", "line.dat", "temp.dat"):
-        (folder / name).unlink(missing_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join(header_lines(args.corner, None, pdk_root)[:-2]) + "\n")
+    cells = [ROOT / "circuit" / f"{cell}.spice" for cell in LEAF_CELLS]
+    lines = deck([header, *cells, TOP_LEVEL], args.vdd)
+    (folder / "sim.sp").write_text("\n".join(lines) + "\n")
 
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
     with open(folder / "sim.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "sim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              env=environment, timeout=TIMEOUT)
-    text = (folder / "sim.log").read_text()
-    if done.returncode != 0 or any(line.lower().startswith("error") for line in text.splitlines()):
-        print(f"sim: ngspice failed, see {folder / 'sim.log'}", file=sys.stderr)
-        return 1
-
-    try:
-        _, point = read_wrdata(folder / "point.dat", 2, min_points=1)
-        vdds, line = read_wrdata(folder / "line.dat", 2)
-        temps, temp = read_wrdata(folder / "temp.dat", 2)
-    except ValueError as error:
-        print(f"sim: {error}", file=sys.stderr)
-        return 1
+        try:
+            spice = Spice(log)
+            spice.load(lines)
+            point, (vdds, line), (temps, temp) = sweeps(spice, args.temp, args.vdd)
+        except SpiceError as error:
+            log.write(f"\nFAILED: {error}\n")
+            print(f"sim: {error}, see {folder / 'sim.log'}", file=sys.stderr)
+            return 1
 
     print(f"smidge-bias at mid code, {args.corner}, {args.temp:g} C, {args.vdd:g} V (schematic)")
     print(f"  IOUT1 {point[0][0] * 1e9:8.2f} nA   IOUT2 {point[1][0] * 1e9:8.2f} nA")

@@ -16,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
+from smidge.datasheet import drawn_cells, load_config, read_bench_figures, read_report, read_values
 from smidge.model import OSDI, PARAMETERS, extract_parameters, load_osdi, model_card, model_current
 from smidge.spice import Spice, SpiceError
 from smidge.trim import (
@@ -40,6 +41,11 @@ TABLE = Path("doc/yield.csv")
 FIGURE = Path("doc/yield.png")
 CONFIG = "signoff/smidge_bias.toml"
 SETS_FILE = "parameters.csv"
+RUN_FOLDER = Path("build/signoff/smidge_bias")
+MISMATCH_ROW = "accuracy_mismatch"
+SAMPLE_PLACE = re.compile(r"^tt sample (\d+)$")
+SEED_OPTION = re.compile(r"^\.option\b.*\bseed=(\d+)", re.MULTILINE | re.IGNORECASE)
+TRIM_FIGURES = ("error_pct", "error_signed_pct", "trim_code", "mid_na")
 
 # Each block's deck draws its own devices for one seed, so only the parameters inside a
 # block are correlated.
@@ -383,6 +389,86 @@ def model_error(corners, jobs, folder):
     return shlex.join(command), parse_model_error(completed.stdout, corners)
 
 
+# TRANSISTORS FROM THE SIGN-OFF RUN
+
+def transistor_check(folder=RUN_FOLDER):
+    """The trim bench's samples of the accuracy_mismatch row in a whole sign-off run.
+
+    Each sample's log gives its signed worst error, its code and its mid-code output, and its
+    header the seed. The row's own figures in spec/values.csv must be those of the logs.
+    """
+    folder = Path(folder)
+    report_path = folder / "report.json"
+    if not report_path.is_file():
+        raise ValueError(f"{report_path} is missing: run `signoff run {CONFIG}` first (make yield does)")
+    report = read_report(report_path)
+    if report.get("name") != "smidge_bias":
+        raise ValueError(f"{report_path} is the report of {report.get('name')!r}, not smidge_bias")
+    values = [value for value in read_values(folder / "spec" / "values.csv") if value.row == MISMATCH_ROW]
+    if not values:
+        raise ValueError(f"{folder / 'spec' / 'values.csv'} holds no {MISMATCH_ROW} figure")
+
+    samples, seeds = {}, []
+    for value in values:
+        found = SAMPLE_PLACE.match(value.where)
+        if not found:
+            raise ValueError(f"{MISMATCH_ROW} has a figure at {value.where!r}, where a tt sample was expected")
+        sample = int(found.group(1))
+        run = folder / "spec" / "trim" / f"tt_sample_{sample}"
+        log = run / "command.log"
+        figures = read_bench_figures(log)
+        header = run / "header.spice"
+        seed = SEED_OPTION.search(header.read_text()) if header.is_file() else None
+        if seed is None:
+            raise ValueError(f"{header}: no mismatch seed")
+        seeds.append(int(seed.group(1)))
+        missing = [name for name in TRIM_FIGURES if name not in figures]
+        if missing:
+            raise ValueError(f"{log}: no {', '.join(missing)}")
+        if not math.isclose(figures["error_pct"], value.value, rel_tol=1e-6, abs_tol=1e-9):
+            raise ValueError(f"{log}: error_pct {figures['error_pct']:g} where the row has {value.value:g}")
+        samples[sample] = figures
+
+    worst = max(samples, key=lambda sample: samples[sample]["error_pct"])
+    mids = np.array([samples[sample]["mid_na"] for sample in sorted(samples)])
+    codes = [int(samples[sample]["trim_code"]) for sample in sorted(samples)]
+    drawn, schematic = drawn_cells(load_config(CONFIG))
+    return {
+        "command": f"signoff run {CONFIG}",
+        "folder": str(folder),
+        "verdict": report["verdict"],
+        "samples": len(samples),
+        "seeds": (f"{min(seeds)} to {max(seeds)}" if sorted(seeds) == list(range(min(seeds), max(seeds) + 1))
+                  else ", ".join(map(str, sorted(seeds)))),
+        "worst": samples[worst]["error_signed_pct"],
+        "worst_sample": worst,
+        "untrimmed_spread": float(mids.std(ddof=1) / mids.mean() * 100),
+        "lowest_code": min(codes),
+        "highest_code": max(codes),
+        "at_limit": sum(code in (0, LAST_CODE) for code in codes),
+        "drawn": drawn,
+        "schematic": schematic,
+    }
+
+
+def transistor_lines(check, figures, parts):
+    """The model's figures at tt beside the transistors' from the sign-off run."""
+    def share(count, total):
+        return f"{count:,} of {total:,}"
+
+    column = f"Transistors, {check['samples']} samples of `{check['command']}`"
+    return [
+        f"| Figure at tt | Model, {parts:,} parts | {column} |",
+        "|---|---|---|",
+        f"| Worst error after trim | {figures['worst']:+.2f}% | {check['worst']:+.2f}% (sample {check['worst_sample']}) |",
+        f"| Untrimmed sigma/mean | {figures['untrimmed_spread']:.2f}% | {check['untrimmed_spread']:.2f}% |",
+        f"| Codes used | {figures['lowest_code']} to {figures['highest_code']}"
+        f" | {check['lowest_code']} to {check['highest_code']} |",
+        f"| At a range limit | {share(figures['at_limit'], figures['parts'])}"
+        f" | {share(check['at_limit'], check['samples'])} |",
+    ]
+
+
 # SUMMARY
 
 def worst_part(signed):
@@ -465,7 +551,7 @@ def plot(path, edges, counts, command, parts):
     pyplot.close(figure)
 
 
-def render(run, summaries, model_errors, correlations):
+def render(run, summaries, model_errors, correlations, transistors):
     def share(count, total):
         return f"{count:,} of {total:,} ({count / total * 100:.2f}%)"
 
@@ -548,6 +634,16 @@ def render(run, summaries, model_errors, correlations):
         "",
         "doc/yield.csv holds the histogram of the signed worst error in 0.25% bins, which the figure plots.",
         "",
+        "## Transistors",
+        "",
+        f"The transistor column is the accuracy_mismatch row of the whole sign-off run in {transistors['folder']}"
+        f" (`{transistors['command']}`, SIGNOFF {transistors['verdict']}). Its trim bench runs the same procedure on"
+        f" the macro for mismatch seeds {transistors['seeds']} at tt, with {' and '.join(transistors['drawn'])}"
+        f" extracted and {' and '.join(transistors['schematic'])} on the schematic, and checks the same 18 currents."
+        " The untrimmed spread is that of the mean output at code 32, 27 C and 1.8 V, read from each sample's log.",
+        "",
+        *transistor_lines(transistors, summaries["tt"], run["parts"]),
+        "",
         f"![Signed worst error after trim, {run['parts']:,} model parts a corner, from `{run['command']}`](yield.png)",
         "",
         "## Draw",
@@ -564,8 +660,9 @@ def render(run, summaries, model_errors, correlations):
         "",
         "## Limits of the estimate",
         "",
-        "- These are model figures. No drawn part was simulated on transistors, and the model's agreement with the"
-        " transistors is known only at the three corners without mismatch (model.error_pct above).",
+        "- These are model figures. The model parts were not simulated on transistors, the transistor check covers"
+        f" {transistors['samples']} samples at tt only, and the model's agreement with the transistors is known only"
+        " at the three corners without mismatch (model.error_pct above).",
         f"- The tails come from normal distributions fitted to {run['seed_count']} sets a corner, so they rest on"
         " the assumption of normality beyond what those sets can show.",
         "- The sf and fs processes, output voltages other than 1.0 V and temperatures between 0, 27 and 70 C were"
@@ -684,6 +781,12 @@ def main(argv=None):
         print(f"yields: the sweep failed, see {DOC} and {FOLDER}", file=sys.stderr)
         return 1
 
+    # TRANSISTORS
+    try:
+        transistors = transistor_check()
+    except ValueError as error:
+        return fail([f"transistor check: {error}"])
+
     # MODEL ERROR
     print(f"yields: model error at {', '.join(CORNERS)}", flush=True)
     try:
@@ -726,7 +829,7 @@ def main(argv=None):
     edges, counts = histogram({corner: results[corner]["error_signed_pct"] for corner in CORNERS})
     write_table(TABLE, edges, counts)
     plot(FIGURE, edges, counts, run["command"], args.parts)
-    DOC.write_text(render(run, summaries, model_errors, correlations))
+    DOC.write_text(render(run, summaries, model_errors, correlations, transistors))
     for corner, figures in summaries.items():
         print(f"yields: {corner}: {figures['within']} of {figures['parts']} within ±{LIMIT_PCT:g}%,"
               f" {figures['within_tight']} within ±{figures['tight_limit']:.2f}%, worst {figures['worst']:+.2f}%")

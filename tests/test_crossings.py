@@ -3,7 +3,10 @@ import tomllib
 import pytest
 
 from smidge import crossings
-from smidge.crossings import Crossing, Result, Row, cell, config_text, parse_output, render, result_of, rows_of
+from smidge.crossings import (
+    DIP_SAMPLES, SAMPLED_ROW, Crossing, Result, Row, Sample, cell, config_text, parse_output, render, result_of, rows_of,
+    sample_results, samples_config_text, samples_lines, unmeasured,
+)
 
 MET = """\
 startup ss_0C_1v62 temp=0.0 vdd=1.62: settle_us=1347.2, settle_1pct_us=2243.1
@@ -145,3 +148,66 @@ def test_worst_crossing_paragraph():
     assert "on the schematic without mismatch" in text.splitlines()[0]
     assert "ss_0C_1v62 is the worst crossing for startup settle_us (1347 us) and startup settle_1pct_us (2243 us)." in text
     assert "| ff_70C_1v98 | 1105 | no value (miss) |" in text
+
+
+# DIP BENCH OVER MISMATCH SAMPLES
+
+DIP_ROW = Row("dip_recovery", "dip.recovery_us", "us", max=2000)
+
+
+def test_samples_configuration():
+    config = tomllib.loads(samples_config_text(DIP_ROW))
+    assert config["include"] == "signoff/smidge_bias.toml"
+    [row] = config["spec"]
+    assert row["name"] == SAMPLED_ROW and row["figure"] == "dip.recovery_us"
+    assert (row["max"], row["samples"], row["stretch"]) == (2000, DIP_SAMPLES, True)
+    assert row["corners"] == ["slow_cold", "fast_hot"]
+
+
+def sampled_run(folder, corner, recoveries):
+    """values.csv and post logs as signoff sim writes them for a sampled dip run."""
+    (folder / "spec" / "dip").mkdir(parents=True)
+    rows = ["row,where,value,unit,netlist", f"dip_recovery,{corner},1467.1,us,schematic"]
+    for sample, dips in recoveries.items():
+        rows.append(f"{SAMPLED_ROW},{corner} sample {sample},{max(dips):.4f},us,schematic")
+        run = folder / "spec" / "dip" / f"{corner}_sample_{sample}"
+        run.mkdir()
+        (run / "post.log").write_text(f"recovery_us = {max(dips):.4f}\n" + "".join(
+            f"recovery_{level}_us = {value:.4f}\n" for level, value in zip(("08", "09", "10"), dips)) + "peak_ratio = 1.2\n")
+    (folder / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
+
+
+def test_sample_results_and_section(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    sampled_run(tmp_path / "cold", "slow_cold", {1: (70.0, 390.0, 620.0), 2: (80.0, 1250.0, 400.0), 3: (60.0, 300.0, 900.0)})
+    sampled_run(tmp_path / "hot", "fast_hot", {37: (650.0, 1080.0, 540.0), 38: (1679.0, 900.0, 500.0)})
+    found = {"slow_cold": sample_results("cold", "slow_cold"), "fast_hot": sample_results("hot", "fast_hot")}
+    assert found["slow_cold"][2] == Sample(1250.0, {"08": 80.0, "09": 1250.0, "10": 400.0})
+
+    lines = samples_lines(found, DIP_ROW, ["smidge_core", "smidge_startup"], {"slow_cold": "3 of 40 runs gave no value"})
+    text = "\n".join(lines)
+    assert "| slow_cold | 3 of 40 | 1250 us (sample 2, 0.9 V) | 900 us | 80 us (sample 2) | 1250 us (sample 2) | 900 us (sample 3) |" in text
+    assert "| fast_hot | 2 of 40 | 1679 us (sample 38, 0.8 V) | 1380 us |" in text
+    assert "No sample passes 2000 us." in text
+    assert "At slow_cold, 37 samples gave no value: 3 of 40 runs gave no value" in text
+
+
+def test_samples_over_the_limit_are_named():
+    found = {"slow_cold": {5: Sample(2100.0, {"08": 100.0, "09": 200.0, "10": 2100.0})}, "fast_hot": {}}
+    text = "\n".join(samples_lines(found, DIP_ROW, ["smidge_core"], {}))
+    assert "Over the limit: slow_cold sample 5 (2100 us)." in text
+    assert "| fast_hot | 0 of 40 | no value |" in text
+
+
+def test_unmeasured_reason():
+    text = (f"row dip_recovery, met on the schematic: 1467 us (at most 2000) at slow_cold\n"
+            f"row {SAMPLED_ROW}, not measured: 1 of 40 runs gave no value: at slow_cold sample 9, not recovered\n")
+    assert unmeasured(text) == "1 of 40 runs gave no value: at slow_cold sample 9, not recovered"
+    assert unmeasured("Traceback\nKeyError: 'x'\n") == "KeyError: 'x'"
+
+
+def test_render_appends_the_samples():
+    found = {"slow_cold": {1: Sample(620.0, {"08": 70.0, "09": 390.0, "10": 620.0})}, "fast_hot": {}}
+    text = render([], {}, {}, (found, DIP_ROW, ["smidge_core"], {}))
+    assert "## Supply dips over mismatch samples" in text
+    assert "mismatch samples. Do not edit." in text.splitlines()[0]

@@ -3,8 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from smidge.datasheet import (load_results, overshoot, read_bench_figures, read_report, read_values, read_yield,
-                              results_section, source_of, yield_lines)
+from smidge.datasheet import (dip_rows, load_results, overshoot, pin_rows, read_bench_figures, read_report,
+                              read_values, read_yield, results_section, sim_command, source_of, without_jobs,
+                              yield_lines)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -18,6 +19,11 @@ CONFIG = {
     ],
     "cell": [],
     "cells": [],
+    "corner": [
+        {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27},
+        {"name": "slow_cold", "process": "ss", "vdd": 1.62, "temp": 0},
+        {"name": "fast_hot", "process": "ff", "vdd": 1.98, "temp": 70},
+    ],
 }
 
 
@@ -164,3 +170,51 @@ def test_stretch_row_read_from_its_note():
     table, _ = results_section(CONFIG, report, read_values(CASES / "datasheet_values.csv"))
     rows = {line.split(" | ")[0].strip("| "): line.split(" | ") for line in table[2:]}
     assert rows["startup_settled"][7].startswith("missed, stretch")
+
+
+# PINS AND DIPS
+
+PINS = {
+    "tt": {"vil_v": 0.6067, "vih_v": 0.6094, "fall_pct": 15.4731, "idd_low_na": 479.24, "idd_peak_na": 1037.0, "idd_peak_level_v": 0.6093,
+           "idd_high_na": 563.52},
+    "slow_cold": {"vil_v": 0.5549, "vih_v": 0.558, "fall_pct": 0.5763, "idd_low_na": 460.23, "idd_peak_na": 599.02,
+                  "idd_peak_level_v": 0.5581, "idd_high_na": 541.4},
+    "fast_hot": {"vil_v": 0.6384, "vih_v": 0.6415, "fall_pct": 25.02, "idd_low_na": 508.25, "idd_peak_na": 2183.8,
+                 "idd_peak_level_v": 0.6405, "idd_high_na": 596.44, "vil0_v": 0.6386},
+}
+
+
+def test_pin_table():
+    rows = pin_rows(CONFIG, PINS)
+    assert len(rows) == 3
+    assert rows[0] == ("| tt (tt, 1.8 V, 27 C) | 0.6067 V | 0.6094 V | 15.5% | 479.2 nA | 1037 nA at 0.6093 V"
+                       " | 563.5 nA |")
+    assert rows[2].startswith("| fast_hot (ff, 1.98 V, 70 C) | 0.6384 V | 0.6415 V |")
+
+
+@pytest.mark.parametrize("corner, name", [("slow_cold", "vih_v"), ("fast_hot", "idd_peak_level_v"), ("tt", "fall_pct")])
+def test_pin_table_needs_every_figure(corner, name):
+    figures = {place: dict(found) for place, found in PINS.items()}
+    del figures[corner][name]
+    with pytest.raises(ValueError, match=f"no {name} at {corner}"):
+        pin_rows(CONFIG, figures)
+
+
+def test_dip_table():
+    figures = {"tt": {"recovery_08_us": 498.11, "recovery_09_us": 605.31, "recovery_10_us": 922.96},
+               "slow_cold": {"recovery_08_us": 70.43, "recovery_09_us": 389.52, "recovery_10_us": 1489.6},
+               "fast_hot": {"recovery_08_us": 654.47, "recovery_09_us": 1099.7, "recovery_10_us": 554.14}}
+    lines = dip_rows(CONFIG, figures, {"tt": 922.96, "slow_cold": 1489.6, "fast_hot": 1099.7})
+    assert lines[0].startswith("| | tt (tt, 1.8 V, 27 C) | slow_cold")
+    assert lines[4] == "| Recovery after the dip to 1.0 V | 923 us | 1490 us | 554.1 us |"
+    assert lines[5] == "| Slowest, row dip_recovery | 923 us | 1490 us | 1100 us |"
+    del figures["fast_hot"]["recovery_10_us"]
+    with pytest.raises(ValueError, match="recovery_10_us at fast_hot"):
+        dip_rows(CONFIG, figures, {})
+
+
+def test_recorded_run_may_differ_in_cores_only():
+    benches = ["temp", "pins"]
+    assert without_jobs(sim_command(benches, 2)) == without_jobs(sim_command(benches))
+    assert without_jobs(sim_command(["temp"], 2)) != without_jobs(sim_command(benches))
+    assert "-j" not in without_jobs(sim_command(benches, 2))

@@ -12,6 +12,9 @@ from smidge.measure import (
     error_pct,
     line_sensitivity,
     peak_ratio,
+    pin_fall,
+    pin_levels,
+    pin_supply,
     read_wrdata,
     settle_us,
     supply_dips,
@@ -361,13 +364,19 @@ def test_cli_settle_needs_both_files(tmp_path, capsys):
 
 # SUPPLY DIPS
 
-DIP_EDGES = (0, 100, 110, 3110, 3120, 7120, 7130, 10130, 10140, 14140)  # us
+DIP_PERIOD = 7020  # us, from one dip's start to the next
 
 
 def dip_supply(time, vdd=1.8, levels=(0.8, 0.9)):
-    """Full supply, 3 ms at the first level, 4 ms back, 3 ms at the second, 4 ms back, 10 us edges."""
-    volts = [vdd, vdd, levels[0], levels[0], vdd, vdd, levels[1], levels[1], vdd, vdd]
-    return np.interp(time, np.array(DIP_EDGES) * 1e-6, volts)
+    """Full supply for 100 us, then 3 ms at each level and 4 ms back, with 10 us edges."""
+    edges, volts = [0], [vdd]
+    for index, level in enumerate(levels):
+        start = 100 + index * DIP_PERIOD
+        edges += [start, start + 10, start + 3010, start + 3020]
+        volts += [vdd, level, level, vdd]
+    edges.append(edges[-1] + 4000)
+    volts.append(vdd)
+    return np.interp(time, np.array(edges) * 1e-6, volts)
 
 
 def dip_run(vdd=1.8, levels=(0.8, 0.9)):
@@ -465,6 +474,34 @@ def test_cli_dip_later_first_dip_and_the_other_peak(tmp_path, capsys):
         "recovery_08_us": pytest.approx(1900),
         "recovery_09_us": pytest.approx(1300),
         "peak_ratio": pytest.approx(2.4),
+    }
+
+
+def test_cli_dip_three_levels_slowest_last(tmp_path, capsys):
+    # the bench's three dips, with i1 back 850, 400 and 1490 us and i2 600, 1300 and 300 us after each return
+    levels = (0.8, 0.9, 1.0)
+    time = np.arange(0, 2117) * 10e-6
+    at = np.rint(time * 1e6).astype(int)
+    supply = dip_supply(time, 1.62, levels)
+    low = supply < 1.62 - 1e-6
+    i1 = np.where(low, 0.0, 100e-9)
+    i2 = np.where(low, 0.0, 50e-9)
+    for index, (late1, late2) in enumerate(((850, 600), (400, 1300), (1490, 300))):
+        back = 3120 + index * DIP_PERIOD
+        i1[(at >= back) & (at <= back + late1)] = 30e-9
+        i2[(at >= back) & (at <= back + late2)] = 20e-9
+    sn = np.where(low, 0.5, 0.02)
+    injection = np.where(low, 20e-9, 20e-12)
+    write_dip(tmp_path, time, [i1, i2, sn, injection, supply])
+
+    assert [dip.name for dip in supply_dips(supply)] == ["08", "09", "10"]
+    assert run_dip(tmp_path) == 0
+    assert figures(capsys) == {
+        "recovery_us": pytest.approx(1490),
+        "recovery_08_us": pytest.approx(850),
+        "recovery_09_us": pytest.approx(1300),
+        "recovery_10_us": pytest.approx(1490),
+        "peak_ratio": pytest.approx(1.0),
     }
 
 
@@ -601,3 +638,108 @@ def test_cli_trip(tmp_path, capsys):
     (tmp_path / "trip.dat").write_text("\n".join(rows) + "\n")
     assert measure.main(["--dir", str(tmp_path), "trip", "trip.dat"]) == 0
     assert figures(capsys) == {"trip_pct": pytest.approx(30, rel=5e-3), "hold_ratio": pytest.approx(1.6, rel=5e-3)}
+
+
+# TRIM PIN LEVELS
+
+PIN_START, PIN_STOP = 0.600, 0.610  # V, the made-up output ramps between these
+
+
+def pin_sweep(bit, vdd=1.8, mid=(108e-9, 107e-9), stop=PIN_STOP):
+    """Both outputs against one pin's level, ramping linearly from one code to the next."""
+    level = np.linspace(0, vdd, 3601)
+    share = np.clip((level - PIN_START) / (stop - PIN_START), 0, 1)
+    base = 0 if bit == 5 else 32
+    return level, [current * (48 + base + 2 ** bit * share) / 80 for current in mid]
+
+
+@pytest.mark.parametrize("bit", range(6))
+def test_pin_levels_known_answer(bit):
+    level, outputs = pin_sweep(bit)
+    # a tenth of an LSB into a ramp of 2**bit LSB over 10 mV
+    margin = (PIN_STOP - PIN_START) * 0.1 / 2 ** bit
+    vil, vih = pin_levels(level, outputs, bit)
+    assert vil == pytest.approx(PIN_START + margin, abs=1e-9)
+    assert vih == pytest.approx(PIN_STOP - margin, abs=1e-9)
+
+
+def test_pin_levels_take_the_later_output():
+    level, (i1, _) = pin_sweep(0)
+    _, (i2, _) = pin_sweep(0, stop=0.620)
+    vil, vih = pin_levels(level, (i1, i2), 0)
+    assert vil == pytest.approx(PIN_START + 0.001, abs=1e-9)
+    assert vih == pytest.approx(0.620 - 0.002, abs=1e-9)
+
+
+@pytest.mark.parametrize("bit, moved", [(3, 1), (0, 4), (5, 0)])
+def test_pin_levels_refuse_a_pin_that_moves_another_bit(bit, moved):
+    level, outputs = pin_sweep(bit)
+    base = 0 if bit == 5 else 32
+    unit = [current[-1 if bit == 5 else 0] / 80 for current in outputs]
+    share = np.clip((level - PIN_START) / (PIN_STOP - PIN_START), 0, 1)
+    if bit == 5:
+        outputs = [80 * u - moved * u * (1 - share) for u in unit]
+    else:
+        outputs = [(48 + base + moved * share) * u for u in unit]
+    with pytest.raises(ValueError, match=f"TRIM{bit} moves an output by"):
+        pin_levels(level, outputs, bit)
+
+
+def test_pin_levels_refuse_garbled_sweeps():
+    level, outputs = pin_sweep(2)
+    with pytest.raises(ValueError, match="rising"):
+        pin_levels(level[::-1], [current[::-1] for current in outputs], 2)
+    broken = [outputs[0].copy(), outputs[1]]
+    broken[0][100] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        pin_levels(level, broken, 2)
+    with pytest.raises(ValueError, match="no trim pin"):
+        pin_levels(level, outputs, 6)
+
+
+def test_pin_fall_below_both_rails():
+    level, outputs = pin_sweep(2)
+    assert pin_fall(outputs, 2) == 0
+    outputs[1][level == level[1082]] *= 0.75
+    # 25% of the pin's low rail, which is mid code
+    assert pin_fall(outputs, 2) == pytest.approx(0.25)
+    level, outputs = pin_sweep(5)
+    outputs[0][1082] -= outputs[0][-1] * 0.1
+    assert pin_fall(outputs, 5) == pytest.approx(0.1)
+
+
+def test_pin_supply_known_answer():
+    level = np.linspace(0, 1.8, 181)
+    idd = 480e-9 + 560e-9 * np.exp(-((level - 0.61) / 0.05) ** 2) + 80e-9 * (level > 1.0)
+    low, peak, where, high = pin_supply(level, idd)
+    assert low == pytest.approx(480e-9, rel=1e-6)
+    assert (peak, where) == (pytest.approx(1040e-9, rel=1e-3), pytest.approx(0.61))
+    assert high == pytest.approx(560e-9, rel=1e-6)
+
+
+def test_cli_pins(tmp_path, capsys):
+    level = np.linspace(0, 1.8, 3601)
+    idd = 480e-9 + 560e-9 * np.exp(-((level - 0.605) / 0.05) ** 2)
+    i1 = np.where(level > 0.605, 149e-9, 65e-9)
+    write_wrdata(tmp_path / "pins_all.dat", level / 1.8, level, idd, i1, i1)
+    for bit in range(6):
+        level, outputs = pin_sweep(bit, stop=0.610 + 0.002 * bit)
+        write_wrdata(tmp_path / f"pins_{bit}.dat", level / 1.8, level, *outputs)
+    assert measure.main(["--dir", str(tmp_path), "pins"]) == 0
+    printed = figures(capsys)
+    assert printed["vil_v"] == pytest.approx(PIN_START + 0.001 / 32, abs=1e-4)
+    assert printed["vih_v"] == pytest.approx(0.620 - 0.02 * 0.1 / 32, abs=1e-4)
+    assert printed["vil0_v"] == pytest.approx(0.601, abs=1e-4)
+    assert printed["vih0_v"] == pytest.approx(0.609, abs=1e-4)
+    assert printed["fall_pct"] == 0
+    assert printed["idd_peak_na"] == pytest.approx(1040, rel=1e-3)
+    assert printed["idd_peak_level_v"] == pytest.approx(0.605, abs=1e-3)
+    assert (printed["idd_low_na"], printed["idd_high_na"]) == (pytest.approx(480, rel=1e-3), pytest.approx(480, rel=1e-3))
+    assert len(printed) == 19
+
+
+def test_cli_pins_needs_every_pin(tmp_path, capsys):
+    level = np.linspace(0, 1.8, 181)
+    write_wrdata(tmp_path / "pins_all.dat", level / 1.8, level, np.full(181, 500e-9), level, level)
+    assert measure.main(["--dir", str(tmp_path), "pins"]) == 1
+    assert "pins_0.dat: no such file" in capsys.readouterr().err

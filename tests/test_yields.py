@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -8,7 +9,8 @@ from smidge.model import PARAMETERS, model_current
 from smidge.trim import LAST_CODE, MID_CODE, TARGET, Condition, estimate_code, search, worst_error
 from smidge.yields import (
     BIN_PCT, BLOCKS, CHECKS, CORNERS, OUTPUT_VOLTAGE, TRIM_POINT, PartsBench, draw_parts, histogram, lockstep_search,
-    parse_model_error, read_sets, summary, trim_chunk, trim_parts, worst_part, write_sets, write_table,
+    parse_model_error, read_sets, summary, transistor_check, transistor_lines, trim_chunk, trim_parts, worst_part,
+    write_sets, write_table,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -369,3 +371,78 @@ def test_parts_need_every_parameter_and_the_model(tmp_path):
             PartsBench({0: values[:-1]}, log)
         with pytest.raises(FileNotFoundError):
             PartsBench({0: values}, log, osdi=tmp_path / "nosuch.osdi")
+
+
+# TRANSISTORS FROM THE SIGN-OFF RUN
+
+SAMPLES = {  # sample: signed worst error %, code, mid-code output nA
+    1: (1.2431, 30, 102.6244),
+    2: (-1.9012, 24, 111.0),
+    3: (0.4332, 27, 106.5),
+}
+
+
+def signoff_run(folder, samples=SAMPLES, verdict="PASS"):
+    """A whole sign-off run's report, values and trim logs, as signoff and bench/trim.py write them."""
+    (folder / "spec").mkdir(parents=True)
+    report = {"name": "smidge_bias", "verdict": verdict, "not_run": [], "figures": {},
+              "checks": {"spec": {"items": [{"name": "accuracy", "status": "pass"}]}}}
+    (folder / "report.json").write_text(json.dumps(report))
+    rows = ["row,where,value,unit,netlist", "accuracy,tt,0.57,%,schematic"]
+    for sample, (error, code, mid) in samples.items():
+        rows.append(f"accuracy_mismatch,tt sample {sample},{abs(error):.4f},%,schematic")
+        run = folder / "spec" / "trim" / f"tt_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"error_pct = {abs(error):.4f}\nerror_signed_pct = {error:.4f}\n"
+                                         f"trim_code = {code}\nmid_na = {mid:.4f}\n")
+        (run / "header.spice").write_text(f"* tt sample {sample}\n.option seed={sample} method=gear\n.temp 27\n")
+    (folder / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def test_transistor_check_known_answer(tmp_path):
+    check = transistor_check(signoff_run(tmp_path / "run"))
+    mids = np.array([mid for _, _, mid in SAMPLES.values()])
+    assert (check["worst"], check["worst_sample"]) == (-1.9012, 2)
+    assert check["untrimmed_spread"] == pytest.approx(mids.std(ddof=1) / mids.mean() * 100)
+    assert (check["lowest_code"], check["highest_code"], check["at_limit"]) == (24, 30, 0)
+    assert (check["samples"], check["seeds"], check["verdict"]) == (3, "1 to 3", "PASS")
+    assert check["command"] == "signoff run signoff/smidge_bias.toml"
+
+
+def test_transistor_column_names_its_run(tmp_path):
+    check = transistor_check(signoff_run(tmp_path / "run", {**SAMPLES, 4: (0.9, 63, 70.0)}))
+    model = {"worst": 2.38, "untrimmed_spread": 1.89, "lowest_code": 21, "highest_code": 32, "at_limit": 0,
+             "parts": 10000}
+    lines = transistor_lines(check, model, 10000)
+    assert lines[0] == "| Figure at tt | Model, 10,000 parts | Transistors, 4 samples of `signoff run signoff/smidge_bias.toml` |"
+    assert lines[2] == "| Worst error after trim | +2.38% | -1.90% (sample 2) |"
+    assert lines[4] == "| Codes used | 21 to 32 | 24 to 63 |"
+    assert lines[5] == "| At a range limit | 0 of 10,000 | 1 of 4 |"
+
+
+def test_transistor_check_needs_the_run(tmp_path):
+    with pytest.raises(ValueError, match="make yield"):
+        transistor_check(tmp_path / "nosuch")
+
+
+@pytest.mark.parametrize(
+    "garble, message",
+    [
+        (lambda run: (run / "spec/trim/tt_sample_2/command.log").write_text("error_pct = 1.9012\n"), "no error_signed_pct"),
+        (lambda run: (run / "spec/trim/tt_sample_3/command.log").write_text(
+            "error_pct = 0.5\nerror_signed_pct = 0.5\ntrim_code = 27\nmid_na = 106.5\n"), "where the row has"),
+        (lambda run: (run / "spec/trim/tt_sample_1/header.spice").write_text("* no seed\n"), "no mismatch seed"),
+        (lambda run: (run / "spec/values.csv").write_text(
+            (run / "spec/values.csv").read_text().replace("tt sample 3", "fast_hot sample 3")), "tt sample"),
+        (lambda run: (run / "spec/values.csv").write_text("row,where,value,unit,netlist\naccuracy,tt,0.5,%,schematic\n"),
+         "no accuracy_mismatch"),
+        (lambda run: (run / "report.json").write_text(json.dumps({"name": "smidge_core", "verdict": "PASS", "figures": {},
+                                                                 "checks": {"spec": {"items": []}}})), "smidge_core"),
+    ],
+)
+def test_garbled_run_fails(tmp_path, garble, message):
+    run = signoff_run(tmp_path / "run")
+    garble(run)
+    with pytest.raises(ValueError, match=message):
+        transistor_check(run)

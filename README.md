@@ -54,7 +54,7 @@ The drawn cells have configurations of their own (signoff/smidge_core.toml and s
 
 The untrimmed output at mid code is 107.7 nA at tt, extracted (`make extract`). The function and late_code rows read both outputs at the end of a 3 ms transient, where the start-up tail is still 0.24 to 0.27% below the operating point (0.27% at tt, from the chip log of that run), so part of their figure is that tail. doc/crossings.md holds the start-up, supply-dip, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds. The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms (doc/failures.md). The start-up's comparator trips at 25 to 33% of the operating loop current over the 16 crossings and at 20 to 30% over 10 mismatch samples at tt, with 1.51 to 1.73 times its pull-up in hand at the operating point (the trip bench, doc/core.md).
 
-The start-up from a 100 us supply ramp, on log axes, from the datasheet's run (`make datasheet`, which runs `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip model --corner tt,slow_cold,fast_hot --samples 0`): the injection runs until the loop carries about a third of its current, and the outputs then approach their operating point from below with the loop's 0.45 ms tail.
+The start-up from a 100 us supply ramp, on log axes, from the datasheet's run (`make datasheet`, which runs `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins model --corner tt,slow_cold,fast_hot --samples 0`): the injection runs until the loop carries about a third of its current, and the outputs then approach their operating point from below with the loop's 0.45 ms tail.
 
 ![Start-up transient at tt, slow_cold and fast_hot (make datasheet)](doc/datasheet_startup.png)
 
@@ -75,14 +75,15 @@ make trim CORNER=ff SEED=7           # production trim: code and residual error
 make tables                          # gm/ID and current-density tables under build/tables
 make layout && make extract          # GDS of the core and start-up, Magic's netlists, dc, temp and startup at CORNER
 make model                           # the Verilog-A model from block runs at CORNER, against the transistors
-make datasheet                       # doc/datasheet.md and its plots
+make datasheet                       # doc/datasheet.md and its plots, with the whole sign-off run it quotes
 make yield                           # trim yield of the model over the mismatch population, into doc/yield.md
 make png                             # the layout pictures in doc/
-make crossings                       # start-up, dip, DAC, compliance, line and temp benches at the 16 crossings
+make crossings                       # start-up, dip, DAC, compliance, line and temp benches at the 16 crossings,
+                                     # and the dip bench over 40 mismatch samples at slow_cold and fast_hot
 make test                            # DAC netlist check, pytest, layout, every signoff configuration, open items
 ```
 
-`make sim` takes CORNER (tt, ss, ff, sf, fs), TEMP and VDD. `make trim` measures both outputs at mid code at 27 C and 1.8 V, estimates the code from the ideal DAC law, searches towards 100 nA, and checks both outputs at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V at the kept code, all in one ngspice process so that one mismatch draw (SEED) holds throughout. The test command that CI runs is `make test`, through .ci/run. `make yield` and `make crossings` take too long for CI and record their results in doc/.
+`make sim` takes CORNER (tt, ss, ff, sf, fs), TEMP and VDD. `make trim` measures both outputs at mid code at 27 C and 1.8 V, estimates the code from the ideal DAC law, searches towards 100 nA, and checks both outputs at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V at the kept code, all in one ngspice process so that one mismatch draw (SEED) holds throughout. The test command that CI runs is `make test`, through .ci/run. `make datasheet` and `make yield` quote the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias and run it first when its report is missing or older than any source under circuit/, bench/, layout/, model/, smidge/, signoff/ or tests/faults/. JOBS (4 unless given) sets how many simulations they run at once. `make yield` and `make crossings` take too long for CI and record their results in doc/.
 
 ## Model
 

@@ -12,15 +12,21 @@ smidge-bias is a trimmed nanoampere current reference hard macro for SKY130 (sky
 | TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V |
 | IOUT1, IOUT2 | output, sink | 100 nA each after trim |
 
-Each trim input drives a long-channel inverter that trips at about a third of VDD. The model bench sweeps TRIM5 on the DAC at 27 C and 1.8 V at each corner's process, and measured the trip point at 0.5936 to 0.6226 V, so a pin reads as 0 below that and as 1 above it, and a level near VDD/2 already reads as 1. VIL and VIH with a noise margin, and the trip point at other supplies and temperatures, are not characterised, so the pins must be driven to full CMOS levels (VSS and VDD).
+Each trim input drives a long-channel inverter that trips at about a third of VDD. The pins bench sweeps each pin alone from VSS to VDD through 1 kOhm, with the others at mid code. A pin reads as 0 while both outputs stay within a tenth of an LSB (0.125% of the mid-code output) of their value with the pin at VSS, and as 1 while they stay that close to their value with the pin at VDD. VIL is the highest level up to which a pin reads 0 and VIH the lowest level from which it reads 1. The table gives the lowest VIL and the highest VIH of the six pins at each corner. Between VIL and VIH a bit's summing and dump switches conduct together, so the outputs can fall below both of their settled values (the largest fall is given in percent of the mid-code output).
 
-| Process | Trip point of the trim inputs at 27 C and 1.8 V |
-|---|---|
-| tt (tt) | 0.6083 V |
-| ss (slow_cold) | 0.6226 V |
-| ff (fast_hot) | 0.5936 V |
+The same bench sweeps all six pins together and reads the supply current without the outputs. While the pins sit between the rails the input inverters conduct, and near the trip point the macro draws 0.6429 to 3.567 uA over the three corners, against at most 1 uA with the pins at VSS or VDD. The pins must therefore be driven to full CMOS levels, and a pin must never float.
 
-The trip points come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 3` (model bench, figure vtrip_v).
+| Corner | VIL | VIH | Fall between VIL and VIH | Supply, pins at VSS | Peak supply, pins between the rails | Supply, pins at VDD |
+|---|---|---|---|---|---|---|
+| tt (tt, 1.8 V, 27 C) | 0.6076 V | 0.6102 V | 15.5% | 564.1 nA | 1234 nA at 0.6093 V | 563.5 nA |
+| slow_cold (ss, 1.62 V, 0 C) | 0.5558 V | 0.558 V | 0.6% | 542.1 nA | 642.9 nA at 0.5573 V | 541.4 nA |
+| fast_hot (ff, 1.98 V, 70 C) | 0.6396 V | 0.6425 V | 25.0% | 597.8 nA | 3567 nA at 0.6425 V | 596.5 nA |
+
+These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 2` (pins bench).
+
+![Supply current and IOUT1 against the trim pin level at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 2)](datasheet_pins.png)
+
+The model switches each bit at vtrip, which the model bench measures by sweeping TRIM5 on the DAC at 27 C and 1.8 V at each corner's process: 0.5951 to 0.6241 V in the same run.
 
 ## Operating and absolute ranges
 
@@ -39,81 +45,85 @@ Every figure is from the whole `signoff run signoff/smidge_bias.toml` in build/s
 
 | Row | Description | Limit | Worst | Where | Range over the run | Source | Status |
 |---|---|---|---|---|---|---|---|
-| accuracy | Error of either output from 100 nA after trim at 27 C and 1.8 V, over 0 to 70 C and 1.62 to 1.98 V | at most 5% | 0.5709% | slow_cold | 0.4089 to 0.5709% | transistors | met |
+| accuracy | Error of either output from 100 nA after trim at 27 C and 1.8 V, over 0 to 70 C and 1.62 to 1.98 V | at most 5% | 0.5703% | slow_cold | 0.4084 to 0.5703% | transistors | met |
 | tc | Box-method temperature coefficient of either output, 0 to 70 C at 1.8 V, mid code | at most 200 ppm/C | 96.75 ppm/C | fast_hot vdd=1.8 | 74.66 to 96.75 ppm/C | transistors | met |
 | line | Line sensitivity of either output, 1.62 to 1.98 V at 27 C, mid code | at most 4%/V | 0.9624%/V | fast_hot temp=27 | 0.199 to 0.9624%/V | transistors | met |
 | trim_range_down | Trim range below nominal, code 0 against mid code | at least 35% | 39.85% | slow_cold temp=0 | 39.85 to 39.88% | transistors | met |
 | trim_range_up | Trim range above nominal, code 63 against mid code | at least 35% | 38.37% | slow_cold temp=0 | 38.37 to 38.44% | transistors | met |
 | trim_step | Largest step between adjacent codes, share of nominal | at most 1.5% | 1.249% | tt temp=70 | 1.249% | transistors | met |
-| trim_monotonic | Smallest step between adjacent codes, share of nominal; monotonic means every step is positive, resolved to 0.1% | at least 0.1% | 1.233% | slow_cold temp=0 | 1.233 to 1.237% | transistors | met |
-| startup | Both outputs within 90% of final, counted from the start of a 100 us supply ramp; the slow corner is 1.62 V and 0 C | at most 2000 us | 1063 us | tt | 958.7 to 1063 us | transistors | met |
-| supply | Supply current without the output currents, 1.8 V, 27 C | at most 1000 nA | 522.2 nA | tt | 522.2 nA | transistors | met |
+| trim_monotonic | Smallest step between adjacent codes, share of nominal; monotonic means every step is positive, resolved to 0.1% | at least 0.1% | 1.234% | slow_cold temp=0 | 1.234 to 1.237% | transistors | met |
+| startup | Both outputs within 90% of final, counted from the start of a 100 us supply ramp; the slow corner is 1.62 V and 0 C | at most 2000 us | 1007 us | tt | 867.4 to 1007 us | transistors | met |
+| supply | Supply current without the output currents, 1.8 V, 27 C | at most 1000 nA | 564 nA | tt | 564 nA | transistors | met |
 | compliance | Change of either output current for output voltage 0.4 to 1.98 V | at most 1% | 0.1514% | slow_cold | 0.1276 to 0.1514% | transistors | met |
-| function_typical | Whole macro in one transient: supply ramp, trim code from the trim procedure on its pins, both outputs into their loads | at most 5% | 0.6446% | tt | 0.6446% | transistors | met |
-| function | Whole macro in one transient at every corner, trimmed at 27 C and 1.8 V | at most 5% | 0.6446% | tt | 0.2162 to 0.6446% | transistors | met |
-| model | Verilog-A model against the transistors, both trimmed at 27 C, output current over 0 to 70 C | at most 2% | 0.1217% | fast_hot | 0.0647 to 0.1217% | model | met |
-| accuracy_mismatch | Error after trim, every one of 40 fixed-seed mismatch samples | at most 5% | 1.636% | tt sample 1 | 0.3857 to 1.636% | transistors | met, stretch |
-| untrimmed_spread | Untrimmed output at mid code, sigma over mean of 40 fixed-seed mismatch samples | sigma/mean at most 0.05 | 0.02095 | tt, sigma/mean of 40 samples | 0.02095 | transistors | met, stretch |
-| restart | Both outputs within 10% of final from a dead state at a steady supply, PG and PC at VDD and every nMOS node at 0 V | at most 2000 us | 841.2 us | tt | 577.6 to 841.2 us | transistors | met |
-| restart_leak | Both outputs within 10% of final from a dead state with SU at 0.6 V, its leakage level, PG and PC at VDD and every other nMOS node at 0 V, steady supply | at most 2000 us | 979.1 us | tt | 781.2 to 979.1 us | transistors | met |
-| dip_recovery | Both outputs within 10% of their operating point after a 3 ms supply dip to 0.8 V and to 0.9 V with 10 us edges, counted from the supply's return, the later of the two | at most 2000 us | 1100 us | fast_hot | 389.5 to 1100 us | transistors | met |
-| late_code | Whole macro in one transient with the trim pins at 0 V through the supply ramp and the code loaded at 200 us, error from 100 nA at the end | at most 5% | 0.6439% | tt | 0.2124 to 0.6439% | transistors | met |
-| startup_settled | Both outputs within 1% of their operating point, counted from the start of a 100 us supply ramp | at most 1000 us | 2303 us | tt | 2219 to 2303 us | transistors | missed, stretch |
-| startup_peak | The larger output's peak over its operating point from the 100 us supply ramp | at most 2 | 0.9978 | fast_hot | 0.9974 to 0.9978 | transistors | met, stretch |
-| trim_step_mismatch | Largest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at most 1.5% | 1.621% | tt sample 21 | 1.253 to 1.621% | transistors | missed, stretch |
-| trim_monotonic_mismatch | Smallest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at least 0.1% | 1.046% | tt sample 20 | 1.046 to 1.226% | transistors | met, stretch |
+| function_typical | Whole macro in one transient: supply ramp, trim code from the trim procedure on its pins, both outputs into their loads | at most 5% | 0.5835% | tt | 0.5835% | transistors | met |
+| function | Whole macro in one transient at every corner, trimmed at 27 C and 1.8 V | at most 5% | 0.5835% | tt | 0.1594 to 0.5835% | transistors | met |
+| model | Verilog-A model against the transistors, both trimmed at 27 C, output current over 0 to 70 C | at most 2% | 0.1218% | fast_hot | 0.0647 to 0.1218% | model | met |
+| accuracy_mismatch | Error after trim, every one of 40 fixed-seed mismatch samples | at most 5% | 1.844% | tt sample 20 | 0.4332 to 1.844% | transistors | met, stretch |
+| untrimmed_spread | Untrimmed output at mid code, sigma over mean of 40 fixed-seed mismatch samples | sigma/mean at most 0.05 | 0.02039 | tt, sigma/mean of 40 samples | 0.02039 | transistors | met, stretch |
+| restart | Both outputs within 10% of final from a dead state at a steady supply, PG and PC at VDD and every nMOS node at 0 V | at most 2000 us | 879.7 us | tt | 575.4 to 879.7 us | transistors | met |
+| restart_leak | Both outputs within 10% of final from a dead state with SU at 0.6 V, its leakage level, PG and PC at VDD and every other nMOS node at 0 V, steady supply | at most 2000 us | 1001 us | tt | 858.8 to 1001 us | transistors | met |
+| dip_recovery | Both outputs within 10% of their operating point after 3 ms supply dips to 0.8 V, 0.9 V and 1.0 V with 10 us edges, counted from the supply's return, the slowest of the three | at most 2000 us | 1467 us | slow_cold | 911.2 to 1467 us | transistors | met |
+| code_settle | Both outputs within half an LSB (0.625%) of the new operating point for good after trim-code changes 63 to 0, 0 to 63, 63 to 32 and 32 to 31 while running, pins through 1 kOhm with 10 ns edges, the slowest | at most 100 us | 13.34 us | fast_hot | 12.3 to 13.34 us | transistors | met |
+| late_code | Whole macro in one transient with the trim pins at 0 V through the supply ramp and the code loaded at 200 us, error from 100 nA at the end | at most 5% | 0.5835% | tt | 0.1569 to 0.5835% | transistors | met |
+| startup_settled | Both outputs within 1% of their operating point, counted from the start of a 100 us supply ramp | at most 1000 us | 2227 us | tt | 2111 to 2227 us | transistors | missed, stretch |
+| startup_peak | The larger output's peak over its operating point from the 100 us supply ramp | at most 2 | 0.9983 | fast_hot | 0.9978 to 0.9983 | transistors | met, stretch |
+| trim_step_mismatch | Largest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at most 1.5% | 1.54% | tt sample 15 | 1.253 to 1.54% | transistors | missed, stretch |
+| trim_monotonic_mismatch | Smallest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at least 0.1% | 1.06% | tt sample 40 | 1.06 to 1.222% | transistors | met, stretch |
 
 ## Curves
 
-Every curve below is from one run, `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 3`, at tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C). In it smidge_core and smidge_startup are simulated from their extracted layout and smidge_dac and smidge_sink from their schematic, without mismatch, at mid code (untrimmed) unless the DAC is swept. Each output sinks into a pMOS diode fed from its own 1.8 V source, except in the compliance sweep, which forces the output voltage. Solid lines are IOUT1 and dashed lines IOUT2. The two outputs differ by at most 0.0021 ppm in any sweep, so the dashed lines hide under the solid ones. The figures quoted with each plot are signoff's own from the same run.
+Every curve below is from one run, `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 2`, at tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C). In it smidge_core and smidge_startup are simulated from their extracted layout and smidge_dac and smidge_sink from their schematic, without mismatch, at mid code (untrimmed) unless the DAC is swept. Each output sinks into a pMOS diode fed from its own 1.8 V source, except in the compliance sweep, which forces the output voltage. Solid lines are IOUT1 and dashed lines IOUT2. The two outputs differ by at most 0.0022 ppm in any sweep, so the dashed lines hide under the solid ones. The figures quoted with each plot are signoff's own from the same run.
 
 ### Temperature
 
 The temperature sweep runs from 0 to 70 C at 1.8 V at each corner's process. The box temperature coefficient (row tc) is 74.66 to 96.75 ppm/C.
 
-![Output current against temperature at each corner, 1.8 V, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 3)](datasheet_temp.png)
+![Output current against temperature at each corner, 1.8 V, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 2)](datasheet_temp.png)
 
 ### Supply
 
 The supply sweep runs from 1.62 to 1.98 V at 27 C at each corner's process, drawn as the change from the output at 1.8 V. The line sensitivity (row line) is 0.199 to 0.9624%/V.
 
-![Output current against supply at each corner, 27 C, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 3)](datasheet_line.png)
+![Output current against supply at each corner, 27 C, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 2)](datasheet_line.png)
 
 ### Output voltage
 
 Both outputs are forced together from 0.4 to 1.98 V at each corner's supply and temperature, drawn as the change from the output at 1.0 V. At tt and slow_cold the output is above VDD at the top of the sweep. The change over the sweep (row compliance) is 0.1276 to 0.1514%.
 
-![Output current against output voltage at each corner, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 3)](datasheet_compliance.png)
+![Output current against output voltage at each corner, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 2)](datasheet_compliance.png)
 
 ### Trim DAC
 
-Every code from 0 to 63 is applied through 1 kOhm at 0 C (solid) and 70 C (dotted) at each corner's process and supply. Code 0 lies 39.85 to 39.88% below mid code (row trim_range_down) and code 63 38.37 to 38.44% above it (row trim_range_up). The smallest step is 1.233 to 1.237% (row trim_monotonic) and the largest 1.249% (row trim_step), both in percent of the mid-code output.
+Every code from 0 to 63 is applied through 1 kOhm at 0 C (solid) and 70 C (dotted) at each corner's process and supply. Code 0 lies 39.85 to 39.88% below mid code (row trim_range_down) and code 63 38.37 to 38.44% above it (row trim_range_up). The smallest step is 1.234 to 1.237% (row trim_monotonic) and the largest 1.249% (row trim_step), both in percent of the mid-code output.
 
-![DAC transfer and step size at each corner, 0 and 70 C (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 3)](datasheet_dac.png)
+![DAC transfer and step size at each corner, 0 and 70 C (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 2)](datasheet_dac.png)
 
 ### Start-up
 
 The supply ramps from 0 to the corner's VDD in 100 us with the code on the pins (TRIM5 follows VDD). The start-up pulls PG and PC low through long injection chains, a few mV per us on the 1,400 pMOS gates of PG, until the loop carries about a third of its operating current and the core's own pair conducts. The loop then settles with its own time constant of about 0.45 ms, and the sink's cascode bias keeps pace with its input diode, so the outputs approach their final value from below. The top plot shows the whole transient on log axes, and the middle one the same waveform from 30 us. Where an output briefly reverses (current out of the pin), its magnitude is drawn as crosses. The bottom plot shows both outputs against their operating point, with the ±10% band of the startup row (dashed) and the ±1% band of the startup_settled row (dotted).
 
-The outputs never rise above their final value (the operating point at full supply, from the same deck) at any of the three corners, so their peak is the last point of the transient. At 3 ms, the end of the transient, the outputs are still 0.22 to 0.26% below their operating point. The 1% settling of the startup_settled row (at most 1000 us, stretch) is missed at every corner.
+The outputs never rise above their final value (the operating point at full supply, from the same deck) at any of the three corners, so their peak is the last point of the transient. At 3 ms, the end of the transient, the outputs are still 0.17 to 0.22% below their operating point. The 1% settling of the startup_settled row (at most 1000 us, stretch) is missed at every corner.
 
 | Corner | Final, IOUT1 | Peak | Peak over final | Peak at | Largest reverse current | At 3 ms, from final | 10% settling (startup) | 1% settling (startup_settled) |
 |---|---|---|---|---|---|---|---|---|
-| tt (tt, 1.8 V, 27 C) | 107.7 nA | 107.4 nA | 0.997 | 3000 us | 8.076 nA | -0.26% | 1063 us | 2303 us |
-| slow_cold (ss, 1.62 V, 0 C) | 103.8 nA | 103.5 nA | 0.998 | 3000 us | 6.369 nA | -0.23% | 958.7 us | 2219 us |
-| fast_hot (ff, 1.98 V, 70 C) | 112.6 nA | 112.4 nA | 0.998 | 3000 us | 12.36 nA | -0.22% | 1004 us | 2224 us |
+| tt (tt, 1.8 V, 27 C) | 107.7 nA | 107.4 nA | 0.998 | 3000 us | 8.708 nA | -0.22% | 1007 us | 2227 us |
+| slow_cold (ss, 1.62 V, 0 C) | 103.8 nA | 103.6 nA | 0.998 | 3000 us | 6.616 nA | -0.18% | 867.4 us | 2117 us |
+| fast_hot (ff, 1.98 V, 70 C) | 112.6 nA | 112.4 nA | 0.998 | 3000 us | 14.04 nA | -0.17% | 911.1 us | 2111 us |
 
 The settling times are signoff's figures from the run. Peak, reverse current and the last point are read from startup.dat and op.dat of the same run by smidge/datasheet.py.
 
-![Start-up transient on log axes at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 3)](datasheet_startup.png)
+![Start-up transient on log axes at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 2)](datasheet_startup.png)
 
 ### Supply dips
 
-A battery that sags while a radio transmits can leave the loop running at a few percent of its current. The start-up then injects again, because it compares the loop current with a replica of the core's pair and not only with zero. The dip bench holds the supply at 0.8 V and then at 0.9 V for 3 ms each, with 10 us edges, and reads when both outputs are back within 10% of their operating point for good, counted from the supply's return. The later of the two dips is the dip_recovery row (at most 2000 us).
+A battery that sags while a radio transmits can leave the loop running at a few percent of its current. The start-up then injects again, because it compares the loop current with a replica of the core's pair and not only with zero. The dip bench holds the supply at 0.8 V, then at 0.9 V and then at 1.0 V for 3 ms each, with 10 us edges and 4 ms at the full supply after each, and reads when both outputs are back within 10% of their operating point for good, counted from the supply's return. The slowest of the three is the dip_recovery row (at most 2000 us). A dip that leaves the loop just above the comparator's trip, about a third of its current, is the slowest, because the loop then regrows alone with its 0.45 ms tail.
 
 | | tt (tt, 1.8 V, 27 C) | slow_cold (ss, 1.62 V, 0 C) | fast_hot (ff, 1.98 V, 70 C) |
 |---|---|---|---|
-| Recovery after the later dip | 605.3 us | 389.5 us | 1100 us |
+| Recovery after the dip to 0.8 V | 514.8 us | 70.4 us | 654.1 us |
+| Recovery after the dip to 0.9 V | 618.5 us | 393.1 us | 1081 us |
+| Recovery after the dip to 1.0 V | 911.2 us | 1467 us | 541.7 us |
+| Slowest, row dip_recovery | 911.2 us | 1467 us | 1081 us |
 
 ## Trim yield
 
