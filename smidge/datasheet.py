@@ -12,18 +12,19 @@ from dataclasses import dataclass
 from pathlib import Path
 from time import monotonic
 
+import gdstk
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from smidge.measure import MID_CODE, read_wrdata
+from smidge.measure import HALF_LSB, MID_CODE, code_changes, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/smidge_bias.toml"
 CORNERS = ("tt", "slow_cold", "fast_hot")
-BENCHES = ("temp", "line", "dac", "compliance", "startup", "dip", "pins")
+BENCHES = ("temp", "line", "dac", "compliance", "startup", "dip", "pins", "code_step")
 SIM_FOLDER = Path("build/datasheet/sim")
 SIM_RECORD = Path("build/datasheet/sim.json")
 RUN_FOLDER = Path("build/signoff/smidge_bias")
@@ -31,7 +32,15 @@ DOC = Path("doc")
 SHEET = DOC / "datasheet.md"
 YIELD_TABLE = DOC / "yield.csv"
 YIELD_PICTURE = DOC / "yield.png"
-LAYOUT_PICTURES = (("smidge_core", "smidge_core.png"), ("smidge_startup", "smidge_startup.png"))
+# each drawn block, the script that draws it and its picture (make png)
+LAYOUT_PICTURES = (
+    ("smidge_core", "layout/core.py", "smidge_core.png"),
+    ("smidge_startup", "layout/core.py", "smidge_startup.png"),
+    ("smidge_dac", "layout/dac.py", "smidge_dac.png"),
+    ("smidge_sink", "layout/sink.py", "smidge_sink.png"),
+)
+GDS_FOLDER = Path("build/gds")
+CODE_STEPS = ((63, 0), (0, 63), (63, 32), (32, 31))  # the code_step bench's writes, in order
 JOBS = 3  # the machine's cores are shared
 PIN_BITS = 6
 TIMEOUT = 3600  # s
@@ -42,7 +51,7 @@ MARKERS = {"tt": "o", "slow_cold": "s", "fast_hot": "^"}  # tt and slow_cold ove
 DPI = 100
 SOURCE_TAG = re.compile(r"\s*\((extracted|schematic|model)\)\s*$")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
-STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed) ")
+STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed)\b")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 YIELD_HEADER = ["corner", "error_low_pct", "error_high_pct", "parts"]
 VERDICTS = ("PASS", "OPEN", "FAIL")
@@ -571,7 +580,30 @@ def drawn_cells(config):
 
 
 def join(words):
+    if not words:
+        raise ValueError("nothing to list")
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def simulated_text(drawn, schematic):
+    """How the run simulates the blocks: the drawn ones from their extracted layout."""
+    if not schematic:
+        return f"with every block ({join(drawn)}) simulated from its extracted layout"
+    if not drawn:
+        return "with every block simulated from its schematic with estimated wire loads"
+    drawn_own = "its" if len(drawn) == 1 else "their"
+    schematic_own = "its" if len(schematic) == 1 else "their"
+    return (f"with {join(drawn)} simulated from {drawn_own} extracted layout and {join(schematic)} from"
+            f" {schematic_own} schematic with estimated wire loads")
+
+
+def source_text(drawn, schematic):
+    """What the results table's transistor rows simulate, and what that means for a row stated as extracted."""
+    if not schematic:
+        return (f"Every row on transistors simulates all {len(drawn)} blocks ({join(drawn)}) from their extracted"
+                " layout.")
+    return (f"Every row on transistors runs {simulated_text(drawn, schematic)}, so a row that the specification"
+            f" states as extracted is met with {join(schematic)} not yet drawn.")
 
 
 def output_spread():
@@ -619,7 +651,8 @@ def render(config, sim, results, histograms, trip, pictures):
         "|---|---|---|",
         "| VDD, VSS | supply | 1.62 to 1.98 V |",
         "| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid"
-        " levels before VDD reaches 1.62 V |",
+        f" levels before VDD reaches 1.62 V. After a code write the outputs are within half an LSB of their new"
+        f" value within {code_wait(sim)} (row code_settle, see Trim-code write) |",
         "| IOUT1, IOUT2 | output, sink | 100 nA each after trim |",
         "",
     ]
@@ -656,11 +689,9 @@ def render(config, sim, results, histograms, trip, pictures):
         lines += [
             f"Every figure is from the whole `signoff run {CONFIG}` in {RUN_FOLDER} (report.json and spec/values.csv),"
             f" whose verdict is SIGNOFF {verdict}. Worst is the figure held to the limit, and the range runs over"
-            " every corner, temperature and sample of the row. Every row on transistors simulates"
-            f" {join(drawn)} from their extracted layout and {join(schematic)} from their schematic with estimated"
-            f" wire loads, so a row that the specification states as extracted is met with {join(schematic)} not yet"
-            f" drawn. signoff's values file lists the netlist as {join(netlists)}. The model row compares the"
-            " Verilog-A model with the transistors.",
+            f" every corner, temperature and sample of the row. {source_text(drawn, schematic)} signoff's values"
+            f" file lists the netlist as {join(netlists)}. The model row compares the Verilog-A model with the"
+            " transistors.",
             "",
             *table,
             "",
@@ -670,9 +701,8 @@ def render(config, sim, results, histograms, trip, pictures):
     lines += [
         "## Curves",
         "",
-        f"Every curve below is from one run, {command}, at {corners}. In it {join(drawn)} are simulated from their"
-        f" extracted layout and {join(schematic)} from their schematic, without mismatch, at mid code (untrimmed)"
-        " unless the DAC is swept. Each output sinks into a pMOS diode fed from its own 1.8 V source, except in the"
+        f"Every curve below is from one run, {command}, at {corners}, {simulated_text(drawn, schematic)}, without"
+        " mismatch, at mid code (untrimmed) unless the DAC is swept or the code is written. Each output sinks into a pMOS diode fed from its own 1.8 V source, except in the"
         " compliance sweep, which forces the output voltage. Solid lines are IOUT1 and dashed lines IOUT2. The two"
         f" outputs differ by at most {spread * 1e6:.2g} ppm in any sweep, so the dashed lines hide under the solid"
         " ones. The figures quoted with each plot are signoff's own from the same run.",
@@ -711,16 +741,9 @@ def render(config, sim, results, histograms, trip, pictures):
         "",
     ]
     lines += startup_lines(config, sim, pictures)
+    lines += code_lines(config, sim, pictures)
     lines += yield_lines(histograms, pictures)
-    undrawn = f" {join(schematic)} {'is' if len(schematic) == 1 else 'are'} not drawn yet." if schematic else ""
-    lines += [
-        "## Layout",
-        "",
-        f"{join(drawn)} are drawn by layout/core.py.{undrawn} The pictures are made by `make png` from the GDS of"
-        " `make layout`.",
-        "",
-        *(f"![Layout of {cell} (make png)]({file})\n" for cell, file in LAYOUT_PICTURES),
-    ]
+    lines += layout_lines(schematic)
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -852,6 +875,143 @@ def startup_lines(config, sim, pictures):
     ]
 
 
+def code_wait(sim):
+    """The slowest code_settle figure of the datasheet's run, as the wait after a code write."""
+    found = [value.value for value in sim["values"].get("code_settle", [])]
+    if not found:
+        raise ValueError("the datasheet's run has no code_settle figure")
+    return f"{number(max(found))} us"
+
+
+def code_data(corner):
+    """The code_step bench's transient at a corner, the first sample of each write and each code's operating point."""
+    folder = ROOT / one_run("code_step", corner)
+    time, (i1, i2, t5, t0) = read_wrdata(folder / "code_step.dat", 4)
+    changes = code_changes(time, (t5, t0))
+    if len(changes) != len(CODE_STEPS):
+        raise ValueError(f"{folder / 'code_step.dat'}: {len(changes)} code writes, {len(CODE_STEPS)} expected")
+    operating = {}
+    for code in sorted({code for step in CODE_STEPS for code in step}):
+        _, values = read_wrdata(folder / f"op{code:02d}.dat", 2, min_points=1)
+        operating[code] = (float(values[0][0]), float(values[1][0]))
+    return time, (i1, i2), changes, operating
+
+
+def plot_code(config, name, command):
+    """Both outputs after each code write, in % from the new operating point, on log time."""
+    figure, panels = plt.subplots(2, 2, figsize=(7, 6.4), sharex=True)
+    band = HALF_LSB * 100
+    for corner in CORNERS:
+        time, outputs, changes, operating = code_data(corner)
+        ends = [*(index - 1 for index in changes[1:]), len(time) - 1]
+        for axes, (_, after), start, end in zip(panels.flat, CODE_STEPS, changes, ends):
+            since = time[start:end + 1] - time[start]
+            shown = since > 0
+            for output, op, style in zip(outputs, operating[after], ("-", "--")):
+                axes.plot(since[shown], (output[start:end + 1][shown] / op - 1) * 100, color=COLOURS[corner],
+                          linestyle=style, linewidth=0.9,
+                          label=corner_text(config, corner) if style == "-" else None)
+    for axes, (before, after) in zip(panels.flat, CODE_STEPS):
+        axes.axhspan(-band, band, color="0.85", zorder=0)
+        axes.set_xscale("log")
+        axes.set_yscale("symlog", linthresh=0.1, linscale=0.5)
+        axes.set_xlim(1e-8, 5e-4)
+        axes.set_title(f"Code {before} to {after}", fontsize=9)
+        axes.grid(True, which="both", alpha=0.3)
+    for axes in panels[1]:
+        axes.set_xlabel("Time since the write (s)")
+    for axes in panels[:, 0]:
+        axes.set_ylabel("From new operating point (%)", fontsize=8)
+    panels[0, 0].legend(fontsize=7)
+    figure.suptitle(f"Outputs after trim-code writes (IOUT1 solid, IOUT2 dashed; ±{band:g}% band shaded)",
+                    fontsize=10)
+    figure.subplots_adjust(top=0.9, bottom=0.14, hspace=0.3, wspace=0.28)
+    footer(figure, command)
+    return save(figure, name, dpi=90)
+
+
+def code_lines(config, sim, pictures):
+    row = row_entry(config, "code_settle")
+    figures = {corner: run_figures("code_step", corner, "post.log") for corner in CORNERS}
+    names = [f"settle_{before:02d}_{after:02d}_us" for before, after in CODE_STEPS]
+    for corner in CORNERS:
+        missing = [name for name in (*names, "settle_us", "glitch_pct") if name not in figures[corner]]
+        if missing:
+            raise ValueError(f"the code_step bench printed no {', '.join(missing)} at {corner}")
+    rows = ["| | " + " | ".join(corner_text(config, corner) for corner in CORNERS) + " |",
+            "|---|" + "---|" * len(CORNERS)]
+    for (before, after), name in zip(CODE_STEPS, names):
+        cells = " | ".join(f"{number(figures[corner][name])} us" for corner in CORNERS)
+        rows.append(f"| Code {before} to {after} | {cells} |")
+    cells = " | ".join(f"{number(figures[corner]['settle_us'])} us" for corner in CORNERS)
+    rows.append(f"| Slowest, row code_settle | {cells} |")
+    cells = " | ".join(f"{figures[corner]['glitch_pct']:.1f}%" for corner in CORNERS)
+    rows.append(f"| Largest excursion beyond the old and new values | {cells} |")
+    held = []  # each output's distance from its new operating point at the end of each hold
+    for corner in CORNERS:
+        time, outputs, changes, operating = code_data(corner)
+        ends = [*(index - 1 for index in changes[1:]), len(time) - 1]
+        held += [abs(output[end] / op - 1) for (_, after), end in zip(CODE_STEPS, ends)
+                 for output, op in zip(outputs, operating[after])]
+        hold = (time[changes[1]] - time[changes[0]]) * 1e6
+    return [
+        "### Trim-code write",
+        "",
+        "The code may be written while the macro runs, for example when production trim moves from mid code to"
+        " the estimated code. Each bit steers its DAC units either to the summing node or to a dump node held near"
+        " the summing node's voltage, so every unit stays saturated whatever the code and the load on the core's"
+        " gate line hardly changes with it. The code_step bench writes codes 63, 0, 63, 32 and 31 in turn, each"
+        " held 500 us, through 1 kOhm with 10 ns edges, at each corner's supply and temperature, and reads when"
+        " both outputs are within half an LSB (0.625%) of the new operating point for good. The slowest write is"
+        f" the code_settle row ({limit_text(row)}). Wait {code_wait(sim)} after a code write before the outputs"
+        " are used at their trimmed value. Inside the band a residual remains that decays with the loop's 0.45 ms"
+        f" tail: {max(held) * 100:.2f}% at most at the end of a {hold:.0f} us hold, read from code_step.dat.",
+        "",
+        *rows,
+        "",
+        f"These figures and the plot come from `{sim['command_text']}` (code_step bench). The excursion is how far"
+        " an output moves beyond the span between its old and new operating points, in percent of the new one.",
+        "",
+        f"![Outputs after trim-code writes at each corner ({sim['command_text']})]({pictures['code']})",
+        "",
+    ]
+
+
+def layout_lines(schematic):
+    """The layout section: each drawn block's size from its GDS, its script and its picture."""
+    rows = []
+    for cell, script, _ in LAYOUT_PICTURES:
+        path = ROOT / GDS_FOLDER / f"{cell}.gds"
+        if not path.is_file():
+            raise ValueError(f"{GDS_FOLDER / (cell + '.gds')} is missing: make layout draws it")
+        found = [entry for entry in gdstk.read_gds(str(path)).top_level() if entry.name == cell]
+        if len(found) != 1:
+            raise ValueError(f"{path.relative_to(ROOT)} has no top cell {cell}")
+        (left, bottom), (right, top) = found[0].bounding_box()
+        width, height = right - left, top - bottom
+        rows.append(f"| {cell} | {script} | {width:.1f} um | {height:.1f} um | {width * height / 1e6:.4f} mm² |")
+    undrawn = (f" {join(schematic)} {'is' if len(schematic) == 1 else 'are'} not drawn yet and" 
+               f" {'is' if len(schematic) == 1 else 'are'} simulated from {'its' if len(schematic) == 1 else 'their'}"
+               " schematic." if schematic else "")
+    return [
+        "## Layout",
+        "",
+        "Each block is drawn by a short script of its own, with the matching it needs: the core's nMOS pair in a"
+        " mirror-symmetric row with dummies at its ends and its pMOS branches in one array edged with dummies,"
+        " the DAC's bits spread about the array's centre inside a ring of dummy units, and the sink's input and"
+        " outputs interleaved in common centroid with dummies. The sizes are the bounding"
+        f" boxes of the GDS that `make layout` writes to {GDS_FOLDER}, and the pictures are made from it by"
+        f" `make png`.{undrawn} The blocks are not yet joined into the macro, so the macro's own outline and pins"
+        " are not given here.",
+        "",
+        "| Block | Drawn by | Width | Height | Bounding box |",
+        "|---|---|---|---|---|",
+        *rows,
+        "",
+        *(f"![Layout of {cell} (make png)]({file})\n" for cell, _, file in LAYOUT_PICTURES),
+    ]
+
+
 def peak_text(ratios):
     if max(ratios) <= 1:
         return ("The outputs never rise above their final value (the operating point at full supply, from the same"
@@ -876,6 +1036,11 @@ def dip_rows(config, figures, found):
         lines.append(f"| Recovery after the dip to {int(level) / 10:.1f} V | {cells} |")
     cells = " | ".join(f"{number(found[corner])} us" for corner in CORNERS)
     lines.append(f"| Slowest, row dip_recovery | {cells} |")
+    missing = [corner for corner in CORNERS if "peak_ratio" not in figures.get(corner, {})]
+    if missing:
+        raise ValueError(f"the dip bench printed no peak_ratio at {join(missing)}")
+    cells = " | ".join(f"{figures[corner]['peak_ratio']:.2f}" for corner in CORNERS)
+    lines.append(f"| Largest output over its operating point after a supply return | {cells} |")
     return lines
 
 
@@ -887,6 +1052,7 @@ def dip_lines(config, sim):
     if missing:
         raise ValueError(f"the datasheet's run has no dip_recovery figure at {join(missing)}")
     figures = {corner: run_figures("dip", corner, "post.log") for corner in CORNERS}
+    peaks = [figures[corner].get("peak_ratio", math.nan) for corner in CORNERS]
     return [
         "### Supply dips",
         "",
@@ -896,7 +1062,12 @@ def dip_lines(config, sim):
         " 3 ms each, with 10 us edges and 4 ms at the full supply after each, and reads when both outputs are back"
         " within 10% of their operating point for good, counted from the supply's return. The slowest of the three"
         f" is the dip_recovery row ({limit_text(row)}). A dip that leaves the loop just above the comparator's trip,"
-        " about a third of its current, is the slowest, because the loop then regrows alone with its 0.45 ms tail.",
+        " about a third of its current, is the slowest, because the loop then regrows alone with its 0.45 ms tail."
+        " Where the start-up has injected, the outputs rise above their operating point once the supply is back:"
+        " a spike of a few microseconds some 20 to 70 us after the return (the last row, from the dip bench's"
+        " peak_ratio), and after some dips a slower approach from above. A circuit fed from IOUT1 or IOUT2 must"
+        f" therefore tolerate a short burst of {max(peaks):.2f} times its bias current after a dip in this run;"
+        " the crossings and mismatch samples were not read for this peak.",
         "",
         *dip_rows(config, figures, found),
         "",
@@ -983,7 +1154,7 @@ def main(argv=None):
                 raise ValueError(f"the model bench printed no vtrip_v at {', '.join(lacking)}")
 
         histograms = read_yield(ROOT / YIELD_TABLE) if (ROOT / YIELD_TABLE).exists() else None
-        for _, file in LAYOUT_PICTURES:
+        for _, _, file in LAYOUT_PICTURES:
             if not (ROOT / DOC / file).is_file():
                 raise ValueError(f"{DOC / file} is missing: make png draws it")
 
@@ -999,6 +1170,7 @@ def main(argv=None):
             "dac": plot_dac(config, "datasheet_dac.png", command),
             "startup": plot_startup(config, "datasheet_startup.png", command),
             "pins": plot_pins(config, "datasheet_pins.png", command),
+            "code": plot_code(config, "datasheet_code.png", command),
         }
         # make yield draws its own histogram beside the table that it writes
         if histograms is not None:

@@ -3,9 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from smidge.datasheet import (dip_rows, load_results, overshoot, pin_rows, read_bench_figures, read_report,
-                              read_values, read_yield, results_section, sim_command, source_of, without_jobs,
-                              yield_lines)
+from smidge.datasheet import (dip_rows, join, load_results, overshoot, pin_rows, read_bench_figures, read_report,
+                              read_values, read_yield, results_section, sim_command, simulated_text, source_of,
+                              source_text, without_jobs, yield_lines)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -162,14 +162,38 @@ def test_overshoot_rejects_reversed_time():
         overshoot(time[::-1], current, 100e-9)
 
 
-def test_stretch_row_read_from_its_note():
+@pytest.mark.parametrize("note, status", [
+    ("stretch row startup_settled, missed on the schematic: 2699.777 us (at most 1000) at slow_cold", "missed"),
+    ("stretch row startup_settled, missed: 2430.55 us (at most 1000) at tt; 3 values from 2331.2 to 2430.6", "missed"),
+    ("stretch row startup_settled, met: 930.1 us (at most 1000) at tt", "met"),
+])
+def test_stretch_row_read_from_its_note(note, status):
     report = read_report(CASES / "datasheet_report.json")
     spec = report["checks"]["spec"]
     spec["items"] = [item for item in spec["items"] if item["name"] != "startup_settled"]
-    spec["notes"] = ["stretch row startup_settled, missed on the schematic: 2699.777 us (at most 1000) at slow_cold"]
+    spec["notes"] = [note]
     table, _ = results_section(CONFIG, report, read_values(CASES / "datasheet_values.csv"))
     rows = {line.split(" | ")[0].strip("| "): line.split(" | ") for line in table[2:]}
-    assert rows["startup_settled"][7].startswith("missed, stretch")
+    assert rows["startup_settled"][7].startswith(f"{status}, stretch")
+
+
+def test_every_block_drawn_names_no_schematic():
+    drawn = ["smidge_core", "smidge_startup", "smidge_dac", "smidge_sink"]
+    text = source_text(drawn, [])
+    assert "all 4 blocks" in text and "schematic" not in text
+    assert "schematic" not in simulated_text(drawn, [])
+
+
+def test_undrawn_block_named_with_its_wire_loads():
+    text = source_text(["smidge_core"], ["smidge_dac"])
+    assert "smidge_core simulated from its extracted layout and smidge_dac from its schematic" in text
+    assert text.endswith("met with smidge_dac not yet drawn.")
+
+
+def test_join_of_nothing_fails():
+    assert join(["a", "b", "c"]) == "a, b and c"
+    with pytest.raises(ValueError):
+        join([])
 
 
 # PINS AND DIPS
@@ -201,13 +225,16 @@ def test_pin_table_needs_every_figure(corner, name):
 
 
 def test_dip_table():
-    figures = {"tt": {"recovery_08_us": 498.11, "recovery_09_us": 605.31, "recovery_10_us": 922.96},
-               "slow_cold": {"recovery_08_us": 70.43, "recovery_09_us": 389.52, "recovery_10_us": 1489.6},
-               "fast_hot": {"recovery_08_us": 654.47, "recovery_09_us": 1099.7, "recovery_10_us": 554.14}}
+    figures = {"tt": {"recovery_08_us": 498.11, "recovery_09_us": 605.31, "recovery_10_us": 922.96, "peak_ratio": 1.5991},
+               "slow_cold": {"recovery_08_us": 70.43, "recovery_09_us": 389.52, "recovery_10_us": 1489.6,
+                             "peak_ratio": 1.8585},
+               "fast_hot": {"recovery_08_us": 654.47, "recovery_09_us": 1099.7, "recovery_10_us": 554.14,
+                            "peak_ratio": 1.4105}}
     lines = dip_rows(CONFIG, figures, {"tt": 922.96, "slow_cold": 1489.6, "fast_hot": 1099.7})
     assert lines[0].startswith("| | tt (tt, 1.8 V, 27 C) | slow_cold")
     assert lines[4] == "| Recovery after the dip to 1.0 V | 923 us | 1490 us | 554.1 us |"
     assert lines[5] == "| Slowest, row dip_recovery | 923 us | 1490 us | 1100 us |"
+    assert lines[6] == "| Largest output over its operating point after a supply return | 1.60 | 1.86 | 1.41 |"
     del figures["fast_hot"]["recovery_10_us"]
     with pytest.raises(ValueError, match="recovery_10_us at fast_hot"):
         dip_rows(CONFIG, figures, {})
