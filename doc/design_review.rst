@@ -5,6 +5,11 @@ The plan was reviewed before design work by reading and hand calculation against
 kit's model parameters, and a second set of cases was found later by reading the plan and
 the specification. Each finding below has its failing case, its severity, the fix (or the
 reason for none), the test or run that covers it, and where it stands in the first cut.
+R20 to R25 come from a third review, made after the core and the start-up were drawn, of
+about 70 single simulations on them: supply ramps, dips and dropouts, code changes while
+running, trim inputs at intermediate levels, outputs below compliance, and the model on a
+supply ramp. Their figures in the failing case are from those simulations, and the status
+gives the runs of the fix.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +242,68 @@ reason for none), the test or run that covers it, and where it stands in the fir
        of the others.
      - tests of the draw (means, covariance, uncorrelated blocks) in tests/test_yields.py
      - i0 against a1 −0.993 to −0.994 measured and drawn; largest correlation between blocks 0.028
+   * - R20
+     - major
+     - The model has no supply dependence below operation and no start-up: on a 10 ms
+       ramp it sinks 64.5 nA at 0.3 V and 107.5 nA at 1.0 V and draws 522 nA throughout,
+       where the transistors carry nothing below about 1.1 V. Its outputs appear at
+       t = 0, and its supply current ignores the code.
+     - Outputs and supply current times a supply enable fitted per corner from a slow-ramp
+       block run, a first-order lag with the loop's time constant, a code term in the
+       supply current. To be built together with the power-down input, whose wake-up
+       needs the same lag.
+     - not yet built; the model row holds the model only at full supply
+     - open, listed in signoff/pending (model_power)
+   * - R21
+     - major
+     - A trim-code change while running left the outputs 5.2% low 300 us after a change
+       from 63 to 0 and outside half an LSB for 1.45 ms, because an off bit's unit stack
+       collapsed to VDD and the charge on PG depended on the code.
+     - Each bit is steered between the summing node and a dump node held near it, so
+       every unit stays saturated and PG's load hardly depends on the code. The dumped
+       current goes to VSS.
+     - own row code_settle (code_step bench: 63 to 0, 0 to 63, 63 to 32, 32 to 31) at
+       three corners and the 16 crossings; the datasheet's code-write wait
+     - met, 18.6 to 19.3 us extracted (README), 11.1 to 14.8 us at the crossings on the
+       schematic (doc/crossings.md); supply current 564 nA at tt
+   * - R22
+     - minor
+     - Trim inputs at intermediate levels draw far more than the DAC netlist's comment
+       said (under 40 nA), and the datasheet gave only the trip point.
+     - Comment corrected. A DC sweep bench gives VIL, VIH and the supply current against
+       the pin level at three corners in the datasheet's pin table.
+     - pins bench at three corners (no row); the datasheet's pin table and plot
+     - done: VIL 0.556 to 0.640 V, VIH 0.558 to 0.643 V, peak supply 0.64 to 3.57 uA
+       with all six pins near the trip point (datasheet's run)
+   * - R23
+     - major
+     - A 3 ms dip to 1.0 V at slow_cold recovered in 1492 us, and over 40 mismatch samples
+       at fast_hot the 0.8 V dip took up to 1679 us, because the loop was left just above
+       the comparator's trip and regrew alone.
+     - The dip bench adds the 1.0 V dip, so dip_recovery holds the slowest of three
+       levels. The dip runs over 40 samples at slow_cold and fast_hot outside CI. Hysteresis
+       in the comparator was held in reserve for any case over 2 ms, and none was found.
+     - dip_recovery at three corners and the 16 crossings; the 40-sample dip runs of
+       make crossings (doc/crossings.md)
+     - met, 939 to 1517 us extracted (README), 938 to 1409 us at the crossings on the
+       schematic; 1537 us (slow_cold, sample 40, 1.0 V) and 1711 us (fast_hot, sample
+       38, 0.8 V) at worst over the samples, extracted (doc/crossings.md)
+   * - R24
+     - minor
+     - The DAC and the sink carried no wire load on PG, PC or the summing node, where
+       drawn they add picofarads to PG, which sets the loop's tail.
+     - Both drawn with their matching and simulated from their extracted layout, so every
+       row of smidge_bias runs on the four drawn blocks. The start-up on the whole
+       extracted macro belongs to the macro's assembly.
+     - startup, restart, dip_recovery and code_settle on the extracted blocks; the
+       smidge_dac and smidge_sink configurations (DRC, LVS, one row each)
+     - done: the DAC adds 3.30 pF to PG and the sink 1.00 pF; startup 1081 to 1171 us,
+       startup_settled still missed (stretch, doc/failures.md); the macro is not yet
+       assembled
+   * - R25
+     - minor
+     - Below compliance the model departs from the transistors (−22% at 0.02 V), and
+       below VSS it has no output junction.
+     - The datasheet states the model's range of output voltage.
+     - the datasheet's operating ranges
+     - done: the model is stated accurate from 0.1 V of output voltage, and not below VSS

@@ -1,6 +1,6 @@
 # smidge-bias
 
-smidge-bias is a trimmed nanoampere current reference for battery-powered sensor-node chips on SKY130. It sinks two cascoded 100 nA outputs that hold within ±5% after a 6-bit production trim over 1.62 to 1.98 V and 0 to 70 C, and it draws about 0.5 uA from its supply. Every block is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, except the DAC, whose regular netlist is typed out by circuit/dac_netlist.py. The core, the start-up and the sink are drawn by short gdstk scripts (layout/core.py and layout/sink.py), and the sign-off simulates them extracted, with the DAC on the schematic.
+smidge-bias is a trimmed nanoampere current reference for battery-powered sensor-node chips on SKY130. It sinks two cascoded 100 nA outputs that hold within ±5% after a 6-bit production trim over 1.62 to 1.98 V and 0 to 70 C, and it draws about 0.5 uA from its supply. Every block is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, except the DAC, whose regular netlist is typed out by circuit/dac_netlist.py. All four blocks, the core, the start-up, the DAC and the sink, are drawn by short gdstk scripts (layout/core.py, layout/dac.py and layout/sink.py), and every row of the sign-off simulates them from their extracted layout. The blocks are not yet joined into one macro cell with its pins and LEF.
 
 ```
  VDD ─┬──────────────┬──────────────────┬───────────────────┐
@@ -13,49 +13,51 @@ smidge-bias is a trimmed nanoampere current reference for battery-powered sensor
  VSS ─┴──────────────┴──────────────────┴───────────────────┘
 ```
 
-The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan and Halonen ("A 352 nW, 30 ppm/°C all MOS nano ampere current reference circuit", section 2). Sub-circuit A lifts the gate of the triode device Mny by a PTAT voltage. Sub-circuit B drives the triode device Mnx, and we size its lift apart from A's so that the ratio of the two triode resistances falls with temperature and cancels the mobility term. The core sets about 55 nA in each of six branches. Its pMOS gate line PG feeds a DAC of 48 fixed and 63 switched units, and a wide-swing cascode mirror copies the DAC current 1 : 1 into both outputs. The start-up compares a copy of the loop current with a small replica of the core's pair, whose current grows as exp(V(X)/Vt), and pulls PG and PC down through long injection chains while the loop carries less than about a third of its operating current, so it also restarts a loop that a supply dip has left running slowly. doc/core.md gives the design, its first-order analysis and the layout.
+The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan and Halonen ("A 352 nW, 30 ppm/°C all MOS nano ampere current reference circuit", section 2). Sub-circuit A lifts the gate of the triode device Mny by a PTAT voltage. Sub-circuit B drives the triode device Mnx, and we size its lift apart from A's so that the ratio of the two triode resistances falls with temperature and cancels the mobility term. The core sets about 55 nA in each of six branches. Its pMOS gate line PG feeds a DAC of 48 fixed and 63 switched units. Each bit steers its units either to the summing node or to a dump node held near it, so every unit stays saturated whatever the code and a code written while the macro runs settles within 20 us. A wide-swing cascode mirror copies the DAC current 1 : 1 into both outputs. The start-up compares a copy of the loop current with a small replica of the core's pair, whose current grows as exp(V(X)/Vt), and pulls PG and PC down through long injection chains while the loop carries less than about a third of its operating current, so it also restarts a loop that a supply dip has left running slowly. doc/core.md gives the design, its first-order analysis and the layout.
 
 ## Results
 
-Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C). The extracted column is the whole `signoff run signoff/smidge_bias.toml` of `make test`, with the core and the start-up extracted from their layout and the DAC and the sink on the schematic with estimated wire loads. Its verdict is SIGNOFF PASS: every row of the specification is met, and the model row compares the Verilog-A model with those transistors. The schematic column is the same run on a copy of the configuration without the layout keys. Rows marked own are the project's, stretch rows gate nothing, and the mismatch rows draw 40 fixed seeds, whose devices differ between the two netlists, so their samples differ too. signoff/pending lists what is not built or not met yet: the DAC is not drawn, and two stretch rows are missed (the 1% settling and one mismatch sample's trim step).
+Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C), from the whole `signoff run signoff/smidge_bias.toml` that `make datasheet` ran into build/signoff/smidge_bias. Every row on transistors simulates the core, the start-up, the DAC and the sink from their extracted layout. Its verdict is SIGNOFF PASS: every row of the specification and every own row is met, and the model row compares the Verilog-A model with those transistors. Rows marked own are the project's, and stretch rows gate nothing. The mismatch rows draw 40 fixed seeds. signoff/pending lists what is open: one stretch row is missed (the 1% settling after start-up), and the model's behaviour below operating supply (Design review, R20) is not built yet.
 
-| Row | Limit | Schematic | Extracted | Where (extracted) |
+| Row | Limit | Worst | Where | Over the three corners |
 |---|---|---|---|---|
-| Output after trim, either output, 0 to 70 C and 1.62 to 1.98 V (accuracy) | 5% | 0.51% | 0.57% | slow_cold |
-| Box temperature coefficient, 0 to 70 C, mid code (tc) | 200 ppm/C | 97.0 ppm/C | 96.8 ppm/C | fast_hot |
-| Line sensitivity, 1.62 to 1.98 V, mid code (line) | 4 %/V | 0.96 %/V | 0.96 %/V | fast_hot |
-| Trim range below mid code (trim_range_down) | at least 35% | 39.9% | 39.9% | slow_cold, 0 C |
-| Trim range above mid code (trim_range_up) | at least 35% | 38.4% | 38.4% | slow_cold, 0 C |
-| Largest trim step (trim_step) | 1.5% | 1.25% | 1.25% | tt, 70 C |
-| Smallest trim step (trim_monotonic) | at least 0.1% | 1.23% | 1.23% | slow_cold, 0 C |
-| Settling within 10% after a 100 us supply ramp (startup) | 2000 us | 1092 us | 1063 us | tt |
-| Settling from a dead state with SU at 0 V (restart, own) | 2000 us | 1315 us | 841 us | tt |
-| Settling from a dead state with SU at its leakage level (restart_leak, own) | 2000 us | 1106 us | 979 us | tt |
-| Recovery within 10% after 3 ms supply dips to 0.8 and 0.9 V (dip_recovery, own) | 2000 us | 1114 us | 1100 us | fast_hot |
-| Supply current without the outputs (supply) | 1000 nA | 523 nA | 522 nA | tt |
-| Output change, 0.4 to 1.98 V (compliance) | 1% | 0.15% | 0.15% | slow_cold |
-| Whole macro, trim code on the pins, typical corner (function_typical) | 5% | 0.35% | 0.64% | tt |
-| Whole macro at every corner, trimmed at 27 C and 1.8 V (function) | 5% | 0.35% | 0.64% | tt |
-| Whole macro with the code loaded 200 us after the ramp (late_code, own) | 5% | 0.35% | 0.64% | tt |
-| Model against transistors, 0 to 70 C at 1.8 V and the corner's supply (model) | 2% | 0.120% | 0.122% | fast_hot |
-| After trim, 40 mismatch samples (accuracy_mismatch, stretch) | 5% | 1.77% | 1.64% | tt, sample 1 |
-| Untrimmed sigma/mean, 40 mismatch samples (untrimmed_spread, stretch) | 5% | 1.79% | 2.10% | tt |
-| Largest trim step, 40 mismatch samples (trim_step_mismatch, own, stretch) | 1.5% | 1.50% | 1.62%, missed | tt, sample 21 |
-| Smallest trim step, 40 mismatch samples (trim_monotonic_mismatch, own, stretch) | at least 0.1% | 0.95% | 1.05% | tt, sample 20 |
-| Settling within 1% after the ramp (startup_settled, own, stretch) | 1000 us | 2282 us, missed | 2303 us, missed | tt |
-| Larger output's peak over its operating point after the ramp (startup_peak, own, stretch) | 2 | 0.9995 | 0.9978 | fast_hot |
+| Output after trim, either output, 0 to 70 C and 1.62 to 1.98 V (accuracy) | 5% | 0.55% | slow_cold | 0.39 to 0.55% |
+| Box temperature coefficient, 0 to 70 C, mid code (tc) | 200 ppm/C | 96.2 ppm/C | fast_hot | 74.3 to 96.2 ppm/C |
+| Line sensitivity, 1.62 to 1.98 V, mid code (line) | 4 %/V | 0.96 %/V | fast_hot | 0.20 to 0.96 %/V |
+| Trim range below mid code (trim_range_down) | at least 35% | 39.8% | slow_cold, 70 C | 39.8 to 39.9% |
+| Trim range above mid code (trim_range_up) | at least 35% | 38.4% | slow_cold, 0 C | 38.4% |
+| Largest trim step (trim_step) | 1.5% | 1.249% | tt, 0 C | 1.249% |
+| Smallest trim step (trim_monotonic) | at least 0.1% | 1.233% | slow_cold, 0 C | 1.233 to 1.236% |
+| Settling within 10% after a 100 us supply ramp (startup) | 2000 us | 1171 us | tt | 1081 to 1171 us |
+| Settling from a dead state with SU at 0 V (restart, own) | 2000 us | 656 us | fast_hot | 604 to 656 us |
+| Settling from a dead state with SU at its leakage level (restart_leak, own) | 2000 us | 867 us | tt | 597 to 867 us |
+| Recovery within 10% after 3 ms supply dips to 0.8, 0.9 and 1.0 V (dip_recovery, own) | 2000 us | 1517 us | slow_cold, 1.0 V | 939 to 1517 us |
+| Within half an LSB after a trim-code write while running (code_settle, own) | 100 us | 19.3 us | fast_hot, 63 to 0 | 18.6 to 19.3 us |
+| Supply current without the outputs (supply) | 1000 nA | 564 nA | tt | 564 nA |
+| Output change, 0.4 to 1.98 V (compliance) | 1% | 0.16% | slow_cold | 0.13 to 0.16% |
+| Whole macro, trim code on the pins, typical corner (function_typical) | 5% | 0.70% | tt | 0.70% |
+| Whole macro at every corner, trimmed at 27 C and 1.8 V (function) | 5% | 0.70% | tt | 0.20 to 0.70% |
+| Whole macro with the code loaded 200 us after the ramp (late_code, own) | 5% | 0.70% | tt | 0.20 to 0.70% |
+| Model against transistors, 0 to 70 C at 1.8 V and the corner's supply (model) | 2% | 0.134% | fast_hot | 0.066 to 0.134% |
+| After trim, 40 mismatch samples (accuracy_mismatch, stretch) | 5% | 1.76% | tt, sample 15 | 0.32 to 1.76% |
+| Untrimmed sigma/mean, 40 mismatch samples (untrimmed_spread, stretch) | 5% | 1.97% | tt | 1.97% |
+| Largest trim step, 40 mismatch samples (trim_step_mismatch, own, stretch) | 1.5% | 1.48% | tt, sample 39 | 1.26 to 1.48% |
+| Smallest trim step, 40 mismatch samples (trim_monotonic_mismatch, own, stretch) | at least 0.1% | 0.97% | tt, sample 24 | 0.97 to 1.22% |
+| Settling within 1% after the ramp (startup_settled, own, stretch) | 1000 us | 2431 us, missed | tt | 2331 to 2431 us |
+| Larger output's peak over its operating point after the ramp (startup_peak, own, stretch) | 2 | 0.9972 | fast_hot | 0.9965 to 0.9972 |
 
-The drawn cells have configurations of their own (signoff/smidge_core.toml, signoff/smidge_startup.toml and signoff/smidge_sink.toml, kind analog), which .ci/run also runs. Each ends SIGNOFF PASS, with zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row on Magic's extracted netlist. The core and the start-up are from the run above, and the sink, drawn since, from its own `signoff run signoff/smidge_sink.toml`.
+Each drawn block has a configuration of its own (signoff/smidge_core.toml, signoff/smidge_startup.toml, signoff/smidge_dac.toml and signoff/smidge_sink.toml, kind analog), which `make test` also runs. Each ends SIGNOFF PASS, with zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row on Magic's extracted netlist. The figures are from `signoff run` of each configuration. The planted faults of the core (the pair's sources on X) and of the DAC (tests/faults/dac_pins_reversed.patch, the trim pins wired to the mirrored bits in layout/dac.py) are caught by LVS in the same runs.
 
-| Cell | Size | Row | Extracted |
-|---|---|---|---|
-| smidge_core | 263.8 × 327.7 um | Core branch current, core alone (branch_current, 40 to 75 nA) | 52.3 to 56.6 nA |
-| smidge_startup | 111.2 × 43.7 um | Sense node SN with the loop running (sense_low, at most 100 mV) | 67 nV at most |
-| smidge_sink | 307.1 × 65.0 um | Largest deviation of either output from IDAC, sink alone, outputs at 0.4 V and at the supply (copy_ratio, at most 1%) | 0.078 to 0.131% |
+| Block | Drawn by | Size | Row | Extracted |
+|---|---|---|---|---|
+| smidge_core | layout/core.py | 263.8 × 327.7 um | Core branch current, core alone (branch_current, 40 to 75 nA) | 52.3 to 56.6 nA |
+| smidge_startup | layout/core.py | 111.2 × 43.7 um | Sense node SN with the loop running (sense_low, at most 100 mV) | 67 nV at most |
+| smidge_dac | layout/dac.py | 257.1 × 208.7 um | Largest step over codes 0 to 63, DAC alone (dac_step, at most 1.5%) | 1.2487 to 1.2489% |
+| smidge_sink | layout/sink.py | 307.1 × 65.0 um | Largest deviation of either output from IDAC, sink alone, outputs at 0.4 V and at the supply (copy_ratio, at most 1%) | 0.078 to 0.131% |
 
-The untrimmed output at mid code is 107.7 nA at tt, extracted (`make extract`). The function and late_code rows read both outputs at the end of a 3 ms transient, where the start-up tail is still 0.24 to 0.27% below the operating point (0.27% at tt, from the chip log of that run), so part of their figure is that tail. doc/crossings.md holds the start-up, supply-dip, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds. The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms (doc/failures.md). The start-up's comparator trips at 25 to 33% of the operating loop current over the 16 crossings and at 20 to 30% over 10 mismatch samples at tt, with 1.51 to 1.73 times its pull-up in hand at the operating point (the trip bench, doc/core.md).
+The untrimmed output at mid code is 107.7 nA at tt, extracted (`make extract`). The function and late_code rows read both outputs at the end of a 3 ms transient, where the start-up tail is still a few tenths of a percent below the operating point, so part of their figure is that tail. doc/crossings.md holds the start-up, restart, dip, code_step, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds: code_settle within 11.1 to 14.8 us and dip_recovery within 938 to 1409 us. It also holds the dip bench over 40 mismatch samples at slow_cold and fast_hot on the drawn blocks, whose slowest recovery is 1711 us (fast_hot, sample 38, the 0.8 V dip). The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms (doc/failures.md). The start-up's comparator trips at 25 to 33% of the operating loop current over the 16 crossings and at 20 to 30% over 10 mismatch samples at tt (the trip bench, doc/core.md).
 
-The start-up from a 100 us supply ramp, on log axes, from the datasheet's run (`make datasheet`, which runs `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins model --corner tt,slow_cold,fast_hot --samples 0`): the injection runs until the loop carries about a third of its current, and the outputs then approach their operating point from below with the loop's 0.45 ms tail.
+doc/datasheet.md gives the curves, the pin levels, the start-up, supply dips and trim-code writes at the three corners, and each block's layout and area. The start-up from a 100 us supply ramp, on log axes, from the datasheet's run (`make datasheet`, which runs `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0`): the injection runs until the loop carries about a third of its current, and the outputs then approach their operating point from below with the loop's 0.45 ms tail.
 
 ![Start-up transient at tt, slow_cold and fast_hot (make datasheet)](doc/datasheet_startup.png)
 
@@ -79,8 +81,9 @@ make model                           # the Verilog-A model from block runs at CO
 make datasheet                       # doc/datasheet.md and its plots, with the whole sign-off run it quotes
 make yield                           # trim yield of the model over the mismatch population, into doc/yield.md
 make png                             # the layout pictures in doc/
-make crossings                       # start-up, dip, DAC, compliance, line and temp benches at the 16 crossings,
-                                     # and the dip bench over 40 mismatch samples at slow_cold and fast_hot
+make crossings                       # start-up, restart, dip, code-step, DAC, compliance, line and temp benches at
+                                     # the 16 crossings, and the dip bench over 40 mismatch samples at slow_cold
+                                     # and fast_hot
 make test                            # DAC netlist check, pytest, layout, every signoff configuration, open items
 ```
 
@@ -109,7 +112,7 @@ with ΔT = T − 27 C. Every parameter comes from a block simulation at the same
 | vk | sink outputs held at 0.1 V |
 | Iq0, q1 | supply current at code 32 at 27 and 70 C, less the branch copy |
 
-The bench then trims the whole macro on transistors at 27 C and 1.8 V with the product procedure, gives the model the same code, pins and loads, and compares both outputs at 0 to 70 C at 1.8 V and at the corner's supply. The model differs by 0.06 to 0.12% over the three corners (the model row above). The planted fault tests/faults/top_trim_bits_swapped.patch exchanges TRIM4 and TRIM5 at the top level, and the model row then reads 20.8 to 22.5% over the three corners (the faults check of the same sign-off run).
+The bench then trims the whole macro on transistors at 27 C and 1.8 V with the product procedure, gives the model the same code, pins and loads, and compares both outputs at 0 to 70 C at 1.8 V and at the corner's supply. The model differs by 0.066 to 0.134% over the three corners (the model row above). The planted fault tests/faults/top_trim_bits_swapped.patch exchanges TRIM4 and TRIM5 at the top level, and the model row then reads 20.8 to 22.5% over the three corners (the faults check of the same sign-off run).
 
 The model carries the trim-yield sweep (`make yield`, doc/yield.md): 10,000 model parts a corner at tt, ss and ff, each drawn from block runs over 40 mismatch seeds and trimmed with the product procedure, all land within ±2.7% over 0 to 70 C and 1.62 to 1.98 V. doc/datasheet.md (`make datasheet`) gives the curves, the start-up transient and the results table of the sign-off run.
 
@@ -118,7 +121,7 @@ The model carries the trim-yield sweep (`make yield`, doc/yield.md): 10,000 mode
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V |
+| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V. A code may be written while running: the outputs are within half an LSB of their new value 20 us later (code_settle). Drive to full CMOS levels, because a pin near its trip point (0.56 to 0.64 V) raises the supply current to as much as 3.6 uA at fast_hot (pins bench, doc/datasheet.md) |
 | IOUT1, IOUT2 | output, sink | 100 nA each after trim, compliance 0.4 V to 1.98 V |
 
 ## Tools
@@ -133,4 +136,4 @@ The model carries the trim-yield sweep (`make yield`, doc/yield.md): 10,000 mode
 | Magic, netgen and KLayout | extraction, LVS and DRC, run by signoff |
 | signoff | the project's sign-off. It runs every bench at the typical, slow and fast corners and holds each figure to the specification, and for the drawn cells it also runs DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending |
 
-Each device copy that is compared with another is a separate instance. The core's pMOS branches and the DAC's bits, which are never compared unit by unit, use the kit device's m together with mult, so that each keeps the unit's model bin and draws the mismatch of its sum. Magic's netlist of the drawn core holds all 1,324 devices apart, which made a transient ten times slower, so the sign-off simulates it with identical parallel devices merged the same way (layout/reduce.py, `make extracted`), and signoff holds that netlist to the schematic and to Magic's capacitance. The sink's 199 drawn devices are merged likewise.
+Each device copy that is compared with another is a separate instance. The core's pMOS branches and the DAC's bits, which are never compared unit by unit, use the kit device's m together with mult, so that each keeps the unit's model bin and draws the mismatch of its sum. Magic's netlist of the drawn core holds all 1,324 devices apart, which made a transient ten times slower, so the sign-off simulates it with identical parallel devices merged the same way (layout/reduce.py, `make extracted`), and signoff holds that netlist to the schematic and to Magic's capacitance. The DAC's 642 drawn devices are merged likewise into 71 instances and the sink's 199 into 19.

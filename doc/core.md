@@ -247,4 +247,4 @@ What moved when the sink is simulated from its layout:
 
 The runs are `signoff sim signoff/smidge_bias.toml dc --corner tt,slow_cold,fast_hot --samples 0`, the same for compliance at slow_cold and for startup at the three corners, with `--schematic` for the first column and without the sink's layout key for the second.
 
-The drawn sink leaves the DC figures unchanged, because its wiring adds only capacitance. The start-up reaches 10% 25 to 33 us (3%) later, and 1% 35 to 53 us later. The sink adds 1.00 pF of wiring to PG, against the core's own 6.68 pF. On linear and log axes the outputs follow the same path as with the sink's schematic and start 4 to 6 us later. Their first rise when the injection lets go reaches 84, 94 and 90 nA at tt, slow_cold and fast_hot (85, 89 and 90 nA with the sink's schematic), and they then approach the operating point from below. The dip and restart benches have not been run with the drawn sink.
+The drawn sink leaves the DC figures unchanged, because its wiring adds only capacitance. The start-up reaches 10% 25 to 33 us (3%) later, and 1% 35 to 53 us later. The sink adds 1.00 pF of wiring to PG, against the core's own 6.68 pF. On linear and log axes the outputs follow the same path as with the sink's schematic and start 4 to 6 us later. Their first rise when the injection lets go reaches 84, 94 and 90 nA at tt, slow_cold and fast_hot (85, 89 and 90 nA with the sink's schematic), and they then approach the operating point from below. With all four blocks drawn, the whole `signoff run signoff/smidge_bias.toml` gives restart in 604 to 656 us, restart_leak in 597 to 867 us and dip_recovery in 939 to 1517 us over the three corners (the README's results table).
