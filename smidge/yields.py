@@ -16,7 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
-from smidge.datasheet import drawn_cells, load_config, read_bench_figures, read_report, read_values
+from smidge.datasheet import (drawn_cells, load_config, read_bench_figures, read_report, read_values,
+                              simulated_text)
 from smidge.model import OSDI, PARAMETERS, extract_parameters, load_osdi, model_card, model_current
 from smidge.spice import Spice, SpiceError
 from smidge.trim import (
@@ -638,8 +639,8 @@ def render(run, summaries, model_errors, correlations, transistors):
         "",
         f"The transistor column is the accuracy_mismatch row of the whole sign-off run in {transistors['folder']}"
         f" (`{transistors['command']}`, SIGNOFF {transistors['verdict']}). Its trim bench runs the same procedure on"
-        f" the macro for mismatch seeds {transistors['seeds']} at tt, with {' and '.join(transistors['drawn'])}"
-        f" extracted and {' and '.join(transistors['schematic'])} on the schematic, and checks the same 18 currents."
+        f" the macro for mismatch seeds {transistors['seeds']} at tt,"
+        f" {simulated_text(transistors['drawn'], transistors['schematic'])}, and checks the same 18 currents."
         " The untrimmed spread is that of the mean output at code 32, 27 C and 1.8 V, read from each sample's log.",
         "",
         *transistor_lines(transistors, summaries["tt"], run["parts"]),

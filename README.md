@@ -114,7 +114,7 @@ with ΔT = T − 27 C. Every parameter comes from a block simulation at the same
 
 The bench then trims the whole macro on transistors at 27 C and 1.8 V with the product procedure, gives the model the same code, pins and loads, and compares both outputs at 0 to 70 C at 1.8 V and at the corner's supply. The model differs by 0.066 to 0.134% over the three corners (the model row above). The planted fault tests/faults/top_trim_bits_swapped.patch exchanges TRIM4 and TRIM5 at the top level, and the model row then reads 20.8 to 22.5% over the three corners (the faults check of the same sign-off run).
 
-The model carries the trim-yield sweep (`make yield`, doc/yield.md): 10,000 model parts a corner at tt, ss and ff, each drawn from block runs over 40 mismatch seeds and trimmed with the product procedure, all land within ±2.7% over 0 to 70 C and 1.62 to 1.98 V. doc/datasheet.md (`make datasheet`) gives the curves, the start-up transient and the results table of the sign-off run.
+The model carries the trim-yield sweep (`make yield`, doc/yield.md): 10,000 model parts a corner at tt, ss and ff, each drawn from block runs over 40 mismatch seeds and trimmed with the product procedure, all land within ±2.8% over 0 to 70 C and 1.62 to 1.98 V. doc/datasheet.md (`make datasheet`) gives the curves, the start-up transient and the results table of the sign-off run.
 
 ## Pins
 

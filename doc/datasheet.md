@@ -22,9 +22,9 @@ The same bench sweeps all six pins together and reads the supply current without
 | slow_cold (ss, 1.62 V, 0 C) | 0.5557 V | 0.5576 V | 1.1% | 542.1 nA | 643.6 nA at 0.5573 V | 541.4 nA |
 | fast_hot (ff, 1.98 V, 70 C) | 0.6396 V | 0.6425 V | 26.8% | 597.8 nA | 3567 nA at 0.6425 V | 596.5 nA |
 
-These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 4` (pins bench).
+These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6` (pins bench).
 
-![Supply current and IOUT1 against the trim pin level at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 4)](datasheet_pins.png)
+![Supply current and IOUT1 against the trim pin level at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_pins.png)
 
 The model switches each bit at vtrip, which the model bench measures by sweeping TRIM5 on the DAC at 27 C and 1.8 V at each corner's process: 0.5951 to 0.6241 V in the same run.
 
@@ -74,31 +74,31 @@ Every figure is from the whole `signoff run signoff/smidge_bias.toml` in build/s
 
 ## Curves
 
-Every curve below is from one run, `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 4`, at tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with every block (smidge_core, smidge_startup, smidge_dac and smidge_sink) simulated from its extracted layout, without mismatch, at mid code (untrimmed) unless the DAC is swept or the code is written. Each output sinks into a pMOS diode fed from its own 1.8 V source, except in the compliance sweep, which forces the output voltage. Solid lines are IOUT1 and dashed lines IOUT2. The two outputs differ by at most 0.0022 ppm in any sweep, so the dashed lines hide under the solid ones. The figures quoted with each plot are signoff's own from the same run.
+Every curve below is from one run, `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6`, at tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with every block (smidge_core, smidge_startup, smidge_dac and smidge_sink) simulated from its extracted layout, without mismatch, at mid code (untrimmed) unless the DAC is swept or the code is written. Each output sinks into a pMOS diode fed from its own 1.8 V source, except in the compliance sweep, which forces the output voltage. Solid lines are IOUT1 and dashed lines IOUT2. The two outputs differ by at most 0.0022 ppm in any sweep, so the dashed lines hide under the solid ones. The figures quoted with each plot are signoff's own from the same run.
 
 ### Temperature
 
 The temperature sweep runs from 0 to 70 C at 1.8 V at each corner's process. The box temperature coefficient (row tc) is 74.26 to 96.25 ppm/C.
 
-![Output current against temperature at each corner, 1.8 V, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 4)](datasheet_temp.png)
+![Output current against temperature at each corner, 1.8 V, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_temp.png)
 
 ### Supply
 
 The supply sweep runs from 1.62 to 1.98 V at 27 C at each corner's process, drawn as the change from the output at 1.8 V. The line sensitivity (row line) is 0.1992 to 0.9582%/V.
 
-![Output current against supply at each corner, 27 C, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 4)](datasheet_line.png)
+![Output current against supply at each corner, 27 C, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_line.png)
 
 ### Output voltage
 
 Both outputs are forced together from 0.4 to 1.98 V at each corner's supply and temperature, drawn as the change from the output at 1.0 V. At tt and slow_cold the output is above VDD at the top of the sweep. The change over the sweep (row compliance) is 0.1342 to 0.1596%.
 
-![Output current against output voltage at each corner, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 4)](datasheet_compliance.png)
+![Output current against output voltage at each corner, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_compliance.png)
 
 ### Trim DAC
 
 Every code from 0 to 63 is applied through 1 kOhm at 0 C (solid) and 70 C (dotted) at each corner's process and supply. Code 0 lies 39.84 to 39.87% below mid code (row trim_range_down) and code 63 38.36 to 38.42% above it (row trim_range_up). The smallest step is 1.233 to 1.236% (row trim_monotonic) and the largest 1.249% (row trim_step), both in percent of the mid-code output.
 
-![DAC transfer and step size at each corner, 0 and 70 C (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 4)](datasheet_dac.png)
+![DAC transfer and step size at each corner, 0 and 70 C (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_dac.png)
 
 ### Start-up
 
@@ -114,7 +114,7 @@ The outputs never rise above their final value (the operating point at full supp
 
 The settling times are signoff's figures from the run. Peak, reverse current and the last point are read from startup.dat and op.dat of the same run by smidge/datasheet.py.
 
-![Start-up transient on log axes at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 4)](datasheet_startup.png)
+![Start-up transient on log axes at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_startup.png)
 
 ### Supply dips
 
@@ -141,9 +141,9 @@ The code may be written while the macro runs, for example when production trim m
 | Slowest, row code_settle | 18.65 us | 19.27 us | 19.33 us |
 | Largest excursion beyond the old and new values | 5.5% | 6.9% | 4.2% |
 
-These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 4` (code_step bench). The excursion is how far an output moves beyond the span between its old and new operating points, in percent of the new one.
+These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6` (code_step bench). The excursion is how far an output moves beyond the span between its old and new operating points, in percent of the new one.
 
-![Outputs after trim-code writes at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 4)](datasheet_code.png)
+![Outputs after trim-code writes at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_code.png)
 
 ## Trim yield
 
@@ -151,9 +151,9 @@ The yield sweep trims model parts drawn over the mismatch population with the pr
 
 | Corner | Parts | Bins holding parts | Every part within ±5% |
 |---|---|---|---|
-| tt | 10000 | -1.75% to +2.50% | yes |
-| slow_cold | 10000 | -2.00% to +2.50% | yes |
-| fast_hot | 10000 | -2.25% to +2.75% | yes |
+| tt | 10000 | -2.00% to +2.50% | yes |
+| slow_cold | 10000 | -1.75% to +2.50% | yes |
+| fast_hot | 10000 | -2.00% to +3.00% | yes |
 
 ![Histogram of the worst error after trim, model parts at each corner (make yield)](yield.png)
 

@@ -17,35 +17,46 @@ We estimate the trim yield on the Verilog-A model, which evaluates a thousand pa
 
 | Item | Value |
 |---|---|
-| Command | `python -m smidge.yields --jobs 4`, which is what `make yield JOBS=4` runs |
+| Command | `python -m smidge.yields --jobs 6`, which is what `make yield JOBS=6` runs |
 | Parameter sets | 120 block extractions, seeds 1 to 40 at each corner |
 | Model parts | 10,000 a corner, numpy seed 1 |
-| Jobs | 4 processes, one ngspice thread each |
-| Model error | `signoff sim signoff/smidge_bias.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 4 --out build/yield/model` |
-| Wall time | 9.4 min in all: model error 20 s, block extractions 526 s, trim and check 15 s |
+| Jobs | 6 processes, one ngspice thread each |
+| Model error | `signoff sim signoff/smidge_bias.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 6 --out build/yield/model` |
+| Wall time | 12.9 min in all: model error 35 s, block extractions 716 s, trim and check 25 s |
 | Operating points | 360 decks of model parts |
 
 ## Yield
 
 | Corner | Process | model.error_pct | Within ±5% | Limit less model error | Within that limit |
 |---|---|---|---|---|---|
-| tt | tt | 0.0647% | 10,000 of 10,000 (100.00%) | ±4.94% | 10,000 of 10,000 (100.00%) |
-| slow_cold | ss | 0.0839% | 10,000 of 10,000 (100.00%) | ±4.92% | 10,000 of 10,000 (100.00%) |
-| fast_hot | ff | 0.1217% | 10,000 of 10,000 (100.00%) | ±4.88% | 10,000 of 10,000 (100.00%) |
+| tt | tt | 0.0655% | 10,000 of 10,000 (100.00%) | ±4.93% | 10,000 of 10,000 (100.00%) |
+| slow_cold | ss | 0.0849% | 10,000 of 10,000 (100.00%) | ±4.92% | 10,000 of 10,000 (100.00%) |
+| fast_hot | ff | 0.1339% | 10,000 of 10,000 (100.00%) | ±4.87% | 10,000 of 10,000 (100.00%) |
 
 ## Error and codes
 
 | Corner | Median | 99th percentile | Worst | Codes used | At a range limit | Untrimmed sigma/mean | Most frequent worst condition |
 |---|---|---|---|---|---|---|---|
-| tt | 0.95% | 1.87% | +2.38% | 21 to 32 | 0 of 10,000 (0.00%) | 1.89% | IOUT1 at 0 C 1.98 V (2,823 parts) |
-| slow_cold | 0.93% | 1.86% | +2.45% | 25 to 36 | 0 of 10,000 (0.00%) | 1.87% | IOUT1 at 0 C 1.98 V (2,453 parts) |
-| fast_hot | 1.07% | 2.05% | +2.67% | 18 to 29 | 0 of 10,000 (0.00%) | 1.89% | IOUT1 at 0 C 1.98 V (3,161 parts) |
+| tt | 0.95% | 1.92% | +2.48% | 21 to 32 | 0 of 10,000 (0.00%) | 1.90% | IOUT2 at 0 C 1.98 V (2,745 parts) |
+| slow_cold | 0.93% | 1.84% | +2.36% | 24 to 35 | 0 of 10,000 (0.00%) | 1.87% | IOUT2 at 0 C 1.98 V (2,384 parts) |
+| fast_hot | 1.07% | 2.05% | +2.75% | 18 to 29 | 0 of 10,000 (0.00%) | 1.90% | IOUT2 at 0 C 1.98 V (3,015 parts) |
 
 Median, percentile and worst are taken over the parts' worst errors, and the worst keeps its sign. The untrimmed spread is that of the mean output at code 32, 27 C and 1.8 V. Each part's search measured exactly 2 codes.
 
 doc/yield.csv holds the histogram of the signed worst error in 0.25% bins, which the figure plots.
 
-![Signed worst error after trim, 10,000 model parts a corner, from `python -m smidge.yields --jobs 4`](yield.png)
+## Transistors
+
+The transistor column is the accuracy_mismatch row of the whole sign-off run in build/signoff/smidge_bias (`signoff run signoff/smidge_bias.toml`, SIGNOFF PASS). Its trim bench runs the same procedure on the macro for mismatch seeds 1 to 40 at tt, with every block (smidge_core, smidge_startup, smidge_dac and smidge_sink) simulated from its extracted layout, and checks the same 18 currents. The untrimmed spread is that of the mean output at code 32, 27 C and 1.8 V, read from each sample's log.
+
+| Figure at tt | Model, 10,000 parts | Transistors, 40 samples of `signoff run signoff/smidge_bias.toml` |
+|---|---|---|
+| Worst error after trim | +2.48% | +1.76% (sample 15) |
+| Untrimmed sigma/mean | 1.90% | 2.02% |
+| Codes used | 21 to 32 | 23 to 30 |
+| At a range limit | 0 of 10,000 | 0 of 40 |
+
+![Signed worst error after trim, 10,000 model parts a corner, from `python -m smidge.yields --jobs 6`](yield.png)
 
 ## Draw
 
@@ -53,12 +64,12 @@ The draw keeps the core's correlation and adds none between blocks. With this ma
 
 | Corner | i0 against a1, measured sets | i0 against a1, drawn parts | Largest between blocks, drawn parts |
 |---|---|---|---|
-| tt | -0.994 | -0.994 | 0.024 |
-| slow_cold | -0.993 | -0.993 | 0.020 |
-| fast_hot | -0.994 | -0.994 | 0.028 |
+| tt | -0.994 | -0.994 | 0.030 |
+| slow_cold | -0.993 | -0.993 | 0.023 |
+| fast_hot | -0.994 | -0.994 | 0.033 |
 
 ## Limits of the estimate
 
-- These are model figures. No drawn part was simulated on transistors, and the model's agreement with the transistors is known only at the three corners without mismatch (model.error_pct above).
+- These are model figures. The model parts were not simulated on transistors, the transistor check covers 40 samples at tt only, and the model's agreement with the transistors is known only at the three corners without mismatch (model.error_pct above).
 - The tails come from normal distributions fitted to 40 sets a corner, so they rest on the assumption of normality beyond what those sets can show.
 - The sf and fs processes, output voltages other than 1.0 V and temperatures between 0, 27 and 70 C were not run.
