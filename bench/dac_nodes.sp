@@ -1,4 +1,6 @@
 smidge-bias DAC summing and dump nodes at codes 0, 32 and 63
+* with the smallest saturation margin (VDS above the model's VDSAT) of the units' drain-side
+* sections, and the margins of the output and dump cascodes, at each code
 .include $ROOT/circuit/smidge_bias.spice
 
 Vdd VDD 0 {vdd}
@@ -26,11 +28,31 @@ set full = "$&full"
 let s0 = v(xdut.xdac.sum)
 let d0 = v(xdut.xdac.dump)
 let pg0 = v(xdut.pg)
+* drain-side section of each group of units, and the two cascodes, at code 0
+let u0 = abs(@m.xdut.xdac.xmfd.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmfd.msky130_fd_pr__pfet_01v8[vdsat])
+let u0 = min(u0, abs(@m.xdut.xdac.xmb0d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb0d.msky130_fd_pr__pfet_01v8[vdsat]))
+let u0 = min(u0, abs(@m.xdut.xdac.xmb1d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb1d.msky130_fd_pr__pfet_01v8[vdsat]))
+let u0 = min(u0, abs(@m.xdut.xdac.xmb2d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb2d.msky130_fd_pr__pfet_01v8[vdsat]))
+let u0 = min(u0, abs(@m.xdut.xdac.xmb3d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb3d.msky130_fd_pr__pfet_01v8[vdsat]))
+let u0 = min(u0, abs(@m.xdut.xdac.xmb4d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb4d.msky130_fd_pr__pfet_01v8[vdsat]))
+let u0 = min(u0, abs(@m.xdut.xdac.xmb5d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb5d.msky130_fd_pr__pfet_01v8[vdsat]))
+let c0 = abs(@m.xdut.xdac.xmcas1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmcas1.msky130_fd_pr__pfet_01v8[vdsat])
+let k0 = abs(@m.xdut.xdac.xmdump1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmdump1.msky130_fd_pr__pfet_01v8[vdsat])
 alter VP5 dc = $full
 op
 let s32 = v(xdut.xdac.sum)
 let d32 = v(xdut.xdac.dump)
 let pg32 = v(xdut.pg)
+* drain-side section of each group of units, and the two cascodes, at code 32
+let u32 = abs(@m.xdut.xdac.xmfd.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmfd.msky130_fd_pr__pfet_01v8[vdsat])
+let u32 = min(u32, abs(@m.xdut.xdac.xmb0d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb0d.msky130_fd_pr__pfet_01v8[vdsat]))
+let u32 = min(u32, abs(@m.xdut.xdac.xmb1d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb1d.msky130_fd_pr__pfet_01v8[vdsat]))
+let u32 = min(u32, abs(@m.xdut.xdac.xmb2d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb2d.msky130_fd_pr__pfet_01v8[vdsat]))
+let u32 = min(u32, abs(@m.xdut.xdac.xmb3d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb3d.msky130_fd_pr__pfet_01v8[vdsat]))
+let u32 = min(u32, abs(@m.xdut.xdac.xmb4d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb4d.msky130_fd_pr__pfet_01v8[vdsat]))
+let u32 = min(u32, abs(@m.xdut.xdac.xmb5d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb5d.msky130_fd_pr__pfet_01v8[vdsat]))
+let c32 = abs(@m.xdut.xdac.xmcas1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmcas1.msky130_fd_pr__pfet_01v8[vdsat])
+let k32 = abs(@m.xdut.xdac.xmdump1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmdump1.msky130_fd_pr__pfet_01v8[vdsat])
 alter VP0 dc = $full
 alter VP1 dc = $full
 alter VP2 dc = $full
@@ -40,6 +62,16 @@ op
 let s63 = v(xdut.xdac.sum)
 let d63 = v(xdut.xdac.dump)
 let pg63 = v(xdut.pg)
+* drain-side section of each group of units, and the two cascodes, at code 63
+let u63 = abs(@m.xdut.xdac.xmfd.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmfd.msky130_fd_pr__pfet_01v8[vdsat])
+let u63 = min(u63, abs(@m.xdut.xdac.xmb0d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb0d.msky130_fd_pr__pfet_01v8[vdsat]))
+let u63 = min(u63, abs(@m.xdut.xdac.xmb1d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb1d.msky130_fd_pr__pfet_01v8[vdsat]))
+let u63 = min(u63, abs(@m.xdut.xdac.xmb2d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb2d.msky130_fd_pr__pfet_01v8[vdsat]))
+let u63 = min(u63, abs(@m.xdut.xdac.xmb3d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb3d.msky130_fd_pr__pfet_01v8[vdsat]))
+let u63 = min(u63, abs(@m.xdut.xdac.xmb4d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb4d.msky130_fd_pr__pfet_01v8[vdsat]))
+let u63 = min(u63, abs(@m.xdut.xdac.xmb5d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmb5d.msky130_fd_pr__pfet_01v8[vdsat]))
+let c63 = abs(@m.xdut.xdac.xmcas1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmcas1.msky130_fd_pr__pfet_01v8[vdsat])
+let k63 = abs(@m.xdut.xdac.xmdump1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmdump1.msky130_fd_pr__pfet_01v8[vdsat])
 echo "sum0 = $&op1.s0"
 echo "dump0 = $&op1.d0"
 echo "pg0 = $&op1.pg0"
@@ -49,5 +81,14 @@ echo "pg32 = $&op2.pg32"
 echo "sum63 = $&s63"
 echo "dump63 = $&d63"
 echo "pg63 = $&pg63"
+echo "unit_margin0 = $&op1.u0"
+echo "cascode_margin0 = $&op1.c0"
+echo "dump_margin0 = $&op1.k0"
+echo "unit_margin32 = $&op2.u32"
+echo "cascode_margin32 = $&op2.c32"
+echo "dump_margin32 = $&op2.k32"
+echo "unit_margin63 = $&u63"
+echo "cascode_margin63 = $&c63"
+echo "dump_margin63 = $&k63"
 .endc
 .end

@@ -60,6 +60,15 @@ def units(prefix, drain, count, reason=None):
     return lines
 
 
+def cascodes(name, drain, source, copies, reason):
+    """Copies of the core's W=5 cascode on PC, the reason beside the first."""
+    return [
+        device(f"{name}{copy}", drain, "PC", source, "VDD", PFET, CASCODE_WIDTH, CASCODE_LENGTH,
+               reason if copy == 1 else None)
+        for copy in range(1, copies + 1)
+    ]
+
+
 def netlist():
     pins = " ".join(f"TRIM{bit}" for bit in range(BITS))
     lines = [
@@ -95,22 +104,14 @@ def netlist():
         "",
         "* OUTPUT CASCODE",
     ]
-    for copy in range(1, CASCODE_COPIES + 1):
-        lines.append(device(
-            f"Mcas{copy}", "IDAC", "PC", "sum", "VDD", PFET, CASCODE_WIDTH, CASCODE_LENGTH,
-            REASONS["cascode"] if copy == 1 else None,
-        ))
+    lines += cascodes("Mcas", "IDAC", "sum", CASCODE_COPIES, REASONS["cascode"])
     lines += [
         "",
         "* DUMP",
         "* An off bit's current goes to VSS through a cascode like the output's, so that every",
         "* unit stays saturated whatever the code and the charge on PG does not depend on it.",
     ]
-    for copy in range(1, DUMP_COPIES + 1):
-        lines.append(device(
-            f"Mdump{copy}", "VSS", "PC", "dump", "VDD", PFET, CASCODE_WIDTH, CASCODE_LENGTH,
-            REASONS["dump_cascode"] if copy == 1 else None,
-        ))
+    lines += cascodes("Mdump", "VSS", "dump", DUMP_COPIES, REASONS["dump_cascode"])
     lines += [
         "",
         "* FIXED UNITS",

@@ -17,7 +17,7 @@ The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan
 
 ## Results
 
-Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C), from the whole `signoff run signoff/smidge_bias.toml` that `make datasheet` ran into build/signoff/smidge_bias. Every row on transistors simulates the core, the start-up, the DAC and the sink from their extracted layout. Its verdict is SIGNOFF PASS: every row of the specification and every own row is met, and the model row compares the Verilog-A model with those transistors. Rows marked own are the project's, and stretch rows gate nothing. The mismatch rows draw 40 fixed seeds. signoff/pending lists what is open: one stretch row is missed (the 1% settling after start-up), and the model's behaviour below operating supply (Design review, R20) is not built yet.
+Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C), from the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias, which `make yield` ran before the yield sweep and the clean-clone CI run below repeated with the same figures. Every row on transistors simulates the core, the start-up, the DAC and the sink from their extracted layout. Its verdict is SIGNOFF PASS: every row of the specification and every own row is met, and the model row compares the Verilog-A model with those transistors. Rows marked own are the project's, and stretch rows gate nothing. The mismatch rows draw 40 fixed seeds. signoff/pending lists what is open: one stretch row is missed (the 1% settling after start-up), and the model's behaviour below operating supply (Design review, R20) is not built yet.
 
 | Row | Limit | Worst | Where | Over the three corners |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ Each drawn block has a configuration of its own (signoff/smidge_core.toml, signo
 | smidge_dac | layout/dac.py | 257.1 × 208.7 um | Largest step over codes 0 to 63, DAC alone (dac_step, at most 1.5%) | 1.2487 to 1.2489% |
 | smidge_sink | layout/sink.py | 307.1 × 65.0 um | Largest deviation of either output from IDAC, sink alone, outputs at 0.4 V and at the supply (copy_ratio, at most 1%) | 0.078 to 0.131% |
 
-The untrimmed output at mid code is 107.7 nA at tt, extracted (`make extract`). The function and late_code rows read both outputs at the end of a 3 ms transient, where the start-up tail is still a few tenths of a percent below the operating point, so part of their figure is that tail. doc/crossings.md holds the start-up, restart, dip, code_step, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds: code_settle within 11.1 to 14.8 us and dip_recovery within 938 to 1409 us. It also holds the dip bench over 40 mismatch samples at slow_cold and fast_hot on the drawn blocks, whose slowest recovery is 1711 us (fast_hot, sample 38, the 0.8 V dip). The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms (doc/failures.md). The start-up's comparator trips at 25 to 33% of the operating loop current over the 16 crossings and at 20 to 30% over 10 mismatch samples at tt (the trip bench, doc/core.md).
+The untrimmed output at mid code is 107.68 nA at tt (mid_na of the trim bench in the same run). The function and late_code rows read both outputs at the end of a 3 ms transient, where the start-up tail is still below the operating point, so part of their figure is that tail: at tt the chip bench trims to code 26 and reads 99.30 nA at 3 ms, where the trim bench's operating point at that code, 27 C and 1.8 V is 99.645 nA (chip.log and trim.log of the same run), so 0.35 of the 0.70% is the tail. doc/crossings.md holds the start-up, restart, dip, code_step, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds: code_settle within 11.1 to 14.8 us and dip_recovery within 938 to 1409 us. It also holds the dip bench over 40 mismatch samples at slow_cold and fast_hot on the drawn blocks, whose slowest recovery is 1711 us (fast_hot, sample 38, the 0.8 V dip). The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms (doc/failures.md). The start-up's comparator trips at 25 to 33% of the operating loop current over the 16 crossings and at 20 to 30% over 10 mismatch samples at tt (the trip bench, doc/core.md).
 
 doc/datasheet.md gives the curves, the pin levels, the start-up, supply dips and trim-code writes at the three corners, and each block's layout and area. The start-up from a 100 us supply ramp, on log axes, from the datasheet's run (`make datasheet`, which runs `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0`): the injection runs until the loop carries about a third of its current, and the outputs then approach their operating point from below with the loop's 0.45 ms tail.
 
@@ -121,7 +121,7 @@ The model carries the trim-yield sweep (`make yield`, doc/yield.md): 10,000 mode
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V. A code may be written while running: the outputs are within half an LSB of their new value 20 us later (code_settle). Drive to full CMOS levels, because a pin near its trip point (0.56 to 0.64 V) raises the supply current to as much as 3.6 uA at fast_hot (pins bench, doc/datasheet.md) |
+| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V. A code may be written while running: the outputs are within half an LSB of their new value 19.3 us later at worst (code_settle in the run above). Drive to full CMOS levels, because a pin near its trip point (0.56 to 0.64 V) raises the supply current to as much as 3.6 uA at fast_hot (pins bench, doc/datasheet.md) |
 | IOUT1, IOUT2 | output, sink | 100 nA each after trim, compliance 0.4 V to 1.98 V |
 
 ## Tools

@@ -43,6 +43,7 @@ The start-up compares the loop current with a fraction of its own operating valu
 - Below 25 to 33% of the operating current the copy wins, D rises and the injection runs, and over 10 mismatch samples at tt below 20 to 30%.
 - In a dead loop both sides carry nothing. A copy of eight core units into three Mn1-unit diodes then leaves N1 low, and a W=1 L=1 leaker on N1 charges D. Any loop current lifts N1 above 1.5 V and turns the leaker off.
 - A pair unit on the core's own DA sits in series with the test devices, so the injection also runs until the core's pair conducts. After a dead start the replica follows PG within microseconds, while DA and G4 follow hundreds of microseconds later, and the replica alone let go at 20% of the loop current.
+- From the dead states of the restart and restart_leak benches the outputs rise above their operating point before they settle: 1.16, 1.00 and 1.24 times it at tt, slow_cold and fast_hot from SU at 0 V, and 1.28, 1.05 and 1.38 times from SU at its leakage level (peak_ratio of the whole `signoff run signoff/smidge_bias.toml` of the README, four blocks drawn). From a supply ramp they approach from below.
 - The two injection chains draw 1.3 to 1.6 uA together at most (`signoff sim signoff/smidge_bias.toml startup --corner tt,slow_cold,fast_hot --samples 0`, drawn start-up), so PG falls by a few mV per us and lands near its operating point.
 
 | Corner | N1 | D | R | X, replica | X, core |
@@ -63,7 +64,7 @@ The trip bench (bench/trip.sp) holds PG, D and SN, sweeps PG, and reads the comp
 
 The runs are `signoff sim signoff/smidge_bias.toml trip --corner tt,slow_cold,fast_hot --samples 0`, the same on the crossing configuration that `make crossings` writes (build/crossings/crossings.toml) with `--schematic`, and `--corner tt --samples 10 --schematic`.
 
-We compare against a replica because the first start-up, which fired only when no loop current flowed, counted 0.15% of the operating current as running, and after a supply dip the loop regrew on its own against PG's capacitance for up to 4 ms. The own row dip_recovery holds the recovery after dips to 0.8 and 0.9 V to 2 ms, and restart_leak starts the macro from a dead loop that holds SU at its leakage level (doc/failures.md).
+We compare against a replica because the first start-up, which fired only when no loop current flowed, counted 0.15% of the operating current as running, and after a supply dip the loop regrew on its own against PG's capacitance for up to 4 ms. The own row dip_recovery holds the recovery after dips to 0.8, 0.9 and 1.0 V to 2 ms, and restart_leak starts the macro from a dead loop that holds SU at its leakage level (doc/failures.md).
 
 ## DAC
 
@@ -80,6 +81,16 @@ The DAC mirrors PG through 111 units identical to one unit of a core branch. 48 
 | fast_hot | 1.772 / 1.795 / 1.810 V | 1.784 / 1.753 / 1.463 V | 1.119 V |
 
 These are operating points of the whole macro at each corner's supply, from `signoff sim signoff/smidge_bias.toml dac_nodes --corner tt,slow_cold,fast_hot --schematic`. The bench probes nodes inside the DAC, so it runs on the schematic only.
+
+The same bench prints the smallest saturation margin (VDS above the model's VDSAT) of the units' drain-side sections, over the fixed units and every bit, and the margins of the output and dump cascodes.
+
+| Corner | Smallest unit margin, code 0 / 32 / 63 | Output cascode, code 0 / 63 | Dump cascode, code 0 / 63 |
+|---|---|---|---|
+| tt | 72 / 61 / 47 mV | 1.08 / 1.08 V | 1.57 / 1.27 V |
+| slow_cold | 66 / 56 / 42 mV | 0.88 / 0.88 V | 1.41 / 1.12 V |
+| fast_hot | 75 / 64 / 49 mV | 1.29 / 1.29 V | 1.73 / 1.42 V |
+
+The margin falls with the code, because the output cascode carries 48 units at code 0 and 111 at code 63 and the summing node rises 37 mV with its gate-source voltage. At code 63 it is 42 to 49 mV at the 16 crossings (42 mV at ss, 0 C, 1.62 V; the same bench on the crossing configuration that `make crossings` writes, `--schematic`), below the 50 mV that the core keeps (Regions). In weak inversion the model's VDSAT understates the usual 4·UT, so the top codes run the units closest to the edge of saturation. The trim steps at the top codes stay within 1.23 to 1.25% at every corner (the dac bench of the README's run), so the effect is inside the measured step sizes; a deeper margin would need a smaller cascode gate-source voltage or a lower PC.
 
 The code_step bench changes the code from 63 to 0, 0 to 63, 63 to 32 and 32 to 31 while the macro runs, each held 500 us, with the pins driven through 1 kOhm with 10 ns edges, and reads the last time that either output is more than half an LSB (0.625%) from the operating point of the new code. The own row code_settle holds that to 100 us. A change first couples through the switches' gates for under a microsecond, and the outputs then follow IDAC with a time constant of a few microseconds, set by the sink's input diode.
 
