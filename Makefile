@@ -92,9 +92,16 @@ datasheet: $(REPORT) $(OSDI) extracted
 pytest: $(PYTHON) $(OSDI)
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, and any that fails fails the target
+# Every configuration runs, at the same time, and any that fails fails the target. Each run
+# writes only its own build/signoff/NAME; the long single transient of smidge_core then
+# overlaps the whole-macro benches. Each run's output is printed whole when it ends.
+SIGNOFF_RUNS = $(CONFIGS:signoff/%.toml=signoff-run-%)
+
 signoff: extracted $(OSDI)
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(MAKE) --no-print-directory --keep-going --jobs=$(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
+
+signoff-run-%:
+	signoff run signoff/$*.toml
 
 test: netlists pytest signoff
 	@echo "Open items (signoff/pending):"
