@@ -17,10 +17,11 @@ DRAWN = smidge_core smidge_startup smidge_dac smidge_sink
 REDUCED = smidge_core smidge_dac smidge_sink
 OSDI = build/model/smidge_bias.osdi
 REPORT = build/signoff/smidge_bias/report.json
+MACRO_REPORT = build/signoff/smidge_macro/report.json
 SIGNOFF_SOURCES = $(wildcard circuit/*.spice circuit/*.py bench/*.sp bench/*.py layout/*.py model/*.va smidge/*.py \
 	signoff/*.toml signoff/pending tests/faults/*.patch)
 
-.PHONY: sim trim tables netlists layout png extracted extract model yield datasheet pytest signoff test crossings clean
+.PHONY: sim trim tables netlists layout png extracted wiring extract model yield datasheet pytest signoff test crossings clean
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -47,17 +48,27 @@ layout: $(PYTHON)
 	$(PYTHON) layout/core.py
 	$(PYTHON) layout/dac.py
 	$(PYTHON) layout/sink.py
+	$(PYTHON) layout/macro.py
 
 png: layout
 	$(PYTHON) layout/png.py build/gds/smidge_core.gds doc/smidge_core.png
 	$(PYTHON) layout/png.py build/gds/smidge_startup.gds doc/smidge_startup.png
 	$(PYTHON) layout/png.py build/gds/smidge_dac.gds doc/smidge_dac.png
 	$(PYTHON) layout/png.py build/gds/smidge_sink.gds doc/smidge_sink.png --width 1400
+	$(PYTHON) layout/png.py build/gds/smidge_bias.gds doc/smidge_bias.png --width 500
 
-# Magic's netlists, and the core's, the DAC's and the sink's with identical parallel devices merged for simulation
+# Magic's netlists of the blocks and of the macro, those of the core, the DAC, the sink and the
+# macro with identical parallel devices merged for simulation, and the top level with the
+# macro's wiring between the blocks, which signoff holds equal to circuit/smidge_bias_wired.spice
 extracted: layout
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
-	for cell in $(REDUCED); do $(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; done
+	signoff extract signoff/smidge_macro.toml smidge_bias -D merged=
+	for cell in $(REDUCED) smidge_bias; do $(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; done
+	$(PYTHON) layout/wiring.py --out build/wiring/smidge_bias_wired.spice
+
+# renews the committed top level with the wiring, after a change to the layout or the top level
+wiring: extracted
+	cp build/wiring/smidge_bias_wired.spice circuit/smidge_bias_wired.spice
 
 # Benches run into folders of their own, because signoff empties its output folder first and
 # the default one holds the whole sign-off run that the datasheet reads.
@@ -85,7 +96,12 @@ $(REPORT): $(SIGNOFF_SOURCES) $(OSDI) | extracted
 	rm -f $@
 	signoff run signoff/smidge_bias.toml -j $(JOBS) || test -f $@
 
-datasheet: $(REPORT) $(OSDI) extracted
+# the macro's own run: DRC, LVS, the LEF and the start-up on the whole extracted macro
+$(MACRO_REPORT): $(SIGNOFF_SOURCES) | extracted
+	rm -f $@
+	signoff run signoff/smidge_macro.toml || test -f $@
+
+datasheet: $(REPORT) $(MACRO_REPORT) $(OSDI) extracted
 	$(PYTHON) -m smidge.datasheet --jobs $(JOBS)
 
 # TESTS AND SIGN-OFF

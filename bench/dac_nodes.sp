@@ -1,7 +1,7 @@
 smidge-bias DAC summing and dump nodes at codes 0, 32 and 63
 * with the smallest saturation margin (VDS above the model's VDSAT) of the units' drain-side
 * sections, and the margins of the output and dump cascodes, at each code
-.include $ROOT/circuit/smidge_bias.spice
+.include $ROOT/circuit/smidge_bias_wired.spice
 
 Vdd VDD 0 {vdd}
 XDUT VDD 0 T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias

@@ -1,5 +1,5 @@
 smidge-bias recovery from 3 ms supply dips to 0.8 V, 0.9 V and 1.0 V
-.include $ROOT/circuit/smidge_bias.spice
+.include $ROOT/circuit/smidge_bias_wired.spice
 
 * SUPPLY DIPS
 * 3 ms at each level with 10 us edges, then 4 ms at the full supply

@@ -1,5 +1,5 @@
 smidge-bias first-order thermal analysis of the core
-.include $ROOT/circuit/smidge_bias.spice
+.include $ROOT/circuit/smidge_bias_wired.spice
 
 * ANALYSIS LOOPS
 * Reduced copies of the core for the first-order analysis only: the plain loop of the

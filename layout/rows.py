@@ -8,8 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
 POLY, LICON, NPC = (66, 20), (66, 44), (95, 20)
 LI, MCON, MET1, VIA, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
+VIA2, MET3 = (69, 44), (70, 20)
 NSDM, PSDM = (93, 44), (94, 20)
-MET2_LABEL = (69, 5)
+MET2_LABEL, MET3_LABEL = (69, 5), (70, 5)
 BOUNDARY = (235, 4)
 
 # RULES AND PITCHES (um)

@@ -40,6 +40,11 @@ LAYOUT_PICTURES = (
     ("smidge_sink", "layout/sink.py", "smidge_sink.png"),
 )
 GDS_FOLDER = Path("build/gds")
+# the macro: its script and picture, its LEF abstract and its own sign-off run
+MACRO = ("smidge_bias", "layout/macro.py", "smidge_bias.png")
+MACRO_LEF = Path("build/lef/smidge_bias.lef")
+MACRO_CONFIG = "signoff/smidge_macro.toml"
+MACRO_RUN = Path("build/signoff/smidge_macro")
 CODE_STEPS = ((63, 0), (0, 63), (63, 32), (32, 31))  # the code_step bench's writes, in order
 JOBS = 3  # the machine's cores are shared
 PIN_BITS = 6
@@ -977,20 +982,88 @@ def code_lines(config, sim, pictures):
     ]
 
 
-def layout_lines(schematic):
-    """The layout section: each drawn block's size from its GDS, its script and its picture."""
+def bounding_box(cell):
+    """Width and height of a cell's top cell in the GDS that make layout writes."""
+    path = ROOT / GDS_FOLDER / f"{cell}.gds"
+    if not path.is_file():
+        raise ValueError(f"{GDS_FOLDER / (cell + '.gds')} is missing: make layout draws it")
+    found = [entry for entry in gdstk.read_gds(str(path)).top_level() if entry.name == cell]
+    if len(found) != 1:
+        raise ValueError(f"{path.relative_to(ROOT)} has no top cell {cell}")
+    (left, bottom), (right, top) = found[0].bounding_box()
+    return right - left, top - bottom
+
+
+def read_lef_pins(path):
+    """The macro's size and each pin's rectangles (layer, x0, y0, x1, y1) from a LEF abstract."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing: make layout writes it")
+    text = path.read_text()
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
+    if not size:
+        raise ValueError(f"{path}: no SIZE")
+    pins = {}
+    for block in re.finditer(r"^\s*PIN (\S+)\n(.*?)^\s*END \1\s*$", text, re.M | re.S):
+        layer, rects = None, []
+        for line in block.group(2).splitlines():
+            words = line.replace(";", " ").split()
+            if words[:1] == ["LAYER"]:
+                layer = words[1]
+            elif words[:1] == ["RECT"]:
+                rects.append((layer, *(float(word) for word in words[1:5])))
+        if not rects:
+            raise ValueError(f"{path}: pin {block.group(1)} has no RECT")
+        pins[block.group(1)] = rects
+    if not pins:
+        raise ValueError(f"{path}: no PIN")
+    return (float(size[1]), float(size[2])), pins
+
+
+def edge_sides(rect, size):
+    """The macro's edges that a pin rectangle reaches."""
+    _, x0, y0, x1, y1 = rect
+    sides = [side for side, reached in (("top", y1 >= size[1] - 1e-3), ("bottom", y0 <= 1e-3),
+                                        ("left", x0 <= 1e-3), ("right", x1 >= size[0] - 1e-3)) if reached]
+    if not sides:
+        raise ValueError(f"pin rectangle {rect} reaches no edge of the macro")
+    return sides
+
+
+def pin_place_rows(size, pins):
     rows = []
-    for cell, script, _ in LAYOUT_PICTURES:
-        path = ROOT / GDS_FOLDER / f"{cell}.gds"
-        if not path.is_file():
-            raise ValueError(f"{GDS_FOLDER / (cell + '.gds')} is missing: make layout draws it")
-        found = [entry for entry in gdstk.read_gds(str(path)).top_level() if entry.name == cell]
-        if len(found) != 1:
-            raise ValueError(f"{path.relative_to(ROOT)} has no top cell {cell}")
-        (left, bottom), (right, top) = found[0].bounding_box()
-        width, height = right - left, top - bottom
-        rows.append(f"| {cell} | {script} | {width:.1f} um | {height:.1f} um | {width * height / 1e6:.4f} mm² |")
-    undrawn = (f" {join(schematic)} {'is' if len(schematic) == 1 else 'are'} not drawn yet and" 
+    for name, rects in pins.items():
+        for rect in rects:
+            layer, x0, y0, x1, y1 = rect
+            rows.append(f"| {name} | {' and '.join(edge_sides(rect, size))} | {layer} |"
+                        f" {x0:.2f} to {x1:.2f} | {y0:.2f} to {y1:.2f} |")
+    return rows
+
+
+def macro_run():
+    """Verdict and start-up figure of the macro's own sign-off run."""
+    report = read_report(ROOT / MACRO_RUN / "report.json")
+    if report.get("name") != "smidge_macro":
+        raise ValueError(f"{MACRO_RUN / 'report.json'} is the report of {report.get('name')!r}, not smidge_macro")
+    startup = report.get("figures", {}).get("spec.startup")
+    if not isinstance(startup, (int, float)):
+        raise ValueError(f"{MACRO_RUN / 'report.json'} has no figure spec.startup")
+    return report["verdict"], startup
+
+
+def layout_lines(schematic):
+    """The layout section: the macro's and each drawn block's size from the GDS, the macro's pins from its
+    LEF, its own sign-off run, and the pictures."""
+    cell, script, picture = MACRO
+    width, height = bounding_box(cell)
+    rows = [f"| {cell} (macro) | {script} | {width:.1f} um | {height:.1f} um | {width * height / 1e6:.4f} mm² |"]
+    for block, block_script, _ in LAYOUT_PICTURES:
+        block_width, block_height = bounding_box(block)
+        rows.append(f"| {block} | {block_script} | {block_width:.1f} um | {block_height:.1f} um |"
+                    f" {block_width * block_height / 1e6:.4f} mm² |")
+    size, pins = read_lef_pins(ROOT / MACRO_LEF)
+    verdict, startup = macro_run()
+    undrawn = (f" {join(schematic)} {'is' if len(schematic) == 1 else 'are'} not drawn yet and"
                f" {'is' if len(schematic) == 1 else 'are'} simulated from {'its' if len(schematic) == 1 else 'their'}"
                " schematic." if schematic else "")
     return [
@@ -999,16 +1072,36 @@ def layout_lines(schematic):
         "Each block is drawn by a short script of its own, with the matching it needs: the core's nMOS pair in a"
         " mirror-symmetric row with dummies at its ends and its pMOS branches in one array edged with dummies,"
         " the DAC's bits spread about the array's centre inside a ring of dummy units, and the sink's input and"
-        " outputs interleaved in common centroid with dummies. The sizes are the bounding"
-        f" boxes of the GDS that `make layout` writes to {GDS_FOLDER}, and the pictures are made from it by"
-        f" `make png`.{undrawn} The blocks are not yet joined into the macro, so the macro's own outline and pins"
-        " are not given here.",
+        " outputs interleaved in common centroid with dummies. The macro places the four blocks in one column,"
+        " the core at the top, then the start-up, the sink and the DAC, and joins them on fixed tracks: a spine"
+        " of vertical met2 tracks at the right edge, reached from each block's ports by short met3 stubs, with"
+        " PG, PC and IDAC between two VSS tracks, and the trim inputs straight down from the DAC to the bottom"
+        " edge, far from the spine. Nothing is drawn above met3, so met4 and met5 may cross the macro. The sizes"
+        f" are the bounding boxes of the GDS that `make layout` writes to {GDS_FOLDER}, and the pictures are made"
+        f" from it by `make png`.{undrawn}",
         "",
-        "| Block | Drawn by | Width | Height | Bounding box |",
+        "| Cell | Drawn by | Width | Height | Bounding box |",
         "|---|---|---|---|---|",
         *rows,
         "",
-        *(f"![Layout of {cell} (make png)]({file})\n" for cell, _, file in LAYOUT_PICTURES),
+        f"The pins, from the LEF abstract that `make layout` writes to {MACRO_LEF} (CLASS BLOCK, size"
+        f" {size[0]:.3f} by {size[1]:.3f} um, origin at the lower left corner, every other metal under an"
+        " obstruction). VDD and VSS each reach the top and the bottom edge, so the supply can be strapped"
+        " from either side; the outputs sit together on the right edge and the trim inputs together on the"
+        " bottom edge.",
+        "",
+        "| Pin | Edge | Metal | x (um) | y (um) |",
+        "|---|---|---|---|---|",
+        *pin_place_rows(size, pins),
+        "",
+        f"The macro has its own `signoff run {MACRO_CONFIG}` (in {MACRO_RUN}; verdict SIGNOFF {verdict}):"
+        " DRC in KLayout's and Magic's rules, LVS of the whole macro against the top level's schematic, the"
+        f" LEF check, and the start-up at slow_cold on the whole extracted macro, {startup:.0f} us (at most"
+        " 2000 us).",
+        "",
+        f"![Layout of the macro (make png)]({picture})",
+        "",
+        *(f"![Layout of {block} (make png)]({file})\n" for block, _, file in LAYOUT_PICTURES),
     ]
 
 
@@ -1154,7 +1247,7 @@ def main(argv=None):
                 raise ValueError(f"the model bench printed no vtrip_v at {', '.join(lacking)}")
 
         histograms = read_yield(ROOT / YIELD_TABLE) if (ROOT / YIELD_TABLE).exists() else None
-        for _, _, file in LAYOUT_PICTURES:
+        for _, _, file in (MACRO, *LAYOUT_PICTURES):
             if not (ROOT / DOC / file).is_file():
                 raise ValueError(f"{DOC / file} is missing: make png draws it")
 

@@ -25,7 +25,8 @@ LOAD_VDD = 1.8
 OUTPUTS = ("IOUT1", "IOUT2")
 
 ROOT = Path(__file__).resolve().parents[1]
-TOP_LEVEL = ROOT / "circuit" / "smidge_bias.spice"
+# the top level with the capacitance of the macro's wiring between its blocks (layout/wiring.py)
+TOP_LEVEL = ROOT / "circuit" / "smidge_bias_wired.spice"
 LEAF_CELLS = ("smidge_core", "smidge_startup", "smidge_dac", "smidge_sink")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 

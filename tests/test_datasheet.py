@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from smidge.datasheet import (dip_rows, join, load_results, overshoot, pin_rows, read_bench_figures, read_report,
+from smidge.datasheet import (dip_rows, join, load_results, overshoot, pin_place_rows, pin_rows, read_bench_figures,
+                              read_lef_pins, read_report,
                               read_values, read_yield, results_section, sim_command, simulated_text, source_of,
                               source_text, without_jobs, yield_lines)
 
@@ -245,3 +246,24 @@ def test_recorded_run_may_differ_in_cores_only():
     assert without_jobs(sim_command(benches, 2)) == without_jobs(sim_command(benches))
     assert without_jobs(sim_command(["temp"], 2)) != without_jobs(sim_command(benches))
     assert "-j" not in without_jobs(sim_command(benches, 2))
+
+
+# THE MACRO'S PINS, FROM ITS LEF
+
+def test_lef_pins_give_size_metal_edges_and_rectangles():
+    size, pins = read_lef_pins(CASES / "datasheet_macro.lef")
+    assert size == (10.0, 20.0)
+    assert pins == {"VDD": [("met2", 8.0, 0.0, 9.0, 20.0)], "IOUT1": [("met3", 9.0, 5.0, 10.0, 5.5)]}
+    assert pin_place_rows(size, pins) == ["| VDD | top and bottom | met2 | 8.00 to 9.00 | 0.00 to 20.00 |",
+                                          "| IOUT1 | right | met3 | 9.00 to 10.00 | 5.00 to 5.50 |"]
+
+
+def test_a_pin_inside_the_macro_fails():
+    size, pins = read_lef_pins(CASES / "datasheet_macro_inner_pin.lef")
+    with pytest.raises(ValueError, match="reaches no edge"):
+        pin_place_rows(size, pins)
+
+
+def test_a_missing_lef_fails(tmp_path):
+    with pytest.raises(ValueError, match="make layout writes it"):
+        read_lef_pins(tmp_path / "smidge_bias.lef")

@@ -259,3 +259,33 @@ What moved when the sink is simulated from its layout:
 The runs are `signoff sim signoff/smidge_bias.toml dc --corner tt,slow_cold,fast_hot --samples 0`, the same for compliance at slow_cold and for startup at the three corners, with `--schematic` for the first column and without the sink's layout key for the second.
 
 The drawn sink leaves the DC figures unchanged, because its wiring adds only capacitance. The start-up reaches 10% 25 to 33 us (3%) later, and 1% 35 to 53 us later. The sink adds 1.00 pF of wiring to PG, against the core's own 6.68 pF. On linear and log axes the outputs follow the same path as with the sink's schematic and start 4 to 6 us later. Their first rise when the injection lets go reaches 84, 94 and 90 nA at tt, slow_cold and fast_hot (85, 89 and 90 nA with the sink's schematic), and they then approach the operating point from below. With all four blocks drawn, the whole `signoff run signoff/smidge_bias.toml` gives restart in 604 to 656 us, restart_leak in 597 to 867 us and dip_recovery in 939 to 1517 us over the three corners (the README's results table).
+
+## Macro layout
+
+layout/macro.py assembles the macro smidge_bias from the four drawn blocks, and `make png` draws doc/smidge_bias.png. It places, reads and wires; it draws no device.
+
+![Layout of the macro (make png)](smidge_bias.png)
+
+**Placement.** The blocks sit in one column, right-aligned, 4 um apart (over three times the 1.27 um between unrelated n-wells), with 1 um to the macro's edge: the core at the top, the start-up under it, then the sink and the DAC. The core's G4 and DA leave near its bottom, so the start-up sits there. The sink sits next to the DAC, whose IDAC leaves near its bottom, so IDAC stays short. The DAC is last, so that its trim pads on its bottom edge reach the macro's edge in 1 um. Every block brings its ports on vertical met2 tracks in a channel at its right edge, and right-alignment puts the four channels one above the other. The macro is 327.1 × 659.1 um (0.2156 mm²), of which the blocks' bounding boxes take 0.1649 mm².
+
+**Tracks.** A spine of eight vertical met2 tracks runs beside the column, 3 um from it at a 2 um pitch, in the order G4, DA, VDD, VSS, PG, PC, IDAC, VSS. Each port is taken from its block's track by a via2 and a horizontal met3 stub to its own spine track; the stub crosses the tracks on its way on the other layer and drops a via only on its own net. Where a port's label sits at its track's end, the track is widened 0.3 um along its own slot, which no other net of the block uses, so that the met2 encloses the via. Where two ports of a block would give stubs closer than met3's spacing, the script takes the port at a point further along the same track (TAKEN in the script names each one): the sink's IOUT1, whose pad lies 0.55 um under IOUT2's, is reached by extending its track along its own slot. VDD and both VSS tracks run the whole height, 1 um wide, with 0.8 um stubs; the signal tracks are 0.5 um wide, with 0.4 um stubs. Nothing is drawn above met3.
+
+**Shielding.** PG, PC and IDAC lie between the two VSS tracks, with VDD beyond the first. The trim inputs go straight down from the DAC's pads to the bottom edge on their own met2 slots, more than 110 um from the nearest spine track, and cross no other wire of the top level. Magic's extraction of the macro holds no capacitance at all between a trim input and PG, PC or IDAC (its smallest printed capacitance is 0.001 fF); the macro adds 0.22 fF from each trim input to VSS, and 6.3 fF between PG and PC and 6.2 fF between PC and IDAC, where their tracks run side by side.
+
+**Pins.** VDD and VSS are the full-height spine tracks, so each reaches the top and the bottom edge, on met2. TRIM0 to TRIM5 are the met2 stubs on the bottom edge, in order from the left at a 25.7 um pitch. IOUT1 and IOUT2 are met3 stubs on the right edge, 1.54 um apart centre to centre. The LEF abstract (build/lef/smidge_bias.lef, written by the same script from the same rectangles) has CLASS BLOCK, the macro's size, each pin on its own metal, and obstructions over each block's li1, met1 and met2 and over every other top-level wire. The datasheet's layout section lists each pin's rectangle.
+
+**Wiring in the rows.** layout/wiring.py writes circuit/smidge_bias_wired.spice, the top level with the capacitance that the macro adds between its nets: Magic's extraction of the macro less the four blocks' own, net pair by net pair, for the pairs whose two nets belong to the top level. Pairs that reach a net inside a block change by at most 1.4 fF and are left out, and so are the few that fall where the new met3 takes a little of a block net's substrate capacitance. Every bench includes that file, so every row of smidge_bias simulates the leaves from their extractions together with the wiring between them, and signoff's rebuilt check holds the committed file equal to one written from a fresh extraction in every run. circuit/smidge_bias.spice stays free of ideal capacitors, because it is the schematic of the macro's LVS.
+
+| Net | Wiring added by the macro |
+|---|---|
+| PG | 29.9 fF, of which 19.5 fF to VSS, 6.3 fF to PC and 2.4 fF to VDD |
+| PC | 45.0 fF, of which 29.8 fF to VSS, 6.3 fF to PG and 6.2 fF to IDAC |
+| IDAC | 24.5 fF, of which 16.0 fF to VSS and 6.2 fF to PC |
+| G4 | 11.0 fF |
+| DA | 11.9 fF |
+| IOUT1, IOUT2 | 3.5 fF, 3.3 fF |
+| each trim input | 0.5 fF, of which 0.22 fF to VSS |
+
+These are from `make extracted` (Magic's extraction of the macro and of each block, written to 0.01 fF). PG already carries 11.0 pF of the blocks' own wiring and tens of pF of gate, so the macro adds 0.3% to its wiring.
+
+**Sign-off of the macro.** signoff/smidge_macro.toml, of kind analog, has the macro as its cell: DRC in KLayout's and Magic's rules, LVS of the whole macro (2,209 devices) against circuit/smidge_bias.spice with the four blocks' schematics, the LEF check, and one row on the whole extracted macro: the start-up at slow_cold. Magic's flat netlist of the macro is merged by layout/reduce.py into 223 instances, as for the blocks, and signoff holds it to the schematic and to Magic's capacitance. The planted fault tests/faults/macro_trim_tracks_crossed.patch takes TRIM4 and TRIM5 to the edge on crossed tracks in layout/macro.py and is caught by the macro's LVS.
