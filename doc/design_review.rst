@@ -293,10 +293,14 @@ gives the runs of the fix.
      - The DAC and the sink carried no wire load on PG, PC or the summing node, where
        drawn they add picofarads to PG, which sets the loop's tail.
      - Both drawn with their matching and simulated from their extracted layout, so every
-       row of smidge_bias runs on the four drawn blocks. The start-up on the whole
-       extracted macro belongs to the macro's assembly.
-     - startup, restart, dip_recovery and code_settle on the extracted blocks; the
-       smidge_dac and smidge_sink configurations (DRC, LVS, one row each)
+       row of smidge_bias runs on the four drawn blocks. The macro joins them on fixed
+       tracks; the capacitance of that wiring (30 fF on PG, 45 fF on PC, 24 fF on IDAC)
+       is in every bench through the top level that layout/wiring.py writes from the
+       macro's extraction, and the macro's own configuration runs the start-up on the
+       whole extracted macro.
+     - startup, restart, dip_recovery and code_settle on the extracted blocks with the
+       macro's wiring; the smidge_dac, smidge_sink and smidge_macro configurations (DRC,
+       LVS, one row each; the macro's row is the start-up at slow_cold)
      - done: the DAC adds 3.30 pF to PG and the sink 1.00 pF; startup 1081 to 1171 us,
        startup_settled still missed (stretch, doc/failures.md); the macro is not yet
        assembled

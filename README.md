@@ -1,6 +1,6 @@
 # smidge-bias
 
-smidge-bias is a trimmed nanoampere current reference for battery-powered sensor-node chips on SKY130. It sinks two cascoded 100 nA outputs that hold within ±5% after a 6-bit production trim over 1.62 to 1.98 V and 0 to 70 C, and it draws about 0.5 uA from its supply. Every block is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, except the DAC, whose regular netlist is typed out by circuit/dac_netlist.py. All four blocks, the core, the start-up, the DAC and the sink, are drawn by short gdstk scripts (layout/core.py, layout/dac.py and layout/sink.py), and every row of the sign-off simulates them from their extracted layout. The blocks are not yet joined into one macro cell with its pins and LEF.
+smidge-bias is a trimmed nanoampere current reference for battery-powered sensor-node chips on SKY130. It sinks two cascoded 100 nA outputs that hold within ±5% after a 6-bit production trim over 1.62 to 1.98 V and 0 to 70 C, and it draws about 0.5 uA from its supply. Every block is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, except the DAC, whose regular netlist is typed out by circuit/dac_netlist.py. All four blocks, the core, the start-up, the DAC and the sink, are drawn by short gdstk scripts (layout/core.py, layout/dac.py and layout/sink.py). layout/macro.py joins them into the hard macro smidge_bias on fixed tracks, with its pins at the edge and a LEF abstract, and every row of the sign-off simulates the blocks from their extracted layout together with the capacitance of the macro's wiring between them.
 
 ```
  VDD ─┬──────────────┬──────────────────┬───────────────────┐
@@ -17,7 +17,7 @@ The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan
 
 ## Results
 
-Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C), from the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias, which `make yield` ran before the yield sweep and the clean-clone CI run below repeated with the same figures. Every row on transistors simulates the core, the start-up, the DAC and the sink from their extracted layout. Its verdict is SIGNOFF PASS: every row of the specification and every own row is met, and the model row compares the Verilog-A model with those transistors. Rows marked own are the project's, and stretch rows gate nothing. The mismatch rows draw 40 fixed seeds. signoff/pending lists what is open: one stretch row is missed (the 1% settling after start-up), and the model's behaviour below operating supply (Design review, R20) is not built yet.
+Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C), from the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias, which `make datasheet` ran and the clean-clone CI run below repeated with the same figures. Every row on transistors simulates the core, the start-up, the DAC and the sink from their extracted layout, with the capacitance of the macro's wiring between them (Layout, below). Its verdict is SIGNOFF PASS: every row of the specification and every own row is met, and the model row compares the Verilog-A model with those transistors. Rows marked own are the project's, and stretch rows gate nothing. The mismatch rows draw 40 fixed seeds. signoff/pending lists what is open: one stretch row is missed (the 1% settling after start-up), and the model's behaviour below operating supply (Design review, R20) is not built yet.
 
 | Row | Limit | Worst | Where | Over the three corners |
 |---|---|---|---|---|
@@ -28,38 +28,57 @@ Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slo
 | Trim range above mid code (trim_range_up) | at least 35% | 38.4% | slow_cold, 0 C | 38.4% |
 | Largest trim step (trim_step) | 1.5% | 1.249% | tt, 0 C | 1.249% |
 | Smallest trim step (trim_monotonic) | at least 0.1% | 1.233% | slow_cold, 0 C | 1.233 to 1.236% |
-| Settling within 10% after a 100 us supply ramp (startup) | 2000 us | 1171 us | tt | 1081 to 1171 us |
-| Settling from a dead state with SU at 0 V (restart, own) | 2000 us | 656 us | fast_hot | 604 to 656 us |
-| Settling from a dead state with SU at its leakage level (restart_leak, own) | 2000 us | 867 us | tt | 597 to 867 us |
-| Recovery within 10% after 3 ms supply dips to 0.8, 0.9 and 1.0 V (dip_recovery, own) | 2000 us | 1517 us | slow_cold, 1.0 V | 939 to 1517 us |
-| Within half an LSB after a trim-code write while running (code_settle, own) | 100 us | 19.3 us | fast_hot, 63 to 0 | 18.6 to 19.3 us |
+| Settling within 10% after a 100 us supply ramp (startup) | 2000 us | 1196 us | tt | 1085 to 1196 us |
+| Settling from a dead state with SU at 0 V (restart, own) | 2000 us | 666 us | fast_hot | 604 to 666 us |
+| Settling from a dead state with SU at its leakage level (restart_leak, own) | 2000 us | 856 us | tt | 598 to 856 us |
+| Recovery within 10% after 3 ms supply dips to 0.8, 0.9 and 1.0 V (dip_recovery, own) | 2000 us | 1514 us | slow_cold, 1.0 V | 943 to 1514 us |
+| Within half an LSB after a trim-code write while running (code_settle, own) | 100 us | 20.3 us | slow_cold, 63 to 0 | 19.1 to 20.3 us |
 | Supply current without the outputs (supply) | 1000 nA | 564 nA | tt | 564 nA |
 | Output change, 0.4 to 1.98 V (compliance) | 1% | 0.16% | slow_cold | 0.13 to 0.16% |
 | Whole macro, trim code on the pins, typical corner (function_typical) | 5% | 0.70% | tt | 0.70% |
 | Whole macro at every corner, trimmed at 27 C and 1.8 V (function) | 5% | 0.70% | tt | 0.20 to 0.70% |
-| Whole macro with the code loaded 200 us after the ramp (late_code, own) | 5% | 0.70% | tt | 0.20 to 0.70% |
+| Whole macro with the code loaded 200 us after the ramp (late_code, own) | 5% | 0.71% | tt | 0.20 to 0.71% |
 | Model against transistors, 0 to 70 C at 1.8 V and the corner's supply (model) | 2% | 0.134% | fast_hot | 0.066 to 0.134% |
 | After trim, 40 mismatch samples (accuracy_mismatch, stretch) | 5% | 1.76% | tt, sample 15 | 0.32 to 1.76% |
 | Untrimmed sigma/mean, 40 mismatch samples (untrimmed_spread, stretch) | 5% | 1.97% | tt | 1.97% |
 | Largest trim step, 40 mismatch samples (trim_step_mismatch, own, stretch) | 1.5% | 1.48% | tt, sample 39 | 1.26 to 1.48% |
 | Smallest trim step, 40 mismatch samples (trim_monotonic_mismatch, own, stretch) | at least 0.1% | 0.97% | tt, sample 24 | 0.97 to 1.22% |
-| Settling within 1% after the ramp (startup_settled, own, stretch) | 1000 us | 2431 us, missed | tt | 2331 to 2431 us |
+| Settling within 1% after the ramp (startup_settled, own, stretch) | 1000 us | 2456 us, missed | tt | 2335 to 2456 us |
 | Larger output's peak over its operating point after the ramp (startup_peak, own, stretch) | 2 | 0.9972 | fast_hot | 0.9965 to 0.9972 |
 
-Each drawn block has a configuration of its own (signoff/smidge_core.toml, signoff/smidge_startup.toml, signoff/smidge_dac.toml and signoff/smidge_sink.toml, kind analog), which `make test` also runs. Each ends SIGNOFF PASS, with zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row on Magic's extracted netlist. The figures are from `signoff run` of each configuration. The planted faults of the core (the pair's sources on X) and of the DAC (tests/faults/dac_pins_reversed.patch, the trim pins wired to the mirrored bits in layout/dac.py) are caught by LVS in the same runs.
+Each drawn block has a configuration of its own (signoff/smidge_core.toml, signoff/smidge_startup.toml, signoff/smidge_dac.toml and signoff/smidge_sink.toml, kind analog), and so has the macro (signoff/smidge_macro.toml), all of which `make test` also runs. Each ends SIGNOFF PASS, with zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row on the extracted layout; the macro's run also checks its LEF abstract. The figures are from `signoff run` of each configuration. The planted faults of the core (the pair's sources on X), of the DAC (tests/faults/dac_pins_reversed.patch, the trim pins wired to the mirrored bits in layout/dac.py) and of the macro (tests/faults/macro_trim_tracks_crossed.patch, TRIM4 and TRIM5 taken to the edge on crossed tracks in layout/macro.py) are caught by LVS in the same runs.
 
-| Block | Drawn by | Size | Row | Extracted |
-|---|---|---|---|---|
-| smidge_core | layout/core.py | 263.8 × 327.7 um | Core branch current, core alone (branch_current, 40 to 75 nA) | 52.3 to 56.6 nA |
-| smidge_startup | layout/core.py | 111.2 × 43.7 um | Sense node SN with the loop running (sense_low, at most 100 mV) | 67 nV at most |
-| smidge_dac | layout/dac.py | 257.1 × 208.7 um | Largest step over codes 0 to 63, DAC alone (dac_step, at most 1.5%) | 1.2487 to 1.2489% |
-| smidge_sink | layout/sink.py | 307.1 × 65.0 um | Largest deviation of either output from IDAC, sink alone, outputs at 0.4 V and at the supply (copy_ratio, at most 1%) | 0.078 to 0.131% |
+| Cell | Drawn by | Size | Area | Row | Extracted |
+|---|---|---|---|---|---|
+| smidge_bias (macro) | layout/macro.py | 327.1 × 659.1 um | 0.2156 mm² | Start-up within 10% after the 100 us ramp, whole macro at slow_cold (startup, at most 2000 us) | 1096 us |
+| smidge_core | layout/core.py | 263.8 × 327.7 um | 0.0864 mm² | Core branch current, core alone (branch_current, 40 to 75 nA) | 52.3 to 56.6 nA |
+| smidge_startup | layout/core.py | 111.2 × 43.7 um | 0.0049 mm² | Sense node SN with the loop running (sense_low, at most 100 mV) | 67 nV at most |
+| smidge_dac | layout/dac.py | 257.1 × 208.7 um | 0.0536 mm² | Largest step over codes 0 to 63, DAC alone (dac_step, at most 1.5%) | 1.2487 to 1.2489% |
+| smidge_sink | layout/sink.py | 307.1 × 65.0 um | 0.0200 mm² | Largest deviation of either output from IDAC, sink alone, outputs at 0.4 V and at the supply (copy_ratio, at most 1%) | 0.078 to 0.131% |
 
 The untrimmed output at mid code is 107.68 nA at tt (mid_na of the trim bench in the same run). The function and late_code rows read both outputs at the end of a 3 ms transient, where the start-up tail is still below the operating point, so part of their figure is that tail: at tt the chip bench trims to code 26 and reads 99.30 nA at 3 ms, where the trim bench's operating point at that code, 27 C and 1.8 V is 99.645 nA (chip.log and trim.log of the same run), so 0.35 of the 0.70% is the tail. doc/crossings.md holds the start-up, restart, dip, code_step, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds: code_settle within 11.1 to 14.8 us and dip_recovery within 938 to 1409 us. It also holds the dip bench over 40 mismatch samples at slow_cold and fast_hot on the drawn blocks, whose slowest recovery is 1711 us (fast_hot, sample 38, the 0.8 V dip). The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms (doc/failures.md). The start-up's comparator trips at 25 to 33% of the operating loop current over the 16 crossings and at 20 to 30% over 10 mismatch samples at tt (the trip bench, doc/core.md).
 
 doc/datasheet.md gives the curves, the pin levels, the start-up, supply dips and trim-code writes at the three corners, and each block's layout and area. The start-up from a 100 us supply ramp, on log axes, from the datasheet's run (`make datasheet`, which runs `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0`): the injection runs until the loop carries about a third of its current, and the outputs then approach their operating point from below with the loop's 0.45 ms tail.
 
 ![Start-up transient at tt, slow_cold and fast_hot (make datasheet)](doc/datasheet_startup.png)
+
+## Layout
+
+The macro is one column of the four drawn blocks, the core at the top, then the start-up, the sink and the DAC, joined on fixed tracks by layout/macro.py (no router): a spine of eight vertical met2 tracks along the right edge, reached from each block's port tracks by short met3 stubs. PG, PC and IDAC run between two VSS tracks, and the trim inputs leave the DAC straight down to the bottom edge, more than 110 um from the spine and crossing no other wire. Nothing is drawn above met3. `make layout` writes the macro's GDS (build/gds/smidge_bias.gds, with the blocks as its subcells) and its LEF abstract (build/lef/smidge_bias.lef); doc/core.md describes the placement, the tracks and the shielding.
+
+<img src="doc/smidge_bias.png" alt="Layout of the macro (make png)" width="300">
+
+| Pin | Edge | Metal | x (um) | y (um) |
+|---|---|---|---|---|
+| VDD | top and bottom | met2 | 314.56 to 315.56 | 0 to 659.12 |
+| VSS | top and bottom | met2 | 316.56 to 317.56 and 324.56 to 325.56 | 0 to 659.12 |
+| TRIM0 to TRIM5 | bottom, left to right | met2, 0.32 um wide | 73.54 to 202.36, at a 25.7 um pitch | 0 to 1.00 |
+| IOUT1 | right | met3 | 325.56 to 327.06 | 230.72 to 231.22 |
+| IOUT2 | right | met3 | 325.56 to 327.06 | 232.26 to 232.76 |
+
+The coordinates are from build/lef/smidge_bias.lef (`make layout`), with the origin at the macro's lower left corner; the datasheet lists every pin rectangle from the same file.
+
+**The wiring between the blocks is in the rows.** layout/wiring.py takes Magic's extraction of the macro less the four blocks' own, net pair by net pair, and writes the top level with that difference as capacitors between its nets into circuit/smidge_bias_wired.spice (generated, committed, and saying so). Every bench includes that file, so every row of signoff/smidge_bias.toml simulates the extracted blocks together with the wiring between them; circuit/smidge_bias.spice stays the schematic for the macro's LVS, without ideal capacitors. signoff's rebuilt check holds the committed file equal to the one written from a fresh extraction in every run (`make wiring` renews it). The macro adds 29.9 fF to PG, 45.0 fF to PC, 24.5 fF to IDAC, 11.0 fF to G4 and 11.9 fF to DA, and no capacitance between a trim input and PG, PC or IDAC. PG already carries 11.0 pF of the blocks' own wiring. The macro's own start-up row on the whole extracted macro reads 1096.2 us at slow_cold, and the startup bench of smidge_bias on the leaves with the wiring capacitors 1096.4 us at the same corner (the two sign-off runs quoted above). On the whole extracted macro, the code_step bench gives 18.7 and 19.5 us and the dip bench 937 and 1518 us at tt and slow_cold (`signoff sim` of both benches with the macro as the cell, outside CI), against 19.1 and 20.3 us and 943 and 1514 us for the same benches in the run of smidge_bias quoted above, which simulates the leaves with the wiring capacitors.
 
 ## Use
 
@@ -76,11 +95,14 @@ The Makefile makes its own Python environment (.venv, from requirements.txt) on 
 make sim CORNER=ss TEMP=0 VDD=1.62   # output current, line and temperature sweeps
 make trim CORNER=ff SEED=7           # production trim: code and residual error
 make tables                          # gm/ID and current-density tables under build/tables
-make layout && make extract          # GDS of the drawn cells, Magic's netlists, dc, temp and startup at CORNER
+make layout && make extract          # GDS of the blocks and the macro, the macro's LEF, Magic's netlists, the
+                                     # top level with the macro's wiring, dc, temp and startup at CORNER
 make model                           # the Verilog-A model from block runs at CORNER, against the transistors
 make datasheet                       # doc/datasheet.md and its plots, with the whole sign-off run it quotes
 make yield                           # trim yield of the model over the mismatch population, into doc/yield.md
 make png                             # the layout pictures in doc/
+make wiring                          # renews circuit/smidge_bias_wired.spice after a change to the layout or the
+                                     # top level
 make crossings                       # start-up, restart, dip, code-step, DAC, compliance, line and temp benches at
                                      # the 16 crossings, and the dip bench over 40 mismatch samples at slow_cold
                                      # and fast_hot
@@ -122,7 +144,7 @@ The model carries the trim-yield sweep (`make yield`, doc/yield.md): 10,000 mode
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V. A code may be written while running: the outputs are within half an LSB of their new value 19.3 us later at worst (code_settle in the run above). Drive to full CMOS levels, because a pin near its trip point (0.56 to 0.64 V) raises the supply current to as much as 3.6 uA at fast_hot (pins bench, doc/datasheet.md) |
+| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V. A code may be written while running: the outputs are within half an LSB of their new value 20.3 us later at worst (code_settle in the run above). Drive to full CMOS levels, because a pin near its trip point (0.56 to 0.64 V) raises the supply current to as much as 3.6 uA at fast_hot (pins bench, doc/datasheet.md) |
 | IOUT1, IOUT2 | output, sink | 100 nA each after trim, compliance 0.4 V to 1.98 V |
 
 ## Tools
@@ -133,7 +155,8 @@ The model carries the trim-yield sweep (`make yield`, doc/yield.md): 10,000 mode
 | SKY130 (sky130A) under $PDK_ROOT | device models, combined continuous set |
 | Python 3.11 with numpy, matplotlib and pytest | sizing tables, measurements, trim procedure, model bench, yield sweep, datasheet and their tests, in the Makefile's own .venv |
 | OpenVAF | compiles the Verilog-A model (build/model/smidge_bias.osdi) |
-| gdstk, and KLayout's Python module | the layout script, and the layout pictures |
+| gdstk, and KLayout's Python module | the layout scripts, the macro's GDS and its LEF abstract, and the layout pictures |
+| LEF abstract (build/lef/smidge_bias.lef, from `make layout`) | what a chip's place-and-route tool reads to place the macro: its size, its pins on their metals at the edge, and obstructions over all other metal, so that the router reaches the pins and keeps its own wires off the macro's li1 to met3 |
 | Magic, netgen and KLayout | extraction, LVS and DRC, run by signoff |
 | signoff | the project's sign-off. It runs every bench at the typical, slow and fast corners and holds each figure to the specification, and for the drawn cells it also runs DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending |
 

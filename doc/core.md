@@ -258,7 +258,7 @@ What moved when the sink is simulated from its layout:
 
 The runs are `signoff sim signoff/smidge_bias.toml dc --corner tt,slow_cold,fast_hot --samples 0`, the same for compliance at slow_cold and for startup at the three corners, with `--schematic` for the first column and without the sink's layout key for the second.
 
-The drawn sink leaves the DC figures unchanged, because its wiring adds only capacitance. The start-up reaches 10% 25 to 33 us (3%) later, and 1% 35 to 53 us later. The sink adds 1.00 pF of wiring to PG, against the core's own 6.68 pF. On linear and log axes the outputs follow the same path as with the sink's schematic and start 4 to 6 us later. Their first rise when the injection lets go reaches 84, 94 and 90 nA at tt, slow_cold and fast_hot (85, 89 and 90 nA with the sink's schematic), and they then approach the operating point from below. With all four blocks drawn, the whole `signoff run signoff/smidge_bias.toml` gives restart in 604 to 656 us, restart_leak in 597 to 867 us and dip_recovery in 939 to 1517 us over the three corners (the README's results table).
+The drawn sink leaves the DC figures unchanged, because its wiring adds only capacitance. The start-up reaches 10% 25 to 33 us (3%) later, and 1% 35 to 53 us later. The sink adds 1.00 pF of wiring to PG, against the core's own 6.68 pF. On linear and log axes the outputs follow the same path as with the sink's schematic and start 4 to 6 us later. Their first rise when the injection lets go reaches 84, 94 and 90 nA at tt, slow_cold and fast_hot (85, 89 and 90 nA with the sink's schematic), and they then approach the operating point from below. With all four blocks drawn, and before the macro's wiring was added, the whole `signoff run signoff/smidge_bias.toml` gave restart in 604 to 656 us, restart_leak in 597 to 867 us and dip_recovery in 939 to 1517 us over the three corners; the macro layout section below gives the figures with the wiring.
 
 ## Macro layout
 
@@ -289,3 +289,18 @@ layout/macro.py assembles the macro smidge_bias from the four drawn blocks, and 
 These are from `make extracted` (Magic's extraction of the macro and of each block, written to 0.01 fF). PG already carries 11.0 pF of the blocks' own wiring and tens of pF of gate, so the macro adds 0.3% to its wiring.
 
 **Sign-off of the macro.** signoff/smidge_macro.toml, of kind analog, has the macro as its cell: DRC in KLayout's and Magic's rules, LVS of the whole macro (2,209 devices) against circuit/smidge_bias.spice with the four blocks' schematics, the LEF check, and one row on the whole extracted macro: the start-up at slow_cold. Magic's flat netlist of the macro is merged by layout/reduce.py into 223 instances, as for the blocks, and signoff holds it to the schematic and to Magic's capacitance. The planted fault tests/faults/macro_trim_tracks_crossed.patch takes TRIM4 and TRIM5 to the edge on crossed tracks in layout/macro.py and is caught by the macro's LVS.
+
+**What the wiring moved.** The whole `signoff run signoff/smidge_bias.toml` with the four drawn blocks and no wiring between them (the run that `make yield` made before the yield sweep) and with the wiring file (the run that `make datasheet` made, quoted in the README):
+
+| Row | Without the macro's wiring | With it |
+|---|---|---|
+| startup at tt, slow_cold, fast_hot | 1170.6, 1098.4, 1081.2 us | 1195.6, 1096.4, 1085.2 us |
+| startup_settled (stretch) | 2331 to 2431 us | 2335 to 2456 us |
+| restart | 604.1 to 655.8 us | 604.5 to 666.0 us |
+| restart_leak | 597.4 to 866.9 us | 597.5 to 856.4 us |
+| dip_recovery | 938.6 to 1517 us | 943.2 to 1514 us |
+| code_settle | 18.65 to 19.33 us | 19.06 to 20.26 us |
+| late_code | 0.2006 to 0.7010% | 0.2008 to 0.7128% |
+| function | 0.2003 to 0.7004% | 0.2013 to 0.7005% |
+
+Every other row is unchanged to the printed digits, because the wiring adds capacitance only. The largest move is the start-up at tt, 25 us of its 804 us margin: the start-up time is set by when the injection lets go, and a few tens of fF on PG and PC shift that moment either way (2 us earlier at slow_cold). The start-up on the whole extracted macro at slow_cold, the macro's own row, reads 1096.2 us against 1096.4 us for the leaves with the wiring capacitors. The dip bench's peak after a supply return rose from 1.60, 1.86 and 1.41 to 1.94, 1.91 and 1.46 times the operating point at tt, slow_cold and fast_hot; that spike lasts a few microseconds, no row holds it, and its path is not traced.

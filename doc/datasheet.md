@@ -9,7 +9,7 @@ smidge-bias is a trimmed nanoampere current reference hard macro for SKY130 (sky
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V. After a code write the outputs are within half an LSB of their new value within 19.33 us (row code_settle, see Trim-code write) |
+| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V. After a code write the outputs are within half an LSB of their new value within 20.26 us (row code_settle, see Trim-code write) |
 | IOUT1, IOUT2 | output, sink | 100 nA each after trim |
 
 Each trim input drives a long-channel inverter that trips at about a third of VDD. The pins bench sweeps each pin alone from VSS to VDD through 1 kOhm, with the others at mid code. A pin reads as 0 while both outputs stay within a tenth of an LSB (0.125% of the mid-code output) of their value with the pin at VSS, and as 1 while they stay that close to their value with the pin at VDD. VIL is the highest level up to which a pin reads 0 and VIH the lowest level from which it reads 1. The table gives the lowest VIL and the highest VIH of the six pins at each corner. Between VIL and VIH a bit's summing and dump switches conduct together, so the outputs can fall below both of their settled values (the largest fall is given in percent of the mid-code output).
@@ -22,9 +22,9 @@ The same bench sweeps all six pins together and reads the supply current without
 | slow_cold (ss, 1.62 V, 0 C) | 0.5557 V | 0.5576 V | 1.1% | 542.1 nA | 643.6 nA at 0.5573 V | 541.4 nA |
 | fast_hot (ff, 1.98 V, 70 C) | 0.6396 V | 0.6425 V | 26.8% | 597.8 nA | 3567 nA at 0.6425 V | 596.5 nA |
 
-These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6` (pins bench).
+These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7` (pins bench).
 
-![Supply current and IOUT1 against the trim pin level at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_pins.png)
+![Supply current and IOUT1 against the trim pin level at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7)](datasheet_pins.png)
 
 The model switches each bit at vtrip, which the model bench measures by sweeping TRIM5 on the DAC at 27 C and 1.8 V at each corner's process: 0.5951 to 0.6241 V in the same run.
 
@@ -54,96 +54,96 @@ Every figure is from the whole `signoff run signoff/smidge_bias.toml` in build/s
 | trim_range_up | Trim range above nominal, code 63 against mid code | at least 35% | 38.36% | slow_cold temp=0 | 38.36 to 38.42% | transistors | met |
 | trim_step | Largest step between adjacent codes, share of nominal | at most 1.5% | 1.249% | tt temp=0 | 1.249% | transistors | met |
 | trim_monotonic | Smallest step between adjacent codes, share of nominal; monotonic means every step is positive, resolved to 0.1% | at least 0.1% | 1.233% | slow_cold temp=0 | 1.233 to 1.236% | transistors | met |
-| startup | Both outputs within 90% of final, counted from the start of a 100 us supply ramp; the slow corner is 1.62 V and 0 C | at most 2000 us | 1171 us | tt | 1081 to 1171 us | transistors | met |
+| startup | Both outputs within 90% of final, counted from the start of a 100 us supply ramp; the slow corner is 1.62 V and 0 C | at most 2000 us | 1196 us | tt | 1085 to 1196 us | transistors | met |
 | supply | Supply current without the output currents, 1.8 V, 27 C | at most 1000 nA | 564 nA | tt | 564 nA | transistors | met |
 | compliance | Change of either output current for output voltage 0.4 to 1.98 V | at most 1% | 0.1596% | slow_cold | 0.1342 to 0.1596% | transistors | met |
-| function_typical | Whole macro in one transient: supply ramp, trim code from the trim procedure on its pins, both outputs into their loads | at most 5% | 0.7004% | tt | 0.7004% | transistors | met |
-| function | Whole macro in one transient at every corner, trimmed at 27 C and 1.8 V | at most 5% | 0.7004% | tt | 0.2003 to 0.7004% | transistors | met |
+| function_typical | Whole macro in one transient: supply ramp, trim code from the trim procedure on its pins, both outputs into their loads | at most 5% | 0.7005% | tt | 0.7005% | transistors | met |
+| function | Whole macro in one transient at every corner, trimmed at 27 C and 1.8 V | at most 5% | 0.7005% | tt | 0.2013 to 0.7005% | transistors | met |
 | model | Verilog-A model against the transistors, both trimmed at 27 C, output current over 0 to 70 C | at most 2% | 0.1339% | fast_hot | 0.0655 to 0.1339% | model | met |
 | accuracy_mismatch | Error after trim, every one of 40 fixed-seed mismatch samples | at most 5% | 1.756% | tt sample 15 | 0.3212 to 1.756% | transistors | met, stretch |
 | untrimmed_spread | Untrimmed output at mid code, sigma over mean of 40 fixed-seed mismatch samples | sigma/mean at most 0.05 | 0.01968 | tt, sigma/mean of 40 samples | 0.01968 | transistors | met, stretch |
-| restart | Both outputs within 10% of final from a dead state at a steady supply, PG and PC at VDD and every nMOS node at 0 V | at most 2000 us | 655.8 us | fast_hot | 604.1 to 655.8 us | transistors | met |
-| restart_leak | Both outputs within 10% of final from a dead state with SU at 0.6 V, its leakage level, PG and PC at VDD and every other nMOS node at 0 V, steady supply | at most 2000 us | 866.9 us | tt | 597.4 to 866.9 us | transistors | met |
-| dip_recovery | Both outputs within 10% of their operating point after 3 ms supply dips to 0.8 V, 0.9 V and 1.0 V with 10 us edges, counted from the supply's return, the slowest of the three | at most 2000 us | 1517 us | slow_cold | 938.6 to 1517 us | transistors | met |
-| code_settle | Both outputs within half an LSB (0.625%) of the new operating point for good after trim-code changes 63 to 0, 0 to 63, 63 to 32 and 32 to 31 while running, pins through 1 kOhm with 10 ns edges, the slowest | at most 100 us | 19.33 us | fast_hot | 18.65 to 19.33 us | transistors | met |
-| late_code | Whole macro in one transient with the trim pins at 0 V through the supply ramp and the code loaded at 200 us, error from 100 nA at the end | at most 5% | 0.701% | tt | 0.2006 to 0.701% | transistors | met |
-| startup_settled | Both outputs within 1% of their operating point, counted from the start of a 100 us supply ramp | at most 1000 us | 2431 us | tt | 2331 to 2431 us | transistors | missed, stretch |
-| startup_peak | The larger output's peak over its operating point from the 100 us supply ramp | at most 2 | 0.9972 | fast_hot | 0.9965 to 0.9972 | transistors | met, stretch |
+| restart | Both outputs within 10% of final from a dead state at a steady supply, PG and PC at VDD and every nMOS node at 0 V | at most 2000 us | 666 us | fast_hot | 604.5 to 666 us | transistors | met |
+| restart_leak | Both outputs within 10% of final from a dead state with SU at 0.6 V, its leakage level, PG and PC at VDD and every other nMOS node at 0 V, steady supply | at most 2000 us | 856.4 us | tt | 597.5 to 856.4 us | transistors | met |
+| dip_recovery | Both outputs within 10% of their operating point after 3 ms supply dips to 0.8 V, 0.9 V and 1.0 V with 10 us edges, counted from the supply's return, the slowest of the three | at most 2000 us | 1514 us | slow_cold | 943.2 to 1514 us | transistors | met |
+| code_settle | Both outputs within half an LSB (0.625%) of the new operating point for good after trim-code changes 63 to 0, 0 to 63, 63 to 32 and 32 to 31 while running, pins through 1 kOhm with 10 ns edges, the slowest | at most 100 us | 20.26 us | slow_cold | 19.06 to 20.26 us | transistors | met |
+| late_code | Whole macro in one transient with the trim pins at 0 V through the supply ramp and the code loaded at 200 us, error from 100 nA at the end | at most 5% | 0.7128% | tt | 0.2008 to 0.7128% | transistors | met |
+| startup_settled | Both outputs within 1% of their operating point, counted from the start of a 100 us supply ramp | at most 1000 us | 2456 us | tt | 2335 to 2456 us | transistors | missed, stretch |
+| startup_peak | The larger output's peak over its operating point from the 100 us supply ramp | at most 2 | 0.9972 | fast_hot | 0.9964 to 0.9972 | transistors | met, stretch |
 | trim_step_mismatch | Largest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at most 1.5% | 1.48% | tt sample 39 | 1.255 to 1.48% | transistors | met, stretch |
 | trim_monotonic_mismatch | Smallest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at least 0.1% | 0.9737% | tt sample 24 | 0.9737 to 1.219% | transistors | met, stretch |
 
 ## Curves
 
-Every curve below is from one run, `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6`, at tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with every block (smidge_core, smidge_startup, smidge_dac and smidge_sink) simulated from its extracted layout, without mismatch, at mid code (untrimmed) unless the DAC is swept or the code is written. Each output sinks into a pMOS diode fed from its own 1.8 V source, except in the compliance sweep, which forces the output voltage. Solid lines are IOUT1 and dashed lines IOUT2. The two outputs differ by at most 0.0022 ppm in any sweep, so the dashed lines hide under the solid ones. The figures quoted with each plot are signoff's own from the same run.
+Every curve below is from one run, `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7`, at tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with every block (smidge_core, smidge_startup, smidge_dac and smidge_sink) simulated from its extracted layout, without mismatch, at mid code (untrimmed) unless the DAC is swept or the code is written. Each output sinks into a pMOS diode fed from its own 1.8 V source, except in the compliance sweep, which forces the output voltage. Solid lines are IOUT1 and dashed lines IOUT2. The two outputs differ by at most 0.0022 ppm in any sweep, so the dashed lines hide under the solid ones. The figures quoted with each plot are signoff's own from the same run.
 
 ### Temperature
 
 The temperature sweep runs from 0 to 70 C at 1.8 V at each corner's process. The box temperature coefficient (row tc) is 74.26 to 96.25 ppm/C.
 
-![Output current against temperature at each corner, 1.8 V, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_temp.png)
+![Output current against temperature at each corner, 1.8 V, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7)](datasheet_temp.png)
 
 ### Supply
 
 The supply sweep runs from 1.62 to 1.98 V at 27 C at each corner's process, drawn as the change from the output at 1.8 V. The line sensitivity (row line) is 0.1992 to 0.9582%/V.
 
-![Output current against supply at each corner, 27 C, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_line.png)
+![Output current against supply at each corner, 27 C, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7)](datasheet_line.png)
 
 ### Output voltage
 
 Both outputs are forced together from 0.4 to 1.98 V at each corner's supply and temperature, drawn as the change from the output at 1.0 V. At tt and slow_cold the output is above VDD at the top of the sweep. The change over the sweep (row compliance) is 0.1342 to 0.1596%.
 
-![Output current against output voltage at each corner, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_compliance.png)
+![Output current against output voltage at each corner, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7)](datasheet_compliance.png)
 
 ### Trim DAC
 
 Every code from 0 to 63 is applied through 1 kOhm at 0 C (solid) and 70 C (dotted) at each corner's process and supply. Code 0 lies 39.84 to 39.87% below mid code (row trim_range_down) and code 63 38.36 to 38.42% above it (row trim_range_up). The smallest step is 1.233 to 1.236% (row trim_monotonic) and the largest 1.249% (row trim_step), both in percent of the mid-code output.
 
-![DAC transfer and step size at each corner, 0 and 70 C (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_dac.png)
+![DAC transfer and step size at each corner, 0 and 70 C (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7)](datasheet_dac.png)
 
 ### Start-up
 
 The supply ramps from 0 to the corner's VDD in 100 us with the code on the pins (TRIM5 follows VDD). The start-up pulls PG and PC low through long injection chains, a few mV per us on the 1,400 pMOS gates of PG, until the loop carries about a third of its operating current and the core's own pair conducts. The loop then settles with its own time constant of about 0.45 ms, and the sink's cascode bias keeps pace with its input diode, so the outputs approach their final value from below. The top plot shows the whole transient on log axes, and the middle one the same waveform from 30 us. Where an output briefly reverses (current out of the pin), its magnitude is drawn as crosses. The bottom plot shows both outputs against their operating point, with the ±10% band of the startup row (dashed) and the ±1% band of the startup_settled row (dotted).
 
-The outputs never rise above their final value (the operating point at full supply, from the same deck) at any of the three corners, so their peak is the last point of the transient. At 3 ms, the end of the transient, the outputs are still 0.28 to 0.35% below their operating point. The 1% settling of the startup_settled row (at most 1000 us, stretch) is missed at every corner.
+The outputs never rise above their final value (the operating point at full supply, from the same deck) at any of the three corners, so their peak is the last point of the transient. At 3 ms, the end of the transient, the outputs are still 0.28 to 0.36% below their operating point. The 1% settling of the startup_settled row (at most 1000 us, stretch) is missed at every corner.
 
 | Corner | Final, IOUT1 | Peak | Peak over final | Peak at | Largest reverse current | At 3 ms, from final | 10% settling (startup) | 1% settling (startup_settled) |
 |---|---|---|---|---|---|---|---|---|
-| tt (tt, 1.8 V, 27 C) | 107.7 nA | 107.3 nA | 0.997 | 3000 us | 1.712 nA | -0.35% | 1171 us | 2431 us |
-| slow_cold (ss, 1.62 V, 0 C) | 103.8 nA | 103.5 nA | 0.997 | 3000 us | 0.3181 nA | -0.32% | 1098 us | 2388 us |
-| fast_hot (ff, 1.98 V, 70 C) | 112.7 nA | 112.4 nA | 0.997 | 3000 us | 0.3359 nA | -0.28% | 1081 us | 2331 us |
+| tt (tt, 1.8 V, 27 C) | 107.7 nA | 107.3 nA | 0.996 | 3000 us | 0.1034 nA | -0.36% | 1196 us | 2456 us |
+| slow_cold (ss, 1.62 V, 0 C) | 103.8 nA | 103.5 nA | 0.997 | 3000 us | 0.2656 nA | -0.32% | 1096 us | 2386 us |
+| fast_hot (ff, 1.98 V, 70 C) | 112.7 nA | 112.4 nA | 0.997 | 3000 us | 0.2433 nA | -0.28% | 1085 us | 2335 us |
 
 The settling times are signoff's figures from the run. Peak, reverse current and the last point are read from startup.dat and op.dat of the same run by smidge/datasheet.py.
 
-![Start-up transient on log axes at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_startup.png)
+![Start-up transient on log axes at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7)](datasheet_startup.png)
 
 ### Supply dips
 
-A battery that sags while a radio transmits can leave the loop running at a few percent of its current. The start-up then injects again, because it compares the loop current with a replica of the core's pair and not only with zero. The dip bench holds the supply at 0.8 V, then at 0.9 V and then at 1.0 V for 3 ms each, with 10 us edges and 4 ms at the full supply after each, and reads when both outputs are back within 10% of their operating point for good, counted from the supply's return. The slowest of the three is the dip_recovery row (at most 2000 us). A dip that leaves the loop just above the comparator's trip, about a third of its current, is the slowest, because the loop then regrows alone with its 0.45 ms tail. Where the start-up has injected, the outputs rise above their operating point once the supply is back: a spike of a few microseconds some 20 to 70 us after the return (the last row, from the dip bench's peak_ratio), and after some dips a slower approach from above. A circuit fed from IOUT1 or IOUT2 must therefore tolerate a short burst of 1.86 times its bias current after a dip in this run; the crossings and mismatch samples were not read for this peak.
+A battery that sags while a radio transmits can leave the loop running at a few percent of its current. The start-up then injects again, because it compares the loop current with a replica of the core's pair and not only with zero. The dip bench holds the supply at 0.8 V, then at 0.9 V and then at 1.0 V for 3 ms each, with 10 us edges and 4 ms at the full supply after each, and reads when both outputs are back within 10% of their operating point for good, counted from the supply's return. The slowest of the three is the dip_recovery row (at most 2000 us). A dip that leaves the loop just above the comparator's trip, about a third of its current, is the slowest, because the loop then regrows alone with its 0.45 ms tail. Where the start-up has injected, the outputs rise above their operating point once the supply is back: a spike of a few microseconds some 20 to 70 us after the return (the last row, from the dip bench's peak_ratio), and after some dips a slower approach from above. A circuit fed from IOUT1 or IOUT2 must therefore tolerate a short burst of 1.94 times its bias current after a dip in this run; the crossings and mismatch samples were not read for this peak.
 
 | | tt (tt, 1.8 V, 27 C) | slow_cold (ss, 1.62 V, 0 C) | fast_hot (ff, 1.98 V, 70 C) |
 |---|---|---|---|
-| Recovery after the dip to 0.8 V | 463.4 us | 81.44 us | 588.8 us |
-| Recovery after the dip to 0.9 V | 588.4 us | 351.6 us | 1124 us |
-| Recovery after the dip to 1.0 V | 938.6 us | 1517 us | 565.6 us |
-| Slowest, row dip_recovery | 938.6 us | 1517 us | 1124 us |
-| Largest output over its operating point after a supply return | 1.60 | 1.86 | 1.41 |
+| Recovery after the dip to 0.8 V | 471.2 us | 81.6 us | 632.8 us |
+| Recovery after the dip to 0.9 V | 599.7 us | 361.9 us | 1120 us |
+| Recovery after the dip to 1.0 V | 943.2 us | 1514 us | 558.4 us |
+| Slowest, row dip_recovery | 943.2 us | 1514 us | 1120 us |
+| Largest output over its operating point after a supply return | 1.94 | 1.91 | 1.46 |
 
 ### Trim-code write
 
-The code may be written while the macro runs, for example when production trim moves from mid code to the estimated code. Each bit steers its DAC units either to the summing node or to a dump node held near the summing node's voltage, so every unit stays saturated whatever the code and the load on the core's gate line hardly changes with it. The code_step bench writes codes 63, 0, 63, 32 and 31 in turn, each held 500 us, through 1 kOhm with 10 ns edges, at each corner's supply and temperature, and reads when both outputs are within half an LSB (0.625%) of the new operating point for good. The slowest write is the code_settle row (at most 100 us). Wait 19.33 us after a code write before the outputs are used at their trimmed value. Inside the band a residual remains that decays with the loop's 0.45 ms tail: 0.24% at most at the end of a 500 us hold, read from code_step.dat.
+The code may be written while the macro runs, for example when production trim moves from mid code to the estimated code. Each bit steers its DAC units either to the summing node or to a dump node held near the summing node's voltage, so every unit stays saturated whatever the code and the load on the core's gate line hardly changes with it. The code_step bench writes codes 63, 0, 63, 32 and 31 in turn, each held 500 us, through 1 kOhm with 10 ns edges, at each corner's supply and temperature, and reads when both outputs are within half an LSB (0.625%) of the new operating point for good. The slowest write is the code_settle row (at most 100 us). Wait 20.26 us after a code write before the outputs are used at their trimmed value. Inside the band a residual remains that decays with the loop's 0.45 ms tail: 0.24% at most at the end of a 500 us hold, read from code_step.dat.
 
 | | tt (tt, 1.8 V, 27 C) | slow_cold (ss, 1.62 V, 0 C) | fast_hot (ff, 1.98 V, 70 C) |
 |---|---|---|---|
-| Code 63 to 0 | 18.65 us | 19.27 us | 19.33 us |
-| Code 0 to 63 | 10.62 us | 11.91 us | 9.751 us |
-| Code 63 to 32 | 12.43 us | 12.3 us | 12.4 us |
-| Code 32 to 31 | 6.58 us | 7.386 us | 6.525 us |
-| Slowest, row code_settle | 18.65 us | 19.27 us | 19.33 us |
-| Largest excursion beyond the old and new values | 5.5% | 6.9% | 4.2% |
+| Code 63 to 0 | 19.06 us | 20.26 us | 19.33 us |
+| Code 0 to 63 | 10.61 us | 12.86 us | 8.753 us |
+| Code 63 to 32 | 12.99 us | 13.3 us | 12.41 us |
+| Code 32 to 31 | 6.581 us | 7.267 us | 6.523 us |
+| Slowest, row code_settle | 19.06 us | 20.26 us | 19.33 us |
+| Largest excursion beyond the old and new values | 5.5% | 6.6% | 4.2% |
 
-These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6` (code_step bench). The excursion is how far an output moves beyond the span between its old and new operating points, in percent of the new one.
+These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7` (code_step bench). The excursion is how far an output moves beyond the span between its old and new operating points, in percent of the new one.
 
-![Outputs after trim-code writes at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_code.png)
+![Outputs after trim-code writes at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7)](datasheet_code.png)
 
 ## Trim yield
 
@@ -159,14 +159,35 @@ The yield sweep trims model parts drawn over the mismatch population with the pr
 
 ## Layout
 
-Each block is drawn by a short script of its own, with the matching it needs: the core's nMOS pair in a mirror-symmetric row with dummies at its ends and its pMOS branches in one array edged with dummies, the DAC's bits spread about the array's centre inside a ring of dummy units, and the sink's input and outputs interleaved in common centroid with dummies. The sizes are the bounding boxes of the GDS that `make layout` writes to build/gds, and the pictures are made from it by `make png`. The blocks are not yet joined into the macro, so the macro's own outline and pins are not given here.
+Each block is drawn by a short script of its own, with the matching it needs: the core's nMOS pair in a mirror-symmetric row with dummies at its ends and its pMOS branches in one array edged with dummies, the DAC's bits spread about the array's centre inside a ring of dummy units, and the sink's input and outputs interleaved in common centroid with dummies. The macro places the four blocks in one column, the core at the top, then the start-up, the sink and the DAC, and joins them on fixed tracks: a spine of vertical met2 tracks at the right edge, reached from each block's ports by short met3 stubs, with PG, PC and IDAC between two VSS tracks, and the trim inputs straight down from the DAC to the bottom edge, far from the spine. Nothing is drawn above met3, so met4 and met5 may cross the macro. The sizes are the bounding boxes of the GDS that `make layout` writes to build/gds, and the pictures are made from it by `make png`.
 
-| Block | Drawn by | Width | Height | Bounding box |
+| Cell | Drawn by | Width | Height | Bounding box |
 |---|---|---|---|---|
+| smidge_bias (macro) | layout/macro.py | 327.1 um | 659.1 um | 0.2156 mm² |
 | smidge_core | layout/core.py | 263.8 um | 327.7 um | 0.0864 mm² |
 | smidge_startup | layout/core.py | 111.2 um | 43.7 um | 0.0049 mm² |
 | smidge_dac | layout/dac.py | 257.1 um | 208.7 um | 0.0536 mm² |
 | smidge_sink | layout/sink.py | 307.1 um | 65.0 um | 0.0200 mm² |
+
+The pins, from the LEF abstract that `make layout` writes to build/lef/smidge_bias.lef (CLASS BLOCK, size 327.065 by 659.115 um, origin at the lower left corner, every other metal under an obstruction). VDD and VSS each reach the top and the bottom edge, so the supply can be strapped from either side; the outputs sit together on the right edge and the trim inputs together on the bottom edge.
+
+| Pin | Edge | Metal | x (um) | y (um) |
+|---|---|---|---|---|
+| VDD | top and bottom | met2 | 314.56 to 315.56 | 0.00 to 659.12 |
+| VSS | top and bottom | met2 | 316.56 to 317.56 | 0.00 to 659.12 |
+| VSS | top and bottom | met2 | 324.56 to 325.56 | 0.00 to 659.12 |
+| TRIM0 | bottom | met2 | 73.54 to 73.86 | 0.00 to 1.00 |
+| TRIM1 | bottom | met2 | 99.24 to 99.56 | 0.00 to 1.00 |
+| TRIM2 | bottom | met2 | 124.94 to 125.26 | 0.00 to 1.00 |
+| TRIM3 | bottom | met2 | 150.64 to 150.96 | 0.00 to 1.00 |
+| TRIM4 | bottom | met2 | 176.34 to 176.66 | 0.00 to 1.00 |
+| TRIM5 | bottom | met2 | 202.04 to 202.36 | 0.00 to 1.00 |
+| IOUT1 | right | met3 | 325.56 to 327.06 | 230.72 to 231.22 |
+| IOUT2 | right | met3 | 325.56 to 327.06 | 232.26 to 232.76 |
+
+The macro has its own `signoff run signoff/smidge_macro.toml` (in build/signoff/smidge_macro; verdict SIGNOFF PASS): DRC in KLayout's and Magic's rules, LVS of the whole macro against the top level's schematic, the LEF check, and the start-up at slow_cold on the whole extracted macro, 1096 us (at most 2000 us).
+
+![Layout of the macro (make png)](smidge_bias.png)
 
 ![Layout of smidge_core (make png)](smidge_core.png)
 

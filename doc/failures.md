@@ -125,3 +125,10 @@ A change of the trim code from 63 to 0 at tt left both outputs 3.7% below the ne
 
 - Cause: an off bit's unit stack had no path for its current, so its drain and then its inner nodes rose to VDD. The gate charge that the switched units hold on PG then depended on the code, and the loop restored PG through its 0.45 ms tail.
 - Fix: every bit is steered between the summing node and a dump node, through two switches driven from an inverter and a second inverter after it. The dump node sits on two copies of the output cascode on PC and sends the current to VSS, so every unit stays saturated whatever the code. The same bench now settles within half an LSB in 12.3 to 13.3 us at tt, slow_cold and fast_hot, the trim steps are unchanged (1.23 to 1.25%), and the supply current rises by about 40 nA to 543 to 597 nA (`signoff sim signoff/smidge_bias.toml code_step dac supply --corner tt,slow_cold,fast_hot --schematic --samples 0`).
+
+## Via2 on a block's port track
+
+The first assembly of the macro dropped each via2 on the label point of its block's port track, which is the track's top end or, for ports joined at one point, a 0.32 um square pad. The macro's DRC failed: KLayout's via2.5 at 16 vias and Magic's via2.4a at 88 places (`signoff run signoff/smidge_macro.toml --only drc,lvs,lef`); LVS and the LEF check passed.
+
+- Cause: the track's met2 ends 0.16 um past the via's centre and is 0.32 um wide, so it enclosed the 0.2 um via by 0.06 um on three sides, under the 0.085 um that via2.4a asks on one of two adjacent sides.
+- Fix: the macro's script widens each port track by 0.3 um past the via along the track's own slot, which no other net of the block uses, and reaches the sink's IOUT1 the same way at a point clear of IOUT2's stub. The same run then ends with no violation in either rule set.
