@@ -78,7 +78,7 @@ The macro is one column of the four drawn blocks, the core at the top, then the 
 
 The coordinates are from build/lef/smidge_bias.lef (`make layout`), with the origin at the macro's lower left corner; the datasheet lists every pin rectangle from the same file.
 
-**The wiring between the blocks is in the rows.** layout/wiring.py takes Magic's extraction of the macro less the four blocks' own, net pair by net pair, and writes the top level with that difference as capacitors between its nets into circuit/smidge_bias_wired.spice (generated, committed, and saying so). Every bench includes that file, so every row of signoff/smidge_bias.toml simulates the extracted blocks together with the wiring between them; circuit/smidge_bias.spice stays the schematic for the macro's LVS, without ideal capacitors. signoff's rebuilt check holds the committed file equal to the one written from a fresh extraction in every run (`make wiring` renews it). The macro adds 29.9 fF to PG, 45.0 fF to PC, 24.5 fF to IDAC, 11.0 fF to G4 and 11.9 fF to DA, and no capacitance between a trim input and PG, PC or IDAC. PG already carries 11.0 pF of the blocks' own wiring. The macro's own start-up row on the whole extracted macro reads 1096.2 us at slow_cold, and the startup bench of smidge_bias on the leaves with the wiring capacitors 1096.4 us at the same corner (the two sign-off runs quoted above). On the whole extracted macro, the code_step bench gives 18.7 and 19.5 us and the dip bench 937 and 1518 us at tt and slow_cold (`signoff sim` of both benches with the macro as the cell, outside CI), against 19.1 and 20.3 us and 943 and 1514 us for the same benches in the run of smidge_bias quoted above, which simulates the leaves with the wiring capacitors.
+**The wiring between the blocks is in the rows.** layout/wiring.py takes Magic's extraction of the macro less the four blocks' own, net pair by net pair, and writes the top level with that difference as capacitors between its nets into circuit/smidge_bias_wired.spice (generated, committed, and saying so). Every bench includes that file, so every row of signoff/smidge_bias.toml simulates the extracted blocks together with the wiring between them; circuit/smidge_bias.spice stays the schematic for the macro's LVS, without ideal capacitors. signoff's rebuilt check holds the committed file equal to the one written from a fresh extraction in every run (`make wiring` renews it). The macro adds 29.9 fF to PG, 45.0 fF to PC, 24.5 fF to IDAC, 11.0 fF to G4 and 11.9 fF to DA, and no capacitance between a trim input and PG, PC or IDAC. PG already carries 11.0 pF of the blocks' own wiring. The macro's own start-up row on the whole extracted macro reads 1096.2 us at slow_cold, and the startup bench of smidge_bias on the leaves with the wiring capacitors 1096.4 us at the same corner (the two sign-off runs quoted above). On the whole extracted macro, the code_step bench gives 18.7 and 19.5 us and the dip bench 937 and 1518 us at tt and slow_cold (`signoff sim` of both benches on a scratch copy of signoff/smidge_macro.toml that lists them, outside CI; the waveforms were read on log axes and match the leaves' runs), against 19.1 and 20.3 us and 943 and 1514 us for the same benches in the run of smidge_bias quoted above, which simulates the leaves with the wiring capacitors.
 
 ## Use
 
@@ -110,7 +110,7 @@ make test                            # DAC netlist check, pytest, layout, every 
                                      # open items
 ```
 
-`make sim` takes CORNER (tt, ss, ff, sf, fs), TEMP and VDD. `make trim` measures both outputs at mid code at 27 C and 1.8 V, estimates the code from the ideal DAC law, searches towards 100 nA, and checks both outputs at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V at the kept code, all in one ngspice process so that one mismatch draw (SEED) holds throughout. The test command that CI runs is `make test`, through .ci/run. `make signoff` runs the five configurations at the same time, each into its own build/signoff/NAME, and prints each run's output whole when it ends. On a clean clone with an empty HOME, .ci/run took 12 min 1 s on 8 cores and ended SIGNOFF PASS on smidge_bias, smidge_core, smidge_dac, smidge_sink and smidge_startup, with the same figures as the run above. The two long runs overlap: the spec rows of smidge_bias took 588 s and the single row of smidge_core, a 2 ms transient on Magic's unmerged netlist of the core at each corner, 630 s. Run one after the other they took 431 and 354 s, and .ci/run 15 min 29 s. `make datasheet` and `make yield` quote the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias and run it first when its report is missing or older than any source under circuit/, bench/, layout/, model/, smidge/, signoff/ or tests/faults/. JOBS (4 unless given) sets how many simulations they run at once. `make yield` and `make crossings` take too long for CI and record their results in doc/.
+`make sim` takes CORNER (tt, ss, ff, sf, fs), TEMP and VDD. `make trim` measures both outputs at mid code at 27 C and 1.8 V, estimates the code from the ideal DAC law, searches towards 100 nA, and checks both outputs at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V at the kept code, all in one ngspice process so that one mismatch draw (SEED) holds throughout. The test command that CI runs is `make test`, through .ci/run. `make signoff` runs the six configurations at the same time, each into its own build/signoff/NAME, and prints each run's output whole when it ends. On a clean clone with an empty HOME, .ci/run took 11 min 2 s on 8 cores and ended SIGNOFF PASS on smidge_bias, smidge_core, smidge_dac, smidge_macro, smidge_sink and smidge_startup, with the same figures as the run above. The two long runs overlap: the spec rows of smidge_bias took 534 s and the single row of smidge_core, a 2 ms transient on Magic's unmerged netlist of the core at each corner, 586 s; the macro's run took under 2 minutes. Run one after the other, before the macro was assembled, the two long runs took 431 and 354 s and .ci/run 15 min 29 s. `make datasheet` and `make yield` quote the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias and run it first when its report is missing or older than any source under circuit/, bench/, layout/, model/, smidge/, signoff/ or tests/faults/. JOBS (4 unless given) sets how many simulations they run at once. `make yield` and `make crossings` take too long for CI and record their results in doc/.
 
 ## Model
 
