@@ -593,7 +593,8 @@ def join(words):
 def simulated_text(drawn, schematic):
     """How the run simulates the blocks: the drawn ones from their extracted layout."""
     if not schematic:
-        return f"with every block ({join(drawn)}) simulated from its extracted layout"
+        return (f"with every block ({join(drawn)}) simulated from its extracted layout and the capacitance of the"
+                " macro's wiring between the blocks (circuit/smidge_bias_wired.spice)")
     if not drawn:
         return "with every block simulated from its schematic with estimated wire loads"
     drawn_own = "its" if len(drawn) == 1 else "their"
@@ -606,7 +607,7 @@ def source_text(drawn, schematic):
     """What the results table's transistor rows simulate, and what that means for a row stated as extracted."""
     if not schematic:
         return (f"Every row on transistors simulates all {len(drawn)} blocks ({join(drawn)}) from their extracted"
-                " layout.")
+                " layout, with the capacitance of the macro's wiring between them (circuit/smidge_bias_wired.spice).")
     return (f"Every row on transistors runs {simulated_text(drawn, schematic)}, so a row that the specification"
             f" states as extracted is met with {join(schematic)} not yet drawn.")
 

@@ -78,7 +78,7 @@ The macro is one column of the four drawn blocks, the core at the top, then the 
 
 The coordinates are from build/lef/smidge_bias.lef (`make layout`), with the origin at the macro's lower left corner; the datasheet lists every pin rectangle from the same file.
 
-**The wiring between the blocks is in the rows.** layout/wiring.py takes Magic's extraction of the macro less the four blocks' own, net pair by net pair, and writes the top level with that difference as capacitors between its nets into circuit/smidge_bias_wired.spice (generated, committed, and saying so). Every bench includes that file, so every row of signoff/smidge_bias.toml simulates the extracted blocks together with the wiring between them; circuit/smidge_bias.spice stays the schematic for the macro's LVS, without ideal capacitors. signoff's rebuilt check holds the committed file equal to the one written from a fresh extraction in every run (`make wiring` renews it). The macro adds 29.9 fF to PG, 45.0 fF to PC, 24.5 fF to IDAC, 11.0 fF to G4 and 11.9 fF to DA, and no capacitance between a trim input and PG, PC or IDAC. PG already carries 11.0 pF of the blocks' own wiring. The macro's own start-up row on the whole extracted macro reads 1096.2 us at slow_cold, and the startup bench of smidge_bias on the leaves with the wiring capacitors 1096.4 us at the same corner (the two sign-off runs quoted above). On the whole extracted macro, the code_step bench gives 18.7 and 19.5 us and the dip bench 937 and 1518 us at tt and slow_cold (`signoff sim` of both benches on a scratch copy of signoff/smidge_macro.toml that lists them, outside CI; the waveforms were read on log axes and match the leaves' runs), against 19.1 and 20.3 us and 943 and 1514 us for the same benches in the run of smidge_bias quoted above, which simulates the leaves with the wiring capacitors.
+**The wiring between the blocks is in the rows.** layout/wiring.py takes Magic's extraction of the macro less the four blocks' own, net pair by net pair, and writes the top level with that difference as capacitors between its nets into circuit/smidge_bias_wired.spice (generated, committed, and saying so). Every bench includes that file, so every row of signoff/smidge_bias.toml simulates the extracted blocks together with the wiring between them; circuit/smidge_bias.spice stays the schematic for the macro's LVS, without ideal capacitors. signoff's rebuilt check holds the committed file equal to the one written from a fresh extraction in every run (`make wiring` renews it). The macro adds 29.9 fF to PG, 45.0 fF to PC, 24.5 fF to IDAC, 11.0 fF to G4 and 11.9 fF to DA, and no capacitance between a trim input and PG, PC or IDAC. PG already carries 11.0 pF of the blocks' own wiring (both from `make extracted`). The macro's own start-up row on the whole extracted macro reads 1096.2 us at slow_cold, and the startup bench of smidge_bias on the leaves with the wiring capacitors 1096.4 us at the same corner (the two sign-off runs quoted above). On the whole extracted macro, the code_step bench gives 18.7 and 19.5 us and the dip bench 937 and 1518 us at tt and slow_cold (`signoff sim` of both benches on a scratch copy of signoff/smidge_macro.toml that lists them, outside CI; the waveforms were read on log axes and match the leaves' runs), against 19.1 and 20.3 us and 943 and 1514 us for the same benches in the run of smidge_bias quoted above, which simulates the leaves with the wiring capacitors.
 
 ## Use
 

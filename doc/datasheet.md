@@ -43,7 +43,7 @@ The Verilog-A model (model/smidge_bias.va) takes its output-voltage terms from t
 
 ## Results
 
-Every figure is from the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias (report.json and spec/values.csv), whose verdict is SIGNOFF PASS. Worst is the figure held to the limit, and the range runs over every corner, temperature and sample of the row. Every row on transistors simulates all 4 blocks (smidge_core, smidge_startup, smidge_dac and smidge_sink) from their extracted layout. signoff's values file lists the netlist as configured. The model row compares the Verilog-A model with the transistors.
+Every figure is from the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias (report.json and spec/values.csv), whose verdict is SIGNOFF PASS. Worst is the figure held to the limit, and the range runs over every corner, temperature and sample of the row. Every row on transistors simulates all 4 blocks (smidge_core, smidge_startup, smidge_dac and smidge_sink) from their extracted layout, with the capacitance of the macro's wiring between them (circuit/smidge_bias_wired.spice). signoff's values file lists the netlist as configured. The model row compares the Verilog-A model with the transistors.
 
 | Row | Description | Limit | Worst | Where | Range over the run | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ Every figure is from the whole `signoff run signoff/smidge_bias.toml` in build/s
 
 ## Curves
 
-Every curve below is from one run, `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7`, at tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with every block (smidge_core, smidge_startup, smidge_dac and smidge_sink) simulated from its extracted layout, without mismatch, at mid code (untrimmed) unless the DAC is swept or the code is written. Each output sinks into a pMOS diode fed from its own 1.8 V source, except in the compliance sweep, which forces the output voltage. Solid lines are IOUT1 and dashed lines IOUT2. The two outputs differ by at most 0.0022 ppm in any sweep, so the dashed lines hide under the solid ones. The figures quoted with each plot are signoff's own from the same run.
+Every curve below is from one run, `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7`, at tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with every block (smidge_core, smidge_startup, smidge_dac and smidge_sink) simulated from its extracted layout and the capacitance of the macro's wiring between the blocks (circuit/smidge_bias_wired.spice), without mismatch, at mid code (untrimmed) unless the DAC is swept or the code is written. Each output sinks into a pMOS diode fed from its own 1.8 V source, except in the compliance sweep, which forces the output voltage. Solid lines are IOUT1 and dashed lines IOUT2. The two outputs differ by at most 0.0022 ppm in any sweep, so the dashed lines hide under the solid ones. The figures quoted with each plot are signoff's own from the same run.
 
 ### Temperature
 
