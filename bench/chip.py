@@ -43,7 +43,7 @@ def chip_deck(includes):
     for bit in range(BITS):
         deck += [f"VT{bit} TS{bit} 0 DC 0 PWL(0 0 {RAMP} 0)", f"RT{bit} TS{bit} T{bit} 1k"]
     pins = " ".join(f"T{bit}" for bit in range(BITS))
-    deck += ["", f"XDUT VDD 0 {pins} IOUT1 IOUT2 smidge_bias", ""]
+    deck += ["", f"XDUT VDD 0 PD {pins} IOUT1 IOUT2 smidge_bias", "RPD PD 0 1k", ""]
     for number in (1, 2):
         deck += [load_device(f"LOAD{number}", f"IOUT{number}", f"LOAD{number}"), f"VLOAD{number} LOAD{number} 0 {LOAD_VDD}"]
 

@@ -2,7 +2,8 @@ smidge-bias trim-code changes while running
 .include $ROOT/circuit/smidge_bias_wired.spice
 
 Vdd VDD 0 {vdd}
-XDUT VDD 0 T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+XDUT VDD 0 PD T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+RPD PD 0 1k
 
 * TRIM PINS
 * Codes 63, 0, 63, 32 and 31, each held 500 us, with 10 ns edges through 1 kOhm. The

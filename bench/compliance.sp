@@ -2,7 +2,8 @@ compliance of the two sink outputs from 0.4 V to 1.98 V at mid code
 .include $ROOT/circuit/smidge_bias_wired.spice
 
 Vdd VDD 0 {vdd}
-XDUT VDD 0 T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+XDUT VDD 0 PD T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+RPD PD 0 1k
 
 * TRIM PINS AT MID CODE
 VT0 t0_drive 0 0

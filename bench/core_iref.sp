@@ -2,7 +2,7 @@ smidge-bias core branch current without the start-up
 
 * SUPPLY AND DUT
 Vdd VDD 0 {vdd} PWL(0 0 100u {vdd})
-XDUT VDD 0 PG PC SU G4 DA smidge_core
+XDUT VDD 0 PG PC SU G4 DA VDD 0 smidge_core
 
 * BRANCH COPY
 XC1 c1 PG VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=40 mult=40

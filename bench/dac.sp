@@ -2,7 +2,8 @@ smidge-bias trim DAC over all 64 codes
 .include $ROOT/circuit/smidge_bias_wired.spice
 
 Vdd VDD 0 {vdd}
-XDUT VDD 0 T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+XDUT VDD 0 PD T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+RPD PD 0 1k
 
 * TRIM PINS
 * A pattern source turns the swept code into six pin levels, each through 1 kOhm. Sweeping

@@ -4,7 +4,8 @@ smidge-bias DAC summing and dump nodes at codes 0, 32 and 63
 .include $ROOT/circuit/smidge_bias_wired.spice
 
 Vdd VDD 0 {vdd}
-XDUT VDD 0 T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+XDUT VDD 0 PD T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+RPD PD 0 1k
 
 * TRIM PINS
 * every pin at 0 V for the first operating point, code 0

@@ -6,7 +6,8 @@ smidge-bias recovery from 3 ms supply dips to 0.8 V, 0.9 V and 1.0 V
 Vdd VDD 0 DC {vdd} PWL(0 {vdd} 100u {vdd} 110u 0.8 3.11m 0.8 3.12m {vdd}
 + 7.12m {vdd} 7.13m 0.9 10.13m 0.9 10.14m {vdd}
 + 14.14m {vdd} 14.15m 1.0 17.15m 1.0 17.16m {vdd})
-XDUT VDD 0 T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+XDUT VDD 0 PD T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+RPD PD 0 1k
 
 * TRIM PINS, MID CODE
 RT0 T0 0 1k

@@ -2,7 +2,8 @@ smidge-bias output against supply at mid code
 .include $ROOT/circuit/smidge_bias_wired.spice
 
 Vdd VDD 0 {vdd}
-XDUT VDD 0 T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+XDUT VDD 0 PD T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+RPD PD 0 1k
 
 * TRIM PINS, MID CODE
 RT0 T0 0 1k

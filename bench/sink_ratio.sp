@@ -1,7 +1,7 @@
 smidge-bias sink copy ratio at 0.4 V and at the supply
 
 Vdd VDD 0 {vdd}
-XDUT VDD 0 PG PC IDAC IOUT1 IOUT2 smidge_sink
+XDUT VDD 0 PG PC IDAC IOUT1 IOUT2 VDD 0 smidge_sink
 
 * DAC CURRENT
 * the untrimmed mid-code current

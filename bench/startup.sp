@@ -2,7 +2,8 @@ smidge-bias start-up from a 100 us supply ramp
 .include $ROOT/circuit/smidge_bias_wired.spice
 
 Vdd VDD 0 DC {vdd} PWL(0 0 100u {vdd})
-XDUT VDD 0 T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+XDUT VDD 0 PD T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+RPD PD 0 1k
 
 * TRIM PINS, MID CODE
 * TRIM5 follows the supply, so the code is valid before VDD reaches 1.62 V

@@ -5,8 +5,8 @@ smidge-bias start-up sense node with the loop running
 * The start-up senses the loop current on PG, so it is loaded by the real core (schematic),
 * which it must also start from the supply ramp.
 Vdd VDD 0 {vdd} PWL(0 0 100u {vdd})
-XCORE VDD 0 PG PC SU G4 DA smidge_core
-XDUT VDD 0 PG PC G4 DA smidge_startup
+XCORE VDD 0 PG PC SU G4 DA EN ENB smidge_core
+XDUT VDD 0 PG PC G4 DA 0 EN ENB smidge_startup
 
 .control
 save v(xdut.sn) v(su)

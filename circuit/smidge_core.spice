@@ -1,4 +1,4 @@
-.subckt smidge_core VDD VSS PG PC SU G4 DA
+.subckt smidge_core VDD VSS PG PC SU G4 DA EN ENB
 
 * PMOS MIRROR
 * Each branch is 40 DAC units (four series W=0.8 L=20 sections) and one cascode on PC. The
@@ -122,5 +122,18 @@ XMnD NG NG VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMnE PC NG VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPDa VDD PC pd1 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18          ; Vsg 1.1 V, unit Vsd 0.16 V
 XMPDb pd1 PC PC VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+
+* POWER-DOWN SWITCHES
+* EN is low and ENB high in power-down. PG and PC go to VDD, so every pMOS mirror is off, and
+* the nMOS gate lines go to VSS, so that a wake-up always starts from the same dead loop.
+* L=1 keeps each switch's leakage in operation to picoamps.
+XMUG PG EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMUC PC EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMZA DA ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMZS SU ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMZ4 G4 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMZ2 G2 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMZ5 G5 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMZN NG ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends

@@ -1,4 +1,4 @@
-.subckt smidge_sink VDD VSS PG PC IDAC IOUT1 IOUT2
+.subckt smidge_sink VDD VSS PG PC IDAC IOUT1 IOUT2 EN ENB
 
 * CASCODE BIAS
 * NC carries about 8 pF of cascode gates. At 25 nA it arrived 150 us after the input diode,
@@ -23,4 +23,12 @@ XMc1 IOUT1 NC n1 VSS sky130_fd_pr__nfet_01v8_lvt W=7.5 L=10 ad=2.175 as=2.175 pd
 XM1 n1 IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4   ; matched to XMin
 XMc2 IOUT2 NC n2 VSS sky130_fd_pr__nfet_01v8_lvt W=7.5 L=10 ad=2.175 as=2.175 pd=15.58 ps=15.58 m=4 mult=4   ; matched to XMinc
 XM2 n2 IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4   ; matched to XMin
+
+* POWER-DOWN SWITCHES
+* IDAC and NC go to VSS. The outputs' cascode sources go to VDD, so each cascode is off at
+* once and NC's fall cannot kick them below VSS and hold the outputs on.
+XMZI IDAC ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMZC NC ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMU1 n1 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMU2 n2 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends

@@ -1,4 +1,12 @@
-.subckt smidge_startup VDD VSS PG PC G4 DA
+.subckt smidge_startup VDD VSS PG PC G4 DA PD EN ENB
+
+* POWER-DOWN INPUT
+* PD's inverter is sized like the trim inputs', so it trips at about a third of VDD and draws
+* little while the pin sits near it. EN is high in operation, ENB high in power-down.
+XMB1p EN PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18   ; weak pull-up, as the trim inputs
+XMB1n EN PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB2p ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB2n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * LIVE DETECT
 * Eight core units copy the loop current into three Mn1-sized diodes. Any loop current lifts
@@ -7,6 +15,12 @@ XMCA N1 PG VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 
 XMDa N1 N1 N2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; Mn1 unit
 XMDb N2 N2 N3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMDc N3 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The stack keeps its charge for milliseconds without loop current. A charged N1 holds the
+* leaker off after a short power-down, and a charged N2 lets N1 turn it off early on wake-up,
+* so the whole stack is reset.
+XMZ1 N1 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMZ2 N2 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMZ3 N3 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLK D N1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; charges D within microseconds when N1 is low
 
 * REPLICA
@@ -39,11 +53,15 @@ XMTb t1 R t2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTc t2 R t3 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTD t3 DA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; pair unit on DA
 
-* INVERTERS
+* INVERTER AND GATE
+* In power-down the leaker holds D at VDD, so SN is gated in series by a NOR with ENB; a
+* device that overpowered the inverter instead would draw its full current.
 XMI1p E D VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMI1n E D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMI2p SN E VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI2q sg ENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI2p SN E sg VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMI2n SN E VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI2m SN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * INJECTION
 * Eight L=20 sections in series hold the two pulls to 1.6 uA together, so PG falls

@@ -165,8 +165,8 @@ def core_deck(includes):
     deck = ["smidge_bias core alone", METHOD]
     deck += [f".include {Path(path).resolve()}" for path in includes]
     deck += ["", f"VDD VDD 0 {REFERENCE_VDD}",
-             "Xcore VDD 0 PG PC SU G4 DA smidge_core",
-             "Xstartup VDD 0 PG PC G4 DA smidge_startup", ""]
+             "Xcore VDD 0 PG PC SU G4 DA EN ENB smidge_core",
+             "Xstartup VDD 0 PG PC G4 DA PD EN ENB smidge_startup", "RPD PD 0 1k", ""]
     deck += branch_copy()
     deck += ["", ".save i(Vref) i(VDD)", ".end"]
     return deck
@@ -182,11 +182,12 @@ def blocks_deck(includes):
         deck += [f"VT{bit} TS{bit} 0 0", f"RT{bit} TS{bit} T{bit} 1k"]
     deck += [
         "",
-        "Xcore VDD 0 PG PC SU G4 DA smidge_core",
-        "Xstartup VDD 0 PG PC G4 DA smidge_startup",
+        "Xcore VDD 0 PG PC SU G4 DA EN ENB smidge_core",
+        "Xstartup VDD 0 PG PC G4 DA PD EN ENB smidge_startup",
+        "RPD PD 0 1k",
         f"Xdac VDD 0 PG PC {pins} IDAC smidge_dac",
         "Vidac IDAC SINKIN 0",
-        "Xsink VDD 0 PG PC SINKIN IOUT1 IOUT2 smidge_sink",
+        "Xsink VDD 0 PG PC SINKIN IOUT1 IOUT2 EN ENB smidge_sink",
         f"VO1 IOUT1 0 {REFERENCE_VOUT}",
         f"VO2 IOUT2 0 {REFERENCE_VOUT}",
         "",

@@ -1,0 +1,68 @@
+smidge-bias wake-up from power-down, several PD cycles
+.include $ROOT/circuit/smidge_bias_wired.spice
+
+* SUPPLY AND POWER-DOWN PIN
+* PD is held high through the 100 us ramp and falls at 0.5 ms, then pulses high for 5 us at
+* 2 ms and for 500 us from 3.5 ms. Edges are 10 ns through 1 kOhm.
+Vdd VDD 0 DC {vdd} PWL(0 0 100u {vdd})
+* The DC value, PD low, serves the operating point.
+Vpd PDS 0 DC 0 PWL(0 0 100u {vdd} 0.5m {vdd} 0.50001m 0 2m 0 2.00001m {vdd} 2.005m {vdd} 2.00501m 0
++ 3.5m 0 3.50001m {vdd} 4m {vdd} 4.00001m 0)
+RPD PDS PD 1k
+XDUT VDD 0 PD T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
+
+* TRIM PINS, MID CODE
+RT0 T0 0 1k
+RT1 T1 0 1k
+RT2 T2 0 1k
+RT3 T3 0 1k
+RT4 T4 0 1k
+RT5 T5 VDD 1k
+
+* RECEIVING LOADS
+Vload1 VL1 0 1.8
+Vload2 VL2 0 1.8
+XL1 IOUT1 IOUT1 VL1 VL1 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* INJECTION REPLICA
+* The injection chains sit inside the drawn start-up, where no device probe reaches, so
+* copies of them with gates and drains on copies of SN, PG and PC carry the injection current.
+ESN SNC 0 xdut.xstartup.sn 0 1
+EPG PGC 0 xdut.pg 0 1
+EPC PCC 0 xdut.pc 0 1
+VRIG PGC RG 0
+VRIC PCC RC 0
+XRIG RG SNC injection_chain
+XRIC RC SNC injection_chain
+.subckt injection_chain D G
+X1 D G s1 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+X2 s1 G s2 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+X3 s2 G s3 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+X4 s3 G s4 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+X5 s4 G s5 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+X6 s5 G s6 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+X7 s6 G s7 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+X8 s7 G 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends
+
+.control
+save i(vload1) i(vload2) v(xdut.xstartup.sn) i(vrig) i(vric) v(pd)
+
+* operating point with PD low, for the bands and the end-state checks
+op
+let i1 = -i(vload1)
+let i2 = -i(vload2)
+* Iref from the mirror ratios: 40 units in a core branch, 80 in the DAC at mid code
+let iref = (i1 + i2) / 4
+wrdata op.dat i1 i2 iref
+
+tran 2u 5.5m
+let i1 = -i(vload1)
+let i2 = -i(vload2)
+let sn = v(xdut.xstartup.sn)
+let iinj = i(vrig) + i(vric)
+let pd = v(pd)
+wrdata wake.dat i1 i2 sn iinj pd
+.endc
+.end
