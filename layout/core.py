@@ -29,6 +29,7 @@ MN4_COPIES, MN4_ROWS = 16, 2
 WIDE_W, WIDE_L = 128, 4     # Mn2 and Mn5
 WIDE_FINGERS = 16
 BIAS_W, BIAS_L = 1, 8       # MnD and MnE
+SWITCH_W, SWITCH_L = 0.42, 1  # power-down switches
 
 # START-UP
 STACK_SERIES = 3            # diodes under N1, each a Mn1 unit
@@ -157,7 +158,10 @@ def core():
     x = 0
     for source, drain in zip(outputs, drains):
         x = cascodes.add(x, [source, drain], w=BIAS_CASCODE_W if drain == BIAS_DRAIN else CASCODE_W) + ISLAND_GAP
-    placed, edge = stack(array_rows() + [diode, cascodes], 0)
+    # PG and PC pulled up by EN under the cascodes, on their VDD tap
+    pull_up = Row("p", SWITCH_W, SWITCH_L, "EN", ["VDD"], ["PG", "PC"], taps=["VDD"])
+    pull_up.add(0, ["PG", "VDD", "PC"])
+    placed, edge = stack(array_rows() + [diode, cascodes, pull_up], 0)
     extents = [row.draw(d, bottom, straps) for row, bottom in placed]
     d.box(NWELL, min(x0 for x0, _ in extents) - WELL, edge - WELL, max(x1 for _, x1 in extents) + WELL, WELL)
 
@@ -195,9 +199,18 @@ def core():
     copies = [fingers("G4", "M6", LIFT_W, LIFT_L, MN4_COPIES // MN4_ROWS) for _ in range(MN4_ROWS)]
     mirror = Row("n", BIAS_W, BIAS_L, "NG", ["NG", "PC"], ["VSS"], taps=["VSS"])
     mirror.add(0, ["NG", "VSS", "PC"])
+
+    # POWER-DOWN PULL-DOWNS
+    # ENB's six switches in pairs on a shared VSS source, on a VSS tap of their own at the bottom
+    pulled = ["DA", "SU", "G4", "G2", "G5", "NG"]
+    pull_down = Row("n", SWITCH_W, SWITCH_L, "ENB", pulled, ["VSS"], taps=["VSS"])
+    x = 0
+    for first, second in zip(pulled[::2], pulled[1::2]):
+        x = pull_down.add(x, [first, "VSS", second]) + ISLAND_GAP
     rows = [stacked, pair, triode_y, triode_x, single("G2", "M3"), lift,
             fingers("G2", "M3", WIDE_W / WIDE_FINGERS, WIDE_L, WIDE_FINGERS),
-            single("G5", "M6"), *copies, fingers("G5", "M6", WIDE_W / WIDE_FINGERS, WIDE_L, WIDE_FINGERS), mirror]
+            single("G5", "M6"), *copies, fingers("G5", "M6", WIDE_W / WIDE_FINGERS, WIDE_L, WIDE_FINGERS), mirror,
+            pull_down]
     for row, bottom in stack(rows, edge - WELL - WELL_GAP)[0]:
         row.draw(d, bottom, straps)
 
@@ -205,13 +218,13 @@ def core():
     # The inner nodes of every branch share three tracks, each cut where the branch ends.
     inner_slots = [f"s{section}" for section in range(1, SECTIONS)]
     slots = ["VDD", "PG", "PC", *inner_slots, *outputs, *DRAINS[:1], *DRAINS[2:], BIAS_DRAIN,
-             "VSS", "SA", "SB", "X", "Y", "M3", "M6"]
+             "VSS", "EN", "ENB", "SA", "SB", "X", "Y", "M3", "M6"]
     right = max(x for *_, x in straps) + CHANNEL_GAP
     place = {slot: right + index * TRACK_PITCH for index, slot in enumerate(slots)}
     tracks = {net: x for net, x in place.items() if net not in inner_slots}
     for branch in range(1, len(DRAINS) + 2):
         tracks |= {f"P{branch}s{section}": place[f"s{section}"] for section in range(1, SECTIONS)}
-    label(d, channel(d, straps, tracks), tracks, ["VDD", "VSS", "PG", "PC", "SU", "G4", "DA"])
+    label(d, channel(d, straps, tracks), tracks, ["VDD", "VSS", "PG", "PC", "SU", "G4", "DA", "EN", "ENB"])
     return d
 
 
