@@ -21,7 +21,10 @@ UPPER_W, UPPER_L = 7.5, 10
 PATTERN = "ABCCBAABCCBA"    # input diode A, outputs B and C
 LOWER_NETS = {"A": ["nin", "VSS"], "B": ["n1", "VSS"], "C": ["n2", "VSS"]}
 UPPER_NETS = {"A": ["IDAC", "nin"], "B": ["IOUT1", "n1"], "C": ["IOUT2", "n2"]}
-PORTS = ["VDD", "VSS", "PG", "PC", "IDAC", "IOUT1", "IOUT2"]
+PORTS = ["VDD", "VSS", "PG", "PC", "IDAC", "IOUT1", "IOUT2", "EN", "ENB"]
+
+# POWER-DOWN SWITCHES
+SWITCH_W, SWITCH_L = 0.42, 1
 
 
 def array_rows():
@@ -87,12 +90,30 @@ def sink():
     lower = Row("n", LOWER_W, LOWER_L, "IDAC", ["nin", "n1", "n2"], ["VSS"], taps=["VSS"])
     interleaved(upper, (span(count, LOWER_L) - span(count, UPPER_L)) / 2, UPPER_NETS)
     interleaved(lower, 0, LOWER_NETS)
-    for row, bottom in stack([diode, upper, lower], edge - WELL - WELL_GAP)[0]:
+
+    # POWER-DOWN PULL-DOWNS
+    # They share the lower row's VSS tap strap and end where the mirror ends.
+    switches = Row("n", SWITCH_W, SWITCH_L, "ENB", ["VSS"], ["IDAC", "NC"], taps=["VSS"])
+    switches.add(span(count, LOWER_L) - length(3, SWITCH_L), ["IDAC", "VSS", "NC"])
+    placed, edge = stack([diode, upper, lower, switches], edge - WELL - WELL_GAP)
+    for row, bottom in placed:
         row.draw(d, bottom, straps)
         if row is upper:
             start = min(x for x, *_ in row.segments)
             end = max(x for x, *_ in row.segments) + length(2, UPPER_L)
             d.box(LVTN, start - LVTN_MARGIN, bottom - LVTN_MARGIN, end + LVTN_MARGIN, bottom + UPPER_W + LVTN_MARGIN)
+
+    # POWER-DOWN PULL-UPS
+    # Two equal rows in a well of their own. The n1 row sits one track pitch left of the n2 row,
+    # so that both straps have the same length to their adjacent tracks.
+    pull_ups = []
+    for shift, net in ((TRACK_PITCH, "n1"), (0, "n2")):
+        row = Row("p", SWITCH_W, SWITCH_L, "EN", [net], ["VDD"], taps=["VDD"])
+        row.add(span(count, LOWER_L) - length(2, SWITCH_L) - shift, ["VDD", net])
+        pull_ups.append(row)
+    placed, bottom_edge = stack(pull_ups, edge - WELL_GAP - WELL)
+    extents = [row.draw(d, bottom, straps) for row, bottom in placed]
+    d.box(NWELL, min(x0 for x0, _ in extents) - WELL, bottom_edge - WELL, max(x1 for _, x1 in extents) + WELL, edge - WELL_GAP)
 
     # CHANNEL
     inner = ["NC", "nin", "n1", "n2"] + [f"pb{section}" for section in range(1, SECTIONS + 1)]
