@@ -124,11 +124,12 @@ XMPDa VDD PC pd1 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.1
 XMPDb pd1 PC PC VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * POWER-DOWN SWITCHES
-* EN is low and ENB high in power-down. PG and PC go to VDD, so every pMOS mirror is off, and
-* the nMOS gate lines go to VSS, so that a wake-up always starts from the same dead loop.
-* L=1 keeps each switch's leakage in operation to picoamps.
+* EN is low and ENB high in power-down. PG goes to VDD, so every pMOS mirror is off, and the
+* nMOS gate lines go to VSS, so that a wake-up always starts from the same dead loop. L=1 keeps
+* each switch's leakage in operation to picoamps.
+* PC is left to its diode. Pulled to VDD, it lifted the cascodes' sources 0.25 V over VDD, and
+* their charge ran into DA and SU on wake-up and gave a 1.2 times peak.
 XMUG PG EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMUC PC EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMZA DA ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMZS SU ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMZ4 G4 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

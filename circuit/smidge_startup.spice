@@ -53,6 +53,14 @@ XMTb t1 R t2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTc t2 R t3 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTD t3 DA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; pair unit on DA
 
+* RELEASE
+* While the injection runs (E low) two more core units pull D up, so the test devices must
+* sink 1.5 times the pull-up before D falls: the injection lets go near the operating current
+* and the loop does not crawl up its 0.45 ms tail from a third of it.
+XMHS dh E VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMHa dh1 PG dh VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18   ; two core units
+XMHb D PG dh1 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+
 * INVERTER AND GATE
 * In power-down the leaker holds D at VDD, so SN is gated in series by a NOR with ENB; a
 * device that overpowered the inverter instead would draw its full current.

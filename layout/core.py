@@ -158,9 +158,9 @@ def core():
     x = 0
     for source, drain in zip(outputs, drains):
         x = cascodes.add(x, [source, drain], w=BIAS_CASCODE_W if drain == BIAS_DRAIN else CASCODE_W) + ISLAND_GAP
-    # PG and PC pulled up by EN under the cascodes, on their VDD tap
-    pull_up = Row("p", SWITCH_W, SWITCH_L, "EN", ["VDD"], ["PG", "PC"], taps=["VDD"])
-    pull_up.add(0, ["PG", "VDD", "PC"])
+    # PG pulled up by EN under the cascodes, on their VDD tap
+    pull_up = Row("p", SWITCH_W, SWITCH_L, "EN", ["VDD"], ["PG"], taps=["VDD"])
+    pull_up.add(0, ["PG", "VDD"])
     placed, edge = stack(array_rows() + [diode, cascodes, pull_up], 0)
     extents = [row.draw(d, bottom, straps) for row, bottom in placed]
     d.box(NWELL, min(x0 for x0, _ in extents) - WELL, edge - WELL, max(x1 for _, x1 in extents) + WELL, WELL)

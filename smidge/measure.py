@@ -21,6 +21,8 @@ HALF_LSB = 0.00625  # share of the operating point, half of the 1.25% nominal st
 MID_UNITS = 80  # DAC units at mid code
 PIN_BITS = 6
 PIN_TOLERANCE = 0.1  # LSB
+ENTRY_BAND = 0.01  # share of the operating point
+ENTRY_HOLD = 50e-6  # s, shortest power-down judged as an entry
 
 
 # WRDATA FILES
@@ -472,6 +474,44 @@ def _dip(folder, args):
     _figure("peak_ratio", max(peaks))
 
 
+# POWER-DOWN CYCLES
+
+@dataclass
+class Phase:
+    high: bool  # PD asserted
+    start: int  # first sample of the phase
+    end: int  # last sample of the phase
+
+
+def pd_phases(time, pd):
+    """The phases of the PD pin, split where it crosses half of its highest level."""
+    time, pd = _series(time, pd)
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time is not increasing")
+    top = pd.max()
+    if top <= 0:
+        raise ValueError("PD never rises")
+    high = pd > top / 2
+    edges = list(np.flatnonzero(high[1:] != high[:-1]) + 1)
+    starts = [0, *edges]
+    ends = [*(index - 1 for index in edges), len(pd) - 1]
+    return [Phase(bool(high[start]), int(start), int(end)) for start, end in zip(starts, ends)]
+
+
+def entry_us(time, outputs, operating, start, end, band=ENTRY_BAND):
+    """Time from start until every output stays under band of its operating point, in us."""
+    above = np.zeros(end + 1 - start, dtype=bool)
+    for current, op in zip(outputs, operating):
+        above |= np.abs(np.asarray(current[start:end + 1])) > band * op
+    if above[-1]:
+        raise CheckFailed(
+            f"an output is still above {band:.0%} of its operating point {(time[end] - time[start]) * 1e6:.1f} us"
+            " after PD rose"
+        )
+    found = np.flatnonzero(above)
+    return (time[start + found[-1] + 1] - time[start]) * 1e6 if len(found) else 0.0
+
+
 def glitch(current, old, new):
     """Largest excursion outside the span from the old to the new operating point, share of the new one."""
     current = np.asarray(current, dtype=float)
@@ -548,6 +588,64 @@ def _code_step(folder, args):
     _figure("glitch_pct", max(peaks) * 100)
 
 
+def _wake(folder, args):
+    time, (i1, i2, sn, injection, pd) = read_wrdata(folder / args.wave, 5)
+    operating, iref = _operating_point(folder / args.op)
+    outputs = (i1, i2)
+    phases = pd_phases(time, pd)
+    wakes = [phase for phase in phases if not phase.high and phase.start > 0]
+    if not wakes:
+        raise ValueError("PD never falls")
+
+    # END OF EACH WAKE-UP
+    faults = []
+    for number, phase in enumerate(wakes, start=1):
+        where = f"{(time[phase.end] - time[phase.start]) * 1e6:.0f} us after wake-up {number}"
+        outside = [
+            f"{name} {(current[phase.end] - op) / op:+.1%}"
+            for name, current, op in zip(("i1", "i2"), outputs, operating)
+            if abs(current[phase.end] - op) > SETTLE_BAND * op
+        ]
+        if outside:
+            faults.append(f"{where}, {' and '.join(outside)} from the operating point, outside {SETTLE_BAND:.0%}: not awake")
+        else:
+            faults += [f"{where}, {fault}" for fault in _end_state(phase.end, outputs, operating, sn, injection, iref)]
+    if faults:
+        raise CheckFailed("; ".join(faults))
+
+    # WAKE-UPS
+    settle, tight, peaks = {}, {}, []
+    for number, phase in enumerate(wakes, start=1):
+        window = slice(phase.start, phase.end + 1)
+        since = time[window] - time[phase.start]
+        try:
+            settle[number] = max(settle_us(since, current[window], op) for current, op in zip(outputs, operating))
+            tight[number] = max(
+                settle_us(since, current[window], op, TIGHT_BAND) for current, op in zip(outputs, operating)
+            )
+        except ValueError as error:
+            raise ValueError(f"after wake-up {number}, {error}") from None
+        peaks.append(peak_ratio([current[window] for current in outputs], operating))
+
+    # ENTRIES
+    # A power-down shorter than ENTRY_HOLD is a pulse and is judged by the wake-up after it only.
+    entries = [
+        entry_us(time, outputs, operating, phase.start, phase.end)
+        for phase in phases
+        if phase.high and phase.start > 0 and time[phase.end] - time[phase.start] >= ENTRY_HOLD
+    ]
+    if not entries:
+        raise ValueError(f"no power-down of at least {ENTRY_HOLD * 1e6:.0f} us after the start")
+
+    _figure("wake_us", max(settle.values()))
+    _figure("wake_settled_us", max(tight.values()))
+    _figure("peak_ratio", max(peaks))
+    _figure("entry_us", max(entries))
+    for number in settle:
+        _figure(f"wake_{number}_us", settle[number])
+        _figure(f"wake_{number}_peak_ratio", peaks[number - 1])
+
+
 def _trip(folder, args):
     pg, (output, pg_current, net, pullup) = read_wrdata(folder / args.file, 4, min_points=3)
     found = comparator_trip(pg, output, pg_current, net, pullup)
@@ -603,6 +701,10 @@ def main(argv=None):
     kind.add_argument("--start", type=int, required=True, help="code at the start of the transient")
     kind.add_argument("--codes", type=int, nargs="+", required=True, help="code after each change, in order")
     kind.set_defaults(run=_code_step)
+    kind = kinds.add_parser("wake", help="wake-up after each fall of PD and entry after each rise")
+    kind.add_argument("wave", help="transient of i1 i2 v(sn) iinj v(pd)")
+    kind.add_argument("op", help="operating point of i1 i2 iref with PD low")
+    kind.set_defaults(run=_wake)
     kind = kinds.add_parser("trip", help="start-up comparator's trip and hold ratio from an open-loop PG sweep")
     kind.add_argument("file", help="sweep of iout, the current of the PG source, the net into D and the pull-up")
     kind.set_defaults(run=_trip)

@@ -743,3 +743,105 @@ def test_cli_pins_needs_every_pin(tmp_path, capsys):
     write_wrdata(tmp_path / "pins_all.dat", level / 1.8, level, np.full(181, 500e-9), level, level)
     assert measure.main(["--dir", str(tmp_path), "pins"]) == 1
     assert "pins_0.dat: no such file" in capsys.readouterr().err
+
+
+# POWER-DOWN CYCLES
+
+def wake_run():
+    """Power-down through the ramp, a wake at 500 us, a 5 us pulse at 2000 us and 500 us of PD from 3500 us.
+
+    i1 (100 nA) leaves its 10% band last 299 us after the first wake and its 1% band 699 us
+    after it; i2 (50 nA) leaves its 10% band last 799 us after the third wake, where it peaks
+    at 1.2 times. After the rise at 3500 us i1 stays above 1% for 12 us and i2 for 4 us.
+    """
+    time = np.arange(0, 6000) * 1e-6
+    at = np.arange(0, 6000)
+    pd = np.where((at >= 1) & (at < 500) | (at >= 2000) & (at < 2005) | (at >= 3500) & (at < 4000), 1.8, 0.0)
+    i1 = np.where(pd > 0, 0.0, 100e-9)
+    i2 = np.where(pd > 0, 0.0, 50e-9)
+    i1[(at >= 500) & (at < 800)] = 85e-9
+    i1[(at >= 800) & (at < 1200)] = 98e-9
+    i2[(at >= 4000) & (at < 4800)] = 40e-9
+    i2[at == 4100] = 60e-9
+    i1[(at >= 3500) & (at < 3512)] = 5e-9
+    i2[(at >= 3500) & (at < 3504)] = 5e-9
+    sn = np.full(len(at), 0.01)
+    injection = np.full(len(at), 1e-12)
+    return time, [i1, i2, sn, injection, pd]
+
+
+def run_wake(folder, time, waves, op=(100e-9, 50e-9, 37.5e-9)):
+    write_wrdata(folder / "wake.dat", time, *waves)
+    write_wrdata(folder / "op.dat", [0.0], *[[value] for value in op])
+    return measure.main(["--dir", str(folder), "wake", "wake.dat", "op.dat"])
+
+
+def test_pd_phases():
+    time, (*_, pd) = wake_run()
+    phases = measure.pd_phases(time, pd)
+    assert [(phase.high, phase.start, phase.end) for phase in phases] == [
+        (False, 0, 0), (True, 1, 499), (False, 500, 1999), (True, 2000, 2004),
+        (False, 2005, 3499), (True, 3500, 3999), (False, 4000, 5999),
+    ]
+
+
+def test_cli_wake(tmp_path, capsys):
+    time, waves = wake_run()
+    assert run_wake(tmp_path, time, waves) == 0
+    printed = figures(capsys)
+    assert printed["wake_us"] == pytest.approx(799)
+    assert printed["wake_1_us"] == pytest.approx(299)
+    assert printed["wake_2_us"] == pytest.approx(0)
+    assert printed["wake_3_us"] == pytest.approx(799)
+    assert printed["wake_settled_us"] == pytest.approx(799)
+    assert printed["peak_ratio"] == pytest.approx(1.2)
+    assert printed["entry_us"] == pytest.approx(12)
+
+
+def test_cli_wake_worst_of_either_output(tmp_path, capsys):
+    # the slower output and the later peak swapped between i1 and i2
+    time, (i1, i2, sn, injection, pd) = wake_run()
+    at = np.arange(0, 6000)
+    i1[(at >= 4000) & (at < 4900)] = 80e-9
+    i1[at == 4200] = 130e-9
+    i2[(at >= 3500) & (at < 3530)] = 5e-9
+    assert run_wake(tmp_path, time, [i1, i2, sn, injection, pd]) == 0
+    printed = figures(capsys)
+    assert printed["wake_us"] == pytest.approx(899)
+    assert printed["peak_ratio"] == pytest.approx(1.3)
+    assert printed["entry_us"] == pytest.approx(30)
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda at, waves: waves[0].__setitem__(slice(5990, 6000), 80e-9), "not awake"),
+        (lambda at, waves: waves[2].__setitem__(5999, 0.5), "SN"),
+        (lambda at, waves: waves[1].__setitem__(slice(3500, 4000), 5e-9), "still above"),
+    ],
+)
+def test_cli_wake_fails_checks(tmp_path, capsys, change, message):
+    time, waves = wake_run()
+    change(np.arange(0, 6000), waves)
+    assert run_wake(tmp_path, time, waves) != 0
+    assert message in capsys.readouterr().err
+
+
+def test_cli_wake_needs_a_fall_and_an_entry(tmp_path, capsys):
+    time, (i1, i2, sn, injection, pd) = wake_run()
+    assert run_wake(tmp_path, time, [i1, i2, sn, injection, np.zeros(len(pd))]) != 0
+    assert "never rises" in capsys.readouterr().err
+    high = np.where(np.arange(0, 6000) >= 1, 1.8, 0.0)
+    assert run_wake(tmp_path, time, [i1, i2, sn, injection, high]) != 0
+    assert "never falls" in capsys.readouterr().err
+    short = np.where((np.arange(0, 6000) >= 1) & (np.arange(0, 6000) < 20), 1.8, 0.0)
+    assert run_wake(tmp_path, time, [i1 * 0 + 100e-9, i2 * 0 + 50e-9, sn, injection, short]) != 0
+    assert "no power-down" in capsys.readouterr().err
+
+
+def test_cli_wake_needs_the_pd_column(tmp_path, capsys):
+    time, (i1, i2, sn, injection, _) = wake_run()
+    write_wrdata(tmp_path / "wake.dat", time, i1, i2, sn, injection)
+    write_wrdata(tmp_path / "op.dat", [0.0], [100e-9], [50e-9], [37.5e-9])
+    assert measure.main(["--dir", str(tmp_path), "wake", "wake.dat", "op.dat"]) != 0
+    assert "columns" in capsys.readouterr().err
