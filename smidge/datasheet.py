@@ -19,12 +19,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from smidge.measure import HALF_LSB, MID_CODE, code_changes, read_wrdata
+from smidge.measure import HALF_LSB, MID_CODE, code_changes, pd_phases, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/smidge_bias.toml"
 CORNERS = ("tt", "slow_cold", "fast_hot")
-BENCHES = ("temp", "line", "dac", "compliance", "startup", "dip", "pins", "code_step")
+BENCHES = ("temp", "line", "dac", "compliance", "startup", "dip", "pins", "code_step", "wake", "powerdown")
 SIM_FOLDER = Path("build/datasheet/sim")
 SIM_RECORD = Path("build/datasheet/sim.json")
 RUN_FOLDER = Path("build/signoff/smidge_bias")
@@ -46,6 +46,7 @@ MACRO_LEF = Path("build/lef/smidge_bias.lef")
 MACRO_CONFIG = "signoff/smidge_macro.toml"
 MACRO_RUN = Path("build/signoff/smidge_macro")
 CODE_STEPS = ((63, 0), (0, 63), (63, 32), (32, 31))  # the code_step bench's writes, in order
+WAKE_CASES = ("power-up with PD high", "after a 5 us pulse", "after 500 us of power-down")  # the wake bench's, in order
 JOBS = 3  # the machine's cores are shared
 PIN_BITS = 6
 TIMEOUT = 3600  # s
@@ -649,7 +650,8 @@ def render(config, sim, results, histograms, trip, pictures):
         " resistor-less beta multiplier after Chouhan and Halonen (\"A 352 nW, 30 ppm/°C all MOS nano ampere current"
         " reference circuit\", section 2) sets about 55 nA in each core branch. A pMOS DAC of 48 fixed and 63"
         " switched units copies it, and a wide-swing cascode mirror sinks the DAC current 1 : 1 at both outputs. The"
-        " trim code is static and comes from the host's register or fuses. The macro has no clock.",
+        " trim code is static and comes from the host's register or fuses. The macro has no clock. A power-down"
+        " input leaves only leakage, and the macro wakes up from it by itself.",
         "",
         "## Pins",
         "",
@@ -659,6 +661,9 @@ def render(config, sim, results, histograms, trip, pictures):
         "| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid"
         f" levels before VDD reaches 1.62 V. After a code write the outputs are within half an LSB of their new"
         f" value within {code_wait(sim)} (row code_settle, see Trim-code write) |",
+        "| PD | input, CMOS | high powers the macro down, low runs it. Its input inverter is sized as the trim"
+        f" inputs'. After PD falls the outputs are within 10% of their value within {wake_wait(sim)} (row wake, see"
+        " Power-down and wake-up) |",
         "| IOUT1, IOUT2 | output, sink | 100 nA each after trim |",
         "",
     ]
@@ -675,7 +680,7 @@ def render(config, sim, results, histograms, trip, pictures):
         "| Supply VDD | 1.62 V | 1.98 V | |",
         "| Temperature | 0 C | 70 C | |",
         "| Output voltage, IOUT1 and IOUT2 | 0.4 V | 1.98 V | may exceed VDD |",
-        "| Trim input level | VSS | VDD | full CMOS levels |",
+        "| Trim and PD input level | VSS | VDD | full CMOS levels |",
         "",
         "The Verilog-A model (model/smidge_bias.va) takes its output-voltage terms from the sink held at 0.1, 0.4 and"
         " 1.98 V. It is not accurate below 0.1 V of output voltage, and below VSS it has no output junction, so a"
@@ -748,6 +753,7 @@ def render(config, sim, results, histograms, trip, pictures):
     ]
     lines += startup_lines(config, sim, pictures)
     lines += code_lines(config, sim, pictures)
+    lines += wake_lines(config, sim, pictures)
     lines += yield_lines(histograms, pictures)
     lines += layout_lines(schematic)
     return "\n".join(lines).rstrip() + "\n"
@@ -979,6 +985,100 @@ def code_lines(config, sim, pictures):
         " an output moves beyond the span between its old and new operating points, in percent of the new one.",
         "",
         f"![Outputs after trim-code writes at each corner ({sim['command_text']})]({pictures['code']})",
+        "",
+    ]
+
+
+def wake_wait(sim):
+    """The slowest wake figure of the datasheet's run."""
+    found = [value.value for value in sim["values"].get("wake", [])]
+    if not found:
+        raise ValueError("the datasheet's run has no wake figure")
+    return f"{number(max(found))} us"
+
+
+def wake_data(corner):
+    """The wake bench's transient at a corner, its PD phases and the operating point with PD low."""
+    folder = ROOT / one_run("wake", corner)
+    time, (i1, i2, _, _, pd) = read_wrdata(folder / "wake.dat", 5)
+    _, operating = read_wrdata(folder / "op.dat", 3, min_points=1)
+    phases = pd_phases(time, pd)
+    wakes = [phase for phase in phases if not phase.high and phase.start > 0]
+    if len(wakes) != len(WAKE_CASES):
+        raise ValueError(f"{folder / 'wake.dat'}: {len(wakes)} wake-ups, {len(WAKE_CASES)} expected")
+    return time, (i1, i2), wakes, (float(operating[0][0]), float(operating[1][0]))
+
+
+def plot_wake(config, name, command):
+    """IOUT1 after each fall of PD, as a share of its operating point, on log time."""
+    figure, panels = plt.subplots(1, len(WAKE_CASES), figsize=(8, 3.6), sharey=True)
+    for corner in CORNERS:
+        time, outputs, wakes, operating = wake_data(corner)
+        for axes, phase in zip(panels, wakes):
+            since = time[phase.start:phase.end + 1] - time[phase.start]
+            shown = since > 0
+            current = outputs[0][phase.start:phase.end + 1][shown] / operating[0]
+            axes.plot(since[shown], current, color=COLOURS[corner], linewidth=0.9, label=corner_text(config, corner))
+    for axes, case in zip(panels, WAKE_CASES):
+        axes.axhspan(0.9, 1.1, color="0.88", zorder=0)
+        axes.set_xscale("log")
+        axes.set_xlim(1e-6, 1.5e-3)
+        axes.set_ylim(0, 1.3)
+        axes.set_title(f"Wake-up {case}", fontsize=8)
+        axes.set_xlabel("Time since PD fell (s)", fontsize=8)
+        axes.grid(True, which="both", alpha=0.3)
+    panels[0].set_ylabel("IOUT1 over its operating point")
+    panels[0].legend(fontsize=6, loc="upper left")
+    figure.subplots_adjust(top=0.88, bottom=0.26, wspace=0.08, left=0.08, right=0.98)
+    footer(figure, command)
+    return save(figure, name, dpi=90)
+
+
+def wake_lines(config, sim, pictures):
+    figures = {corner: run_figures("wake", corner, "post.log") for corner in CORNERS}
+    names = [f"wake_{number}_us" for number in range(1, len(WAKE_CASES) + 1)]
+    for corner in CORNERS:
+        missing = [name for name in (*names, "wake_us", "peak_ratio", "entry_us", "wake_settled_us")
+                   if name not in figures[corner]]
+        if missing:
+            raise ValueError(f"the wake bench printed no {', '.join(missing)} at {corner}")
+    values = sim["values"]
+    rows = ["| | " + " | ".join(corner_text(config, corner) for corner in CORNERS) + " |",
+            "|---|" + "---|" * len(CORNERS)]
+    for case, name in zip(WAKE_CASES, names):
+        cells = " | ".join(f"{number(figures[corner][name])} us" for corner in CORNERS)
+        rows.append(f"| Within 10%, {case} | {cells} |")
+    for label, name, unit in (("Largest peak over the operating point, row wake_peak", "peak_ratio", ""),
+                              ("Within 1%, slowest, row wake_settled (stretch)", "wake_settled_us", " us"),
+                              ("Outputs under 1% after PD rises, row pd_entry", "entry_us", " us")):
+        cells = " | ".join(f"{number(figures[corner][name])}{unit}" for corner in CORNERS)
+        rows.append(f"| {label} | {cells} |")
+    for label, row, unit in (("Supply current in power-down, row pd_supply", "pd_supply", "nA"),
+                             ("Largest output current in power-down, row pd_output", "pd_output", "pA")):
+        found = {value.where: value.value for value in values.get(row, [])}
+        if set(found) != set(CORNERS):
+            raise ValueError(f"the datasheet's run has no {row} figure at every corner")
+        cells = " | ".join(f"{number(found[corner])} {unit}" for corner in CORNERS)
+        rows.append(f"| {label} | {cells} |")
+    return [
+        "### Power-down and wake-up",
+        "",
+        "PD high pulls the core's gate line PG to VDD, so every pMOS mirror is off, and pulls the nMOS gate lines,"
+        " the start-up's diode stack, the DAC current and the sink's cascode bias to VSS. The output cascodes'"
+        " sources go to VDD, so the outputs stop within a few microseconds and then sink only leakage. The"
+        " start-up's injection is gated off in series. When PD falls the start-up sees a dead loop and injects as"
+        " after a power-up, and it lets go near the operating current, so the outputs approach their value from"
+        " below. PD may be held high through the supply ramp.",
+        "",
+        "The wake bench holds PD high through the 100 us supply ramp and lets it fall at 0.5 ms, pulses it high for"
+        " 5 us at 2 ms and holds it high for 500 us from 3.5 ms, through 1 kOhm with 10 ns edges at the corner's"
+        f" supply and temperature. The powerdown bench holds PD at VDD with the outputs at 0.4, 1 and 1.98 V.",
+        "",
+        *rows,
+        "",
+        f"These figures and the plot come from `{sim['command_text']}` (wake and powerdown benches).",
+        "",
+        f"![IOUT1 after PD falls at each corner ({sim['command_text']})]({pictures['wake']})",
         "",
     ]
 
@@ -1265,6 +1365,7 @@ def main(argv=None):
             "startup": plot_startup(config, "datasheet_startup.png", command),
             "pins": plot_pins(config, "datasheet_pins.png", command),
             "code": plot_code(config, "datasheet_code.png", command),
+            "wake": plot_wake(config, "datasheet_wake.png", command),
         }
         # make yield draws its own histogram beside the table that it writes
         if histograms is not None:

@@ -132,3 +132,16 @@ The first assembly of the macro dropped each via2 on the label point of its bloc
 
 - Cause: the track's met2 ends 0.16 um past the via's centre and is 0.32 um wide, so it enclosed the 0.2 um via by 0.06 um on three sides, under the 0.085 um that via2.4a asks on one of two adjacent sides.
 - Fix: the macro's script widens each port track by 0.3 um past the via along the track's own slot, which no other net of the block uses, and reaches the sink's IOUT1 the same way at a point clear of IOUT2's stub. The same run then ends with no violation in either rule set.
+
+## Wake-up from power-down
+
+The first power-down cut pulled PG and PC to VDD and every nMOS gate line, N1 among them, to VSS. On the wake bench (a power-up with PD held high through the ramp, a 5 us PD pulse and 500 us of power-down) the outputs peaked at 1.20 times their operating point at tt and 1.18 at slow_cold after the 500 us power-down, and after the same power-down at fast_hot they were still 8% low 1.5 ms after PD fell. These and the figures below are from scratch copies of the wake deck on the extracted core, DAC and sink of the macro before power-down, with the switches added to their netlists, and the start-up's schematic (not kept).
+
+- Cause of the peak: with PC at VDD the cascodes' sources float, and PC's rise lifted them 0.25 V over VDD (every pMOS branch node read 2.03 to 2.06 V at 1.8 V after 500 us of power-down, against 1.70 to 1.79 V after a power-up with PD high). On wake-up the injection pulls PC down, the cascodes open, and that charge runs into DA, SU, G4 and the other drains within microseconds, ahead of any loop current.
+- Cause of the slow wake: the start-up's comparator reads its replica through G4, which is pulled to VSS in power-down and charges from one branch on wake-up. While G4 is low the replica's X sits high, the test devices win, and the injection lets go with PG 30 to 40 mV above its operating point. The outputs then rise from about half of their operating point with the loop's 0.45 ms tail.
+- What was tried, each at tt, slow_cold and fast_hot (slowest wake-up and largest peak of the three):
+  1. The stack under N1 reset as well (N2 and N3): no change, 206 to 1369 us and 1.20.
+  2. PC left to its own diode in power-down: the peak falls to 1.00 and the slowest wake-up is 990 us (fast_hot, after the 5 us pulse), 960 us at slow_cold.
+  3. With it, two more core units pull D up while the injection runs, so the injection lets go at 1.5 times the pull-up instead of at the pull-up: 917 us at fast_hot, 904 us at slow_cold, peak 1.00.
+  4. Injection chains of six sections instead of eight: 284 us at worst, but the release then overshoots to 1.25 (tt) and 1.32 (fast_hot). Seven sections: 736 us and 1.11 at fast_hot.
+- Fix: the third attempt, with eight sections. The wake row then holds with about 10% to spare at the corners, and the 1% settling after a wake-up (stretch) is missed for the same reason as after a power-up (Settling within 1% by 1 ms).
