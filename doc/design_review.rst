@@ -311,3 +311,73 @@ gives the runs of the fix.
      - The datasheet states the model's range of output voltage.
      - the datasheet's operating ranges
      - done: the model is stated accurate from 0.1 V of output voltage, and not below VSS
+   * - R26
+     - major
+     - After a 3 ms dip to 0.9 V at tt the comparator held SN high for 21 us after the
+       supply returned, while the loop already carried its full current, and the outputs
+       spiked to 1.94 times their operating point and rang down with the loop's tail.
+       Every wake-up from power-down passes through the same release.
+     - While the injection runs, two more core units pull D up, so the injection lets go
+       at 1.5 times the pull-up, near the operating current, and falls back in only below
+       a third of it.
+     - own rows wake_peak (binding) and dip_peak (stretch), both at most 1.1
+     - wake_peak met; dip_peak missed (stretch, signoff/pending)
+   * - R27
+     - minor
+     - One planted fault was left in a circuit, where the specification asks for two.
+     - A slip in the start-up's netlist and layout alike, so that LVS still matches: the
+       injection gate SN as a plain inverter of E, not gated by the power-down line.
+     - [[fault]] tests/faults/startup_sn_ungated.patch, caught by pd_supply
+     - done
+   * - P2
+     - major
+     - The start-up's live-detect node N1 kept its charge through a short power-down, so
+       nothing injected on wake-up for 1.44 ms after a 5 us PD pulse.
+     - N1, N2 and N3 are reset in power-down. PC is left to its diode, because pulled to
+       VDD it lifted the cascodes' sources over VDD and their charge gave a 1.2 times peak
+       on wake-up (doc/failures.md).
+     - wake and wake_peak at three corners, with a 5 us pulse in the wake bench
+     - met (README)
+   * - P3
+     - major
+     - NC pulled hard to VSS at PD's rise kicked the cascodes' sources below VSS, and the
+       outputs fell under 1% only after 24 to 25 us.
+     - The output cascodes' sources are pulled to VDD in power-down, so the cascodes are
+       off at once whatever NC does.
+     - pd_entry at three corners
+     - met (README)
+   * - P5
+     - major
+     - A device that overpowers the start-up's second inverter in power-down draws 13 to
+       19 uA at fast_hot.
+     - SN is a NOR of E and ENB, cut in series.
+     - pd_supply at three corners
+     - met (README)
+   * - R28
+     - minor
+     - The DAC units keep 47 to 49 mV over their saturation voltage at code 63, under the
+       50 mV asked of every saturated device at slow_cold.
+     - Restored when the DAC is next drawn.
+     - dac_nodes bench at the crossings
+     - open
+   * - R29
+     - minor
+     - The loop's return ratio, which sets the 0.45 ms tail, is measured nowhere.
+     - A loop-gain bench breaking the loop at PG, without a row.
+     - loop-gain bench in doc/core.md
+     - open
+   * - P1, P4
+     - major
+     - A third output switched at its cascode gates pulls NC from 0.60 to 0.26 V and the
+       other outputs to 2% for 50 us; its off lvt cascodes leak 243 pA at fast_hot.
+     - Steered fingers or a branch of its own; a regular-Vt device or two in series on
+       every off path.
+     - sel_settle, sel_crosstalk and iout3_off rows
+     - open, with the third output
+   * - L1 to L5
+     - major and minor
+     - Output isolation in the sink, the LEF's obstructions, the supply pins, guard and tap
+       rings, and the DAC's second moment.
+     - The floorplan and layout repairs of the layout review.
+     - the isolation row, the macro's LEF and DRC, dac_step
+     - open, with the compact floorplan
