@@ -39,6 +39,9 @@ TEST_SERIES = 3
 REPLICA_SERIES = 10         # Mnx units under the replica
 INJECT_SERIES = 8
 INVERTER_W, INVERTER_L = 0.42, 1
+RELEASE_SERIES = 2          # XMHa and XMHb
+PD_P_W, PD_P_L = 0.8, 20    # PD's inverter, as the trim inputs'
+PD_N_W, PD_N_L = 0.42, 4
 
 
 # START-UP
@@ -52,23 +55,39 @@ def folded(w, l, gate, first, last, series, middle):
     return [upper, lower]
 
 
-def inverters(kind, supply):
-    first = Row(kind, INVERTER_W, INVERTER_L, "D", ["E"], [supply], taps=[supply])
-    first.add(0, ["E", supply])
-    second = Row(kind, INVERTER_W, INVERTER_L, "E", [supply], ["SN"], taps=[supply])
-    second.add(0, [supply, "SN"])
-    return [first, second]
+def stages(kind, supply, first, second):
+    """Two inverter halves on a shared supply tap, each given as (gate, output, w, l)."""
+    gate, output, w, l = first
+    upper = Row(kind, w, l, gate, [output], [supply], taps=[supply])
+    upper.add(0, [output, supply])
+    gate, output, w, l = second
+    lower = Row(kind, w, l, gate, [supply], [output], taps=[supply])
+    lower.add(0, [supply, output])
+    return [upper, lower]
 
 
 def startup():
     d, straps = Drawing("smidge_startup"), []
 
-    # COPIES, LEAKER AND INVERTERS
-    copies = Row("p", UNIT_W, UNIT_L, "PG", ["N1", "R", "D"], ["VDD"], taps=["VDD"])
-    copies.add(0, ["D", "VDD", "N1", "VDD", "R", "VDD"])
+    # COPIES AND RELEASE PULL-UP
+    # XMHb and XMHa sit beside XMCB with their drains on the same side, because the test
+    # devices compare their current with XMCB's.
+    copies = Row("p", UNIT_W, UNIT_L, "PG", ["N1", "R", "D", "dh"], ["VDD"], taps=["VDD"])
+    right = copies.add(0, ["D"] + [None] * (RELEASE_SERIES - 1) + ["dh"])
+    copies.add(right + ISLAND_GAP, ["D", "VDD", "N1", "VDD", "R", "VDD"])
+
+    # LEAKER, INVERTER AND GATE
     leaker = Row("p", LEAKER_W, LEAKER_L, "N1", ["VDD"], ["D"], taps=["VDD"])
     leaker.add(0, ["VDD", "D"])
-    placed, edge = stack([copies, leaker, *inverters("p", "VDD")], 0)
+    sense = Row("p", INVERTER_W, INVERTER_L, "D", ["E"], ["VDD"], taps=["VDD"])
+    sense.add(0, ["E", "VDD"])
+    release = Row("p", INVERTER_W, INVERTER_L, "E", ["VDD"], ["dh", "SN", "sg"], taps=["VDD"])
+    right = release.add(0, ["dh", "VDD"])
+    release.add(right + ISLAND_GAP, ["SN", "sg"])
+    gate = Row("p", INVERTER_W, INVERTER_L, "ENB", ["sg"], ["VDD"], taps=["VDD"])
+    gate.add(0, ["sg", "VDD"])
+    buffers = stages("p", "VDD", ("PD", "EN", PD_P_W, PD_P_L), ("EN", "ENB", INVERTER_W, INVERTER_L))
+    placed, edge = stack([copies, leaker, sense, release, gate, *buffers], 0)
     extents = [row.draw(d, bottom, straps) for row, bottom in placed]
     d.box(NWELL, min(x for x, _ in extents) - WELL, edge - WELL, max(x for _, x in extents) + WELL, WELL)
 
@@ -90,14 +109,23 @@ def startup():
     x = 0
     for top, bottom in zip(nodes, nodes[1:] + ["VSS"]):
         x = diodes.add(x, [top, bottom], dummies={0}) + ISLAND_GAP
-    rows = [*inverters("n", "VSS"), enable, test, *replica, *inject, diodes]
+
+    # RESETS
+    # under the diodes, sharing their N2 strap, with SN's second pull-down beside N3's reset
+    resets = Row("n", INVERTER_W, INVERTER_L, "ENB", ["N3", "N1", "N2"], ["SN", "VSS"], taps=["VSS"])
+    right = resets.add(0, ["N1", "VSS", "N2"])
+    resets.add(right + ISLAND_GAP, ["N3", "VSS", "SN"])
+    rows = [*stages("n", "VSS", ("PD", "EN", PD_N_W, PD_N_L), ("EN", "ENB", INVERTER_W, INVERTER_L)),
+            *stages("n", "VSS", ("D", "E", INVERTER_W, INVERTER_L), ("E", "SN", INVERTER_W, INVERTER_L)),
+            enable, test, *replica, *inject, diodes, resets]
     for row, bottom in stack(rows, edge - WELL - WELL_GAP)[0]:
         row.draw(d, bottom, straps)
 
     # CHANNEL
-    labelled = ["VDD", "VSS", "PG", "PC", "G4", "DA", "SN"]  # SN for the benches' probes
+    labelled = ["VDD", "VSS", "PG", "PC", "G4", "DA", "SN", "PD", "EN", "ENB"]  # SN for the benches' probes
     right = max(x for *_, x in straps) + CHANNEL_GAP
-    tracks = {net: right + index * TRACK_PITCH for index, net in enumerate(labelled + ["N1", "D", "E", "R"])}
+    inner = ["N1", "D", "E", "R", "N3", "dh"]
+    tracks = {net: right + index * TRACK_PITCH for index, net in enumerate(labelled + inner)}
     label(d, channel(d, straps, tracks), tracks, labelled)
     return d
 
