@@ -4,7 +4,8 @@ Every block brings its ports on vertical met2 tracks in a channel at its right e
 right-aligned, so those channels lie one above the other, and a spine of vertical met2 tracks runs
 beside them. Each port is taken from its block's track by a via2 and a short horizontal met3 stub to
 its own spine track. PG, PC and IDAC lie between two VSS tracks; the trim inputs leave the DAC's
-bottom edge straight down, far from the spine, and cross nothing.
+bottom edge straight down, far from the spine, and cross nothing. PD and the outputs leave at the
+right edge on met3 stubs that cross the spine.
 """
 
 import argparse
@@ -22,10 +23,11 @@ GAP = 4.0                   # block to block, well over the 1.27 um of unrelated
 MARGIN = 1.0                # block to the macro's edge
 
 # SPINE, LEFT TO RIGHT
+# EN and ENB join the core, the start-up and the sink, and lie farthest from PG, PC and IDAC.
 # G4 and DA only join the core and the start-up. The sensitive lines PG, PC and IDAC lie
 # between two VSS tracks. VDD and both VSS tracks run the whole height and are the supply pins
 # at the top and bottom edges.
-SPINE = ["G4", "DA", "VDD", "VSS", "PG", "PC", "IDAC", "VSS"]
+SPINE = ["EN", "ENB", "G4", "DA", "VDD", "VSS", "PG", "PC", "IDAC", "VSS"]
 SPINE_GAP = 3.0             # column to the first spine track
 SPINE_PITCH = 2.0
 SUPPLIES = {"VDD", "VSS"}
@@ -42,15 +44,18 @@ CUT, CUT_SPACE = 0.20, 0.20
 # label's own met2 is reached by extending the track along its own slot (IOUT1, whose pad
 # sits 0.55 um under IOUT2's).
 TAKEN = {
-    "smidge_core": {"VDD": None, "PC": None, "PG": -250.0, "DA": None, "G4": None, "VSS": -300.0},
-    "smidge_startup": {"VDD": None, "PG": -12.0, "DA": None, "G4": None, "PC": None, "VSS": -38.0},
+    "smidge_core": {"VDD": None, "PC": None, "PG": -250.0, "DA": None, "G4": None, "EN": None, "VSS": -300.0,
+                    "ENB": None},
+    "smidge_startup": {"VDD": None, "PG": -8.0, "ENB": None, "EN": None, "PD": None, "DA": None, "VSS": -38.0,
+                       "G4": None, "PC": None},
     "smidge_sink": {"VDD": None, "PG": None, "PC": None, "IOUT2": None, "IOUT1": -47.4, "IDAC": -52.0,
-                    "VSS": -58.0},
+                    "VSS": -58.0, "ENB": None, "EN": None},
     "smidge_dac": {"VDD": None, "PG": None, "IDAC": None, "PC": None, "VSS": -195.0},
 }
 OUTPUTS = ["IOUT1", "IOUT2"]
+EDGE_PINS = ["PD", *OUTPUTS]  # taken straight to the right edge
 TRIMS = [f"TRIM{bit}" for bit in range(6)]
-PINS = ["VDD", "VSS", *TRIMS, *OUTPUTS]
+PINS = ["VDD", "VSS", "PD", *TRIMS, *OUTPUTS]
 
 
 def load(name):
@@ -129,7 +134,7 @@ def assemble():
             # off the label's own pad.
             m.box(MET2, x - 0.16, min(y, ly) - 0.3, x + 0.16, max(y, ly) + 0.3)
             m.vias(x, y, 0.2)
-            if net in OUTPUTS:
+            if net in EDGE_PINS:
                 m.box(MET3, x - 0.2, y - stub / 2, spine[-1] + SIGNAL_W, y + stub / 2)
                 m.box(MET3, spine[-1] + SIGNAL_W, y - stub / 2, width, y + stub / 2, pin=net)
                 m.label(net, MET3_LABEL, width - 0.2, y)
@@ -173,7 +178,7 @@ def assemble():
 
 LEF_LAYERS = {MET2: "met2", MET3: "met3"}
 DIRECTIONS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "IOUT1": ("OUTPUT", "ANALOG"),
-              "IOUT2": ("OUTPUT", "ANALOG")} | {net: ("INPUT", "SIGNAL") for net in TRIMS}
+              "IOUT2": ("OUTPUT", "ANALOG")} | {net: ("INPUT", "SIGNAL") for net in ["PD", *TRIMS]}
 
 
 def lef(m, boxes, offsets, size):
