@@ -7,10 +7,13 @@ smidge-bias is a trimmed nanoampere current reference for battery-powered sensor
       │              │                  │                   │
  ┌────┴─────┐   ┌────┴─────┐  PG,PC ┌───┴──────┐  IDAC  ┌───┴──────┐
  │ startup  │PG │   core   │───────>│   dac    │───────>│   sink   │──> IOUT1
- │ sense    │<─>│ RBM+A+B  │        │  6 bit   │        │ cascoded │──> IOUT2
- └────┬─────┘PC └────┬─────┘        └───┬──────┘        └───┬──────┘
-      │              │          TRIM[5:0]                   │
- VSS ─┴──────────────┴──────────────────┴───────────────────┘
+ │ sense,   │<─>│ RBM+A+B  │        │  6 bit   │        │ cascoded │──> IOUT2
+ │ PD buffer│PC │          │        │          │        │          │
+ └──┬──┬──┬─┘   └───┬──┬───┘        └───┬──────┘        └───┬──┬───┘
+    │  │  │         │  │                │                   │  │
+    │  └──┼─────────┴──┼── EN, ENB ─────┼───────────────────┘  │
+   PD     │            │                │  TRIM[5:0]           │
+ VSS ─────┴────────────┴────────────────┴──────────────────────┘
 ```
 
 The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan and Halonen ("A 352 nW, 30 ppm/°C all MOS nano ampere current reference circuit", section 2). Sub-circuit A lifts the gate of the triode device Mny by a PTAT voltage. Sub-circuit B drives the triode device Mnx, and we size its lift apart from A's so that the ratio of the two triode resistances falls with temperature and cancels the mobility term. The core sets about 55 nA in each of six branches. Its pMOS gate line PG feeds a DAC of 48 fixed and 63 switched units. Each bit steers its units either to the summing node or to a dump node held near it, so every unit stays saturated whatever the code and a code written while the macro runs settles within 20 us. A wide-swing cascode mirror copies the DAC current 1 : 1 into both outputs. The start-up compares a copy of the loop current with a small replica of the core's pair, whose current grows as exp(V(X)/Vt), and pulls PG and PC down through long injection chains while the loop carries less than about a third of its operating current, so it also restarts a loop that a supply dip has left running slowly. doc/core.md gives the design, its first-order analysis and the layout.
