@@ -145,3 +145,18 @@ The first power-down cut pulled PG and PC to VDD and every nMOS gate line, N1 am
   3. With it, two more core units pull D up while the injection runs, so the injection lets go at 1.5 times the pull-up instead of at the pull-up: 917 us at fast_hot, 904 us at slow_cold, peak 1.00.
   4. Injection chains of six sections instead of eight: 284 us at worst, but the release then overshoots to 1.25 (tt) and 1.32 (fast_hot). Seven sections: 736 us and 1.11 at fast_hot.
 - Fix: the third attempt, with eight sections. The wake row then holds with about 10% to spare at the corners, and the 1% settling after a wake-up (stretch) is missed for the same reason as after a power-up (Settling within 1% by 1 ms).
+
+## Output peak after a supply dip (stretch row)
+
+With power-down, the dip bench's outputs peak at 2.97, 2.82 and 2.17 times their operating point after the supply returns at tt, slow_cold and fast_hot (dip_peak, at most 1.1, stretch), where they peaked at 1.94, 1.91 and 1.46 before.
+
+- Cause, traced in a scratch copy of the dip deck at tt on the sign-off's extracted netlists (0.1 us steps, a single 3 ms dip to 0.9 V, not kept): the comparator holds SN high for 31 us after the supply returns, while the loop already runs, so the injection drags PG about 50 mV under its operating point and the outputs reach 1.7 times it. When SN falls, the channel charge of the PC chain's eight sections drops PC from 0.26 to 0.06 V within half a microsecond. The DAC's output cascode on PC then empties its summing node into IDAC (+35 mV), and the outputs spike to 3.6 times their operating point for about a microsecond. The release pull-up added for the wake-up holds SN 7 us longer (24 us without it, peak 2.5).
+- What was tried, on copies of the extracted start-up netlist with the PC chain changed (not kept):
+  1. The PC chain as one W=0.5 L=20 section or one W=0.42 L=4 device: the spike at the release is gone, and the peak falls to 1.98, set by the 31 us hold.
+  2. The same without the release pull-up: 1.46 at tt. The wake-ups keep their figures at slow_cold, but the wake_peak row at fast_hot rises from 1.098 to 1.101 without the release pull-up (with the PC chain as it is).
+  3. Both changes lose the DC operating point: ngspice's operating point at tt and slow_cold lands at 0.2 nA (gmin and source stepping fail, and its transient fallback starts from zero), so every bench that reads its operating point fails. The same happens to the committed netlist when only the order of the PC chain's devices is changed, so the operating point of this macro is held by luck of the device order, and a start-up redrawn for the dip would need its operating point made robust first.
+- The dip_recovery row holds (935 to 1521 us), and dip_peak stays open in signoff/pending.
+
+## DAC step over mismatch after power-down
+
+The largest trim step over the 40 fixed-seed samples at tt (trim_step_mismatch, stretch) is 1.513% in sample 26, over the 1.5% limit, where the same seeds gave at most 1.48% before power-down. The DAC netlist and layout are unchanged. With the power-down devices in the netlist the same seeds give a different population (1.27 to 1.51%, against 1.26 to 1.48%), so the row is a draw of the one part in about 200 that the design review expected over 1.5% at the 31 to 32 carry. The bowl-gradient repair of the DAC layout (L5) is the next change that bears on it.
