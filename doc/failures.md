@@ -159,4 +159,4 @@ With power-down, the dip bench's outputs peak at 2.97, 2.82 and 2.17 times their
 
 ## DAC step over mismatch after power-down
 
-The largest trim step over the 40 fixed-seed samples at tt (trim_step_mismatch, stretch) is 1.513% in sample 26, over the 1.5% limit, where the same seeds gave at most 1.48% before power-down. The DAC netlist and layout are unchanged. With the power-down devices in the netlist the same seeds give a different population (1.27 to 1.51%, against 1.26 to 1.48%), so the row is a draw of the one part in about 200 that the design review expected over 1.5% at the 31 to 32 carry. The bowl-gradient repair of the DAC layout (L5) is the next change that bears on it.
+The largest trim step over the 40 fixed-seed samples at tt (trim_step_mismatch, stretch) is 1.513% in sample 26, over the 1.5% limit, where the same seeds gave at most 1.48% before power-down. The DAC netlist and layout are unchanged. With the power-down devices in the netlist the same seeds give a different population (1.27 to 1.51%, against 1.26 to 1.48%). The unit sizing expects about one part in 200 over 1.5% at the 31 to 32 carry, and one of these 40 samples is. The bowl-gradient repair of the DAC layout (L5) is the next change that bears on it.
