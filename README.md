@@ -1,6 +1,6 @@
 # smidge-bias
 
-smidge-bias is a trimmed nanoampere current reference for battery-powered sensor-node chips on SKY130. It sinks two cascoded 100 nA outputs that hold within ±5% after a 6-bit production trim over 1.62 to 1.98 V and 0 to 70 C, and it draws about 0.5 uA from its supply. Every block is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, except the DAC, whose regular netlist is typed out by circuit/dac_netlist.py. All four blocks, the core, the start-up, the DAC and the sink, are drawn by short gdstk scripts (layout/core.py, layout/dac.py and layout/sink.py). layout/macro.py joins them into the hard macro smidge_bias on fixed tracks, with its pins at the edge and a LEF abstract, and every row of the sign-off simulates the blocks from their extracted layout together with the capacitance of the macro's wiring between them.
+smidge-bias is a trimmed nanoampere current reference for battery-powered sensor-node chips on SKY130. It sinks two cascoded 100 nA outputs that hold within ±5% after a 6-bit production trim over 1.62 to 1.98 V and 0 to 70 C, and it draws about 0.5 uA from its supply. A power-down input PD leaves it drawing a fraction of a nanoamp, and the macro wakes up from it by itself within a few hundred microseconds. Every block is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, except the DAC, whose regular netlist is typed out by circuit/dac_netlist.py. All four blocks, the core, the start-up, the DAC and the sink, are drawn by short gdstk scripts (layout/core.py, layout/dac.py and layout/sink.py). layout/macro.py joins them into the hard macro smidge_bias on fixed tracks, with its pins at the edge and a LEF abstract, and every row of the sign-off simulates the blocks from their extracted layout together with the capacitance of the macro's wiring between them.
 
 ```
  VDD ─┬──────────────┬──────────────────┬───────────────────┐
@@ -20,68 +20,76 @@ The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan
 
 ## Results
 
-Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C), from the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias, which `make datasheet` ran and the clean-clone CI run below repeated with the same figures. Every row on transistors simulates the core, the start-up, the DAC and the sink from their extracted layout, with the capacitance of the macro's wiring between them (Layout, below). Its verdict is SIGNOFF PASS: every row of the specification and every own row is met, and the model row compares the Verilog-A model with those transistors. Rows marked own are the project's, and stretch rows gate nothing. The mismatch rows draw 40 fixed seeds. signoff/pending lists what is open: one stretch row is missed (the 1% settling after start-up), and the model's behaviour below operating supply (Design review, R20) is not built yet.
+Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C), from the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias, which `make datasheet` ran and the clean-clone CI run below repeated with the same figures. Every row on transistors simulates the core, the start-up, the DAC and the sink from their extracted layout, with the capacitance of the macro's wiring between them (Layout, below). Its verdict is SIGNOFF PASS: every row of the specification and every own row is met, and the model row compares the Verilog-A model with those transistors. Rows marked own are the project's, and stretch rows gate nothing. The mismatch rows draw 40 fixed seeds. signoff/pending lists what is open: four stretch rows are missed (the 1% settling after a start-up and after a wake-up, the peak after a supply dip, and the largest trim step in one of the 40 mismatch samples), and the model's power behaviour and PD pin (Design review, R20) are not built yet. The wake_peak row holds by 0.2% at fast_hot.
 
 | Row | Limit | Worst | Where | Over the three corners |
 |---|---|---|---|---|
-| Output after trim, either output, 0 to 70 C and 1.62 to 1.98 V (accuracy) | 5% | 0.55% | slow_cold | 0.39 to 0.55% |
-| Box temperature coefficient, 0 to 70 C, mid code (tc) | 200 ppm/C | 96.2 ppm/C | fast_hot | 74.3 to 96.2 ppm/C |
+| Output after trim, either output, 0 to 70 C and 1.62 to 1.98 V (accuracy) | 5% | 0.56% | slow_cold | 0.40 to 0.56% |
+| Box temperature coefficient, 0 to 70 C, mid code (tc) | 200 ppm/C | 96.3 ppm/C | fast_hot | 74.2 to 96.3 ppm/C |
 | Line sensitivity, 1.62 to 1.98 V, mid code (line) | 4 %/V | 0.96 %/V | fast_hot | 0.20 to 0.96 %/V |
 | Trim range below mid code (trim_range_down) | at least 35% | 39.8% | slow_cold, 70 C | 39.8 to 39.9% |
 | Trim range above mid code (trim_range_up) | at least 35% | 38.4% | slow_cold, 0 C | 38.4% |
-| Largest trim step (trim_step) | 1.5% | 1.249% | tt, 0 C | 1.249% |
+| Largest trim step (trim_step) | 1.5% | 1.249% | fast_hot, 0 C | 1.249% |
 | Smallest trim step (trim_monotonic) | at least 0.1% | 1.233% | slow_cold, 0 C | 1.233 to 1.236% |
-| Settling within 10% after a 100 us supply ramp (startup) | 2000 us | 1196 us | tt | 1085 to 1196 us |
-| Settling from a dead state with SU at 0 V (restart, own) | 2000 us | 666 us | fast_hot | 604 to 666 us |
-| Settling from a dead state with SU at its leakage level (restart_leak, own) | 2000 us | 856 us | tt | 598 to 856 us |
-| Recovery within 10% after 3 ms supply dips to 0.8, 0.9 and 1.0 V (dip_recovery, own) | 2000 us | 1514 us | slow_cold, 1.0 V | 943 to 1514 us |
-| Within half an LSB after a trim-code write while running (code_settle, own) | 100 us | 20.3 us | slow_cold, 63 to 0 | 19.1 to 20.3 us |
+| Settling within 10% after a 100 us supply ramp (startup) | 2000 us | 1025 us | slow_cold | 960 to 1025 us |
+| Settling from a dead state with SU at 0 V (restart, own) | 2000 us | 698 us | fast_hot | 603 to 698 us |
+| Settling from a dead state with SU at its leakage level (restart_leak, own) | 2000 us | 918 us | tt | 595 to 918 us |
+| Recovery within 10% after 3 ms supply dips to 0.8, 0.9 and 1.0 V (dip_recovery, own) | 2000 us | 1521 us | slow_cold | 935 to 1521 us |
+| Within half an LSB after a trim-code write while running (code_settle, own) | 100 us | 20.2 us | slow_cold | 19.3 to 20.2 us |
 | Supply current without the outputs (supply) | 1000 nA | 564 nA | tt | 564 nA |
 | Output change, 0.4 to 1.98 V (compliance) | 1% | 0.16% | slow_cold | 0.13 to 0.16% |
-| Whole macro, trim code on the pins, typical corner (function_typical) | 5% | 0.70% | tt | 0.70% |
-| Whole macro at every corner, trimmed at 27 C and 1.8 V (function) | 5% | 0.70% | tt | 0.20 to 0.70% |
-| Whole macro with the code loaded 200 us after the ramp (late_code, own) | 5% | 0.71% | tt | 0.20 to 0.71% |
-| Model against transistors, 0 to 70 C at 1.8 V and the corner's supply (model) | 2% | 0.134% | fast_hot | 0.066 to 0.134% |
-| After trim, 40 mismatch samples (accuracy_mismatch, stretch) | 5% | 1.76% | tt, sample 15 | 0.32 to 1.76% |
-| Untrimmed sigma/mean, 40 mismatch samples (untrimmed_spread, stretch) | 5% | 1.97% | tt | 1.97% |
-| Largest trim step, 40 mismatch samples (trim_step_mismatch, own, stretch) | 1.5% | 1.48% | tt, sample 39 | 1.26 to 1.48% |
-| Smallest trim step, 40 mismatch samples (trim_monotonic_mismatch, own, stretch) | at least 0.1% | 0.97% | tt, sample 24 | 0.97 to 1.22% |
-| Settling within 1% after the ramp (startup_settled, own, stretch) | 1000 us | 2456 us, missed | tt | 2335 to 2456 us |
-| Larger output's peak over its operating point after the ramp (startup_peak, own, stretch) | 2 | 0.9972 | fast_hot | 0.9965 to 0.9972 |
+| Supply current in power-down, pins at full levels (pd_supply, own) | 10 nA | 0.26 nA | fast_hot | 0.11 to 0.26 nA |
+| Either output's current in power-down, at 0.4, 1 and 1.98 V (pd_output, own) | 100 pA | 11.3 pA | fast_hot | 7.9 to 11.3 pA |
+| Within 10% after PD falls: power-up with PD high, a 5 us pulse, 500 us of power-down (wake, own) | 1000 us | 583 us | slow_cold | 140 to 583 us |
+| Larger output's peak over its operating point during those wake-ups (wake_peak, own) | 1.1 | 1.098 | fast_hot | 1.012 to 1.098 |
+| Both outputs under 1% after PD rises (pd_entry, own) | 20 us | 3.1 us | slow_cold | 2.4 to 3.1 us |
+| Whole macro, trim code on the pins, typical corner (function_typical) | 5% | 0.60% | tt | 0.60% |
+| Whole macro at every corner, trimmed at 27 C and 1.8 V (function) | 5% | 0.60% | tt | 0.19 to 0.60% |
+| Whole macro with the code loaded 200 us after the ramp (late_code, own) | 5% | 0.60% | tt | 0.16 to 0.60% |
+| Model against transistors, 0 to 70 C at 1.8 V and the corner's supply (model) | 2% | 0.132% | fast_hot | 0.066 to 0.132% |
+| After trim, 40 mismatch samples (accuracy_mismatch, stretch) | 5% | 1.94% | tt, sample 10 | 0.45 to 1.94% |
+| Untrimmed sigma/mean, 40 mismatch samples (untrimmed_spread, stretch) | 5% | 1.90% | tt | 1.90% |
+| Largest trim step, 40 mismatch samples (trim_step_mismatch, own, stretch) | 1.5% | 1.513%, missed | tt, sample 26 | 1.27 to 1.51% |
+| Smallest trim step, 40 mismatch samples (trim_monotonic_mismatch, own, stretch) | at least 0.1% | 1.01% | tt, sample 23 | 1.01 to 1.23% |
+| Settling within 1% after the ramp (startup_settled, own, stretch) | 1000 us | 2315 us, missed | slow_cold | 2210 to 2315 us |
+| Larger output's peak over its operating point after the ramp (startup_peak, own, stretch) | 2 | 0.9978 | fast_hot | 0.9972 to 0.9978 |
+| Within 1% after PD falls (wake_settled, own, stretch) | 1000 us | over 1495 us, missed | every corner | not within 1% in the 1.5 ms window |
+| Larger output's peak over its operating point after a supply dip returns (dip_peak, own, stretch) | 1.1 | 2.97, missed | tt | 2.17 to 2.97 |
 
-Each drawn block has a configuration of its own (signoff/smidge_core.toml, signoff/smidge_startup.toml, signoff/smidge_dac.toml and signoff/smidge_sink.toml, kind analog), and so has the macro (signoff/smidge_macro.toml), all of which `make test` also runs. Each ends SIGNOFF PASS, with zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row on the extracted layout; the macro's run also checks its LEF abstract. The figures are from `signoff run` of each configuration. The planted faults of the core (the pair's sources on X), of the DAC (tests/faults/dac_pins_reversed.patch, the trim pins wired to the mirrored bits in layout/dac.py) and of the macro (tests/faults/macro_trim_tracks_crossed.patch, TRIM4 and TRIM5 taken to the edge on crossed tracks in layout/macro.py) are caught by LVS in the same runs.
+Each drawn block has a configuration of its own (signoff/smidge_core.toml, signoff/smidge_startup.toml, signoff/smidge_dac.toml and signoff/smidge_sink.toml, kind analog), and so has the macro (signoff/smidge_macro.toml), all of which `make test` also runs. Each ends SIGNOFF PASS, with zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row on the extracted layout; the macro's run also checks its LEF abstract. The figures are from `signoff run` of each configuration. The planted faults of the core (the pair's sources on X), of the DAC (tests/faults/dac_pins_reversed.patch, the trim pins wired to the mirrored bits in layout/dac.py) and of the macro (tests/faults/macro_trim_tracks_crossed.patch, TRIM4 and TRIM5 taken to the edge on crossed tracks in layout/macro.py) are caught by LVS in the same runs. The circuit fault of the start-up (tests/faults/startup_sn_ungated.patch, the injection gate SN a plain inverter of E, not cut by the power-down line, in its netlist and layout alike so that LVS still matches) is caught in the run of smidge_bias by pd_supply, which reads 6.3 to 18.4 uA over the three corners.
 
 | Cell | Drawn by | Size | Area | Row | Extracted |
 |---|---|---|---|---|---|
-| smidge_bias (macro) | layout/macro.py | 327.1 × 659.1 um | 0.2156 mm² | Start-up within 10% after the 100 us ramp, whole macro at slow_cold (startup, at most 2000 us) | 1096 us |
-| smidge_core | layout/core.py | 263.8 × 327.7 um | 0.0864 mm² | Core branch current, core alone (branch_current, 40 to 75 nA) | 52.3 to 56.6 nA |
-| smidge_startup | layout/core.py | 111.2 × 43.7 um | 0.0049 mm² | Sense node SN with the loop running (sense_low, at most 100 mV) | 67 nV at most |
+| smidge_bias (macro) | layout/macro.py | 332.5 × 692.9 um | 0.2304 mm² | Start-up within 10% after the 100 us ramp, whole macro at slow_cold (startup, at most 2000 us) | 1025 us |
+| smidge_core | layout/core.py | 265.2 × 335.2 um | 0.0889 mm² | Core branch current, core alone (branch_current, 40 to 75 nA) | 52.3 to 56.6 nA |
+| smidge_startup | layout/core.py | 156.1 × 60.8 um | 0.0095 mm² | Sense node SN with the loop running (sense_low, at most 100 mV) | 66 nV at most |
 | smidge_dac | layout/dac.py | 257.1 × 208.7 um | 0.0536 mm² | Largest step over codes 0 to 63, DAC alone (dac_step, at most 1.5%) | 1.2487 to 1.2489% |
-| smidge_sink | layout/sink.py | 307.1 × 65.0 um | 0.0200 mm² | Largest deviation of either output from IDAC, sink alone, outputs at 0.4 V and at the supply (copy_ratio, at most 1%) | 0.078 to 0.131% |
+| smidge_sink | layout/sink.py | 308.5 × 74.1 um | 0.0229 mm² | Largest deviation of either output from IDAC, sink alone, outputs at 0.4 V and at the supply (copy_ratio, at most 1%) | 0.076 to 0.127% |
 
-The untrimmed output at mid code is 107.68 nA at tt (mid_na of the trim bench in the same run). The function and late_code rows read both outputs at the end of a 3 ms transient, where the start-up tail is still below the operating point, so part of their figure is that tail: at tt the chip bench trims to code 26 and reads 99.30 nA at 3 ms, where the trim bench's operating point at that code, 27 C and 1.8 V is 99.645 nA (chip.log and trim.log of the same run), so 0.35 of the 0.70% is the tail. doc/crossings.md holds the start-up, restart, dip, code_step, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds: code_settle within 11.1 to 14.8 us and dip_recovery within 938 to 1409 us. It also holds the dip bench over 40 mismatch samples at slow_cold and fast_hot on the drawn blocks, whose slowest recovery is 1711 us (fast_hot, sample 38, the 0.8 V dip). The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms (doc/failures.md). The start-up's comparator trips at 25 to 33% of the operating loop current over the 16 crossings and at 20 to 30% over 10 mismatch samples at tt (the trip bench, doc/core.md).
+The untrimmed output at mid code is 107.67 nA at tt (mid_na of the trim bench in the same run). The function and late_code rows read both outputs at the end of a 3 ms transient, where the start-up tail is still below the operating point, so part of their figure is that tail: at tt the chip bench trims to code 26 and reads 99.40 nA at 3 ms, where the trim bench's operating point at that code, 27 C and 1.8 V is 99.634 nA (chip.log and trim.log of the same run), so 0.23 of the 0.60% is the tail. doc/crossings.md holds the start-up, restart, dip, code_step, DAC, compliance, line and temperature benches at the 16 crossings of process, supply and temperature (`make crossings`, schematic), where every binding row holds: code_settle within 11.1 to 14.8 us and dip_recovery within 938 to 1409 us. It also holds the dip bench over 40 mismatch samples at slow_cold and fast_hot on the drawn blocks, whose slowest recovery is 1711 us (fast_hot, sample 38, the 0.8 V dip). The 1% settling row is missed everywhere, because the loop approaches its operating point with a time constant of about 0.45 ms (doc/failures.md). The start-up's comparator trips at 25 to 33% of the operating loop current over the 16 crossings and at 20 to 30% over 10 mismatch samples at tt (the trip bench, doc/core.md).
 
-doc/datasheet.md gives the curves, the pin levels, the start-up, supply dips and trim-code writes at the three corners, and each block's layout and area. The start-up from a 100 us supply ramp, on log axes, from the datasheet's run (`make datasheet`, which runs `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0`): the injection runs until the loop carries about a third of its current, and the outputs then approach their operating point from below with the loop's 0.45 ms tail.
+doc/datasheet.md gives the curves, the pin levels, the start-up, supply dips, trim-code writes and wake-ups from power-down at the three corners, and each block's layout and area. The start-up from a 100 us supply ramp, on log axes, from the datasheet's run (`make datasheet`, which runs `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0`): the injection runs until the comparator lets go, 189 to 317 us from the start of the ramp (SN in startup.dat of the sign-off run above), and the outputs then approach their operating point from below with the loop's 0.45 ms tail.
 
 ![Start-up transient at tt, slow_cold and fast_hot (make datasheet)](doc/datasheet_startup.png)
 
 ## Layout
 
-The macro is one column of the four drawn blocks, the core at the top, then the start-up, the sink and the DAC, joined on fixed tracks by layout/macro.py (no router): a spine of eight vertical met2 tracks along the right edge, reached from each block's port tracks by short met3 stubs. PG, PC and IDAC run between two VSS tracks, and the trim inputs leave the DAC straight down to the bottom edge, more than 110 um from the spine and crossing no other wire. Nothing is drawn above met3. `make layout` writes the macro's GDS (build/gds/smidge_bias.gds, with the blocks as its subcells) and its LEF abstract (build/lef/smidge_bias.lef); doc/core.md describes the placement, the tracks and the shielding.
+The macro is one column of the four drawn blocks, the core at the top, then the start-up, the sink and the DAC, joined on fixed tracks by layout/macro.py (no router): a spine of ten vertical met2 tracks along the right edge, reached from each block's port tracks by short met3 stubs. The power-down lines EN and ENB run on the two tracks farthest from the sensitive lines, and PG, PC and IDAC run between two VSS tracks, and the trim inputs leave the DAC straight down to the bottom edge, more than 110 um from the spine and crossing no other wire. Nothing is drawn above met3. `make layout` writes the macro's GDS (build/gds/smidge_bias.gds, with the blocks as its subcells) and its LEF abstract (build/lef/smidge_bias.lef); doc/core.md describes the placement, the tracks and the shielding.
 
 <img src="doc/smidge_bias.png" alt="Layout of the macro (make png)" width="300">
 
 | Pin | Edge | Metal | x (um) | y (um) |
 |---|---|---|---|---|
-| VDD | top and bottom | met2 | 314.56 to 315.56 | 0 to 659.12 |
-| VSS | top and bottom | met2 | 316.56 to 317.56 and 324.56 to 325.56 | 0 to 659.12 |
-| TRIM0 to TRIM5 | bottom, left to right | met2, 0.32 um wide | 73.54 to 202.36, at a 25.7 um pitch | 0 to 1.00 |
-| IOUT1 | right | met3 | 325.56 to 327.06 | 230.72 to 231.22 |
-| IOUT2 | right | met3 | 325.56 to 327.06 | 232.26 to 232.76 |
+| VDD | top and bottom | met2 | 319.97 to 320.97 | 0 to 692.86 |
+| VSS | top and bottom | met2 | 321.97 to 322.97 and 329.97 to 330.97 | 0 to 692.86 |
+| PD | right | met3 | 330.97 to 332.47 | 335.21 to 335.61 |
+| TRIM0 to TRIM5 | bottom, left to right | met2, 0.32 um wide | 74.94 to 203.76, at a 25.7 um pitch | 0 to 1.00 |
+| IOUT1 | right | met3 | 330.97 to 332.47 | 239.85 to 240.35 |
+| IOUT2 | right | met3 | 330.97 to 332.47 | 241.39 to 241.89 |
 
 The coordinates are from build/lef/smidge_bias.lef (`make layout`), with the origin at the macro's lower left corner; the datasheet lists every pin rectangle from the same file.
 
-**The wiring between the blocks is in the rows.** layout/wiring.py takes Magic's extraction of the macro less the four blocks' own, net pair by net pair, and writes the top level with that difference as capacitors between its nets into circuit/smidge_bias_wired.spice (generated, committed, and saying so). Every bench includes that file, so every row of signoff/smidge_bias.toml simulates the extracted blocks together with the wiring between them; circuit/smidge_bias.spice stays the schematic for the macro's LVS, without ideal capacitors. signoff's rebuilt check holds the committed file equal to the one written from a fresh extraction in every run (`make wiring` renews it). The macro adds 29.9 fF to PG, 45.0 fF to PC, 24.5 fF to IDAC, 11.0 fF to G4 and 11.9 fF to DA, and no capacitance between a trim input and PG, PC or IDAC. PG already carries 11.0 pF of the blocks' own wiring (both from `make extracted`). The macro's own start-up row on the whole extracted macro reads 1096.2 us at slow_cold, and the startup bench of smidge_bias on the leaves with the wiring capacitors 1096.4 us at the same corner (the two sign-off runs quoted above). On the whole extracted macro, the code_step bench gives 18.7 and 19.5 us and the dip bench 937 and 1518 us at tt and slow_cold (`signoff sim` of both benches on a scratch copy of signoff/smidge_macro.toml that lists them, outside CI; the waveforms were read on log axes and match the leaves' runs), against 19.1 and 20.3 us and 943 and 1514 us for the same benches in the run of smidge_bias quoted above, which simulates the leaves with the wiring capacitors.
+**The wiring between the blocks is in the rows.** layout/wiring.py takes Magic's extraction of the macro less the four blocks' own, net pair by net pair, and writes the top level with that difference as capacitors between its nets into circuit/smidge_bias_wired.spice (generated, committed, and saying so). Every bench includes that file, so every row of signoff/smidge_bias.toml simulates the extracted blocks together with the wiring between them; circuit/smidge_bias.spice stays the schematic for the macro's LVS, without ideal capacitors. signoff's rebuilt check holds the committed file equal to the one written from a fresh extraction in every run (`make wiring` renews it). The macro adds 34.7 fF to PG, 48.3 fF to PC, 25.6 fF to IDAC, 14.2 fF to G4 and 15.0 fF to DA, at most 0.38 fF from EN or ENB to any of them, and no capacitance between a trim input and PG, PC or IDAC. PG already carries 11.0 pF of the blocks' own wiring (both from `make extracted`). The macro's own start-up row on the whole extracted macro reads 1024.7 us at slow_cold, and the startup bench of smidge_bias on the leaves with the wiring capacitors 1025.3 us at the same corner (the two sign-off runs quoted above). The code_step and dip benches were last compared between the whole extracted macro and the leaves before the power-down input was added (within 1.2 us and 6 us), and that comparison has not been repeated.
 
 ## Use
 
@@ -117,7 +125,7 @@ make test                            # DAC netlist check, pytest, layout, every 
 
 ## Model
 
-model/smidge_bias.va is a Verilog-A model with the top level's ports, compiled by OpenVAF. Each output is
+model/smidge_bias.va is a Verilog-A model of the running macro, compiled by OpenVAF. It has the top level's ports except PD, and it has no supply dependence below operation and no start-up or wake-up lag yet (model_power in signoff/pending), so a chip netlist that drives PD must use the transistors. Each output is
 
 ```
 Iout,k = I0 · G · (1 + a1·ΔT + a2·ΔT²) · (1 + s·(VDD − 1.8)) · (wf + Σ wi·bi) / (wf + w5) · rk · (1 + g·(Vout,k − 1)) · tanh(Vout,k / vk)
@@ -138,7 +146,7 @@ with ΔT = T − 27 C. Every parameter comes from a block simulation at the same
 | vk | sink outputs held at 0.1 V |
 | Iq0, q1 | supply current at code 32 at 27 and 70 C, less the branch copy |
 
-The bench then trims the whole macro on transistors at 27 C and 1.8 V with the product procedure, gives the model the same code, pins and loads, and compares both outputs at 0 to 70 C at 1.8 V and at the corner's supply. The model differs by 0.066 to 0.134% over the three corners (the model row above). The planted fault tests/faults/top_trim_bits_swapped.patch exchanges TRIM4 and TRIM5 at the top level, and the model row then reads 20.8 to 22.5% over the three corners (the faults check of the same sign-off run).
+The bench then trims the whole macro on transistors at 27 C and 1.8 V with the product procedure, gives the model the same code, pins and loads, and compares both outputs at 0 to 70 C at 1.8 V and at the corner's supply. The model differs by 0.066 to 0.132% over the three corners (the model row above). The planted fault tests/faults/top_trim_bits_swapped.patch exchanges TRIM4 and TRIM5 at the top level, and the model row then reads 20.8 to 22.5% over the three corners (the faults check of the same sign-off run).
 
 The model carries the trim-yield sweep (`make yield`, doc/yield.md): 10,000 model parts a corner at tt, ss and ff, each drawn from block runs over 40 mismatch seeds and trimmed with the product procedure, all land within ±2.8% over 0 to 70 C and 1.62 to 1.98 V. doc/datasheet.md (`make datasheet`) gives the curves, the start-up transient and the results table of the sign-off run.
 
@@ -148,7 +156,8 @@ The model carries the trim-yield sweep (`make yield`, doc/yield.md): 10,000 mode
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V. A code may be written while running: the outputs are within half an LSB of their new value 20.3 us later at worst (code_settle in the run above). Drive to full CMOS levels, because a pin near its trip point (0.56 to 0.64 V) raises the supply current to as much as 3.6 uA at fast_hot (pins bench, doc/datasheet.md) |
-| IOUT1, IOUT2 | output, sink | 100 nA each after trim, compliance 0.4 V to 1.98 V |
+| PD | input, CMOS | power-down, active high. High stops both outputs within 3.1 us and leaves 0.26 nA of supply current at most; low runs the macro, and the outputs are within 10% of their value 583 us after PD falls at worst (wake and pd_entry in the run above). PD may be held high through the supply ramp. Its input inverter is sized as the trim inputs', so it too must be driven to full CMOS levels |
+| IOUT1, IOUT2 | output, sink | 100 nA each after trim, compliance 0.4 V to 1.98 V; in power-down 11.3 pA at most |
 
 ## Tools
 

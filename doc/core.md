@@ -37,7 +37,7 @@ What remains in the whole macro is curvature. `make sim` at tt gives 108.38 nA a
 
 ## Start-up
 
-The start-up compares the loop current with a fraction of its own operating value. Four core units on PG pull the comparator node D up, and three test devices in series pull it down. The test devices sit on the gate R of a small replica of the pair, one pair-sized device over ten Mnx units on G4, fed by eight core units from PG. Because the replica's source X rises with its current as the core's X does, the test devices sink the replica current times about exp(V(X)/Vt), which grows faster than the copy. Two inverters turn D into SN, which drives two chains of eight W=0.5 L=20 devices that pull PG and PC down.
+The start-up compares the loop current with a fraction of its own operating value. Four core units on PG pull the comparator node D up, and three test devices in series pull it down. The test devices sit on the gate R of a small replica of the pair, one pair-sized device over ten Mnx units on G4, fed by eight core units from PG. Because the replica's source X rises with its current as the core's X does, the test devices sink the replica current times about exp(V(X)/Vt), which grows faster than the copy. An inverter and a NOR gate with ENB turn D into SN, which drives two chains of eight W=0.5 L=20 devices that pull PG and PC down.
 
 - While the loop runs, the test devices sink 1.51 to 1.73 times what the copy delivers, D sits about 30 mV above VSS and SN at zero.
 - Below 25 to 33% of the operating current the copy wins, D rises and the injection runs, and over 10 mismatch samples at tt below 20 to 30%.
@@ -65,6 +65,37 @@ The trip bench (bench/trip.sp) holds PG, D and SN, sweeps PG, and reads the comp
 The runs are `signoff sim signoff/smidge_bias.toml trip --corner tt,slow_cold,fast_hot --samples 0`, the same on the crossing configuration that `make crossings` writes (build/crossings/crossings.toml) with `--schematic`, and `--corner tt --samples 10 --schematic`.
 
 We compare against a replica because the first start-up, which fired only when no loop current flowed, counted 0.15% of the operating current as running, and after a supply dip the loop regrew on its own against PG's capacitance for up to 4 ms. The own row dip_recovery holds the recovery after dips to 0.8, 0.9 and 1.0 V to 2 ms, and restart_leak starts the macro from a dead loop that holds SU at its leakage level (doc/failures.md).
+
+## Power-down
+
+PD is a CMOS input like the trim pins. Its inverter in the start-up (a W=0.8 L=20 pMOS over a W=0.42 L=4 nMOS, as the trim inputs') gives EN, high while the macro runs, and a second inverter gives ENB. Each switch sits in the block that owns its net, and every switch is a W=0.42 L=1 device, whose leakage in operation is picoamps.
+
+| Block | Switch | In power-down |
+|---|---|---|
+| core | pMOS on PG | PG at VDD, every pMOS mirror off |
+| core | nMOS on DA, SU, G4, G2, G5 and NG | the loop's nMOS gate lines at VSS, so every wake-up starts from the same dead loop |
+| start-up | nMOS on N1, N2 and N3 | the diode stack empty, so the leaker fires on wake-up |
+| start-up | NOR of E and ENB for SN | the injection cut in series |
+| sink | nMOS on IDAC and NC | the mirror and its cascode bias off |
+| sink | pMOS on n1 and n2 | the output cascodes' sources at VDD, the outputs off within microseconds |
+
+- PC is left to its diode. Pulled to VDD as well, it lifted the floating cascode sources 0.25 V over VDD, and on wake-up their charge ran into DA and SU ahead of any loop current, which gave a 1.2 times peak (doc/failures.md).
+- A device that overpowers a node to hold it in power-down draws the other side's full current, 13 to 19 uA at fast_hot for SN, so every hold is a series cut or a switch on a node that nothing else drives.
+- While the injection runs (E low), two more core units (XMHa and XMHb, behind XMHS) join the comparator's pull-up, so the injection lets go at 1.5 times the pull-up. Over the 16 crossings the test devices hold 1.51 to 1.73 times the pull-up at the operating point, so the release still comes below it.
+
+The wake bench (bench/wake.sp) holds PD high through the 100 us supply ramp and lets it fall at 0.5 ms, pulses it for 5 us at 2 ms and holds it for 500 us from 3.5 ms, through 1 kOhm with 10 ns edges. The powerdown bench holds PD at VDD with the trim pins at full levels and reads the supply and both outputs at 0.4, 1 and 1.98 V, from a transient that starts at the power-down operating point.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Wake-up within 10%, power-up with PD high | 196 us | 583 us | 140 us |
+| after a 5 us pulse | 124 us | 119 us | 112 us |
+| after 500 us of power-down | 179 us | 266 us | 140 us |
+| Largest peak over the operating point | 1.075 | 1.012 | 1.098 |
+| Outputs under 1% after PD rises | 2.4 us | 3.1 us | 2.4 us |
+| Supply current in power-down | 0.14 nA | 0.11 nA | 0.26 nA |
+| Largest output current in power-down | 8.0 pA | 7.9 pA | 11.3 pA |
+
+These are the wake and powerdown figures of the whole `signoff run signoff/smidge_bias.toml` of the README. The power-up with PD high is the slowest wake-up at slow_cold, where the injection runs at the lowest supply. The largest peak, 1.098 at fast_hot after the 5 us pulse, is 0.2% under the wake_peak limit. It comes from the release, when the PC chain's channel charge kicks the DAC's summing node into IDAC, the same path that gives the peak after a supply dip (doc/failures.md).
 
 ## DAC
 
@@ -129,12 +160,13 @@ The regions bench also prints the main node voltages at its operating point (`si
 
 ## Layout
 
-The core and the start-up are drawn by layout/core.py, one gdstk function a cell, and `make png` draws doc/smidge_core.png and doc/smidge_startup.png. The core is 263.8 × 327.7 um and the start-up 111.2 × 43.7 um.
+The core and the start-up are drawn by layout/core.py, one gdstk function a cell, and `make png` draws doc/smidge_core.png and doc/smidge_startup.png. The core is 265.2 × 335.2 um and the start-up 156.1 × 60.8 um.
 
 - The pMOS array holds 102 rows of ten W=0.8 L=20 fingers, with a shorted dummy at each row end and a dummy row at the top and bottom, in one n-well. Each branch runs in two mirrored halves (VDD, s1, s2, s3, p and back), and the inner node of every series section is strapped across all of its units through a met2 channel track, because netgen merges parallel devices but not series stacks.
 - Mna and Mnb share one row in common centroid (D B B A B B B B A B B D), and MCa and MCb sit above them in the same form (D B B A B B D). Every W=4 unit is a single-finger island in one orientation.
 - Mny is eight gates on one diffusion. Mnx is one diffusion from X to VSS and back, so that the two regions of each inner node join by a short strap. Mn2 and Mn5 are 16 fingers of W=8 L=4, and Mn4 is two rows of eight.
 - Every nMOS row has its VSS tap strap and every pMOS row a VDD tap. The ports are labelled on met2, and SN in the start-up as well, because the benches probe it.
+- The power-down switches of the core are one pMOS row under the cascodes (PG's pull-up, on their VDD tap) and one nMOS row at the bottom of the block, the six pull-downs in pairs on shared VSS sources. In the start-up, the release pull-up XMHa and XMHb is a second diffusion in the copies' row, beside XMCB and in its orientation, because the test devices compare its current with XMCB's. The PD inverter, the EN buffer, the NOR and the resets of the diode stack fill rows of their own in the start-up's pMOS well and under its nMOS rows.
 
 Magic extracts 1,324 devices from the core, 230 of them shorted dummies, and LVS matches 92 after netgen's merge. The whole-macro benches simulate that netlist with identical parallel devices merged (make extracted), 93 instances. At slow_cold the merged netlist gives the same untrimmed output (103.79 nA) and start-up settling (1569.8 us) as Magic's own, in 5 s of the startup bench instead of 49 s (`signoff sim ... --corner slow_cold --samples 0` on the configuration and on a scratch copy without its extracted key).
 
@@ -222,7 +254,7 @@ The DAC's wiring on PG also lengthens the loop's tail after a start. On the star
 
 ## Sink layout
 
-The sink is drawn by layout/sink.py on the same row primitives, and `make png` draws doc/smidge_sink.png. The cell is 307.1 × 65.0 um. The bias branch fills the upper part in its own n-well, and the mirror sits below it in two matched rows.
+The sink is drawn by layout/sink.py on the same row primitives, and `make png` draws doc/smidge_sink.png. The cell is 308.5 × 74.1 um. The bias branch fills the upper part in its own n-well, and the mirror sits below it in two matched rows.
 
 - The input diode and both outputs are four W=5 L=20 fingers each, and their cascodes four W=7.5 L=10 lvt fingers each. In the schematic each of the six devices is the kit device with m = mult = 4, so it keeps its own mismatch draw.
 - The lower devices share one row in the order D A B C C B A A B C C B A D, where A is the input diode, B and C are the outputs and D is a dummy shorted to VSS. Every device has its centroid at the middle of the row. Each finger is a single-finger island with its drain on the left.
@@ -230,15 +262,16 @@ The sink is drawn by layout/sink.py on the same row primitives, and `make png` d
 - The 36 bias units are twelve rows of twelve W=0.8 L=20 fingers, each row one series section. The rows run VDD, pb1, pb2, pb3, pb4 and back in three halves, and every inner node is strapped across all 36 of its units through a channel track, because netgen merges parallel devices but not series stacks. Each row has a shorted dummy at both ends, and a VDD strap lies between its gate bar and the section strap under it.
 - The bias cascode XMpbc sits under the array at its right end and shares the pb4 strap. The nMOS diode XMnb, two fingers, sits at the right end between the n-well and the mirror's cascode row.
 - Every row has its tap strap. The ports are labelled on the met2 tracks along the right edge.
+- The power-down switches sit under the mirror: the IDAC and NC pull-downs on one diffusion beside the lower row's VSS strap, and the n1 and n2 pull-ups in two equal rows in an n-well of their own, the n1 row one track pitch left of the n2 row so that both drain straps are 10.46 um long.
 
 The fingers replace one W=20 and one W=30 device each. W=5 lies on the lower edge of the kit's 5 to 7 um bin, where the combined models join without a step, and W=7.5 stays in the bin of the W=30 device. The split moved the untrimmed output by 0.001 nA at each corner (107.777 to 107.778 nA at tt, 103.987 to 103.988 nA at slow_cold, 112.669 to 112.670 nA at fast_hot), the copy error of the sink alone at tt from 0.090% to 0.095%, and the saturation margins of the lower devices by less than 1 mV. These come from the dc and regions benches of signoff/smidge_bias.toml and the sink_ratio bench, with `--schematic`, before and after the split.
 
 | Check or row | Result |
 |---|---|
 | DRC, KLayout and Magic rules | no violation |
-| LVS | 12 devices and 7 ports match |
-| Wiring capacitance | 3.34 pF, of which 1.00 pF on PG and 0.09 pF on NC |
-| Copy error at tt, slow_cold and fast_hot, extracted (copy_ratio, at most 1%) | 0.095%, 0.078%, 0.131% |
+| LVS | 16 devices and 9 ports match |
+| Wiring capacitance | 3.36 pF, of which 1.00 pF on PG and 0.09 pF on NC |
+| Copy error at tt, slow_cold and fast_hot, extracted (copy_ratio, at most 1%) | 0.093%, 0.076%, 0.127% |
 
 These are from `signoff run signoff/smidge_sink.toml`, which ends SIGNOFF PASS. The sink_ratio bench feeds IDAC with 110 nA, sets PG from a diode-connected copy of a core branch on 55 nA and PC from the core's two-section diode on a quarter of that, and holds both outputs at 0.4 V and at the corner's supply. The worst case is always the outputs at the supply, where they run above IDAC.
 
@@ -266,29 +299,30 @@ layout/macro.py assembles the macro smidge_bias from the four drawn blocks, and 
 
 ![Layout of the macro (make png)](smidge_bias.png)
 
-**Placement.** The blocks sit in one column, right-aligned, 4 um apart (over three times the 1.27 um between unrelated n-wells), with 1 um to the macro's edge: the core at the top, the start-up under it, then the sink and the DAC. The core's G4 and DA leave near its bottom, so the start-up sits there. The sink sits next to the DAC, whose IDAC leaves near its bottom, so IDAC stays short. The DAC is last, so that its trim pads on its bottom edge reach the macro's edge in 1 um. Every block brings its ports on vertical met2 tracks in a channel at its right edge, and right-alignment puts the four channels one above the other. The macro is 327.1 × 659.1 um (0.2156 mm²), of which the blocks' bounding boxes take 0.1649 mm².
+**Placement.** The blocks sit in one column, right-aligned, 4 um apart (over three times the 1.27 um between unrelated n-wells), with 1 um to the macro's edge: the core at the top, the start-up under it, then the sink and the DAC. The core's G4 and DA leave near its bottom, so the start-up sits there. The sink sits next to the DAC, whose IDAC leaves near its bottom, so IDAC stays short. The DAC is last, so that its trim pads on its bottom edge reach the macro's edge in 1 um. Every block brings its ports on vertical met2 tracks in a channel at its right edge, and right-alignment puts the four channels one above the other. The macro is 332.5 × 692.9 um (0.2304 mm²), of which the blocks' bounding boxes take 0.1749 mm².
 
-**Tracks.** A spine of eight vertical met2 tracks runs beside the column, 3 um from it at a 2 um pitch, in the order G4, DA, VDD, VSS, PG, PC, IDAC, VSS. Each port is taken from its block's track by a via2 and a horizontal met3 stub to its own spine track; the stub crosses the tracks on its way on the other layer and drops a via only on its own net. Where a port's label sits at its track's end, the track is widened 0.3 um along its own slot, which no other net of the block uses, so that the met2 encloses the via. Where two ports of a block would give stubs closer than met3's spacing, the script takes the port at a point further along the same track (TAKEN in the script names each one): the sink's IOUT1, whose pad lies 0.55 um under IOUT2's, is reached by extending its track along its own slot. VDD and both VSS tracks run the whole height, 1 um wide, with 0.8 um stubs; the signal tracks are 0.5 um wide, with 0.4 um stubs. Nothing is drawn above met3.
+**Tracks.** A spine of ten vertical met2 tracks runs beside the column, 3 um from it at a 2 um pitch, in the order EN, ENB, G4, DA, VDD, VSS, PG, PC, IDAC, VSS. EN and ENB join the core, the start-up and the sink, and sit farthest from PG, PC and IDAC, because they swing the full supply at every PD edge. Each port is taken from its block's track by a via2 and a horizontal met3 stub to its own spine track; the stub crosses the tracks on its way on the other layer and drops a via only on its own net. Where a port's label sits at its track's end, the track is widened 0.3 um along its own slot, which no other net of the block uses, so that the met2 encloses the via. Where two ports of a block would give stubs closer than met3's spacing, the script takes the port at a point further along the same track (TAKEN in the script names each one): the sink's IOUT1, whose pad lies 0.55 um under IOUT2's, is reached by extending its track along its own slot. VDD and both VSS tracks run the whole height, 1 um wide, with 0.8 um stubs; the signal tracks are 0.5 um wide, with 0.4 um stubs. Nothing is drawn above met3.
 
-**Shielding.** PG, PC and IDAC lie between the two VSS tracks, with VDD beyond the first. The trim inputs go straight down from the DAC's pads to the bottom edge on their own met2 slots, more than 110 um from the nearest spine track, and cross no other wire of the top level. Magic's extraction of the macro holds no capacitance at all between a trim input and PG, PC or IDAC (its smallest printed capacitance is 0.001 fF); the macro adds 0.22 fF from each trim input to VSS, and 6.3 fF between PG and PC and 6.2 fF between PC and IDAC, where their tracks run side by side.
+**Shielding.** PG, PC and IDAC lie between the two VSS tracks, with VDD beyond the first. The trim inputs go straight down from the DAC's pads to the bottom edge on their own met2 slots, more than 110 um from the nearest spine track, and cross no other wire of the top level. Magic's extraction of the macro holds no capacitance at all between a trim input and PG, PC or IDAC (its smallest printed capacitance is 0.001 fF); the macro adds 0.22 fF from each trim input to VSS, and 7.3 fF between PG and PC and 6.5 fF between PC and IDAC, where their tracks run side by side. EN and ENB add at most 0.38 fF to PG, PC, IDAC or DA, and PD at most 0.11 fF.
 
-**Pins.** VDD and VSS are the full-height spine tracks, so each reaches the top and the bottom edge, on met2. TRIM0 to TRIM5 are the met2 stubs on the bottom edge, in order from the left at a 25.7 um pitch. IOUT1 and IOUT2 are met3 stubs on the right edge, 1.54 um apart centre to centre. The LEF abstract (build/lef/smidge_bias.lef, written by the same script from the same rectangles) has CLASS BLOCK, the macro's size, each pin on its own metal, and obstructions over each block's li1, met1 and met2 and over every other top-level wire. The datasheet's layout section lists each pin's rectangle.
+**Pins.** VDD and VSS are the full-height spine tracks, so each reaches the top and the bottom edge, on met2. TRIM0 to TRIM5 are the met2 stubs on the bottom edge, in order from the left at a 25.7 um pitch. IOUT1 and IOUT2 are met3 stubs on the right edge, 1.54 um apart centre to centre. PD is a met3 stub on the right edge at the start-up's height, about 95 um above the outputs. The LEF abstract (build/lef/smidge_bias.lef, written by the same script from the same rectangles) has CLASS BLOCK, the macro's size, each pin on its own metal, and obstructions over each block's li1, met1 and met2 and over every other top-level wire. The datasheet's layout section lists each pin's rectangle.
 
 **Wiring in the rows.** layout/wiring.py writes circuit/smidge_bias_wired.spice, the top level with the capacitance that the macro adds between its nets: Magic's extraction of the macro less the four blocks' own, net pair by net pair, for the pairs whose two nets belong to the top level. Pairs that reach a net inside a block change by at most 1.4 fF and are left out, and so are the few that fall where the new met3 takes a little of a block net's substrate capacitance. Every bench includes that file, so every row of smidge_bias simulates the leaves from their extractions together with the wiring between them, and signoff's rebuilt check holds the committed file equal to one written from a fresh extraction in every run. circuit/smidge_bias.spice stays free of ideal capacitors, because it is the schematic of the macro's LVS.
 
 | Net | Wiring added by the macro |
 |---|---|
-| PG | 29.9 fF, of which 19.5 fF to VSS, 6.3 fF to PC and 2.4 fF to VDD |
-| PC | 45.0 fF, of which 29.8 fF to VSS, 6.3 fF to PG and 6.2 fF to IDAC |
-| IDAC | 24.5 fF, of which 16.0 fF to VSS and 6.2 fF to PC |
-| G4 | 11.0 fF |
-| DA | 11.9 fF |
-| IOUT1, IOUT2 | 3.5 fF, 3.3 fF |
+| PG | 34.7 fF, of which 22.8 fF to VSS, 7.3 fF to PC and 3.1 fF to VDD |
+| PC | 48.3 fF, of which 32.3 fF to VSS, 7.3 fF to PG and 6.5 fF to IDAC |
+| IDAC | 25.6 fF, of which 17.8 fF to VSS and 6.5 fF to PC |
+| G4 | 14.2 fF, of which 1.5 fF to ENB and 1.3 fF to EN |
+| DA | 15.0 fF |
+| IOUT1, IOUT2 | 4.2 fF, 4.0 fF |
+| EN, ENB, PD | 20.5 fF, 16.6 fF, 3.6 fF |
 | each trim input | 0.5 fF, of which 0.22 fF to VSS |
 
 These are from `make extracted` (Magic's extraction of the macro and of each block, written to 0.01 fF). PG already carries 11.0 pF of the blocks' own wiring and tens of pF of gate, so the macro adds 0.3% to its wiring.
 
-**Sign-off of the macro.** signoff/smidge_macro.toml, of kind analog, has the macro as its cell: DRC in KLayout's and Magic's rules, LVS of the whole macro (2,209 devices) against circuit/smidge_bias.spice with the four blocks' schematics, the LEF check, and one row on the whole extracted macro: the start-up at slow_cold. Magic's flat netlist of the macro is merged by layout/reduce.py into 223 instances, as for the blocks, and signoff holds it to the schematic and to Magic's capacitance. The planted fault tests/faults/macro_trim_tracks_crossed.patch takes TRIM4 and TRIM5 to the edge on crossed tracks in layout/macro.py and is caught by the macro's LVS.
+**Sign-off of the macro.** signoff/smidge_macro.toml, of kind analog, has the macro as its cell: DRC in KLayout's and Magic's rules, LVS of the whole macro (2,232 devices) against circuit/smidge_bias.spice with the four blocks' schematics, the LEF check, and one row on the whole extracted macro: the start-up at slow_cold. Magic's flat netlist of the macro is merged by layout/reduce.py into 246 instances, as for the blocks, and signoff holds it to the schematic and to Magic's capacitance. The planted fault tests/faults/macro_trim_tracks_crossed.patch takes TRIM4 and TRIM5 to the edge on crossed tracks in layout/macro.py and is caught by the macro's LVS.
 
 **What the wiring moved.** The whole `signoff run signoff/smidge_bias.toml` with the four drawn blocks and no wiring between them (the run that `make yield` made before the yield sweep) and with the wiring file (the run that `make datasheet` made, quoted in the README):
 
