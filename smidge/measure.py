@@ -417,6 +417,18 @@ def _end_state(index, outputs, operating, sn, injection, iref):
     return faults
 
 
+def _window_end(where, index, outputs, operating, sn, injection, iref, state):
+    """Why the last sample of a recovery window is not the settled state, each fault prefixed with where."""
+    outside = [
+        f"{name} {(current[index] - op) / op:+.1%}"
+        for name, current, op in zip(("i1", "i2"), outputs, operating)
+        if abs(current[index] - op) > SETTLE_BAND * op
+    ]
+    if outside:
+        return [f"{where}, {' and '.join(outside)} from the operating point, outside {SETTLE_BAND:.0%}: {state}"]
+    return [f"{where}, {fault}" for fault in _end_state(index, outputs, operating, sn, injection, iref)]
+
+
 def _settle(folder, args):
     time, (i1, i2, sn, injection) = read_wrdata(folder / args.wave, 4)
     operating, iref = _operating_point(folder / args.op)
@@ -442,17 +454,7 @@ def _dip(folder, args):
     faults = []
     for dip in dips:
         where = f"{(time[dip.end] - time[dip.back]) * 1e6:.0f} us after the supply's return from {dip.level:.1f} V"
-        outside = [
-            f"{name} {(current[dip.end] - op) / op:+.1%}"
-            for name, current, op in zip(("i1", "i2"), outputs, operating)
-            if abs(current[dip.end] - op) > SETTLE_BAND * op
-        ]
-        if outside:
-            faults.append(
-                f"{where}, {' and '.join(outside)} from the operating point, outside {SETTLE_BAND:.0%}: not recovered"
-            )
-        else:
-            faults += [f"{where}, {fault}" for fault in _end_state(dip.end, outputs, operating, sn, injection, iref)]
+        faults += _window_end(where, dip.end, outputs, operating, sn, injection, iref, "not recovered")
     if faults:
         raise CheckFailed("; ".join(faults))
 
@@ -601,15 +603,7 @@ def _wake(folder, args):
     faults = []
     for number, phase in enumerate(wakes, start=1):
         where = f"{(time[phase.end] - time[phase.start]) * 1e6:.0f} us after wake-up {number}"
-        outside = [
-            f"{name} {(current[phase.end] - op) / op:+.1%}"
-            for name, current, op in zip(("i1", "i2"), outputs, operating)
-            if abs(current[phase.end] - op) > SETTLE_BAND * op
-        ]
-        if outside:
-            faults.append(f"{where}, {' and '.join(outside)} from the operating point, outside {SETTLE_BAND:.0%}: not awake")
-        else:
-            faults += [f"{where}, {fault}" for fault in _end_state(phase.end, outputs, operating, sn, injection, iref)]
+        faults += _window_end(where, phase.end, outputs, operating, sn, injection, iref, "not awake")
     if faults:
         raise CheckFailed("; ".join(faults))
 

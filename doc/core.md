@@ -95,7 +95,7 @@ The wake bench (bench/wake.sp) holds PD high through the 100 us supply ramp and 
 | Supply current in power-down | 0.14 nA | 0.11 nA | 0.26 nA |
 | Largest output current in power-down | 8.0 pA | 7.9 pA | 11.3 pA |
 
-These are the wake and powerdown figures of the whole `signoff run signoff/smidge_bias.toml` of the README. The power-up with PD high is the slowest wake-up at slow_cold, where the injection runs at the lowest supply. The largest peak, 1.098 at fast_hot after the 5 us pulse, is 0.2% under the wake_peak limit. It comes from the release, when the PC chain's channel charge kicks the DAC's summing node into IDAC, the same path that gives the peak after a supply dip (doc/failures.md).
+These are the wake and powerdown figures of the whole `signoff run signoff/smidge_bias.toml` of the README. When PD rises, the pull-ups on n1 and n2 kick each output through its cascode: 2.2 to 4.6 uA for a few tens of ns, about 0.1 pC, which is the charge that the output sinks in one microsecond of operation (wake.dat of the same run, read on a log axis). The power-up with PD high is the slowest wake-up at slow_cold, where the injection runs at the lowest supply. The largest peak, 1.098 at fast_hot after the 5 us pulse, is 0.2% under the wake_peak limit. It comes from the release, when the PC chain's channel charge kicks the DAC's summing node into IDAC, the same path that gives the peak after a supply dip (doc/failures.md).
 
 ## DAC
 
