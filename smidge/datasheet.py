@@ -46,7 +46,7 @@ MACRO_LEF = Path("build/lef/smidge_bias.lef")
 MACRO_CONFIG = "signoff/smidge_macro.toml"
 MACRO_RUN = Path("build/signoff/smidge_macro")
 CODE_STEPS = ((63, 0), (0, 63), (63, 32), (32, 31))  # the code_step bench's writes, in order
-WAKE_CASES = ("power-up with PD high", "after a 5 us pulse", "after 500 us of power-down")  # the wake bench's, in order
+WAKE_CASES = ("after a power-up with PD high", "after a 5 us pulse", "after 500 us of power-down")  # the wake bench's, in order
 JOBS = 3  # the machine's cores are shared
 PIN_BITS = 6
 TIMEOUT = 3600  # s
@@ -1066,9 +1066,20 @@ def wake_lines(config, sim, pictures):
         "PD high pulls the core's gate line PG to VDD, so every pMOS mirror is off, and pulls the nMOS gate lines,"
         " the start-up's diode stack, the DAC current and the sink's cascode bias to VSS. The output cascodes'"
         " sources go to VDD, so the outputs stop within a few microseconds and then sink only leakage. The"
-        " start-up's injection is gated off in series. When PD falls the start-up sees a dead loop and injects as"
-        " after a power-up, and it lets go near the operating current, so the outputs approach their value from"
-        " below. PD may be held high through the supply ramp.",
+        " start-up's injection is gated off in series. When PD rises, the pull-ups kick each output through its"
+        " cascode with about 0.1 pC (a few uA for a few tens of ns). When PD falls the start-up sees a dead loop"
+        " and injects as after a power-up. The outputs rise within a few hundred microseconds, pass their value by"
+        " up to 10% where the injection lets go late, and settle with the loop's 0.45 ms tail, so they are not"
+        " within 1% of their value for more than 1.5 ms (row wake_settled, stretch). PD may be held high through"
+        " the supply ramp.",
+        "",
+        "The wake and wake_peak rows hold at the three corners of the sign-off but not at every crossing of the"
+        " specification's ranges (`signoff sim` of the wake bench, extracted, on signoff/smidge_bias.toml with the"
+        " 16 crossings of ss, ff, sf and fs with 0 and 70 C and 1.62 and 1.98 V added as corners, outside CI). Cold at 1.98 V the injection lets go late and the outputs peak at 1.42 to 1.57"
+        " times their value, within 10% after 785 to 849 us. Hot at 1.62 V it lets go early and the outputs crawl"
+        " up the loop's tail: within 10% after 1013 us (ff) and 1152 us (sf), and still 5 to 7% low 1.5 ms after PD"
+        " falls at ss and fs. A chip that wakes the macro must allow 1.5 ms and a 1.6 times peak over the whole"
+        " range until the release is redesigned.",
         "",
         "The wake bench holds PD high through the 100 us supply ramp and lets it fall at 0.5 ms, pulses it high for"
         " 5 us at 2 ms and holds it high for 500 us from 3.5 ms, through 1 kOhm with 10 ns edges at the corner's"

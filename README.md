@@ -20,7 +20,7 @@ The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan
 
 ## Results
 
-Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C), from the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias, which `make datasheet` ran and the clean-clone CI run below repeated with the same figures. Every row on transistors simulates the core, the start-up, the DAC and the sink from their extracted layout, with the capacitance of the macro's wiring between them (Layout, below). Its verdict is SIGNOFF PASS: every row of the specification and every own row is met, and the model row compares the Verilog-A model with those transistors. Rows marked own are the project's, and stretch rows gate nothing. The mismatch rows draw 40 fixed seeds. signoff/pending lists what is open: four stretch rows are missed (the 1% settling after a start-up and after a wake-up, the peak after a supply dip, and the largest trim step in one of the 40 mismatch samples), and the model's power behaviour and PD pin (Design review, R20) are not built yet. The wake_peak row holds by 0.2% at fast_hot.
+Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C), from the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias, which `make datasheet` ran and the clean-clone CI run below repeated with the same figures. Every row on transistors simulates the core, the start-up, the DAC and the sink from their extracted layout, with the capacitance of the macro's wiring between them (Layout, below). Its verdict is SIGNOFF PASS: every row of the specification and every own row is met, and the model row compares the Verilog-A model with those transistors. Rows marked own are the project's, and stretch rows gate nothing. The mismatch rows draw 40 fixed seeds. signoff/pending lists what is open: four stretch rows are missed (the 1% settling after a start-up and after a wake-up, the peak after a supply dip, and the largest trim step in one of the 40 mismatch samples), and the model's power behaviour and PD pin (Design review, R20) are not built yet. The wake_peak row holds by 0.2% at fast_hot, and outside CI, at the crossings of the specification's ranges, the wake and wake_peak rows are missed: cold at 1.98 V the wake-up peaks at up to 1.57 times the operating point, and hot at 1.62 V it takes 1.0 to over 1.5 ms (doc/core.md, Power-down).
 
 | Row | Limit | Worst | Where | Over the three corners |
 |---|---|---|---|---|

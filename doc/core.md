@@ -97,6 +97,16 @@ The wake bench (bench/wake.sp) holds PD high through the 100 us supply ramp and 
 
 These are the wake and powerdown figures of the whole `signoff run signoff/smidge_bias.toml` of the README. When PD rises, the pull-ups on n1 and n2 kick each output through its cascode: 2.2 to 4.6 uA for a few tens of ns, about 0.1 pC, which is the charge that the output sinks in one microsecond of operation (wake.dat of the same run, read on a log axis). The power-up with PD high is the slowest wake-up at slow_cold, where the injection runs at the lowest supply. The largest peak, 1.098 at fast_hot after the 5 us pulse, is 0.2% under the wake_peak limit. It comes from the release, when the PC chain's channel charge kicks the DAC's summing node into IDAC, the same path that gives the peak after a supply dip (doc/failures.md).
 
+At the crossings the wake and wake_peak rows are not met (`signoff sim` of the wake bench, extracted, on signoff/smidge_bias.toml with the 16 crossings of ss, ff, sf and fs with 0 and 70 C and 1.62 and 1.98 V added as corners, outside CI). Cold at 1.98 V the injection lets go late and the outputs overshoot. Hot at 1.62 V it lets go early and the outputs crawl up the loop's tail. Both ends are the release that was expected to pull the wake limit and the wake peak apart, and both stay open in signoff/pending.
+
+| Crossings | Slowest wake-up within 10% | Largest peak |
+|---|---|---|
+| ss, ff, sf, fs at 0 C and 1.62 V | 219 to 583 us | 1.012 to 1.062 |
+| ss, ff, sf, fs at 0 C and 1.98 V | 785 to 849 us | 1.42 to 1.57 |
+| ss, ff, sf, fs at 70 C and 1.98 V | 140 to 196 us | 1.019 to 1.098 |
+| ff and sf at 70 C and 1.62 V | 1013 and 1152 us | 0.98 to 0.99 |
+| ss and fs at 70 C and 1.62 V | still 5 to 7% low 1.5 ms after PD falls | |
+
 ## DAC
 
 The DAC mirrors PG through 111 units identical to one unit of a core branch. 48 fixed units feed the summing node, and bit k adds 2^k units. Each bit's drain node is steered by two pMOS switches, one to the summing node and one to a dump node, driven from an inverter on the pin and a second inverter after it. The summing node feeds IDAC through two copies of the core's W=5 cascode on PC, and the dump node sends the off bits' current to VSS through two more copies on PC.

@@ -2,14 +2,15 @@
 
 # smidge-bias datasheet
 
-smidge-bias is a trimmed nanoampere current reference hard macro for SKY130 (sky130A) with two cascoded sink outputs. Each output is trimmed to 100 nA by a 6-bit code at 27 C and 1.8 V, and the specification holds it within ±5% over 1.62 to 1.98 V and 0 to 70 C, with at most 1 uA of supply current besides the outputs. A resistor-less beta multiplier after Chouhan and Halonen ("A 352 nW, 30 ppm/°C all MOS nano ampere current reference circuit", section 2) sets about 55 nA in each core branch. A pMOS DAC of 48 fixed and 63 switched units copies it, and a wide-swing cascode mirror sinks the DAC current 1 : 1 at both outputs. The trim code is static and comes from the host's register or fuses. The macro has no clock.
+smidge-bias is a trimmed nanoampere current reference hard macro for SKY130 (sky130A) with two cascoded sink outputs. Each output is trimmed to 100 nA by a 6-bit code at 27 C and 1.8 V, and the specification holds it within ±5% over 1.62 to 1.98 V and 0 to 70 C, with at most 1 uA of supply current besides the outputs. A resistor-less beta multiplier after Chouhan and Halonen ("A 352 nW, 30 ppm/°C all MOS nano ampere current reference circuit", section 2) sets about 55 nA in each core branch. A pMOS DAC of 48 fixed and 63 switched units copies it, and a wide-swing cascode mirror sinks the DAC current 1 : 1 at both outputs. The trim code is static and comes from the host's register or fuses. The macro has no clock. A power-down input leaves only leakage, and the macro wakes up from it by itself.
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V. After a code write the outputs are within half an LSB of their new value within 20.26 us (row code_settle, see Trim-code write) |
+| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V. After a code write the outputs are within half an LSB of their new value within 20.17 us (row code_settle, see Trim-code write) |
+| PD | input, CMOS | high powers the macro down, low runs it. Its input inverter is sized as the trim inputs'. After PD falls the outputs are within 10% of their value within 582.9 us (row wake, see Power-down and wake-up) |
 | IOUT1, IOUT2 | output, sink | 100 nA each after trim |
 
 Each trim input drives a long-channel inverter that trips at about a third of VDD. The pins bench sweeps each pin alone from VSS to VDD through 1 kOhm, with the others at mid code. A pin reads as 0 while both outputs stay within a tenth of an LSB (0.125% of the mid-code output) of their value with the pin at VSS, and as 1 while they stay that close to their value with the pin at VDD. VIL is the highest level up to which a pin reads 0 and VIH the lowest level from which it reads 1. The table gives the lowest VIL and the highest VIH of the six pins at each corner. Between VIL and VIH a bit's summing and dump switches conduct together, so the outputs can fall below both of their settled values (the largest fall is given in percent of the mid-code output).
@@ -18,13 +19,13 @@ The same bench sweeps all six pins together and reads the supply current without
 
 | Corner | VIL | VIH | Fall between VIL and VIH | Supply, pins at VSS | Peak supply, pins between the rails | Supply, pins at VDD |
 |---|---|---|---|---|---|---|
-| tt (tt, 1.8 V, 27 C) | 0.6076 V | 0.6102 V | 20.1% | 564.1 nA | 1234 nA at 0.6093 V | 563.6 nA |
-| slow_cold (ss, 1.62 V, 0 C) | 0.5557 V | 0.5576 V | 1.1% | 542.1 nA | 643.6 nA at 0.5573 V | 541.4 nA |
+| tt (tt, 1.8 V, 27 C) | 0.6076 V | 0.6102 V | 20.1% | 564.1 nA | 1234 nA at 0.6093 V | 563.5 nA |
+| slow_cold (ss, 1.62 V, 0 C) | 0.5557 V | 0.5576 V | 1.1% | 542 nA | 643.6 nA at 0.5573 V | 541.4 nA |
 | fast_hot (ff, 1.98 V, 70 C) | 0.6396 V | 0.6425 V | 26.8% | 597.8 nA | 3567 nA at 0.6425 V | 596.5 nA |
 
-These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7` (pins bench).
+These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6` (pins bench).
 
-![Supply current and IOUT1 against the trim pin level at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7)](datasheet_pins.png)
+![Supply current and IOUT1 against the trim pin level at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_pins.png)
 
 The model switches each bit at vtrip, which the model bench measures by sweeping TRIM5 on the DAC at 27 C and 1.8 V at each corner's process: 0.5951 to 0.6241 V in the same run.
 
@@ -37,7 +38,7 @@ The sign-off simulates the macro over the operating ranges below. No absolute ma
 | Supply VDD | 1.62 V | 1.98 V | |
 | Temperature | 0 C | 70 C | |
 | Output voltage, IOUT1 and IOUT2 | 0.4 V | 1.98 V | may exceed VDD |
-| Trim input level | VSS | VDD | full CMOS levels |
+| Trim and PD input level | VSS | VDD | full CMOS levels |
 
 The Verilog-A model (model/smidge_bias.va) takes its output-voltage terms from the sink held at 0.1, 0.4 and 1.98 V. It is not accurate below 0.1 V of output voltage, and below VSS it has no output junction, so a chip simulation that takes an output there must use the transistors.
 
@@ -47,103 +48,133 @@ Every figure is from the whole `signoff run signoff/smidge_bias.toml` in build/s
 
 | Row | Description | Limit | Worst | Where | Range over the run | Source | Status |
 |---|---|---|---|---|---|---|---|
-| accuracy | Error of either output from 100 nA after trim at 27 C and 1.8 V, over 0 to 70 C and 1.62 to 1.98 V | at most 5% | 0.5531% | slow_cold | 0.3909 to 0.5531% | transistors | met |
-| tc | Box-method temperature coefficient of either output, 0 to 70 C at 1.8 V, mid code | at most 200 ppm/C | 96.25 ppm/C | fast_hot vdd=1.8 | 74.26 to 96.25 ppm/C | transistors | met |
-| line | Line sensitivity of either output, 1.62 to 1.98 V at 27 C, mid code | at most 4%/V | 0.9582%/V | fast_hot temp=27 | 0.1992 to 0.9582%/V | transistors | met |
+| accuracy | Error of either output from 100 nA after trim at 27 C and 1.8 V, over 0 to 70 C and 1.62 to 1.98 V | at most 5% | 0.5649% | slow_cold | 0.4023 to 0.5649% | transistors | met |
+| tc | Box-method temperature coefficient of either output, 0 to 70 C at 1.8 V, mid code | at most 200 ppm/C | 96.31 ppm/C | fast_hot vdd=1.8 | 74.18 to 96.31 ppm/C | transistors | met |
+| line | Line sensitivity of either output, 1.62 to 1.98 V at 27 C, mid code | at most 4%/V | 0.9561%/V | fast_hot temp=27 | 0.1965 to 0.9561%/V | transistors | met |
 | trim_range_down | Trim range below nominal, code 0 against mid code | at least 35% | 39.84% | slow_cold temp=70 | 39.84 to 39.87% | transistors | met |
 | trim_range_up | Trim range above nominal, code 63 against mid code | at least 35% | 38.36% | slow_cold temp=0 | 38.36 to 38.42% | transistors | met |
-| trim_step | Largest step between adjacent codes, share of nominal | at most 1.5% | 1.249% | tt temp=0 | 1.249% | transistors | met |
+| trim_step | Largest step between adjacent codes, share of nominal | at most 1.5% | 1.249% | fast_hot temp=0 | 1.249% | transistors | met |
 | trim_monotonic | Smallest step between adjacent codes, share of nominal; monotonic means every step is positive, resolved to 0.1% | at least 0.1% | 1.233% | slow_cold temp=0 | 1.233 to 1.236% | transistors | met |
-| startup | Both outputs within 90% of final, counted from the start of a 100 us supply ramp; the slow corner is 1.62 V and 0 C | at most 2000 us | 1196 us | tt | 1085 to 1196 us | transistors | met |
+| startup | Both outputs within 90% of final, counted from the start of a 100 us supply ramp; the slow corner is 1.62 V and 0 C | at most 2000 us | 1025 us | slow_cold | 960.5 to 1025 us | transistors | met |
 | supply | Supply current without the output currents, 1.8 V, 27 C | at most 1000 nA | 564 nA | tt | 564 nA | transistors | met |
 | compliance | Change of either output current for output voltage 0.4 to 1.98 V | at most 1% | 0.1596% | slow_cold | 0.1342 to 0.1596% | transistors | met |
-| function_typical | Whole macro in one transient: supply ramp, trim code from the trim procedure on its pins, both outputs into their loads | at most 5% | 0.7005% | tt | 0.7005% | transistors | met |
-| function | Whole macro in one transient at every corner, trimmed at 27 C and 1.8 V | at most 5% | 0.7005% | tt | 0.2013 to 0.7005% | transistors | met |
-| model | Verilog-A model against the transistors, both trimmed at 27 C, output current over 0 to 70 C | at most 2% | 0.1339% | fast_hot | 0.0655 to 0.1339% | model | met |
-| accuracy_mismatch | Error after trim, every one of 40 fixed-seed mismatch samples | at most 5% | 1.756% | tt sample 15 | 0.3212 to 1.756% | transistors | met, stretch |
-| untrimmed_spread | Untrimmed output at mid code, sigma over mean of 40 fixed-seed mismatch samples | sigma/mean at most 0.05 | 0.01968 | tt, sigma/mean of 40 samples | 0.01968 | transistors | met, stretch |
-| restart | Both outputs within 10% of final from a dead state at a steady supply, PG and PC at VDD and every nMOS node at 0 V | at most 2000 us | 666 us | fast_hot | 604.5 to 666 us | transistors | met |
-| restart_leak | Both outputs within 10% of final from a dead state with SU at 0.6 V, its leakage level, PG and PC at VDD and every other nMOS node at 0 V, steady supply | at most 2000 us | 856.4 us | tt | 597.5 to 856.4 us | transistors | met |
-| dip_recovery | Both outputs within 10% of their operating point after 3 ms supply dips to 0.8 V, 0.9 V and 1.0 V with 10 us edges, counted from the supply's return, the slowest of the three | at most 2000 us | 1514 us | slow_cold | 943.2 to 1514 us | transistors | met |
-| code_settle | Both outputs within half an LSB (0.625%) of the new operating point for good after trim-code changes 63 to 0, 0 to 63, 63 to 32 and 32 to 31 while running, pins through 1 kOhm with 10 ns edges, the slowest | at most 100 us | 20.26 us | slow_cold | 19.06 to 20.26 us | transistors | met |
-| late_code | Whole macro in one transient with the trim pins at 0 V through the supply ramp and the code loaded at 200 us, error from 100 nA at the end | at most 5% | 0.7128% | tt | 0.2008 to 0.7128% | transistors | met |
-| startup_settled | Both outputs within 1% of their operating point, counted from the start of a 100 us supply ramp | at most 1000 us | 2456 us | tt | 2335 to 2456 us | transistors | missed, stretch |
-| startup_peak | The larger output's peak over its operating point from the 100 us supply ramp | at most 2 | 0.9972 | fast_hot | 0.9964 to 0.9972 | transistors | met, stretch |
-| trim_step_mismatch | Largest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at most 1.5% | 1.48% | tt sample 39 | 1.255 to 1.48% | transistors | met, stretch |
-| trim_monotonic_mismatch | Smallest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at least 0.1% | 0.9737% | tt sample 24 | 0.9737 to 1.219% | transistors | met, stretch |
+| function_typical | Whole macro in one transient: supply ramp, trim code from the trim procedure on its pins, both outputs into their loads | at most 5% | 0.5983% | tt | 0.5983% | transistors | met |
+| function | Whole macro in one transient at every corner, trimmed at 27 C and 1.8 V | at most 5% | 0.5983% | tt | 0.1899 to 0.5983% | transistors | met |
+| model | Verilog-A model against the transistors, both trimmed at 27 C, output current over 0 to 70 C | at most 2% | 0.1318% | fast_hot | 0.0658 to 0.1318% | model | met |
+| accuracy_mismatch | Error after trim, every one of 40 fixed-seed mismatch samples | at most 5% | 1.941% | tt sample 10 | 0.4498 to 1.941% | transistors | met, stretch |
+| untrimmed_spread | Untrimmed output at mid code, sigma over mean of 40 fixed-seed mismatch samples | sigma/mean at most 0.05 | 0.01904 | tt, sigma/mean of 40 samples | 0.01904 | transistors | met, stretch |
+| restart | Both outputs within 10% of final from a dead state at a steady supply, PG and PC at VDD and every nMOS node at 0 V | at most 2000 us | 697.6 us | fast_hot | 603.4 to 697.6 us | transistors | met |
+| restart_leak | Both outputs within 10% of final from a dead state with SU at 0.6 V, its leakage level, PG and PC at VDD and every other nMOS node at 0 V, steady supply | at most 2000 us | 918.3 us | tt | 595.1 to 918.3 us | transistors | met |
+| dip_recovery | Both outputs within 10% of their operating point after 3 ms supply dips to 0.8 V, 0.9 V and 1.0 V with 10 us edges, counted from the supply's return, the slowest of the three | at most 2000 us | 1521 us | slow_cold | 935.3 to 1521 us | transistors | met |
+| code_settle | Both outputs within half an LSB (0.625%) of the new operating point for good after trim-code changes 63 to 0, 0 to 63, 63 to 32 and 32 to 31 while running, pins through 1 kOhm with 10 ns edges, the slowest | at most 100 us | 20.17 us | slow_cold | 19.33 to 20.17 us | transistors | met |
+| late_code | Whole macro in one transient with the trim pins at 0 V through the supply ramp and the code loaded at 200 us, error from 100 nA at the end | at most 5% | 0.6% | tt | 0.1627 to 0.6% | transistors | met |
+| pd_supply | Supply current in power-down, PD and the trim pins at full levels through 1 kOhm, outputs held at 1 V, from a transient that starts at the power-down operating point | at most 10 nA | 0.2579 nA | fast_hot | 0.1104 to 0.2579 nA | transistors | met |
+| pd_output | Largest current of either output in power-down, each held at 0.4 V, 1 V and 1.98 V | at most 100 pA | 11.29 pA | fast_hot | 7.921 to 11.29 pA | transistors | met |
+| wake | Both outputs within 10% of their operating point after PD falls, supply steady, the slowest of a power-up with PD held high through the 100 us ramp, a 5 us PD pulse and 500 us of power-down | at most 1000 us | 582.9 us | slow_cold | 140.2 to 582.9 us | transistors | met |
+| wake_peak | The larger output's peak over its operating point during the same wake-ups | at most 1.1 | 1.097 | fast_hot | 1.012 to 1.097 | transistors | met |
+| pd_entry | Both outputs under 1% of their operating point after PD rises, counted from PD's edge, for every power-down of 50 us or longer in the wake bench (the 5 us pulse is judged by its wake-up only) | at most 20 us | 3.112 us | slow_cold | 2.386 to 3.112 us | transistors | met |
+| wake_settled | Both outputs within 1% of their operating point after PD falls, the slowest of the same wake-ups | at most 1000 us | 1500 us | tt | 1500 us | transistors | missed, stretch |
+| dip_peak | The larger output's peak over its operating point after the supply returns from each dip of the dip bench | at most 1.1 | 2.969 | tt | 2.166 to 2.969 | transistors | missed, stretch |
+| startup_settled | Both outputs within 1% of their operating point, counted from the start of a 100 us supply ramp | at most 1000 us | 2315 us | slow_cold | 2210 to 2315 us | transistors | missed, stretch |
+| startup_peak | The larger output's peak over its operating point from the 100 us supply ramp | at most 2 | 0.9978 | fast_hot | 0.9972 to 0.9978 | transistors | met, stretch |
+| trim_step_mismatch | Largest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at most 1.5% | 1.513% | tt sample 26 | 1.27 to 1.513% | transistors | missed, stretch |
+| trim_monotonic_mismatch | Smallest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at least 0.1% | 1.008% | tt sample 23 | 1.008 to 1.227% | transistors | met, stretch |
 
 ## Curves
 
-Every curve below is from one run, `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7`, at tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with every block (smidge_core, smidge_startup, smidge_dac and smidge_sink) simulated from its extracted layout and the capacitance of the macro's wiring between the blocks (circuit/smidge_bias_wired.spice), without mismatch, at mid code (untrimmed) unless the DAC is swept or the code is written. Each output sinks into a pMOS diode fed from its own 1.8 V source, except in the compliance sweep, which forces the output voltage. Solid lines are IOUT1 and dashed lines IOUT2. The two outputs differ by at most 0.0022 ppm in any sweep, so the dashed lines hide under the solid ones. The figures quoted with each plot are signoff's own from the same run.
+Every curve below is from one run, `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6`, at tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with every block (smidge_core, smidge_startup, smidge_dac and smidge_sink) simulated from its extracted layout and the capacitance of the macro's wiring between the blocks (circuit/smidge_bias_wired.spice), without mismatch, at mid code (untrimmed) unless the DAC is swept or the code is written. Each output sinks into a pMOS diode fed from its own 1.8 V source, except in the compliance sweep, which forces the output voltage. Solid lines are IOUT1 and dashed lines IOUT2. The two outputs differ by at most 0.0029 ppm in any sweep, so the dashed lines hide under the solid ones. The figures quoted with each plot are signoff's own from the same run.
 
 ### Temperature
 
-The temperature sweep runs from 0 to 70 C at 1.8 V at each corner's process. The box temperature coefficient (row tc) is 74.26 to 96.25 ppm/C.
+The temperature sweep runs from 0 to 70 C at 1.8 V at each corner's process. The box temperature coefficient (row tc) is 74.18 to 96.31 ppm/C.
 
-![Output current against temperature at each corner, 1.8 V, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7)](datasheet_temp.png)
+![Output current against temperature at each corner, 1.8 V, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_temp.png)
 
 ### Supply
 
-The supply sweep runs from 1.62 to 1.98 V at 27 C at each corner's process, drawn as the change from the output at 1.8 V. The line sensitivity (row line) is 0.1992 to 0.9582%/V.
+The supply sweep runs from 1.62 to 1.98 V at 27 C at each corner's process, drawn as the change from the output at 1.8 V. The line sensitivity (row line) is 0.1965 to 0.9561%/V.
 
-![Output current against supply at each corner, 27 C, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7)](datasheet_line.png)
+![Output current against supply at each corner, 27 C, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_line.png)
 
 ### Output voltage
 
 Both outputs are forced together from 0.4 to 1.98 V at each corner's supply and temperature, drawn as the change from the output at 1.0 V. At tt and slow_cold the output is above VDD at the top of the sweep. The change over the sweep (row compliance) is 0.1342 to 0.1596%.
 
-![Output current against output voltage at each corner, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7)](datasheet_compliance.png)
+![Output current against output voltage at each corner, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_compliance.png)
 
 ### Trim DAC
 
 Every code from 0 to 63 is applied through 1 kOhm at 0 C (solid) and 70 C (dotted) at each corner's process and supply. Code 0 lies 39.84 to 39.87% below mid code (row trim_range_down) and code 63 38.36 to 38.42% above it (row trim_range_up). The smallest step is 1.233 to 1.236% (row trim_monotonic) and the largest 1.249% (row trim_step), both in percent of the mid-code output.
 
-![DAC transfer and step size at each corner, 0 and 70 C (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7)](datasheet_dac.png)
+![DAC transfer and step size at each corner, 0 and 70 C (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_dac.png)
 
 ### Start-up
 
 The supply ramps from 0 to the corner's VDD in 100 us with the code on the pins (TRIM5 follows VDD). The start-up pulls PG and PC low through long injection chains, a few mV per us on the 1,400 pMOS gates of PG, until the loop carries about a third of its operating current and the core's own pair conducts. The loop then settles with its own time constant of about 0.45 ms, and the sink's cascode bias keeps pace with its input diode, so the outputs approach their final value from below. The top plot shows the whole transient on log axes, and the middle one the same waveform from 30 us. Where an output briefly reverses (current out of the pin), its magnitude is drawn as crosses. The bottom plot shows both outputs against their operating point, with the ±10% band of the startup row (dashed) and the ±1% band of the startup_settled row (dotted).
 
-The outputs never rise above their final value (the operating point at full supply, from the same deck) at any of the three corners, so their peak is the last point of the transient. At 3 ms, the end of the transient, the outputs are still 0.28 to 0.36% below their operating point. The 1% settling of the startup_settled row (at most 1000 us, stretch) is missed at every corner.
+The outputs never rise above their final value (the operating point at full supply, from the same deck) at any of the three corners, so their peak is the last point of the transient. At 3 ms, the end of the transient, the outputs are still 0.22 to 0.28% below their operating point. The 1% settling of the startup_settled row (at most 1000 us, stretch) is missed at every corner.
 
 | Corner | Final, IOUT1 | Peak | Peak over final | Peak at | Largest reverse current | At 3 ms, from final | 10% settling (startup) | 1% settling (startup_settled) |
 |---|---|---|---|---|---|---|---|---|
-| tt (tt, 1.8 V, 27 C) | 107.7 nA | 107.3 nA | 0.996 | 3000 us | 0.1034 nA | -0.36% | 1196 us | 2456 us |
-| slow_cold (ss, 1.62 V, 0 C) | 103.8 nA | 103.5 nA | 0.997 | 3000 us | 0.2656 nA | -0.32% | 1096 us | 2386 us |
-| fast_hot (ff, 1.98 V, 70 C) | 112.7 nA | 112.4 nA | 0.997 | 3000 us | 0.2433 nA | -0.28% | 1085 us | 2335 us |
+| tt (tt, 1.8 V, 27 C) | 107.7 nA | 107.4 nA | 0.998 | 3000 us | 0.4688 nA | -0.24% | 975.2 us | 2245 us |
+| slow_cold (ss, 1.62 V, 0 C) | 103.8 nA | 103.5 nA | 0.997 | 3000 us | 0.1718 nA | -0.28% | 1025 us | 2315 us |
+| fast_hot (ff, 1.98 V, 70 C) | 112.7 nA | 112.4 nA | 0.998 | 3000 us | 0.6303 nA | -0.22% | 960.5 us | 2210 us |
 
 The settling times are signoff's figures from the run. Peak, reverse current and the last point are read from startup.dat and op.dat of the same run by smidge/datasheet.py.
 
-![Start-up transient on log axes at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7)](datasheet_startup.png)
+![Start-up transient on log axes at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_startup.png)
 
 ### Supply dips
 
-A battery that sags while a radio transmits can leave the loop running at a few percent of its current. The start-up then injects again, because it compares the loop current with a replica of the core's pair and not only with zero. The dip bench holds the supply at 0.8 V, then at 0.9 V and then at 1.0 V for 3 ms each, with 10 us edges and 4 ms at the full supply after each, and reads when both outputs are back within 10% of their operating point for good, counted from the supply's return. The slowest of the three is the dip_recovery row (at most 2000 us). A dip that leaves the loop just above the comparator's trip, about a third of its current, is the slowest, because the loop then regrows alone with its 0.45 ms tail. Where the start-up has injected, the outputs rise above their operating point once the supply is back: a spike of a few microseconds some 20 to 70 us after the return (the last row, from the dip bench's peak_ratio), and after some dips a slower approach from above. A circuit fed from IOUT1 or IOUT2 must therefore tolerate a short burst of 1.94 times its bias current after a dip in this run; the crossings and mismatch samples were not read for this peak.
+A battery that sags while a radio transmits can leave the loop running at a few percent of its current. The start-up then injects again, because it compares the loop current with a replica of the core's pair and not only with zero. The dip bench holds the supply at 0.8 V, then at 0.9 V and then at 1.0 V for 3 ms each, with 10 us edges and 4 ms at the full supply after each, and reads when both outputs are back within 10% of their operating point for good, counted from the supply's return. The slowest of the three is the dip_recovery row (at most 2000 us). A dip that leaves the loop just above the comparator's trip, about a third of its current, is the slowest, because the loop then regrows alone with its 0.45 ms tail. Where the start-up has injected, the outputs rise above their operating point once the supply is back: a spike of a few microseconds some 20 to 70 us after the return (the last row, from the dip bench's peak_ratio), and after some dips a slower approach from above. A circuit fed from IOUT1 or IOUT2 must therefore tolerate a short burst of 2.97 times its bias current after a dip in this run; the crossings and mismatch samples were not read for this peak.
 
 | | tt (tt, 1.8 V, 27 C) | slow_cold (ss, 1.62 V, 0 C) | fast_hot (ff, 1.98 V, 70 C) |
 |---|---|---|---|
-| Recovery after the dip to 0.8 V | 471.2 us | 81.6 us | 632.8 us |
-| Recovery after the dip to 0.9 V | 599.7 us | 361.9 us | 1120 us |
-| Recovery after the dip to 1.0 V | 943.2 us | 1514 us | 558.4 us |
-| Slowest, row dip_recovery | 943.2 us | 1514 us | 1120 us |
-| Largest output over its operating point after a supply return | 1.94 | 1.91 | 1.46 |
+| Recovery after the dip to 0.8 V | 877.9 us | 785.6 us | 930.2 us |
+| Recovery after the dip to 0.9 V | 931.5 us | 903.9 us | 1121 us |
+| Recovery after the dip to 1.0 V | 935.3 us | 1521 us | 546 us |
+| Slowest, row dip_recovery | 935.3 us | 1521 us | 1121 us |
+| Largest output over its operating point after a supply return | 2.97 | 2.82 | 2.17 |
 
 ### Trim-code write
 
-The code may be written while the macro runs, for example when production trim moves from mid code to the estimated code. Each bit steers its DAC units either to the summing node or to a dump node held near the summing node's voltage, so every unit stays saturated whatever the code and the load on the core's gate line hardly changes with it. The code_step bench writes codes 63, 0, 63, 32 and 31 in turn, each held 500 us, through 1 kOhm with 10 ns edges, at each corner's supply and temperature, and reads when both outputs are within half an LSB (0.625%) of the new operating point for good. The slowest write is the code_settle row (at most 100 us). Wait 20.26 us after a code write before the outputs are used at their trimmed value. Inside the band a residual remains that decays with the loop's 0.45 ms tail: 0.24% at most at the end of a 500 us hold, read from code_step.dat.
+The code may be written while the macro runs, for example when production trim moves from mid code to the estimated code. Each bit steers its DAC units either to the summing node or to a dump node held near the summing node's voltage, so every unit stays saturated whatever the code and the load on the core's gate line hardly changes with it. The code_step bench writes codes 63, 0, 63, 32 and 31 in turn, each held 500 us, through 1 kOhm with 10 ns edges, at each corner's supply and temperature, and reads when both outputs are within half an LSB (0.625%) of the new operating point for good. The slowest write is the code_settle row (at most 100 us). Wait 20.17 us after a code write before the outputs are used at their trimmed value. Inside the band a residual remains that decays with the loop's 0.45 ms tail: 0.24% at most at the end of a 500 us hold, read from code_step.dat.
 
 | | tt (tt, 1.8 V, 27 C) | slow_cold (ss, 1.62 V, 0 C) | fast_hot (ff, 1.98 V, 70 C) |
 |---|---|---|---|
-| Code 63 to 0 | 19.06 us | 20.26 us | 19.33 us |
-| Code 0 to 63 | 10.61 us | 12.86 us | 8.753 us |
-| Code 63 to 32 | 12.99 us | 13.3 us | 12.41 us |
-| Code 32 to 31 | 6.581 us | 7.267 us | 6.523 us |
-| Slowest, row code_settle | 19.06 us | 20.26 us | 19.33 us |
-| Largest excursion beyond the old and new values | 5.5% | 6.6% | 4.2% |
+| Code 63 to 0 | 19.5 us | 20.17 us | 19.33 us |
+| Code 0 to 63 | 10.05 us | 11.99 us | 8.754 us |
+| Code 63 to 32 | 12.9 us | 13.51 us | 12.41 us |
+| Code 32 to 31 | 6.6 us | 7.563 us | 6.523 us |
+| Slowest, row code_settle | 19.5 us | 20.17 us | 19.33 us |
+| Largest excursion beyond the old and new values | 5.5% | 6.8% | 4.2% |
 
-These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7` (code_step bench). The excursion is how far an output moves beyond the span between its old and new operating points, in percent of the new one.
+These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6` (code_step bench). The excursion is how far an output moves beyond the span between its old and new operating points, in percent of the new one.
 
-![Outputs after trim-code writes at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 7)](datasheet_code.png)
+![Outputs after trim-code writes at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_code.png)
+
+### Power-down and wake-up
+
+PD high pulls the core's gate line PG to VDD, so every pMOS mirror is off, and pulls the nMOS gate lines, the start-up's diode stack, the DAC current and the sink's cascode bias to VSS. The output cascodes' sources go to VDD, so the outputs stop within a few microseconds and then sink only leakage. The start-up's injection is gated off in series. When PD rises, the pull-ups kick each output through its cascode with about 0.1 pC (a few uA for a few tens of ns). When PD falls the start-up sees a dead loop and injects as after a power-up. The outputs rise within a few hundred microseconds, pass their value by up to 10% where the injection lets go late, and settle with the loop's 0.45 ms tail, so they are not within 1% of their value for more than 1.5 ms (row wake_settled, stretch). PD may be held high through the supply ramp.
+
+The wake and wake_peak rows hold at the three corners of the sign-off but not at every crossing of the specification's ranges (`signoff sim` of the wake bench, extracted, on signoff/smidge_bias.toml with the 16 crossings of ss, ff, sf and fs with 0 and 70 C and 1.62 and 1.98 V added as corners, outside CI). Cold at 1.98 V the injection lets go late and the outputs peak at 1.42 to 1.57 times their value, within 10% after 785 to 849 us. Hot at 1.62 V it lets go early and the outputs crawl up the loop's tail: within 10% after 1013 us (ff) and 1152 us (sf), and still 5 to 7% low 1.5 ms after PD falls at ss and fs. A chip that wakes the macro must allow 1.5 ms and a 1.6 times peak over the whole range until the release is redesigned.
+
+The wake bench holds PD high through the 100 us supply ramp and lets it fall at 0.5 ms, pulses it high for 5 us at 2 ms and holds it high for 500 us from 3.5 ms, through 1 kOhm with 10 ns edges at the corner's supply and temperature. The powerdown bench holds PD at VDD with the outputs at 0.4, 1 and 1.98 V.
+
+| | tt (tt, 1.8 V, 27 C) | slow_cold (ss, 1.62 V, 0 C) | fast_hot (ff, 1.98 V, 70 C) |
+|---|---|---|---|
+| Within 10%, after a power-up with PD high | 196.2 us | 582.9 us | 140 us |
+| Within 10%, after a 5 us pulse | 123.9 us | 119.5 us | 112.1 us |
+| Within 10%, after 500 us of power-down | 178.8 us | 266.4 us | 140.2 us |
+| Largest peak over the operating point, row wake_peak | 1.075 | 1.012 | 1.097 |
+| Within 1%, slowest, row wake_settled (stretch) | 1500 us | 1500 us | 1500 us |
+| Outputs under 1% after PD rises, row pd_entry | 2.386 us | 3.112 us | 2.425 us |
+| Supply current in power-down, row pd_supply | 0.1386 nA | 0.1104 nA | 0.2579 nA |
+| Largest output current in power-down, row pd_output | 7.951 pA | 7.921 pA | 11.29 pA |
+
+These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6` (wake and powerdown benches).
+
+![IOUT1 after PD falls at each corner (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_wake.png)
 
 ## Trim yield
 
@@ -163,29 +194,30 @@ Each block is drawn by a short script of its own, with the matching it needs: th
 
 | Cell | Drawn by | Width | Height | Bounding box |
 |---|---|---|---|---|
-| smidge_bias (macro) | layout/macro.py | 327.1 um | 659.1 um | 0.2156 mm² |
-| smidge_core | layout/core.py | 263.8 um | 327.7 um | 0.0864 mm² |
-| smidge_startup | layout/core.py | 111.2 um | 43.7 um | 0.0049 mm² |
+| smidge_bias (macro) | layout/macro.py | 332.5 um | 692.9 um | 0.2304 mm² |
+| smidge_core | layout/core.py | 265.2 um | 335.2 um | 0.0889 mm² |
+| smidge_startup | layout/core.py | 156.1 um | 60.8 um | 0.0095 mm² |
 | smidge_dac | layout/dac.py | 257.1 um | 208.7 um | 0.0536 mm² |
-| smidge_sink | layout/sink.py | 307.1 um | 65.0 um | 0.0200 mm² |
+| smidge_sink | layout/sink.py | 308.5 um | 74.1 um | 0.0229 mm² |
 
-The pins, from the LEF abstract that `make layout` writes to build/lef/smidge_bias.lef (CLASS BLOCK, size 327.065 by 659.115 um, origin at the lower left corner, every other metal under an obstruction). VDD and VSS each reach the top and the bottom edge, so the supply can be strapped from either side; the outputs sit together on the right edge and the trim inputs together on the bottom edge.
+The pins, from the LEF abstract that `make layout` writes to build/lef/smidge_bias.lef (CLASS BLOCK, size 332.465 by 692.855 um, origin at the lower left corner, every other metal under an obstruction). VDD and VSS each reach the top and the bottom edge, so the supply can be strapped from either side; the outputs sit together on the right edge and the trim inputs together on the bottom edge.
 
 | Pin | Edge | Metal | x (um) | y (um) |
 |---|---|---|---|---|
-| VDD | top and bottom | met2 | 314.56 to 315.56 | 0.00 to 659.12 |
-| VSS | top and bottom | met2 | 316.56 to 317.56 | 0.00 to 659.12 |
-| VSS | top and bottom | met2 | 324.56 to 325.56 | 0.00 to 659.12 |
-| TRIM0 | bottom | met2 | 73.54 to 73.86 | 0.00 to 1.00 |
-| TRIM1 | bottom | met2 | 99.24 to 99.56 | 0.00 to 1.00 |
-| TRIM2 | bottom | met2 | 124.94 to 125.26 | 0.00 to 1.00 |
-| TRIM3 | bottom | met2 | 150.64 to 150.96 | 0.00 to 1.00 |
-| TRIM4 | bottom | met2 | 176.34 to 176.66 | 0.00 to 1.00 |
-| TRIM5 | bottom | met2 | 202.04 to 202.36 | 0.00 to 1.00 |
-| IOUT1 | right | met3 | 325.56 to 327.06 | 230.72 to 231.22 |
-| IOUT2 | right | met3 | 325.56 to 327.06 | 232.26 to 232.76 |
+| VDD | top and bottom | met2 | 319.96 to 320.96 | 0.00 to 692.86 |
+| VSS | top and bottom | met2 | 321.96 to 322.96 | 0.00 to 692.86 |
+| VSS | top and bottom | met2 | 329.96 to 330.96 | 0.00 to 692.86 |
+| PD | right | met3 | 330.96 to 332.46 | 335.21 to 335.61 |
+| TRIM0 | bottom | met2 | 74.94 to 75.26 | 0.00 to 1.00 |
+| TRIM1 | bottom | met2 | 100.64 to 100.96 | 0.00 to 1.00 |
+| TRIM2 | bottom | met2 | 126.34 to 126.66 | 0.00 to 1.00 |
+| TRIM3 | bottom | met2 | 152.04 to 152.36 | 0.00 to 1.00 |
+| TRIM4 | bottom | met2 | 177.74 to 178.06 | 0.00 to 1.00 |
+| TRIM5 | bottom | met2 | 203.44 to 203.76 | 0.00 to 1.00 |
+| IOUT1 | right | met3 | 330.96 to 332.46 | 239.85 to 240.35 |
+| IOUT2 | right | met3 | 330.96 to 332.46 | 241.39 to 241.89 |
 
-The macro has its own `signoff run signoff/smidge_macro.toml` (in build/signoff/smidge_macro; verdict SIGNOFF PASS): DRC in KLayout's and Magic's rules, LVS of the whole macro against the top level's schematic, the LEF check, and the start-up at slow_cold on the whole extracted macro, 1096 us (at most 2000 us).
+The macro has its own `signoff run signoff/smidge_macro.toml` (in build/signoff/smidge_macro; verdict SIGNOFF PASS): DRC in KLayout's and Magic's rules, LVS of the whole macro against the top level's schematic, the LEF check, and the start-up at slow_cold on the whole extracted macro, 1025 us (at most 2000 us).
 
 ![Layout of the macro (make png)](smidge_bias.png)
 
