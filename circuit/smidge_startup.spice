@@ -15,9 +15,8 @@ XMCA N1 PG VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 
 XMDa N1 N1 N2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; Mn1 unit
 XMDb N2 N2 N3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMDc N3 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* The stack keeps its charge for milliseconds without loop current. A charged N1 holds the
-* leaker off after a short power-down, and a charged N2 lets N1 turn it off early on wake-up,
-* so the whole stack is reset.
+* The stack keeps its charge for milliseconds without loop current, and a charged N1 holds
+* the leaker off after a short power-down, so the stack is reset.
 XMZ1 N1 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMZ2 N2 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMZ3 N3 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -54,9 +53,8 @@ XMTc t2 R t3 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTD t3 DA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; pair unit on DA
 
 * RELEASE
-* While the injection runs (E low) two more core units pull D up, so the test devices must
-* sink 1.5 times the pull-up before D falls: the injection lets go near the operating current
-* and the loop does not crawl up its 0.45 ms tail from a third of it.
+* While the injection runs (E low) two more core units pull D up, so the injection lets go
+* only when the test devices sink 1.5 times the pull-up, and falls back in at the pull-up.
 XMHS dh E VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMHa dh1 PG dh VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18   ; two core units
 XMHb D PG dh1 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18

@@ -81,7 +81,7 @@ PD is a CMOS input like the trim pins. Its inverter in the start-up (a W=0.8 L=2
 
 - PC is left to its diode. Pulled to VDD as well, it lifted the floating cascode sources 0.25 V over VDD, and on wake-up their charge ran into DA and SU ahead of any loop current, which gave a 1.2 times peak (doc/failures.md).
 - A device that overpowers a node to hold it in power-down draws the other side's full current, 13 to 19 uA at fast_hot for SN, so every hold is a series cut or a switch on a node that nothing else drives.
-- While the injection runs (E low), two more core units (XMHa and XMHb, behind XMHS) join the comparator's pull-up, so the injection lets go at 1.5 times the pull-up. Over the 16 crossings the test devices hold 1.51 to 1.73 times the pull-up at the operating point, so the release still comes below it.
+- While the injection runs (E low), two more core units (XMHa and XMHb, behind XMHS) join the comparator's pull-up, so the injection lets go at 1.5 times the pull-up and falls back in at the pull-up. At the operating point the test devices hold 1.51 to 1.73 times the pull-up over the 16 crossings (trip bench), so the release margin is small at some crossings. The release pull-up moved the wake-ups of the sign-off little (the wake_peak figure at fast_hot from 1.101 without it to 1.098) and holds the injection about 7 us longer after a supply dip (doc/failures.md).
 
 The wake bench (bench/wake.sp) holds PD high through the 100 us supply ramp and lets it fall at 0.5 ms, pulses it for 5 us at 2 ms and holds it for 500 us from 3.5 ms, through 1 kOhm with 10 ns edges. The powerdown bench holds PD at VDD with the trim pins at full levels and reads the supply and both outputs at 0.4, 1 and 1.98 V, from a transient that starts at the power-down operating point.
 
