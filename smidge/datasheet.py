@@ -1049,10 +1049,17 @@ def wake_lines(config, sim, pictures):
         cells = " | ".join(f"{number(figures[corner][name])} us" for corner in CORNERS)
         rows.append(f"| Within 10%, {case} | {cells} |")
     for label, name, unit in (("Largest peak over the operating point, row wake_peak", "peak_ratio", ""),
-                              ("Within 1%, slowest, row wake_settled (stretch)", "wake_settled_us", " us"),
                               ("Outputs under 1% after PD rises, row pd_entry", "entry_us", " us")):
         cells = " | ".join(f"{number(figures[corner][name])}{unit}" for corner in CORNERS)
         rows.append(f"| {label} | {cells} |")
+    cells = []
+    for corner in CORNERS:
+        time, _, wakes, _ = wake_data(corner)
+        window = min(time[phase.end] - time[phase.start] for phase in wakes) * 1e6
+        found = figures[corner]["wake_settled_us"]
+        # a wake-up still outside the band at the end of its window reads as the window's length
+        cells.append(f"not within 1% in {number(window)} us" if found >= window - 10 else f"{number(found)} us")
+    rows.insert(-1, f"| Within 1%, slowest, row wake_settled (stretch) | {' | '.join(cells)} |")
     for label, row, unit in (("Supply current in power-down, row pd_supply", "pd_supply", "nA"),
                              ("Largest output current in power-down, row pd_output", "pd_output", "pA")):
         found = {value.where: value.value for value in values.get(row, [])}

@@ -167,7 +167,7 @@ The wake bench holds PD high through the 100 us supply ramp and lets it fall at 
 | Within 10%, after a 5 us pulse | 123.9 us | 119.5 us | 112.1 us |
 | Within 10%, after 500 us of power-down | 178.8 us | 266.4 us | 140.2 us |
 | Largest peak over the operating point, row wake_peak | 1.075 | 1.012 | 1.097 |
-| Within 1%, slowest, row wake_settled (stretch) | 1500 us | 1500 us | 1500 us |
+| Within 1%, slowest, row wake_settled (stretch) | not within 1% in 1495 us | not within 1% in 1495 us | not within 1% in 1495 us |
 | Outputs under 1% after PD rises, row pd_entry | 2.386 us | 3.112 us | 2.425 us |
 | Supply current in power-down, row pd_supply | 0.1386 nA | 0.1104 nA | 0.2579 nA |
 | Largest output current in power-down, row pd_output | 7.951 pA | 7.921 pA | 11.29 pA |
