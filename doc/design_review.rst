@@ -321,7 +321,8 @@ gives the runs of the fix.
        at 1.5 times the pull-up, near the operating current, and falls back in only below
        a third of it.
      - own rows wake_peak (binding) and dip_peak (stretch), both at most 1.1
-     - wake_peak met; dip_peak missed (stretch, signoff/pending)
+     - wake_peak met (1.098 at worst); dip_peak missed (stretch, signoff/pending). The
+       spike traced to the PC chain's channel charge at the release (doc/failures.md)
    * - R27
      - minor
      - One planted fault was left in a circuit, where the specification asks for two.
@@ -336,8 +337,10 @@ gives the runs of the fix.
      - N1, N2 and N3 are reset in power-down. PC is left to its diode, because pulled to
        VDD it lifted the cascodes' sources over VDD and their charge gave a 1.2 times peak
        on wake-up (doc/failures.md).
-     - wake and wake_peak at three corners, with a 5 us pulse in the wake bench
-     - met (README)
+     - wake and wake_peak at three corners, with a 5 us pulse in the wake bench; the wake
+       bench at the 16 crossings outside CI
+     - met at the three corners (README); missed at the crossings of 0 C and 1.98 V (peak
+       1.42 to 1.57) and of 70 C and 1.62 V (over 1 ms), open in signoff/pending
    * - P3
      - major
      - NC pulled hard to VSS at PD's rise kicked the cascodes' sources below VSS, and the
