@@ -155,7 +155,7 @@ The model carries the trim-yield sweep (`make yield`, doc/yield.md): 10,000 mode
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V. A code may be written while running: the outputs are within half an LSB of their new value 20.3 us later at worst (code_settle in the run above). Drive to full CMOS levels, because a pin near its trip point (0.56 to 0.64 V) raises the supply current to as much as 3.6 uA at fast_hot (pins bench, doc/datasheet.md) |
+| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V. A code may be written while running: the outputs are within half an LSB of their new value 20.2 us later at worst (code_settle in the run above). Drive to full CMOS levels, because a pin near its trip point (0.56 to 0.64 V) raises the supply current to as much as 3.6 uA at fast_hot (pins bench, doc/datasheet.md) |
 | PD | input, CMOS | power-down, active high. High stops both outputs within 3.1 us, after a kick of about 0.1 pC into each output, and leaves 0.26 nA of supply current at most; low runs the macro, and the outputs are within 10% of their value 583 us after PD falls at worst (wake and pd_entry in the run above). PD may be held high through the supply ramp. Its input inverter is sized as the trim inputs', so it too must be driven to full CMOS levels |
 | IOUT1, IOUT2 | output, sink | 100 nA each after trim, compliance 0.4 V to 1.98 V; in power-down 11.3 pA at most |
 
