@@ -121,7 +121,7 @@ make test                            # DAC netlist check, pytest, layout, every 
                                      # open items
 ```
 
-`make sim` takes CORNER (tt, ss, ff, sf, fs), TEMP and VDD. `make trim` measures both outputs at mid code at 27 C and 1.8 V, estimates the code from the ideal DAC law, searches towards 100 nA, and checks both outputs at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V at the kept code, all in one ngspice process so that one mismatch draw (SEED) holds throughout. The test command that CI runs is `make test`, through .ci/run. `make signoff` runs the six configurations at the same time, each into its own build/signoff/NAME, and prints each run's output whole when it ends. On a clean clone with an empty HOME, .ci/run took 11 min 2 s on 8 cores and ended SIGNOFF PASS on smidge_bias, smidge_core, smidge_dac, smidge_macro, smidge_sink and smidge_startup, with the same figures as the run above. The two long runs overlap: the spec rows of smidge_bias took 534 s and the single row of smidge_core, a 2 ms transient on Magic's unmerged netlist of the core at each corner, 586 s; the macro's run took under 2 minutes. Run one after the other, before the macro was assembled, the two long runs took 431 and 354 s and .ci/run 15 min 29 s. `make datasheet` and `make yield` quote the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias and run it first when its report is missing or older than any source under circuit/, bench/, layout/, model/, smidge/, signoff/ or tests/faults/. JOBS (4 unless given) sets how many simulations they run at once. `make yield` and `make crossings` take too long for CI and record their results in doc/.
+`make sim` takes CORNER (tt, ss, ff, sf, fs), TEMP and VDD. `make trim` measures both outputs at mid code at 27 C and 1.8 V, estimates the code from the ideal DAC law, searches towards 100 nA, and checks both outputs at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V at the kept code, all in one ngspice process so that one mismatch draw (SEED) holds throughout. The test command that CI runs is `make test`, through .ci/run. `make signoff` runs the six configurations at the same time, each into its own build/signoff/NAME, and prints each run's output whole when it ends. On a clean clone with an empty HOME, .ci/run took 15 min 0 s on 8 cores and ended SIGNOFF PASS on smidge_bias, smidge_core, smidge_dac, smidge_macro, smidge_sink and smidge_startup, with the same figures as the run above. The two long runs overlap: the spec rows of smidge_bias took 794 s, the wake bench's 5.5 ms transient at each corner among them, and the single row of smidge_core, a 2 ms transient on Magic's unmerged netlist of the core at each corner, 525 s; the other runs took under 2 minutes each. `make datasheet` and `make yield` quote the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias and run it first when its report is missing or older than any source under circuit/, bench/, layout/, model/, smidge/, signoff/ or tests/faults/. JOBS (4 unless given) sets how many simulations they run at once. `make yield` and `make crossings` take too long for CI and record their results in doc/.
 
 ## Model
 
