@@ -1,6 +1,6 @@
 # smidge-bias
 
-smidge-bias is a trimmed nanoampere current reference for battery-powered sensor-node chips on SKY130. It sinks two cascoded 100 nA outputs that hold within ±5% after a 6-bit production trim over 1.62 to 1.98 V and 0 to 70 C, and it draws about 0.5 uA from its supply. A power-down input PD leaves it drawing a fraction of a nanoamp, and the macro wakes up from it by itself within a few hundred microseconds. Every block is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, except the DAC, whose regular netlist is typed out by circuit/dac_netlist.py. All four blocks, the core, the start-up, the DAC and the sink, are drawn by short gdstk scripts (layout/core.py, layout/dac.py and layout/sink.py). layout/macro.py joins them into the hard macro smidge_bias on fixed tracks, with its pins at the edge and a LEF abstract, and every row of the sign-off simulates the blocks from their extracted layout together with the capacitance of the macro's wiring between them.
+smidge-bias is a trimmed nanoampere current reference for battery-powered sensor-node chips on SKY130. It sinks two cascoded 100 nA outputs that hold within ±5% after a 6-bit production trim over 1.62 to 1.98 V and 0 to 70 C, and it draws about 0.5 uA from its supply. A power-down input PD leaves it drawing a fraction of a nanoamp, and the macro wakes up from it by itself, within 0.6 ms at the three sign-off corners and in up to about 1.5 ms at the crossings of the specification's ranges (signoff/pending). Every block is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, except the DAC, whose regular netlist is typed out by circuit/dac_netlist.py. All four blocks, the core, the start-up, the DAC and the sink, are drawn by short gdstk scripts (layout/core.py, layout/dac.py and layout/sink.py). layout/macro.py joins them into the hard macro smidge_bias on fixed tracks, with its pins at the edge and a LEF abstract, and every row of the sign-off simulates the blocks from their extracted layout together with the capacitance of the macro's wiring between them.
 
 ```
  VDD ─┬──────────────┬──────────────────┬───────────────────┐
