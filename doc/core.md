@@ -145,7 +145,7 @@ The regions bench prints every listed device's margin to its intended region at 
 | slow_cold | 56 mV | pMOS unit, drain-side section (XMP2d) | 250 mV (Mnx) |
 | fast_hot | 54 mV | Mna's cascode MCa | 302 mV (Mnx) |
 
-Every saturated device keeps at least 50 mV above the model's saturation voltage at the three corners. In weak inversion that voltage understates the usual 4·UT, so the pMOS unit margin is the one to watch when the corners are closed.
+Every saturated device keeps at least 50 mV above the model's saturation voltage at the three corners. With the power-down devices the same run reads 54 and 302 mV at fast_hot, as before, but at slow_cold ngspice finds no operating point of the schematic (gmin and source stepping fail), so the table's slow_cold line is from the macro before power-down (signoff/pending). In weak inversion that voltage understates the usual 4·UT, so the pMOS unit margin is the one to watch when the corners are closed.
 
 ## Crossings
 
