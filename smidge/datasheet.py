@@ -660,9 +660,9 @@ def render(config, sim, results, histograms, trip, pictures):
         "| VDD, VSS | supply | 1.62 to 1.98 V |",
         "| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid"
         f" levels before VDD reaches 1.62 V. After a code write the outputs are within half an LSB of their new"
-        f" value within {code_wait(sim)} (row code_settle, see Trim-code write) |",
+        f" value within {slowest(sim, 'code_settle')} (row code_settle, see Trim-code write) |",
         "| PD | input, CMOS | high powers the macro down, low runs it. Its input inverter is sized as the trim"
-        f" inputs'. After PD falls the outputs are within 10% of their value within {wake_wait(sim)} (row wake, see"
+        f" inputs'. After PD falls the outputs are within 10% of their value within {slowest(sim, 'wake')} (row wake, see"
         " Power-down and wake-up) |",
         "| IOUT1, IOUT2 | output, sink | 100 nA each after trim |",
         "",
@@ -887,11 +887,11 @@ def startup_lines(config, sim, pictures):
     ]
 
 
-def code_wait(sim):
-    """The slowest code_settle figure of the datasheet's run, as the wait after a code write."""
-    found = [value.value for value in sim["values"].get("code_settle", [])]
+def slowest(sim, row):
+    """The slowest figure of a row in the datasheet's run, in us, as the wait it asks of a user."""
+    found = [value.value for value in sim["values"].get(row, [])]
     if not found:
-        raise ValueError("the datasheet's run has no code_settle figure")
+        raise ValueError(f"the datasheet's run has no {row} figure")
     return f"{number(max(found))} us"
 
 
@@ -975,7 +975,7 @@ def code_lines(config, sim, pictures):
         " gate line hardly changes with it. The code_step bench writes codes 63, 0, 63, 32 and 31 in turn, each"
         " held 500 us, through 1 kOhm with 10 ns edges, at each corner's supply and temperature, and reads when"
         " both outputs are within half an LSB (0.625%) of the new operating point for good. The slowest write is"
-        f" the code_settle row ({limit_text(row)}). Wait {code_wait(sim)} after a code write before the outputs"
+        f" the code_settle row ({limit_text(row)}). Wait {slowest(sim, 'code_settle')} after a code write before the outputs"
         " are used at their trimmed value. Inside the band a residual remains that decays with the loop's 0.45 ms"
         f" tail: {max(held) * 100:.2f}% at most at the end of a {hold:.0f} us hold, read from code_step.dat.",
         "",
@@ -987,14 +987,6 @@ def code_lines(config, sim, pictures):
         f"![Outputs after trim-code writes at each corner ({sim['command_text']})]({pictures['code']})",
         "",
     ]
-
-
-def wake_wait(sim):
-    """The slowest wake figure of the datasheet's run."""
-    found = [value.value for value in sim["values"].get("wake", [])]
-    if not found:
-        raise ValueError("the datasheet's run has no wake figure")
-    return f"{number(max(found))} us"
 
 
 def wake_data(corner):

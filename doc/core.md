@@ -95,7 +95,7 @@ The wake bench (bench/wake.sp) holds PD high through the 100 us supply ramp and 
 | Supply current in power-down | 0.14 nA | 0.11 nA | 0.26 nA |
 | Largest output current in power-down | 8.0 pA | 7.9 pA | 11.3 pA |
 
-These are the wake and powerdown figures of the whole `signoff run signoff/smidge_bias.toml` of the README. When PD rises, the pull-ups on n1 and n2 kick each output through its cascode: 2.2 to 4.6 uA for a few tens of ns, about 0.1 pC, which is the charge that the output sinks in one microsecond of operation (wake.dat of the same run, read on a log axis). The power-up with PD high is the slowest wake-up at slow_cold, where the injection runs at the lowest supply. The largest peak, 1.098 at fast_hot after the 5 us pulse, is 0.2% under the wake_peak limit. It comes from the release, when the PC chain's channel charge kicks the DAC's summing node into IDAC, the same path that gives the peak after a supply dip (doc/failures.md).
+These are the wake and powerdown figures of the whole `signoff run signoff/smidge_bias.toml` of the README. At tt and slow_cold the output current in power-down is exactly 4.0 pA per volt of output (4.0, 1.6 and 7.9 pA at 1, 0.4 and 1.98 V), a conductance that matches ngspice's gmin of 1 pS on four junctions, so there pd_output reads the simulator's floor rather than the devices' leakage. At fast_hot the leakage adds to it (7.4 pA at 1 V, 11.3 pA at 1.98 V). The supply current in power-down stays within 1% over the whole 600 us transient (a copy of the powerdown deck at fast_hot that writes its waveform, not kept). When PD rises, the pull-ups on n1 and n2 kick each output through its cascode: 2.2 to 4.6 uA for a few tens of ns, about 0.1 pC, which is the charge that the output sinks in one microsecond of operation (wake.dat of the same run, read on a log axis). The power-up with PD high is the slowest wake-up at slow_cold, where the injection runs at the lowest supply. The largest peak, 1.098 at fast_hot after the 5 us pulse, is 0.2% under the wake_peak limit. It comes from the release, when the PC chain's channel charge kicks the DAC's summing node into IDAC, the same path that gives the peak after a supply dip (doc/failures.md).
 
 At the crossings the wake and wake_peak rows are not met (`signoff sim` of the wake bench, extracted, on signoff/smidge_bias.toml with the 16 crossings of ss, ff, sf and fs with 0 and 70 C and 1.62 and 1.98 V added as corners, outside CI). Cold at 1.98 V the injection lets go late and the outputs overshoot. Hot at 1.62 V it lets go early and the outputs crawl up the loop's tail. Both ends are the release that was expected to pull the wake limit and the wake peak apart, and both stay open in signoff/pending.
 
