@@ -1,13 +1,39 @@
-smidge-bias wake-up from power-down, several PD cycles
+smidge-bias wake-up from power-down, one PD sequence a run
 .include $ROOT/circuit/smidge_bias_wired.spice
 
+* PD SEQUENCES
+* pd_case selects the sequence, and every sequence ends with a 1.5 ms wake-up window.
+*   1  PD held high through the 100 us supply ramp, falls at 0.5 ms
+*   2  1 us pulse from the running state
+*   3  5 us pulse from the running state
+*   4  500 us of power-down from the running state
+*   5  burst of five 2 us pulses, 20 us apart, from the running state
+*   6  PD falls from the power-down operating point, supply steady
+.param ramp = {pd_case == 1 ? 1 : 0}
+.param level0 = {(pd_case == 1 || pd_case == 6) ? vdd : 0}
+.param fall0 = {pd_case == 1 ? 500u : 20u}
+.param width = {pd_case == 2 ? 1u : pd_case == 3 ? 5u : pd_case == 4 ? 500u : 2u}
+.param count = {pd_case == 5 ? 5 : (pd_case >= 2 && pd_case <= 4) ? 1 : 0}
+.param period = {width + 18u}
+.param first = {fall0 + 10u}
+.param h1 = {count >= 1 ? vdd : 0}
+.param h2 = {count >= 2 ? vdd : 0}
+.param h3 = {count >= 3 ? vdd : 0}
+.param h4 = {count >= 4 ? vdd : 0}
+.param h5 = {count >= 5 ? vdd : 0}
+.param lastfall = {count > 0 ? first + (count - 1) * period + width : fall0}
+.csparam tstop = {lastfall + 1.5m}
+
 * SUPPLY AND POWER-DOWN PIN
-* PD is held high through the 100 us ramp and falls at 0.5 ms, then pulses high for 5 us at
-* 2 ms and for 500 us from 3.5 ms. Edges are 10 ns through 1 kOhm.
-Vdd VDD 0 DC {vdd} PWL(0 0 100u {vdd})
-* The DC value, PD low, serves the operating point.
-Vpd PDS 0 DC 0 PWL(0 0 100u {vdd} 0.5m {vdd} 0.50001m 0 2m 0 2.00001m {vdd} 2.005m {vdd} 2.00501m 0
-+ 3.5m 0 3.50001m {vdd} 4m {vdd} 4.00001m 0)
+* Edges are 10 ns through 1 kOhm, and PD held high through the supply ramp rises with it. The DC
+* values, full supply and PD low, serve the operating point.
+Vdd VDD 0 DC {vdd} PWL(0 {vdd * (1 - ramp)} 100u {vdd})
+Vpd PDS 0 DC 0 PWL(0 {level0 * (1 - ramp)} {fall0 / 5} {level0} {fall0} {level0} {fall0 + 10n} 0
++ {first} 0 {first + 10n} {h1} {first + width} {h1} {first + width + 10n} 0
++ {first + period} 0 {first + period + 10n} {h2} {first + period + width} {h2} {first + period + width + 10n} 0
++ {first + 2 * period} 0 {first + 2 * period + 10n} {h3} {first + 2 * period + width} {h3} {first + 2 * period + width + 10n} 0
++ {first + 3 * period} 0 {first + 3 * period + 10n} {h4} {first + 3 * period + width} {h4} {first + 3 * period + width + 10n} 0
++ {first + 4 * period} 0 {first + 4 * period + 10n} {h5} {first + 4 * period + width} {h5} {first + 4 * period + width + 10n} 0)
 RPD PDS PD 1k
 XDUT VDD 0 PD T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
 
@@ -25,9 +51,10 @@ Vload2 VL2 0 1.8
 XL1 IOUT1 IOUT1 VL1 VL1 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* INJECTION REPLICA
-* The injection chains sit inside the drawn start-up, where no device probe reaches, so
-* copies of them with gates and drains on copies of SN, PG and PC carry the injection current.
+* INJECTION SENSE
+* The injection sits inside the drawn start-up, where no device probe reaches, so the bench
+* reads it as the current that PG and PC lose to copies of the injection devices on copies of
+* SN, PG and PC.
 ESN SNC 0 xdut.xstartup.sn 0 1
 EPG PGC 0 xdut.pg 0 1
 EPC PCC 0 xdut.pc 0 1
@@ -47,7 +74,11 @@ X8 s7 G 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends
 
 .control
-save i(vload1) i(vload2) v(xdut.xstartup.sn) i(vrig) i(vric) v(pd)
+save i(vload1) i(vload2) v(xdut.xstartup.sn) i(vrig) i(vric) v(pd) v(vdd)
+
+* Gmin and source stepping fail on this loop at some corners, and ngspice's default fallback,
+* a 10 us transient, then leaves it half started. A 4 ms transient lands the running state.
+optran 1 1 1 2u 4m 0
 
 * operating point with PD low, for the bands and the end-state checks
 op
@@ -57,12 +88,13 @@ let i2 = -i(vload2)
 let iref = (i1 + i2) / 4
 wrdata op.dat i1 i2 iref
 
-tran 2u 5.5m
+tran 2u $&tstop
 let i1 = -i(vload1)
 let i2 = -i(vload2)
 let sn = v(xdut.xstartup.sn)
 let iinj = i(vrig) + i(vric)
 let pd = v(pd)
-wrdata wake.dat i1 i2 sn iinj pd
+let supply = v(vdd)
+wrdata wake.dat i1 i2 sn iinj pd supply
 .endc
 .end

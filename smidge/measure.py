@@ -23,6 +23,7 @@ PIN_BITS = 6
 PIN_TOLERANCE = 0.1  # LSB
 ENTRY_BAND = 0.01  # share of the operating point
 ENTRY_HOLD = 50e-6  # s, shortest power-down judged as an entry
+WAKE_WINDOW = 1e-3  # s, shortest time with PD low judged as a wake-up
 
 
 # WRDATA FILES
@@ -591,53 +592,76 @@ def _code_step(folder, args):
 
 
 def _wake(folder, args):
-    time, (i1, i2, sn, injection, pd) = read_wrdata(folder / args.wave, 5)
+    time, (i1, i2, sn, injection, pd, supply) = read_wrdata(folder / args.wave, 6)
     operating, iref = _operating_point(folder / args.op)
     outputs = (i1, i2)
     phases = pd_phases(time, pd)
     wakes = [phase for phase in phases if not phase.high and phase.start > 0]
     if not wakes:
         raise ValueError("PD never falls")
+    # The gaps of a burst are judged for their peaks only, and the wake-up after its last pulse
+    # for its time too.
+    judged = [phase for phase in wakes if time[phase.end] - time[phase.start] >= WAKE_WINDOW]
+    if not judged:
+        raise ValueError(f"no wake-up window of at least {WAKE_WINDOW * 1e6:.0f} us")
+
+    # RUNNING BEFORE THE FIRST POWER-DOWN
+    # A sequence that starts with the supply steady and PD low starts from the operating point,
+    # and a half-started loop there would make every later figure meaningless.
+    first = phases[0]
+    steady = abs(supply[0] - np.max(supply)) <= SUPPLY_TOLERANCE * np.max(supply)
+    if steady and not first.high:
+        for index, when in ((first.start, "at the start"), (first.end, "before PD rose")):
+            off = [
+                f"{name} {(current[index] - op) / op:+.2%}"
+                for name, current, op in zip(("i1", "i2"), outputs, operating)
+                if abs(current[index] - op) > TIGHT_BAND * op
+            ]
+            if off:
+                raise CheckFailed(
+                    f"not running {when} with the supply steady: {' and '.join(off)} from the operating point"
+                )
 
     # END OF EACH WAKE-UP
     faults = []
-    for number, phase in enumerate(wakes, start=1):
-        where = f"{(time[phase.end] - time[phase.start]) * 1e6:.0f} us after wake-up {number}"
+    for phase in judged:
+        where = f"{(time[phase.end] - time[phase.start]) * 1e6:.0f} us after PD fell at {time[phase.start] * 1e6:.1f} us"
         faults += _window_end(where, phase.end, outputs, operating, sn, injection, iref, "not awake")
     if faults:
         raise CheckFailed("; ".join(faults))
 
     # WAKE-UPS
-    settle, tight, peaks = {}, {}, []
-    for number, phase in enumerate(wakes, start=1):
+    settle, tight = [], []
+    for phase in judged:
         window = slice(phase.start, phase.end + 1)
         since = time[window] - time[phase.start]
         try:
-            settle[number] = max(settle_us(since, current[window], op) for current, op in zip(outputs, operating))
-            tight[number] = max(
+            settle.append(max(settle_us(since, current[window], op) for current, op in zip(outputs, operating)))
+            tight.append(max(
                 settle_us(since, current[window], op, TIGHT_BAND) for current, op in zip(outputs, operating)
-            )
+            ))
         except ValueError as error:
-            raise ValueError(f"after wake-up {number}, {error}") from None
-        peaks.append(peak_ratio([current[window] for current in outputs], operating))
+            raise ValueError(f"after PD fell at {time[phase.start] * 1e6:.1f} us, {error}") from None
+    peaks = [peak_ratio([current[phase.start:phase.end + 1] for current in outputs], operating) for phase in wakes]
 
     # ENTRIES
-    # A power-down shorter than ENTRY_HOLD is a pulse and is judged by the wake-up after it only.
+    # Every rise of PD after the start is judged for its peak. A power-down shorter than
+    # ENTRY_HOLD is a pulse, and its outputs need not fall under 1% before PD falls again.
+    rises = [phase for phase in phases if phase.high and phase.start > 0]
+    entry_peaks = [peak_ratio([current[phase.start:phase.end + 1] for current in outputs], operating) for phase in rises]
     entries = [
         entry_us(time, outputs, operating, phase.start, phase.end)
-        for phase in phases
-        if phase.high and phase.start > 0 and time[phase.end] - time[phase.start] >= ENTRY_HOLD
+        for phase in rises
+        if time[phase.end] - time[phase.start] >= ENTRY_HOLD
     ]
-    if not entries:
-        raise ValueError(f"no power-down of at least {ENTRY_HOLD * 1e6:.0f} us after the start")
 
-    _figure("wake_us", max(settle.values()))
-    _figure("wake_settled_us", max(tight.values()))
+    _figure("wake_us", max(settle))
+    _figure("wake_settled_us", max(tight))
     _figure("peak_ratio", max(peaks))
-    _figure("entry_us", max(entries))
-    for number in settle:
-        _figure(f"wake_{number}_us", settle[number])
-        _figure(f"wake_{number}_peak_ratio", peaks[number - 1])
+    if entry_peaks:
+        _figure("entry_peak_ratio", max(entry_peaks))
+    if entries:
+        _figure("entry_us", max(entries))
 
 
 def _trip(folder, args):

@@ -747,27 +747,30 @@ def test_cli_pins_needs_every_pin(tmp_path, capsys):
 
 # POWER-DOWN CYCLES
 
-def wake_run():
-    """Power-down through the ramp, a wake at 500 us, a 5 us pulse at 2000 us and 500 us of PD from 3500 us.
+def wake_run(pulses=((100, 105),)):
+    """A steady supply, PD high over each (start, end) in us, the window after the last fall.
 
-    i1 (100 nA) leaves its 10% band last 299 us after the first wake and its 1% band 699 us
-    after it; i2 (50 nA) leaves its 10% band last 799 us after the third wake, where it peaks
-    at 1.2 times. After the rise at 3500 us i1 stays above 1% for 12 us and i2 for 4 us.
+    With the default 5 us pulse, i1 (100 nA) leaves its 10% band last 299 us after PD falls
+    and its 1% band 699 us after it; i2 (50 nA) peaks at 1.2 times 500 us after the fall and
+    leaves its 10% band there. At PD's rise i1 spikes to 1.3 times for one sample.
     """
-    time = np.arange(0, 6000) * 1e-6
-    at = np.arange(0, 6000)
-    pd = np.where((at >= 1) & (at < 500) | (at >= 2000) & (at < 2005) | (at >= 3500) & (at < 4000), 1.8, 0.0)
-    i1 = np.where(pd > 0, 0.0, 100e-9)
-    i2 = np.where(pd > 0, 0.0, 50e-9)
-    i1[(at >= 500) & (at < 800)] = 85e-9
-    i1[(at >= 800) & (at < 1200)] = 98e-9
-    i2[(at >= 4000) & (at < 4800)] = 40e-9
-    i2[at == 4100] = 60e-9
-    i1[(at >= 3500) & (at < 3512)] = 5e-9
-    i2[(at >= 3500) & (at < 3504)] = 5e-9
+    at = np.arange(0, 3000)
+    time = at * 1e-6
+    high = np.zeros(len(at), dtype=bool)
+    for first, last in pulses:
+        high |= (at >= first) & (at < last)
+    pd = np.where(high, 1.8, 0.0)
+    i1 = np.where(high, 0.0, 100e-9)
+    i2 = np.where(high, 0.0, 50e-9)
+    fall = pulses[-1][1]
+    i1[(at >= fall) & (at < fall + 300)] = 85e-9
+    i1[(at >= fall + 300) & (at < fall + 700)] = 98e-9
+    i2[at == fall + 500] = 60e-9
+    i1[at == pulses[0][0]] = 130e-9
     sn = np.full(len(at), 0.01)
     injection = np.full(len(at), 1e-12)
-    return time, [i1, i2, sn, injection, pd]
+    supply = np.full(len(at), 1.8)
+    return time, [i1, i2, sn, injection, pd, supply]
 
 
 def run_wake(folder, time, waves, op=(100e-9, 50e-9, 37.5e-9)):
@@ -777,71 +780,125 @@ def run_wake(folder, time, waves, op=(100e-9, 50e-9, 37.5e-9)):
 
 
 def test_pd_phases():
-    time, (*_, pd) = wake_run()
+    time, (*_, pd, _) = wake_run(((100, 105), (2000, 2600)))
     phases = measure.pd_phases(time, pd)
     assert [(phase.high, phase.start, phase.end) for phase in phases] == [
-        (False, 0, 0), (True, 1, 499), (False, 500, 1999), (True, 2000, 2004),
-        (False, 2005, 3499), (True, 3500, 3999), (False, 4000, 5999),
+        (False, 0, 99), (True, 100, 104), (False, 105, 1999), (True, 2000, 2599), (False, 2600, 2999),
     ]
 
 
-def test_cli_wake(tmp_path, capsys):
+def test_cli_wake_pulse(tmp_path, capsys):
     time, waves = wake_run()
     assert run_wake(tmp_path, time, waves) == 0
     printed = figures(capsys)
-    assert printed["wake_us"] == pytest.approx(799)
-    assert printed["wake_1_us"] == pytest.approx(299)
-    assert printed["wake_2_us"] == pytest.approx(0)
-    assert printed["wake_3_us"] == pytest.approx(799)
-    assert printed["wake_settled_us"] == pytest.approx(799)
+    assert printed["wake_us"] == pytest.approx(500)
+    assert printed["wake_settled_us"] == pytest.approx(699)
     assert printed["peak_ratio"] == pytest.approx(1.2)
+    assert printed["entry_peak_ratio"] == pytest.approx(1.3)
+    # a 5 us pulse is judged by its wake-up only
+    assert "entry_us" not in printed
+
+
+def test_cli_wake_long_power_down(tmp_path, capsys):
+    time, (i1, i2, *rest) = wake_run(((100, 700),))
+    at = np.arange(0, 3000)
+    i1[(at >= 100) & (at < 112)] = 5e-9
+    i2[(at >= 100) & (at < 104)] = 5e-9
+    assert run_wake(tmp_path, time, [i1, i2, *rest]) == 0
+    printed = figures(capsys)
     assert printed["entry_us"] == pytest.approx(12)
+    assert printed["entry_peak_ratio"] == pytest.approx(0.1)
+    assert printed["wake_us"] == pytest.approx(500)
+
+
+def test_cli_wake_burst(tmp_path, capsys):
+    # five 2 us pulses 20 us apart; i2 peaks at 1.4 times in the third gap, which is judged
+    # for its peak but not for its time
+    pulses = tuple((100 + 20 * number, 102 + 20 * number) for number in range(5))
+    time, (i1, i2, *rest) = wake_run(pulses)
+    at = np.arange(0, 3000)
+    gaps = (at >= 102) & (at < 180) & (rest[2] == 0)
+    i1[gaps] = 40e-9
+    i2[at == 150] = 70e-9
+    assert run_wake(tmp_path, time, [i1, i2, *rest]) == 0
+    printed = figures(capsys)
+    assert printed["wake_us"] == pytest.approx(500)
+    assert printed["peak_ratio"] == pytest.approx(1.4)
 
 
 def test_cli_wake_worst_of_either_output(tmp_path, capsys):
-    # the slower output and the later peak swapped between i1 and i2
-    time, (i1, i2, sn, injection, pd) = wake_run()
-    at = np.arange(0, 6000)
-    i1[(at >= 4000) & (at < 4900)] = 80e-9
-    i1[at == 4200] = 130e-9
-    i2[(at >= 3500) & (at < 3530)] = 5e-9
-    assert run_wake(tmp_path, time, [i1, i2, sn, injection, pd]) == 0
+    # the slower output and the larger peaks swapped between i1 and i2
+    time, (i1, i2, *rest) = wake_run()
+    at = np.arange(0, 3000)
+    i1[at == 605] = 100e-9
+    i1[at == 100] = 100e-9
+    i2[(at >= 105) & (at < 1005)] = 40e-9
+    i2[at == 100] = 80e-9
+    i1[at == 1200] = 140e-9
+    assert run_wake(tmp_path, time, [i1, i2, *rest]) == 0
     printed = figures(capsys)
-    assert printed["wake_us"] == pytest.approx(899)
-    assert printed["peak_ratio"] == pytest.approx(1.3)
-    assert printed["entry_us"] == pytest.approx(30)
+    assert printed["wake_us"] == pytest.approx(1095)
+    assert printed["peak_ratio"] == pytest.approx(1.4)
+    assert printed["entry_peak_ratio"] == pytest.approx(1.6)
+
+
+def test_cli_wake_from_power_down_and_ramp(tmp_path, capsys):
+    # PD high from the start, once with the supply steady and once through a ramp
+    time, (i1, i2, sn, injection, _, supply) = wake_run()
+    at = np.arange(0, 3000)
+    pd = np.where(at < 105, 1.8, 0.0)
+    i1[at < 105] = 0.0
+    i2[at < 105] = 0.0
+    assert run_wake(tmp_path, time, [i1, i2, sn, injection, pd, supply]) == 0
+    printed = figures(capsys)
+    assert printed["wake_us"] == pytest.approx(500)
+    assert "entry_peak_ratio" not in printed
+    ramp = np.minimum(at / 100, 1.0) * 1.8
+    pd = np.where(at < 105, ramp, 0.0)
+    assert run_wake(tmp_path, time, [i1, i2, sn, injection, pd, ramp]) == 0
+    assert figures(capsys)["wake_us"] == pytest.approx(500)
 
 
 @pytest.mark.parametrize(
     "change, message",
     [
-        (lambda at, waves: waves[0].__setitem__(slice(5990, 6000), 80e-9), "not awake"),
-        (lambda at, waves: waves[2].__setitem__(5999, 0.5), "SN"),
-        (lambda at, waves: waves[1].__setitem__(slice(3500, 4000), 5e-9), "still above"),
+        (lambda at, waves: waves[0].__setitem__(slice(2990, 3000), 80e-9), "not awake"),
+        (lambda at, waves: waves[2].__setitem__(2999, 0.5), "SN"),
+        (lambda at, waves: waves[0].__setitem__(0, 95e-9), "not running at the start"),
+        (lambda at, waves: waves[1].__setitem__(99, 52e-9), "not running before PD rose"),
     ],
 )
 def test_cli_wake_fails_checks(tmp_path, capsys, change, message):
     time, waves = wake_run()
-    change(np.arange(0, 6000), waves)
+    change(np.arange(0, 3000), waves)
     assert run_wake(tmp_path, time, waves) != 0
     assert message in capsys.readouterr().err
 
 
-def test_cli_wake_needs_a_fall_and_an_entry(tmp_path, capsys):
-    time, (i1, i2, sn, injection, pd) = wake_run()
-    assert run_wake(tmp_path, time, [i1, i2, sn, injection, np.zeros(len(pd))]) != 0
+def test_cli_wake_entry_must_end(tmp_path, capsys):
+    time, (i1, i2, *rest) = wake_run(((100, 700),))
+    i2[(np.arange(0, 3000) >= 100) & (np.arange(0, 3000) < 700)] = 5e-9
+    assert run_wake(tmp_path, time, [i1, i2, *rest]) != 0
+    assert "still above" in capsys.readouterr().err
+
+
+def test_cli_wake_needs_a_fall_and_a_window(tmp_path, capsys):
+    time, (i1, i2, sn, injection, pd, supply) = wake_run()
+    assert run_wake(tmp_path, time, [i1, i2, sn, injection, np.zeros(len(pd)), supply]) != 0
     assert "never rises" in capsys.readouterr().err
-    high = np.where(np.arange(0, 6000) >= 1, 1.8, 0.0)
-    assert run_wake(tmp_path, time, [i1, i2, sn, injection, high]) != 0
+    high = np.where(np.arange(0, 3000) >= 100, 1.8, 0.0)
+    assert run_wake(tmp_path, time, [i1, i2, sn, injection, high, supply]) != 0
     assert "never falls" in capsys.readouterr().err
-    short = np.where((np.arange(0, 6000) >= 1) & (np.arange(0, 6000) < 20), 1.8, 0.0)
-    assert run_wake(tmp_path, time, [i1 * 0 + 100e-9, i2 * 0 + 50e-9, sn, injection, short]) != 0
-    assert "no power-down" in capsys.readouterr().err
+    late = np.where((np.arange(0, 3000) >= 100) & (np.arange(0, 3000) < 2200), 1.8, 0.0)
+    assert run_wake(tmp_path, time, [i1, i2, sn, injection, late, supply]) != 0
+    assert "no wake-up window" in capsys.readouterr().err
 
 
-def test_cli_wake_needs_the_pd_column(tmp_path, capsys):
-    time, (i1, i2, sn, injection, _) = wake_run()
-    write_wrdata(tmp_path / "wake.dat", time, i1, i2, sn, injection)
+def test_cli_wake_needs_the_supply_column(tmp_path, capsys):
+    time, (i1, i2, sn, injection, pd, _) = wake_run()
+    write_wrdata(tmp_path / "wake.dat", time, i1, i2, sn, injection, pd)
     write_wrdata(tmp_path / "op.dat", [0.0], [100e-9], [50e-9], [37.5e-9])
     assert measure.main(["--dir", str(tmp_path), "wake", "wake.dat", "op.dat"]) != 0
     assert "columns" in capsys.readouterr().err
+
+
