@@ -46,7 +46,14 @@ MACRO_LEF = Path("build/lef/smidge_bias.lef")
 MACRO_CONFIG = "signoff/smidge_macro.toml"
 MACRO_RUN = Path("build/signoff/smidge_macro")
 CODE_STEPS = ((63, 0), (0, 63), (63, 32), (32, 31))  # the code_step bench's writes, in order
-WAKE_CASES = ("after a power-up with PD high", "after a 5 us pulse", "after 500 us of power-down")  # the wake bench's, in order
+WAKE_CASES = {  # the wake bench's PD sequences, by pd_case
+    1: "after a power-up with PD high",
+    2: "after a 1 us pulse",
+    3: "after a 5 us pulse",
+    4: "after 500 us of power-down",
+    5: "after a burst of five 2 us pulses",
+    6: "from the power-down operating point",
+}
 JOBS = 3  # the machine's cores are shared
 PIN_BITS = 6
 TIMEOUT = 3600  # s
@@ -989,69 +996,101 @@ def code_lines(config, sim, pictures):
     ]
 
 
-def wake_data(corner):
-    """The wake bench's transient at a corner, its PD phases and the operating point with PD low."""
-    folder = ROOT / one_run("wake", corner)
-    time, (i1, i2, _, _, pd) = read_wrdata(folder / "wake.dat", 5)
+def wake_runs(corner):
+    """The wake bench's run folder of each PD sequence at a corner, by pd_case."""
+    found = {}
+    for place, folder in runs("wake", corner):
+        case = re.fullmatch(r"pd case_(\d+)", place)
+        if not case:
+            raise ValueError(f"{folder}: not a pd_case run of the wake bench")
+        found[int(case.group(1))] = folder
+    if sorted(found) != sorted(WAKE_CASES):
+        raise ValueError(f"the wake bench ran pd_case {sorted(found)} at {corner}, {sorted(WAKE_CASES)} expected")
+    return found
+
+
+def wake_data(folder):
+    """A wake run's transient, the start of its last wake-up and the operating point with PD low."""
+    path = folder / "wake.dat"
+    first = path.read_text().split("\n", 1)[0].split() if path.is_file() else []
+    time, vectors = read_wrdata(path, max(len(first) // 2, 5))
+    i1, i2, pd = vectors[0], vectors[1], vectors[4]
     _, operating = read_wrdata(folder / "op.dat", 3, min_points=1)
-    phases = pd_phases(time, pd)
-    wakes = [phase for phase in phases if not phase.high and phase.start > 0]
-    if len(wakes) != len(WAKE_CASES):
-        raise ValueError(f"{folder / 'wake.dat'}: {len(wakes)} wake-ups, {len(WAKE_CASES)} expected")
-    return time, (i1, i2), wakes, (float(operating[0][0]), float(operating[1][0]))
+    falls = [phase for phase in pd_phases(time, pd) if not phase.high and phase.start > 0]
+    if not falls:
+        raise ValueError(f"{path}: PD never falls")
+    return time, (i1, i2), falls[-1], (float(operating[0][0]), float(operating[1][0]))
 
 
 def plot_wake(config, name, command):
-    """IOUT1 after each fall of PD, as a share of its operating point, on log time."""
-    figure, panels = plt.subplots(1, len(WAKE_CASES), figsize=(8, 3.6), sharey=True)
+    """IOUT1 after the last fall of PD of each sequence, as a share of its operating point, on log time."""
+    figure, panels = plt.subplots(2, 3, figsize=(8, 5.2), sharey=True, sharex=True)
+    panels = panels.ravel()
     for corner in CORNERS:
-        time, outputs, wakes, operating = wake_data(corner)
-        for axes, phase in zip(panels, wakes):
+        folders = wake_runs(corner)
+        for axes, case in zip(panels, WAKE_CASES):
+            time, outputs, phase, operating = wake_data(folders[case])
             since = time[phase.start:phase.end + 1] - time[phase.start]
             shown = since > 0
             current = outputs[0][phase.start:phase.end + 1][shown] / operating[0]
             axes.plot(since[shown], current, color=COLOURS[corner], linewidth=0.9, label=corner_text(config, corner))
-    for axes, case in zip(panels, WAKE_CASES):
+    for index, (axes, case) in enumerate(zip(panels, WAKE_CASES)):
         axes.axhspan(0.9, 1.1, color="0.88", zorder=0)
         axes.set_xscale("log")
         axes.set_xlim(1e-6, 1.5e-3)
         axes.set_ylim(0, 1.3)
-        axes.set_title(f"Wake-up {case}", fontsize=8)
-        axes.set_xlabel("Time since PD fell (s)", fontsize=8)
+        axes.set_title(f"Wake-up {WAKE_CASES[case]}", fontsize=7)
+        if index >= 3:
+            axes.set_xlabel("Time since PD fell (s)", fontsize=8)
         axes.grid(True, which="both", alpha=0.3)
-    panels[0].set_ylabel("IOUT1 over its operating point")
+    panels[0].set_ylabel("IOUT1 over its operating point", fontsize=8)
+    panels[3].set_ylabel("IOUT1 over its operating point", fontsize=8)
     panels[0].legend(fontsize=6, loc="upper left")
-    figure.subplots_adjust(top=0.88, bottom=0.26, wspace=0.08, left=0.08, right=0.98)
+    figure.subplots_adjust(top=0.93, bottom=0.16, hspace=0.3, wspace=0.08, left=0.08, right=0.98)
     footer(figure, command)
     return save(figure, name, dpi=90)
 
 
 def wake_lines(config, sim, pictures):
-    figures = {corner: run_figures("wake", corner, "post.log") for corner in CORNERS}
-    names = [f"wake_{number}_us" for number in range(1, len(WAKE_CASES) + 1)]
+    folders = {corner: wake_runs(corner) for corner in CORNERS}
+    figures = {corner: {case: read_bench_figures(folder / "post.log") for case, folder in found.items()}
+               for corner, found in folders.items()}
     for corner in CORNERS:
-        missing = [name for name in (*names, "wake_us", "peak_ratio", "entry_us", "wake_settled_us")
-                   if name not in figures[corner]]
-        if missing:
-            raise ValueError(f"the wake bench printed no {', '.join(missing)} at {corner}")
+        for case, printed in figures[corner].items():
+            missing = [name for name in ("wake_us", "peak_ratio", "wake_settled_us") if name not in printed]
+            if missing:
+                raise ValueError(f"the wake bench printed no {', '.join(missing)} at {corner}, pd_case {case}")
     values = sim["values"]
     rows = ["| | " + " | ".join(corner_text(config, corner) for corner in CORNERS) + " |",
             "|---|" + "---|" * len(CORNERS)]
-    for case, name in zip(WAKE_CASES, names):
-        cells = " | ".join(f"{number(figures[corner][name])} us" for corner in CORNERS)
-        rows.append(f"| Within 10%, {case} | {cells} |")
-    for label, name, unit in (("Largest peak over the operating point, row wake_peak", "peak_ratio", ""),
-                              ("Outputs under 1% after PD rises, row pd_entry", "entry_us", " us")):
-        cells = " | ".join(f"{number(figures[corner][name])}{unit}" for corner in CORNERS)
-        rows.append(f"| {label} | {cells} |")
+    for case, text in WAKE_CASES.items():
+        cells = " | ".join(f"{number(figures[corner][case]['wake_us'])} us, peak {number(figures[corner][case]['peak_ratio'])}"
+                           for corner in CORNERS)
+        rows.append(f"| Within 10%, {text} | {cells} |")
+    for label, name, pick, unit in (
+            ("Slowest within 10%, row wake", "wake_us", max, " us"),
+            ("Largest peak over the operating point, row wake_peak", "peak_ratio", max, ""),
+            ("Largest peak after PD rises, row pd_entry_peak", "entry_peak_ratio", max, ""),
+            ("Outputs under 1% after PD rises, row pd_entry", "entry_us", max, " us")):
+        cells = []
+        for corner in CORNERS:
+            found = [printed[name] for printed in figures[corner].values() if name in printed]
+            if not found:
+                raise ValueError(f"the wake bench printed no {name} at {corner}")
+            cells.append(f"{number(pick(found))}{unit}")
+        rows.append(f"| {label} | {' | '.join(cells)} |")
     cells = []
     for corner in CORNERS:
-        time, _, wakes, _ = wake_data(corner)
-        window = min(time[phase.end] - time[phase.start] for phase in wakes) * 1e6
-        found = figures[corner]["wake_settled_us"]
-        # a wake-up still outside the band at the end of its window reads as the window's length
-        cells.append(f"not within 1% in {number(window)} us" if found >= window - 10 else f"{number(found)} us")
-    rows.insert(-1, f"| Within 1%, slowest, row wake_settled (stretch) | {' | '.join(cells)} |")
+        settled = []
+        for case, folder in folders[corner].items():
+            time, _, phase, _ = wake_data(folder)
+            window = (time[phase.end] - time[phase.start]) * 1e6
+            # a wake-up still outside the band at the end of its window reads as the window's length
+            found = figures[corner][case]["wake_settled_us"]
+            settled.append((found, found >= window - 10, window))
+        found, open_end, window = max(settled)
+        cells.append(f"not within 1% in {number(window)} us" if open_end else f"{number(found)} us")
+    rows.append(f"| Within 1%, slowest, row wake_settled (stretch) | {' | '.join(cells)} |")
     for label, row, unit in (("Supply current in power-down, row pd_supply", "pd_supply", "nA"),
                              ("Largest output current in power-down, row pd_output", "pd_output", "pA")):
         found = {value.where: value.value for value in values.get(row, [])}
@@ -1080,9 +1119,11 @@ def wake_lines(config, sim, pictures):
         " falls at ss and fs. A chip that wakes the macro must allow 1.5 ms and a 1.6 times peak over the whole"
         " range until the release is redesigned.",
         "",
-        "The wake bench holds PD high through the 100 us supply ramp and lets it fall at 0.5 ms, pulses it high for"
-        " 5 us at 2 ms and holds it high for 500 us from 3.5 ms, through 1 kOhm with 10 ns edges at the corner's"
-        f" supply and temperature. The powerdown bench holds PD at VDD with the outputs at 0.4, 1 and 1.98 V.",
+        "The wake bench runs each PD sequence on its own, through 1 kOhm with 10 ns edges at the corner's supply and"
+        " temperature: PD held high through the 100 us supply ramp and released at 0.5 ms, and from the running"
+        " state a 1 us pulse, a 5 us pulse, 500 us of power-down and a burst of five 2 us pulses 20 us apart, and"
+        " PD released from the power-down operating point. Each sequence ends with a 1.5 ms wake-up, and the peaks"
+        " are read in the burst's gaps too. The powerdown bench holds PD at VDD with the outputs at 0.4, 1 and 1.98 V.",
         "",
         *rows,
         "",

@@ -22,6 +22,7 @@ MID_UNITS = 80  # DAC units at mid code
 PIN_BITS = 6
 PIN_TOLERANCE = 0.1  # LSB
 ENTRY_BAND = 0.01  # share of the operating point
+PD_QUIET = 0.05  # share of PD's top under which the pin counts as still low
 ENTRY_HOLD = 50e-6  # s, shortest power-down judged as an entry
 WAKE_WINDOW = 1e-3  # s, shortest time with PD low judged as a wake-up
 
@@ -501,6 +502,19 @@ def pd_phases(time, pd):
     return [Phase(bool(high[start]), int(start), int(end)) for start, end in zip(starts, ends)]
 
 
+def pd_onset(pd, rise):
+    """The last point before the rise of PD at index rise where PD is still under PD_QUIET of its top.
+
+    The macro's PD buffer trips near a third of VDD, before PD crosses half of its top, so
+    an entry is judged from here.
+    """
+    pd = np.asarray(pd, dtype=float)
+    quiet = np.flatnonzero(pd[:rise] <= PD_QUIET * pd.max())
+    if not len(quiet):
+        raise ValueError("PD is never low before it rises")
+    return int(quiet[-1])
+
+
 def entry_us(time, outputs, operating, start, end, band=ENTRY_BAND):
     """Time from start until every output stays under band of its operating point, in us."""
     above = np.zeros(end + 1 - start, dtype=bool)
@@ -611,7 +625,7 @@ def _wake(folder, args):
     first = phases[0]
     steady = abs(supply[0] - np.max(supply)) <= SUPPLY_TOLERANCE * np.max(supply)
     if steady and not first.high:
-        for index, when in ((first.start, "at the start"), (first.end, "before PD rose")):
+        for index, when in ((first.start, "at the start"), (pd_onset(pd, first.end + 1), "before PD rose")):
             off = [
                 f"{name} {(current[index] - op) / op:+.2%}"
                 for name, current, op in zip(("i1", "i2"), outputs, operating)
@@ -648,7 +662,10 @@ def _wake(folder, args):
     # Every rise of PD after the start is judged for its peak. A power-down shorter than
     # ENTRY_HOLD is a pulse, and its outputs need not fall under 1% before PD falls again.
     rises = [phase for phase in phases if phase.high and phase.start > 0]
-    entry_peaks = [peak_ratio([current[phase.start:phase.end + 1] for current in outputs], operating) for phase in rises]
+    entry_peaks = [
+        peak_ratio([current[pd_onset(pd, phase.start):phase.end + 1] for current in outputs], operating)
+        for phase in rises
+    ]
     entries = [
         entry_us(time, outputs, operating, phase.start, phase.end)
         for phase in rises

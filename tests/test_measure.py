@@ -807,8 +807,25 @@ def test_cli_wake_long_power_down(tmp_path, capsys):
     assert run_wake(tmp_path, time, [i1, i2, *rest]) == 0
     printed = figures(capsys)
     assert printed["entry_us"] == pytest.approx(12)
-    assert printed["entry_peak_ratio"] == pytest.approx(0.1)
+    # read from the last point where PD is still low, so a clean entry reads 1
+    assert printed["entry_peak_ratio"] == pytest.approx(1.0)
     assert printed["wake_us"] == pytest.approx(500)
+
+
+def test_pd_onset_reads_the_edge_before_half():
+    # the buffer trips near a third of VDD, so a spike on the edge below half counts as the entry
+    pd = np.array([0, 0, 0, 0.05, 0.6, 1.2, 1.8, 1.8])
+    assert measure.pd_onset(pd, 5) == 3
+    with pytest.raises(ValueError, match="never low"):
+        measure.pd_onset(np.full(4, 1.8), 2)
+
+
+def test_cli_wake_entry_spike_on_the_rising_edge(tmp_path, capsys):
+    time, (i1, i2, sn, injection, pd, supply) = wake_run(((100, 700),))
+    pd[99] = 0.6  # the edge sampled under half of the pin's level
+    i1[99] = 4e-6
+    assert run_wake(tmp_path, time, [i1, i2, sn, injection, pd, supply]) == 0
+    assert figures(capsys)["entry_peak_ratio"] == pytest.approx(40)
 
 
 def test_cli_wake_burst(tmp_path, capsys):
