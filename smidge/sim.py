@@ -5,13 +5,14 @@ from pathlib import Path
 
 from smidge.measure import box_tc_ppm, line_sensitivity
 from smidge.spice import Spice, SpiceError
-from smidge.trim import LEAF_CELLS, METHOD, ROOT, TOP_LEVEL, header_lines
+from smidge.trim import LEAF_CELLS, METHOD, ROOT, SN, TOP_LEVEL, check_running, header_lines
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 # ngspice's HSPICE mode solves every point of a DC sweep from scratch, which this macro only
 # passes with gmin stepping. An idle event-driven instance sends the sweeps through the XSPICE
-# path instead, and that path starts each point from the last one.
+# path instead, and that path starts each point from the last one. Only a sweep's first point
+# starts afresh, from the transient operating point.
 WARM_SWEEPS = ["Aevent idle event_hold", ".model event_hold d_pulldown"]
 
 # A warm-started point stops as soon as it is within tolerance, and the line and temperature
@@ -35,7 +36,7 @@ def deck(includes, vdd):
         "XL1 IOUT1 IOUT1 VL1 VL1 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         *WARM_SWEEPS,
-        ".save i(vload1) i(vload2)",
+        f".save i(vload1) i(vload2) {SN}",
         ".end",
     ]
 
@@ -44,17 +45,28 @@ def outputs(spice):
     return [-spice.vector(f"i(vload{number})") for number in (1, 2)]
 
 
-def sweeps(spice, temp, vdd):
-    """Both outputs at the operating point, over the supply and over temperature."""
+def check_sweep(spice, scale, unit, sn):
+    """Raise SpiceError at the first point of the current sweep or operating point off the running state."""
+    currents = outputs(spice)
+    levels = spice.vector(sn) if sn else [None] * len(currents[0])
+    points = spice.vector(scale) if scale else [None]
+    for index, point in enumerate(points):
+        where = "the operating point" if point is None else f"{point:g} {unit}"
+        check_running([current[index] for current in currents], levels[index], where)
+
+
+def sweeps(spice, temp, vdd, sn=SN):
+    """Both outputs at the operating point, over the supply and over temperature.
+
+    sn names SN's vector, or is None for a circuit without the start-up.
+    """
     spice.temperature(temp)
-    spice.op()
-    if spice.transient_op:
-        raise SpiceError("the operating point fell back to a transient")
+    spice.checked("op", lambda: check_sweep(spice, None, None, sn))
     point = outputs(spice)
-    spice.command("dc vdd 1.62 1.98 0.02")
+    spice.checked("dc vdd 1.62 1.98 0.02", lambda: check_sweep(spice, "v-sweep", "V", sn))
     vdds, line = spice.vector("v-sweep"), outputs(spice)
     spice.alter("vdd", vdd)
-    spice.command("dc temp 0 70 5")
+    spice.checked("dc temp 0 70 5", lambda: check_sweep(spice, "temp-sweep", "C", sn))
     temps, temp_sweep = spice.vector("temp-sweep"), outputs(spice)
     return point, (vdds, line), (temps, temp_sweep)
 

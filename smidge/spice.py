@@ -36,6 +36,16 @@ ERROR_MARKS = (
 )
 
 
+# The macro's loop also holds still with no current. Newton's method and gmin stepping can settle
+# there, and where they and source stepping fail, ngspice's own fallback, a 10 us transient,
+# leaves the loop half started. The fallback is lengthened to 10 ms, and an analysis whose result
+# is not the running state runs again from a 10 ms transient at full supply from 0 V on every
+# node that skips all three (optran 0 0 0), which the start-up leaves running and settled (20 ms
+# moves it by under 10 ppm).
+FALLBACK_OP = "optran 1 1 1 10u 10m 0"
+TRANSIENT_OP = "optran 0 0 0 10u 10m 0"
+
+
 def is_error(line):
     return line.startswith(ERROR_STARTS) or any(mark in line for mark in ERROR_MARKS)
 
@@ -160,6 +170,26 @@ class Spice:
         status = self.library.handle.ngSpice_Circ(lines)
         self._check(f"loading {deck[0]!r}", start, status)
         self.library.loaded = True
+
+    def checked(self, analysis, check):
+        """Run analysis ("op" or a "dc" command) and check(), which raises SpiceError for a wrong state.
+
+        A result that fails its check is run again from TRANSIENT_OP and checked again.
+        """
+        run = self.op if analysis == "op" else lambda: self.command(analysis)
+        self.command(FALLBACK_OP)
+        run()
+        try:
+            check()
+            return
+        except SpiceError as error:
+            self._receive(f"# {analysis}: {error}; again from a transient operating point")
+        self.command(TRANSIENT_OP)
+        try:
+            run()
+        finally:
+            self.command(FALLBACK_OP)
+        check()
 
     def op(self):
         """Run an operating point; `transient_op` tells whether ngspice fell back to a transient."""

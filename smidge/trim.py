@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from numbers import Real
 from pathlib import Path
 
+from smidge.measure import SN_LIMIT
 from smidge.spice import Spice, SpiceError
 
 TARGET = 100e-9
@@ -23,6 +24,11 @@ TEMPERATURES = (0, 27, 70)
 SUPPLIES = (1.62, 1.8, 1.98)
 LOAD_VDD = 1.8
 OUTPUTS = ("IOUT1", "IOUT2")
+SN = "v(xdut.xstartup.sn)"
+
+# Either output at any code and corner in the running state. The zero-current state sinks
+# leakage (0.1 nA) with SN high.
+RUNNING = (30e-9, 300e-9)
 
 ROOT = Path(__file__).resolve().parents[1]
 # the top level with the capacitance of the macro's wiring between its blocks (layout/wiring.py)
@@ -140,6 +146,18 @@ class TrimResult:
 
 # TRANSISTOR BENCH
 
+def check_running(outputs, sn, where):
+    """Raise SpiceError unless both outputs are in the running band and SN is low."""
+    faults = []
+    if sn is not None and sn > SN_LIMIT:
+        faults.append(f"SN is {sn:.3g} V, above {SN_LIMIT} V")
+    for output, current in zip(OUTPUTS, outputs):
+        if not RUNNING[0] <= current <= RUNNING[1]:
+            faults.append(f"{output} is {current * 1e9:.3g} nA, outside {RUNNING[0] * 1e9:g} to {RUNNING[1] * 1e9:g} nA")
+    if faults:
+        raise SpiceError(f"not the running state at {where}: {'; '.join(faults)}")
+
+
 @dataclass(frozen=True)
 class Condition:
     temp: float
@@ -168,7 +186,7 @@ def trim_deck(includes):
     deck += ["", "* RECEIVING LOADS"]
     for number in (1, 2):
         deck += [load_device(f"LOAD{number}", f"IOUT{number}", f"LOAD{number}"), f"VLOAD{number} LOAD{number} 0 {LOAD_VDD}"]
-    deck += ["", ".save i(VLOAD1) i(VLOAD2) i(VDD)", ".end"]
+    deck += ["", f".save i(VLOAD1) i(VLOAD2) i(VDD) {SN}", ".end"]
     return deck
 
 
@@ -204,21 +222,24 @@ class TrimBench:
         the code-write wait of the datasheet (the code_step bench) before they are read.
         """
         self.set(code, condition)
-        self.spice.op()
-        currents = [-self.spice.value(f"i(VLOAD{number})") for number in (1, 2)]
+        where = f"code {code}, {condition}"
+        found = {}
+
+        def check():
+            found["outputs"] = [-self.spice.value(f"i(VLOAD{number})") for number in (1, 2)]
+            found["sn"] = self.spice.value(SN)
+            check_running(found["outputs"], found["sn"], where)
+
+        self.spice.checked("op", check)
+        currents = found["outputs"]
         supply = -self.spice.value("i(VDD)")
         note = " (transient op)" if self.spice.transient_op else ""
         self.log.write(
-            f"# code {code} at {condition}: IOUT1 {currents[0]:.4e} A, IOUT2 {currents[1]:.4e} A,"
-            f" supply {supply:.4e} A{note}\n"
+            f"# {where}: IOUT1 {currents[0]:.4e} A, IOUT2 {currents[1]:.4e} A,"
+            f" supply {supply:.4e} A, SN {found['sn']:.3g} V{note}\n"
         )
         for output, current in zip(OUTPUTS, currents):
-            if current < LOWEST:
-                raise SpiceError(
-                    f"{output} is {current:.3g} A at code {code}, {condition}:"
-                    " the core may have settled in its zero-current state"
-                )
-            validate(current, f"{output} at code {code}, {condition}")
+            validate(current, f"{output} at {where}")
         return currents
 
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from smidge import sim
-from smidge.spice import Spice
+from smidge.spice import Spice, SpiceError
 from smidge.trim import header_lines
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,7 +19,7 @@ def stand_in(tmp_path):
     with open(tmp_path / "sim.log", "w") as log:
         spice = Spice(log)
         spice.load(sim.deck([header, STAND_IN], 1.8))
-        return sim.sweeps(spice, 27, 1.8)
+        return sim.sweeps(spice, 27, 1.8, sn=None)
 
 
 def test_sweeps_on_the_stand_in(tmp_path):
@@ -51,3 +51,24 @@ def test_main_on_the_macro(tmp_path, capsys):
 def test_main_needs_the_kit(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT")
     assert sim.main(["--dir", str(tmp_path)]) == 1
+
+
+def test_sweeps_stop_off_the_running_state(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(header_lines("tt", None, os.environ["PDK_ROOT"])[:-2] + [".param imid=20n"]) + "\n")
+    with open(tmp_path / "sim.log", "w") as log:
+        spice = Spice(log)
+        spice.load(sim.deck([header, STAND_IN], 1.8))
+        with pytest.raises(SpiceError, match="not the running state at the operating point: SN is 1.8 V"):
+            sim.sweeps(spice, 27, 1.8)
+
+
+def test_sweeps_name_the_first_point_off_the_running_state(tmp_path):
+    # IOUT2 falls 0.02% a degree from 30.1 nA at 27 C, under 30 nA from 45 C on
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(header_lines("tt", None, os.environ["PDK_ROOT"])[:-2] + [".param imid=30.1n"]) + "\n")
+    with open(tmp_path / "sim.log", "w") as log:
+        spice = Spice(log)
+        spice.load(sim.deck([header, STAND_IN], 1.8))
+        with pytest.raises(SpiceError, match="not the running state at 45 C: IOUT2 is 30 nA"):
+            sim.sweeps(spice, 27, 1.8, sn=None)

@@ -108,3 +108,44 @@ def test_unrecoverable_error_fails():
     )
     completed = subprocess.run([sys.executable, "-c", script, str(ROOT)], capture_output=True, text=True)
     assert completed.returncode == 0, completed.stderr
+
+
+# x = 0 is an unstable state, which Newton's method finds from 0 V and a transient leaves
+LATCH = [
+    "latch",
+    "R1 x 0 1k",
+    "B1 0 x I = 2e-3 * tanh(v(x) / 0.1)",
+    "I1 0 x 1n",
+    "C1 x 0 1u",
+    ".end",
+]
+
+
+def test_checked_runs_again_from_a_transient(tmp_path):
+    spice = Spice()
+    spice.load(LATCH)
+
+    def check():
+        if spice.value("v(x)") < 1:
+            raise SpiceError(f"x is {spice.value('v(x)'):.3g} V")
+
+    spice.checked("op", check)
+    assert spice.value("v(x)") == pytest.approx(2.0, rel=1e-3)
+    assert spice.transient_op
+    assert any(line.startswith("# op: x is -5.26e-08 V; again from a transient") for line in spice.lines)
+
+    # the next analysis starts with Newton's method again
+    spice.op()
+    assert abs(spice.value("v(x)")) < 1e-3
+
+
+def test_checked_fails_when_the_transient_does():
+    spice = Spice()
+    spice.load(LATCH)
+
+    def check():
+        raise SpiceError("never right")
+
+    with pytest.raises(SpiceError, match="never right"):
+        spice.checked("op", check)
+    assert spice.transient_op

@@ -181,7 +181,7 @@ def test_trim_stand_in_at_limits(tmp_path):
 
 
 def test_trim_stand_in_zero_state_fails(tmp_path):
-    with pytest.raises(SpiceError, match="zero-current"):
+    with pytest.raises(SpiceError, match="not the running state at code 32, 27 C 1.80 V: SN is 1.8 V.*IOUT1 is 5 nA, outside 30 to 300 nA"):
         trim_stand_in(tmp_path, 5e-9)
 
 
