@@ -34,8 +34,13 @@ Aevent idle event_hold
 .model event_hold d_pulldown
 
 .control
+* Newton's method and gmin stepping can settle in the zero-current state, and ngspice's own
+* fallback leaves the loop half started, so every operating point comes from a 10 ms transient
+* at full supply from 0 V.
+optran 0 0 0 10u 10m 0
+
 set num_threads=1
-save v(IOUT1) i(VO1) i(VO2)
+save v(IOUT1) i(VO1) i(VO2) v(xdut.xstartup.sn)
 
 * OPERATING POINT
 op

@@ -47,8 +47,19 @@ X8 s7 G 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .control
 save i(vload1) i(vload2) v(xdut.xstartup.sn) v(vdd) i(vrig) i(vric)
 
+* Newton's method and gmin stepping can settle in the zero-current state, and ngspice's own
+* fallback leaves the loop half started, so every operating point comes from a 10 ms transient
+* at full supply from 0 V.
+optran 0 0 0 10u 10m 0
+
 * operating point at the full supply, for the recovery band and the end-state checks
 op
+
+* RUNNING STATE
+if vecmax(v(xdut.xstartup.sn)) gt 0.1 or vecmin(-i(vload1)) lt 30n or vecmin(-i(vload2)) lt 30n or vecmax(-i(vload1)) gt 300n or vecmax(-i(vload2)) gt 300n
+  echo "Error: not the running state, which holds SN under 0.1 V and both outputs within 30 to 300 nA"
+end
+
 let i1 = -i(vload1)
 let i2 = -i(vload2)
 * Iref from the mirror ratios: 40 units in a core branch, 80 in the DAC at mid code

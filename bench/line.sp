@@ -29,7 +29,18 @@ Aevent idle event_hold
 .model event_hold d_pulldown
 
 .control
+* Newton's method and gmin stepping can settle in the zero-current state, and ngspice's own
+* fallback leaves the loop half started, so every operating point comes from a 10 ms transient
+* at full supply from 0 V.
+optran 0 0 0 10u 10m 0
+
 dc Vdd 1.62 1.98 0.02
+
+* RUNNING STATE
+if vecmax(v(xdut.xstartup.sn)) gt 0.1 or vecmin(-i(vload1)) lt 30n or vecmin(-i(vload2)) lt 30n or vecmax(-i(vload1)) gt 300n or vecmax(-i(vload2)) gt 300n
+  echo "Error: not the running state, which holds SN under 0.1 V and both outputs within 30 to 300 nA"
+end
+
 let i1 = -i(vload1)
 let i2 = -i(vload2)
 wrdata line.dat i1 i2

@@ -21,6 +21,10 @@ VO2 IOUT2 0 PWL(0 1 200u 1 201u 1.98 400u 1.98 401u 0.4)
 * The transient starts from the operating point in power-down and runs 600 us, so a state
 * that does not hold shows in the averages.
 .control
+* Newton's method and gmin stepping can miss the power-down state as they miss the running
+* one, so the transient starts from a 10 ms transient at full supply from 0 V.
+optran 0 0 0 10u 10m 0
+
 tran 1u 600u
 meas tran idd avg i(Vdd) from=100u to=200u
 meas tran i1a avg i(VO1) from=150u to=200u

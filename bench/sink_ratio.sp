@@ -28,6 +28,12 @@ VO2 IOUT2 0 0.4
 
 .control
 save v(VDD) i(VO1) i(VO2)
+
+* Newton's method and gmin stepping can settle in the zero-current state, and ngspice's own
+* fallback leaves the loop half started, so every operating point comes from a 10 ms transient
+* at full supply from 0 V.
+optran 0 0 0 10u 10m 0
+
 let idac = 110e-9
 
 * OUTPUTS AT 0.4 V

@@ -23,6 +23,11 @@ XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 
 * The transient starts from the operating point and the current is averaged over its last
 * 100 us, so an operating point that does not hold shows in the figure.
 .control
+* Newton's method and gmin stepping can settle in the zero-current state, and ngspice's own
+* fallback leaves the loop half started, so every operating point comes from a 10 ms transient
+* at full supply from 0 V.
+optran 0 0 0 10u 10m 0
+
 tran 10u 500u
 meas tran idd avg i(Vdd) from=400u to=500u
 let idd_na = -idd*1e9
