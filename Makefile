@@ -21,7 +21,7 @@ MACRO_REPORT = build/signoff/smidge_macro/report.json
 SIGNOFF_SOURCES = $(wildcard circuit/*.spice circuit/*.py bench/*.sp bench/*.py layout/*.py model/*.va smidge/*.py \
 	signoff/*.toml signoff/pending tests/faults/*.patch)
 
-.PHONY: sim trim tables netlists layout png extracted wiring extract model yield datasheet pytest signoff test crossings clean
+.PHONY: sim trim tables netlists layout png extracted wiring extract model yield datasheet pytest examples signoff test crossings clean
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -119,7 +119,13 @@ signoff: extracted $(OSDI)
 signoff-run-%:
 	signoff run signoff/$*.toml
 
-test: netlists pytest signoff
+# the README's examples, each of which must find the running state and exit 0
+examples: $(PYTHON)
+	$(MAKE) --no-print-directory sim CORNER=ss TEMP=0 VDD=1.62
+	$(MAKE) --no-print-directory trim CORNER=ff SEED=7
+	$(MAKE) --no-print-directory trim CORNER=tt
+
+test: netlists pytest examples signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

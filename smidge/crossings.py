@@ -20,8 +20,9 @@ DOC = Path("doc/crossings.md")
 PROCESSES = ("ss", "ff", "sf", "fs")
 TEMPS = (0, 70)
 SUPPLIES = (1.62, 1.98)
-BENCHES = ("startup", "restart", "restart_leak", "dip", "code_step", "dac", "compliance", "line", "temp")
-LONG_BENCHES = ("dac", "compliance")
+BENCHES = ("startup", "restart", "restart_leak", "dip", "code_step", "dac", "compliance", "line", "temp", "wake",
+           "powerdown")
+LONG_BENCHES = ("wake", "dac", "compliance")  # wake runs its six PD sequences one after another
 FIGURES = (
     "startup.settle_us",
     "startup.settle_1pct_us",
@@ -37,6 +38,12 @@ FIGURES = (
     "compliance.change_pct",
     "line.ls_pct_per_v",
     "temp.tc_ppm",
+    "wake.wake_us",
+    "wake.peak_ratio",
+    "wake.entry_us",
+    "wake.entry_peak_ratio",
+    "powerdown.idd_na",
+    "powerdown.iout_pa",
 )
 SAMPLED_CORNERS = ("slow_cold", "fast_hot")
 DIP_SAMPLES = 40
@@ -326,7 +333,9 @@ def render(points, rows, results, samples=None):
         " Every cell is the figure that signoff printed, and a miss gives the limit of its row.",
         "The specification holds the dac rows at 0 and 70 C, the line row at 27 C and the tc row at 1.8 V,"
         " but here every bench runs at the crossing's own temperature and supply"
-        " (the line bench still sweeps 1.62 to 1.98 V and the temp bench 0 to 70 C).",
+        " (the line bench still sweeps 1.62 to 1.98 V and the temp bench 0 to 70 C)."
+        " The wake bench runs all six of its PD sequences at each crossing, and each of its cells is the worst"
+        " of the sequences that its row judges.",
         "",
         "| Crossing | " + " | ".join(f"{figure.replace('.', ' ')}, {rows[figure].limit}" for figure in figures) + " |",
         "|---" * (len(figures) + 1) + "|",
@@ -413,7 +422,7 @@ def unmeasured(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m smidge.crossings",
-                                     description="Start-up, supply dip, DAC, compliance, line and temperature benches at the 16 crossings.")
+                                     description="Start-up, supply dip, DAC, compliance, line, temperature, wake-up and power-down benches at the 16 crossings.")
     parser.add_argument("--parallel", type=int, default=PARALLEL, help="signoff runs at once")
     args = parser.parse_args(argv)
 

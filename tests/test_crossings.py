@@ -4,7 +4,8 @@ import pytest
 
 from smidge import crossings
 from smidge.crossings import (
-    DIP_SAMPLES, SAMPLED_ROW, Crossing, Result, Row, Sample, cell, config_text, parse_output, render, result_of, rows_of,
+    CONFIG, DIP_SAMPLES, FIGURES, LONG_BENCHES, SAMPLED_ROW, Crossing, Result, Row, Sample, cell, config_text, parse_output,
+    render, result_of, rows_of, spec_rows,
     sample_results, samples_config_text, samples_lines, unmeasured,
 )
 
@@ -92,7 +93,26 @@ def test_unitless_row():
 
 def test_text_names_every_bench():
     text = render([], {}, {})
-    assert "The startup, restart, restart_leak, dip, code_step, dac, compliance, line and temp benches run" in text
+    assert ("The startup, restart, restart_leak, dip, code_step, dac, compliance, line, temp, wake and powerdown"
+            " benches run") in text
+
+
+def test_wake_rows_and_figures():
+    assert {"wake.wake_us", "wake.peak_ratio", "wake.entry_us", "wake.entry_peak_ratio", "powerdown.idd_na",
+            "powerdown.iout_pa"} <= set(FIGURES)
+    rows = rows_of(FIGURES, spec_rows(CONFIG))
+    assert [rows[figure].name for figure in ("wake.wake_us", "wake.entry_peak_ratio", "powerdown.iout_pa")] == [
+        "wake", "pd_entry_peak", "pd_output"]
+    # the longest bench starts first
+    assert LONG_BENCHES[0] == "wake"
+
+
+def test_voided_run_is_a_miss():
+    text = ("row wake, not measured: ngspice failed at ss_0C_1v62: Error: not the running state, which holds SN"
+            " under 0.1 V and both outputs within 30 to 300 nA\n")
+    result = parse_output(text, 1)["wake"]
+    assert result.status == "none" and "not the running state" in result.reason
+    assert cell(result) == "no value (miss)"
 
 
 def test_under_a_minimum():
