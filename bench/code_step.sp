@@ -31,10 +31,8 @@ XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 
 .control
 save i(vload1) i(vload2) v(t5) v(t0) v(vdd) v(xdut.xstartup.sn)
 
-* Newton's method and gmin stepping can settle in the zero-current state, and ngspice's own
-* fallback leaves the loop half started, so every operating point comes from a 10 ms transient
-* at full supply from 0 V.
-optran 0 0 0 10u 10m 0
+* ngspice's transient operating point takes each source's value at time 0, not its DC value, so
+* this deck keeps Newton's method, and a result off the running state voids the run.
 
 * OPERATING POINTS AT THE CODES THAT FOLLOW A CHANGE
 * every pin's DC value is 0 here, so the first is code 0

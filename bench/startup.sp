@@ -44,10 +44,8 @@ X8 s7 G 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .control
 save i(vload1) i(vload2) v(xdut.xstartup.sn) i(vrig) i(vric)
 
-* Newton's method and gmin stepping can settle in the zero-current state, and ngspice's own
-* fallback leaves the loop half started, so every operating point comes from a 10 ms transient
-* at full supply from 0 V.
-optran 0 0 0 10u 10m 0
+* ngspice's transient operating point takes each source's value at time 0, not its DC value, so
+* this deck keeps Newton's method, and a result off the running state voids the run.
 
 * operating point at the full supply (the DC value), for the end-state check
 op

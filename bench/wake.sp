@@ -76,10 +76,11 @@ X8 s7 G 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .control
 save i(vload1) i(vload2) v(xdut.xstartup.sn) i(vrig) i(vric) v(pd) v(vdd)
 
-* Newton's method and gmin stepping can settle in the zero-current state, and ngspice's own
-* fallback leaves the loop half started, so every operating point comes from a 10 ms transient
-* at full supply from 0 V.
-optran 0 0 0 10u 10m 0
+* Gmin and source stepping fail on this loop at some corners, and ngspice's default fallback,
+* a 10 us transient, then leaves it half started. A 4 ms transient lands the running state.
+* It takes the sources' values at time 0, not their DC values, so sequences 1 and 6 need
+* Newton's method or stepping to converge, and a result off the running state voids the run.
+optran 1 1 1 2u 4m 0
 
 * operating point with PD low, for the bands and the end-state checks
 op
