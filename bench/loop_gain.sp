@@ -65,12 +65,10 @@ let tmag = abs(t)
 let tdc = tmag[0]
 let zmag = abs(ac1.zc)
 let zdc = zmag[0]
-meas ac f_open when tmag = $&tdc/sqrt(2) fall=1
-meas ac f_closed when zmag = $&zdc/sqrt(2) fall=1
-let tau_pred = 1e6 / (2 * pi * f_open * margin)
-let tau_closed = 1e6 / (2 * pi * f_closed)
-echo "pole_open_hz = $&f_open"
-echo "pole_closed_hz = $&f_closed"
+meas ac pole_open_hz when tmag = $&tdc/sqrt(2) fall=1
+meas ac pole_closed_hz when zmag = $&zdc/sqrt(2) fall=1
+let tau_pred = 1e6 / (2 * pi * pole_open_hz * margin)
+let tau_closed = 1e6 / (2 * pi * pole_closed_hz)
 echo "tail_predicted_us = $&tau_pred"
 echo "tail_closed_us = $&tau_closed"
 wrdata loop_gain.dat real(t) imag(t) abs(ac1.zc) abs(z0)
