@@ -30,6 +30,7 @@ WIDE_W, WIDE_L = 128, 4     # Mn2 and Mn5
 WIDE_FINGERS = 16
 BIAS_W, BIAS_L = 1, 8       # MnD and MnE
 SWITCH_W, SWITCH_L = 0.42, 1  # power-down switches
+PULL_W, PULL_L, PULL_FINGERS = 5, 0.5, 4  # PG's pull-up
 
 # START-UP
 STACK_SERIES = 3            # diodes under N1, each a Mn1 unit
@@ -187,8 +188,8 @@ def core():
     for source, drain in zip(outputs, drains):
         x = cascodes.add(x, [source, drain], w=BIAS_CASCODE_W if drain == BIAS_DRAIN else CASCODE_W) + ISLAND_GAP
     # PG pulled up by EN under the cascodes, on their VDD tap
-    pull_up = Row("p", SWITCH_W, SWITCH_L, "EN", ["VDD"], ["PG"], taps=["VDD"])
-    pull_up.add(0, ["PG", "VDD"])
+    pull_up = Row("p", PULL_W, PULL_L, "EN", ["VDD"], ["PG"], taps=["VDD"])
+    pull_up.add(0, [("PG", "VDD")[index % 2] for index in range(PULL_FINGERS + 1)])
     placed, edge = stack(array_rows() + [diode, cascodes, pull_up], 0)
     extents = [row.draw(d, bottom, straps) for row, bottom in placed]
     d.box(NWELL, min(x0 for x0, _ in extents) - WELL, edge - WELL, max(x1 for _, x1 in extents) + WELL, WELL)
