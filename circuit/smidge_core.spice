@@ -128,7 +128,7 @@ XMPDb pd1 PC PC VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18
 * nMOS gate lines go to VSS, so that a wake-up always starts from the same dead loop. The nMOS
 * switches are L=1, whose leakage in operation is picoamps. PG's pull-up must lift tens of pF as
 * fast as they empty their lines, or a short PD pulse leaves PG part way and the injection lets
-* go early, so it is wide and leaks about 20 pA.
+* go early, so it is wide. Its leakage moves the outputs by 0.02% (tt and fast_hot).
 * PC is left to its diode. Pulled to VDD, it lifted the cascodes' sources 0.25 V over VDD, and
 * their charge ran into DA and SU on wake-up and gave a 1.2 times peak.
 XMUG PG EN VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 m=4 mult=4   ; lifts PG in 0.3 us like the gate lines' resets, leaks under 0.01% of the loop
