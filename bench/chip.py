@@ -37,8 +37,7 @@ def chip_deck(includes):
     deck += [f".include {Path(path).resolve()}" for path in includes]
 
     # SUPPLY AND TRIM PINS
-    # DC values serve the operating points, the PWL the transient. High pins follow the
-    # supply ramp, so the code is valid before VDD reaches 1.62 V.
+    # High pins follow the supply ramp, so the code is valid before VDD reaches 1.62 V.
     deck += ["", f"VDD VDD 0 DC {TRIM_VDD} PWL(0 0 {RAMP} {TRIM_VDD})"]
     for bit in range(BITS):
         deck += [f"VT{bit} TS{bit} 0 DC 0 PWL(0 0 {RAMP} 0)", f"RT{bit} TS{bit} T{bit} 1k"]
@@ -64,6 +63,15 @@ def chip_deck(includes):
 class ChipBench(TrimBench):
     def __init__(self, includes, log):
         super().__init__(includes, log, chip_deck)
+
+    def set(self, code, condition):
+        # A transient operating point takes each source's value at time 0, not its DC value, so
+        # every waveform is held at its DC level for the operating points. The ramp sets its own.
+        super().set(code, condition)
+        self.spice.command(f"alter @VDD[pwl] = [ 0 {condition.vdd!r} 1 {condition.vdd!r} ]")
+        for bit in range(BITS):
+            level = condition.vdd if code >> bit & 1 else 0
+            self.spice.command(f"alter @VT{bit}[pwl] = [ 0 {level!r} 1 {level!r} ]")
 
     def ramp(self, code, condition, late):
         """Both outputs (positive sinks) over a supply ramp, with the time, SN and injection."""

@@ -23,7 +23,18 @@ XL1 IOUT1 IOUT1 VL1 VL1 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 
 XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
+* Newton's method and gmin stepping can settle in the zero-current state, and ngspice's own
+* fallback leaves the loop half started, so every operating point comes from a 10 ms transient
+* at full supply from 0 V.
+optran 0 0 0 10u 10m 0
+
 op
+
+* RUNNING STATE
+if vecmax(v(xdut.xstartup.sn)) gt 0.1 or vecmin(-i(vload1)) lt 30n or vecmin(-i(vload2)) lt 30n or vecmax(-i(vload1)) gt 300n or vecmax(-i(vload2)) gt 300n
+  echo "Error: not the running state, which holds SN under 0.1 V and both outputs within 30 to 300 nA"
+end
+
 let full = v(vdd)
 set full = "$&full"
 let s0 = v(xdut.xdac.sum)
@@ -41,6 +52,12 @@ let c0 = abs(@m.xdut.xdac.xmcas1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xd
 let k0 = abs(@m.xdut.xdac.xmdump1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmdump1.msky130_fd_pr__pfet_01v8[vdsat])
 alter VP5 dc = $full
 op
+
+* RUNNING STATE
+if vecmax(v(xdut.xstartup.sn)) gt 0.1 or vecmin(-i(vload1)) lt 30n or vecmin(-i(vload2)) lt 30n or vecmax(-i(vload1)) gt 300n or vecmax(-i(vload2)) gt 300n
+  echo "Error: not the running state, which holds SN under 0.1 V and both outputs within 30 to 300 nA"
+end
+
 let s32 = v(xdut.xdac.sum)
 let d32 = v(xdut.xdac.dump)
 let pg32 = v(xdut.pg)
@@ -60,6 +77,12 @@ alter VP2 dc = $full
 alter VP3 dc = $full
 alter VP4 dc = $full
 op
+
+* RUNNING STATE
+if vecmax(v(xdut.xstartup.sn)) gt 0.1 or vecmin(-i(vload1)) lt 30n or vecmin(-i(vload2)) lt 30n or vecmax(-i(vload1)) gt 300n or vecmax(-i(vload2)) gt 300n
+  echo "Error: not the running state, which holds SN under 0.1 V and both outputs within 30 to 300 nA"
+end
+
 let s63 = v(xdut.xdac.sum)
 let d63 = v(xdut.xdac.dump)
 let pg63 = v(xdut.pg)

@@ -32,21 +32,41 @@ Bfreeze_g4 xdut.g4 0 I = {freeze} * hertz * v(xdut.g4)
 Bfreeze_su xdut.su 0 I = {freeze} * hertz * v(xdut.su)
 
 .control
-* Gmin and source stepping fail on this loop at some corners, and ngspice's default fallback,
-* a 10 us transient, then leaves it half started. A 4 ms transient lands the running state.
-optran 1 1 1 2u 4m 0
+* Newton's method and gmin stepping can settle in the zero-current state, and ngspice's own
+* fallback leaves the loop half started, so every operating point comes from a 10 ms transient
+* at full supply from 0 V.
+optran 0 0 0 10u 10m 0
 op
+
+* RUNNING STATE
+if vecmax(v(xdut.xstartup.sn)) gt 0.1 or vecmin(-i(vload1)) lt 30n or vecmin(-i(vload2)) lt 30n or vecmax(-i(vload1)) gt 300n or vecmax(-i(vload2)) gt 300n
+  echo "Error: not the running state, which holds SN under 0.1 V and both outputs within 30 to 300 nA"
+end
+
 let loop_na = (-i(vload1) - i(vload2)) / 4 * 1e9
 echo "loop_na = $&loop_na"
 
 ac dec 20 0.01 1e6
 let zc = v(xdut.pg)
 
+* The reset also drops the optran setting.
 alterparam freeze = 1
 reset
+optran 0 0 0 10u 10m 0
 op
+
+* RUNNING STATE
+if vecmax(v(xdut.xstartup.sn)) gt 0.1 or vecmin(-i(vload1)) lt 30n or vecmin(-i(vload2)) lt 30n or vecmax(-i(vload1)) gt 300n or vecmax(-i(vload2)) gt 300n
+  echo "Error: not the running state, which holds SN under 0.1 V and both outputs within 30 to 300 nA"
+end
+
 let loop_frozen_na = (-i(vload1) - i(vload2)) / 4 * 1e9
 echo "loop_frozen_na = $&loop_frozen_na"
+
+* SAME STATE IN BOTH RUNS
+if abs(loop_frozen_na - op1.loop_na) gt 1e-4 * op1.loop_na
+  echo "Error: the frozen run's operating point differs from the closed loop's"
+end
 ac dec 20 0.01 1e6
 let z0 = v(xdut.pg)
 let t = 1 - z0 / ac1.zc

@@ -125,15 +125,27 @@ Vg4 G4 SU 0
 
 Vdd VDD 0 {vdd}
 XP VDD 0 PGp PCp SUp G4p DAp rbm_plain
-XSp VDD 0 PGp PCp G4p DAp smidge_startup
+XSp VDD 0 PGp PCp G4p DAp 0 ENp ENBp smidge_startup
 XA VDD 0 PGa PCa SUa G4a DAa rbm_a
-XSa VDD 0 PGa PCa G4a DAa smidge_startup
-XC VDD 0 PGc PCc SUc G4c DAc smidge_core
-XSc VDD 0 PGc PCc G4c DAc smidge_startup
+XSa VDD 0 PGa PCa G4a DAa 0 ENa ENBa smidge_startup
+XC VDD 0 PGc PCc SUc G4c DAc ENc ENBc smidge_core
+XSc VDD 0 PGc PCc G4c DAc 0 ENc ENBc smidge_startup
 
 .control
+* Newton's method and gmin stepping can settle in the zero-current state, and ngspice's own
+* fallback leaves the loops half started, so the sweep starts from a 10 ms transient at full
+* supply from 0 V.
+optran 0 0 0 10u 10m 0
+
 save all @m.xp.xmny8.msky130_fd_pr__nfet_01v8[vgs] @m.xp.xmny8.msky130_fd_pr__nfet_01v8[vth] @m.xp.xmny8.msky130_fd_pr__nfet_01v8[id] @m.xa.xmny8.msky130_fd_pr__nfet_01v8[vgs] @m.xa.xmny8.msky130_fd_pr__nfet_01v8[vth] @m.xa.xmny8.msky130_fd_pr__nfet_01v8[id] @m.xc.xmny8.msky130_fd_pr__nfet_01v8[vgs] @m.xc.xmny8.msky130_fd_pr__nfet_01v8[vth] @m.xc.xmny8.msky130_fd_pr__nfet_01v8[id]
 dc temp 0 70 70
+
+* RUNNING STATE
+* The plain loop's current falls to tens of pA at 0 C, so only each start-up's SN is judged.
+if vecmax(v(xsp.sn)) gt 0.1 or vecmax(v(xsa.sn)) gt 0.1 or vecmax(v(xsc.sn)) gt 0.1
+  echo "Error: not the running state, which holds every SN under 0.1 V"
+end
+
 let vgsy = @m.xp.xmny8.msky130_fd_pr__nfet_01v8[vgs]
 let vthn = @m.xp.xmny8.msky130_fd_pr__nfet_01v8[vth]
 let vdsy = v(xp.y)

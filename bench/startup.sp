@@ -1,7 +1,7 @@
 smidge-bias start-up from a 100 us supply ramp
 .include $ROOT/circuit/smidge_bias_wired.spice
 
-Vdd VDD 0 DC {vdd} PWL(0 0 100u {vdd})
+Vdd VDD 0 PWL(0 0 100u {vdd})
 XDUT VDD 0 PD T0 T1 T2 T3 T4 T5 IOUT1 IOUT2 smidge_bias
 RPD PD 0 1k
 
@@ -42,12 +42,26 @@ X8 s7 G 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends
 
 .control
-save i(vload1) i(vload2) v(xdut.xstartup.sn) i(vrig) i(vric)
+save i(vload1) i(vload2) v(xdut.xstartup.sn) i(vrig) i(vric) v(vdd)
 
-* ngspice's transient operating point takes each source's value at time 0, not its DC value, so
-* this deck keeps Newton's method, and a result off the running state voids the run.
+* START-UP
+* Newton's method finds the transient's initial point at 0 V.
+tran 10u 3m
+let i1 = -i(vload1)
+let i2 = -i(vload2)
+let sn = v(xdut.xstartup.sn)
+let iinj = i(vrig) + i(vric)
+wrdata startup.dat i1 i2 sn iinj
 
-* operating point at the full supply (the DC value), for the end-state check
+* OPERATING POINT AT FULL SUPPLY
+* Newton's method and gmin stepping can settle in the zero-current state, and ngspice's own
+* fallback leaves the loop half started, so the operating point comes from a 10 ms transient at
+* full supply from 0 V. That transient takes each source's value at time 0, not its DC value,
+* so the supply's waveform is held at its end level.
+let full = vecmax(v(vdd))
+set full = "$&full"
+alter @vdd[pwl] = [ 0 $full 1 $full ]
+optran 0 0 0 10u 10m 0
 op
 
 * RUNNING STATE
@@ -60,12 +74,5 @@ let i2 = -i(vload2)
 * Iref from the mirror ratios: 40 units in a core branch, 80 in the DAC at mid code
 let iref = (i1 + i2) / 4
 wrdata op.dat i1 i2 iref
-
-tran 10u 3m
-let i1 = -i(vload1)
-let i2 = -i(vload2)
-let sn = v(xdut.xstartup.sn)
-let iinj = i(vrig) + i(vric)
-wrdata startup.dat i1 i2 sn iinj
 .endc
 .end

@@ -76,13 +76,19 @@ X8 s7 G 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .control
 save i(vload1) i(vload2) v(xdut.xstartup.sn) i(vrig) i(vric) v(pd) v(vdd)
 
-* Gmin and source stepping fail on this loop at some corners, and ngspice's default fallback,
-* a 10 us transient, then leaves it half started. A 4 ms transient lands the running state.
-* It takes the sources' values at time 0, not their DC values, so sequences 1 and 6 need
-* Newton's method or stepping to converge, and a result off the running state voids the run.
-optran 1 1 1 2u 4m 0
-
-* operating point with PD low, for the bands and the end-state checks
+* OPERATING POINT WITH PD LOW AT FULL SUPPLY
+* Newton's method and gmin stepping can settle in the zero-current state, and ngspice's own
+* fallback leaves the loop half started, so the operating point comes from a 10 ms transient at
+* full supply from 0 V. That transient takes each source's value at time 0, not its DC value, so
+* both waveforms are held at their DC values for it and put back for the sequence.
+let supply_level = @vdd[dc]
+let supply_wave = @vdd[pwl]
+let pd_wave = @vpd[pwl]
+set supply_points = ( $&supply_wave )
+set pd_points = ( $&pd_wave )
+alter @vdd[pwl] = [ 0 $&supply_level 1 $&supply_level ]
+alter @vpd[pwl] = [ 0 0 1 0 ]
+optran 0 0 0 10u 10m 0
 op
 
 * RUNNING STATE
@@ -95,6 +101,28 @@ let i2 = -i(vload2)
 * Iref from the mirror ratios: 40 units in a core branch, 80 in the DAC at mid code
 let iref = (i1 + i2) / 4
 wrdata op.dat i1 i2 iref
+
+* WAVEFORMS BACK
+* The points pass through six-digit text, so a waveform that does not come back exactly voids the run.
+alter @vdd[pwl] = [ $supply_points ]
+alter @vpd[pwl] = [ $pd_points ]
+let supply_back = @vdd[pwl]
+let pd_back = @vpd[pwl]
+if length(supply_back) ne length(supply_wave) or length(pd_back) ne length(pd_wave)
+  echo "Error: the supply or PD waveform lost points when put back"
+else
+  if vecmax(abs(supply_back - supply_wave)) gt 1p or vecmax(abs(pd_back - pd_wave)) gt 1p
+    echo "Error: the supply or PD waveform changed when put back"
+  end
+end
+
+* INITIAL POINT OF THE SEQUENCE
+* A sequence from the running state starts from the same transient. One that starts at 0 V or in
+* power-down keeps Newton's method, which converges there, because nodes held by leakage alone
+* would not settle in a 10 ms transient.
+if abs(supply_wave[1] - supply_level) gt 1u or abs(pd_wave[1]) gt 1u
+  optran 1 1 1 10u 10m 0
+end
 
 tran 2u $&tstop
 let i1 = -i(vload1)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from smidge.spice import Spice, SpiceError
-from smidge.trim import BITS, FIXED_UNITS, LOAD_VDD, LOWEST, METHOD, MID_CODE, ROOT, load_device
+from smidge.trim import BITS, FIXED_UNITS, LOAD_VDD, METHOD, MID_CODE, ROOT, RUNNING, load_device
 
 OSDI = ROOT / "build" / "model" / "smidge_bias.osdi"
 MODULE = "smidge_bias"
@@ -219,13 +219,24 @@ class BlockBench:
                 self.spice.alter(f"VT{bit}", vdd if code >> bit & 1 else 0)
             self.code = code
 
+    def check(self, names, analysis="op"):
+        """Raise SpiceError where the branch copy's current, at any point of the result, is off the running state."""
+        if "i(Vref)" not in names:
+            return
+        for index, iref in enumerate(self.spice.vector("i(Vref)")):
+            if not RUNNING[0] <= iref <= RUNNING[1]:
+                where = f"{self.temp} C, {self.vdd} V" if analysis == "op" else f"point {index} of {analysis}"
+                raise SpiceError(
+                    f"not the running state at {where}: Iref is {iref * 1e9:.3g} nA,"
+                    f" outside {RUNNING[0] * 1e9:g} to {RUNNING[1] * 1e9:g} nA"
+                )
+
     def op(self, names):
-        self.spice.op()
-        values = {name: self.spice.value(name) for name in names}
-        iref = values.get("i(Vref)")
-        if iref is not None and iref < LOWEST / 10:
-            raise SpiceError(f"Iref is {iref:.3g} A at {self.temp} C, {self.vdd} V: the core may be in its zero state")
-        return values
+        self.spice.checked("op", lambda: self.check(names))
+        return {name: self.spice.value(name) for name in names}
+
+    def sweep(self, analysis):
+        self.spice.checked(analysis, lambda: self.check(["i(Vref)"], analysis))
 
 
 def core_parameters(spice, includes, log):
@@ -301,10 +312,10 @@ def dac_sink_parameters(spice, includes, log):
     spice.alter("VO2", REFERENCE_VOUT)
     # The inverters switch within a few mV, so a coarse sweep finds the trip and a fine one
     # about it resolves the width.
-    spice.command(f"dc vt5 0 {REFERENCE_VDD} {SWITCH_COARSE}")
+    bench.sweep(f"dc vt5 0 {REFERENCE_VDD} {SWITCH_COARSE}")
     coarse, _ = switch_fit(spice.vector("v-sweep"), spice.vector("i(Vidac)"))
     half, step = SWITCH_FINE
-    spice.command(f"dc vt5 {coarse - half:.4f} {coarse + half:.4f} {step}")
+    bench.sweep(f"dc vt5 {coarse - half:.4f} {coarse + half:.4f} {step}")
     vtrip, vs = switch_fit(spice.vector("v-sweep"), spice.vector("i(Vidac)"))
     log.write(f"# TRIM5 sweep: trip at {vtrip:.4f} V, width {vs:.4f} V\n")
     bench.code = None

@@ -4,8 +4,10 @@ import subprocess
 import numpy as np
 import pytest
 
+from smidge.spice import Spice, SpiceError
+
 from smidge.model import (
-    OSDI, PARAMETERS, dac_weights, knee_fit, model_card, model_current, output_fit, supply_slope, switch_fit,
+    OSDI, PARAMETERS, BlockBench, dac_weights, knee_fit, model_card, model_current, output_fit, supply_slope, switch_fit,
     temperature_fit,
 )
 
@@ -174,3 +176,31 @@ def test_parameter_order_matches_model_file():
     text = (ROOT / "model" / "smidge_bias.va").read_text()
     declared = [line.split()[2] for line in text.splitlines() if line.strip().startswith("parameter real")]
     assert tuple(declared) == PARAMETERS
+
+
+# BLOCK BENCH
+
+def branch_stand_in(current):
+    """A branch copy's ammeter fed from an ideal current that rises 10% per volt of the supply."""
+    return ["branch stand-in", "VDD VDD 0 1.8", "Vref RX 0 0", f"B1 0 RX I = {current} * (1 + 0.1 * (v(VDD) - 1.8))", ".end"]
+
+
+def test_block_bench_reads_the_running_state():
+    bench = BlockBench(Spice(), branch_stand_in(55e-9))
+    bench.set(27, 1.8)
+    assert bench.op(["i(Vref)"])["i(Vref)"] == pytest.approx(55e-9, rel=1e-9)
+
+
+def test_block_bench_stops_off_the_running_state():
+    bench = BlockBench(Spice(), branch_stand_in(0.1e-9))
+    bench.set(0, 1.62)
+    with pytest.raises(SpiceError, match="not the running state at 0 C, 1.62 V: Iref is 0.0982 nA, outside 30 to 300 nA"):
+        bench.op(["i(Vref)"])
+
+
+def test_block_bench_judges_every_point_of_a_sweep():
+    # 30.2 nA at 1.8 V, under 30 nA below 1.73 V
+    bench = BlockBench(Spice(), branch_stand_in(30.2e-9))
+    bench.sweep("dc vdd 1.8 1.9 0.05")
+    with pytest.raises(SpiceError, match="not the running state at point 1 of dc vdd 1.8 0 -0.1: Iref is 29.9 nA"):
+        bench.sweep("dc vdd 1.8 0 -0.1")

@@ -149,3 +149,45 @@ def test_checked_fails_when_the_transient_does():
     with pytest.raises(SpiceError, match="never right"):
         spice.checked("op", check)
     assert spice.transient_op
+
+
+# DC level 0.3 V, waveform from 1.8 V
+WAVEFORM = ["waveform", "V1 a 0 DC 0.3 PWL(0 1.8 50u 1.8 50.01u 0 1m 0)", "R1 a 0 1k", "C1 a 0 1p", ".end"]
+
+
+def test_transient_operating_point_takes_the_waveform_at_time_0():
+    spice = Spice()
+    spice.load(WAVEFORM)
+    spice.op()
+    assert spice.value("v(a)") == pytest.approx(0.3, rel=1e-9)
+
+    spice.command("optran 0 0 0 10u 10m 0")
+    spice.op()
+    assert spice.transient_op
+    assert spice.value("v(a)") == pytest.approx(1.8, rel=1e-6)
+
+    # the benches hold a waveform at its DC level for their operating points
+    spice.command("alter @v1[pwl] = [ 0 0.3 1 0.3 ]")
+    spice.op()
+    assert spice.value("v(a)") == pytest.approx(0.3, rel=1e-6)
+
+
+def test_waveform_put_back_through_text():
+    spice = Spice()
+    spice.load(WAVEFORM)
+    spice.command("let wave = @v1[pwl]")
+    spice.command("set points = ( $&wave )")
+    spice.command("alter @v1[pwl] = [ 0 0.3 1 0.3 ]")
+    assert len(spice.vector("@v1[pwl]")) == 4
+    spice.command("alter @v1[pwl] = [ $points ]")
+    assert spice.vector("@v1[pwl]") == pytest.approx([0, 1.8, 50e-6, 1.8, 50.01e-6, 0, 1e-3, 0], abs=1e-15)
+
+
+def test_reset_drops_the_optran_setting():
+    spice = Spice()
+    spice.load(LATCH)
+    spice.command("optran 0 0 0 10u 10m 0")
+    spice.command("reset")
+    spice.op()
+    assert not spice.transient_op
+    assert abs(spice.value("v(x)")) < 1e-3

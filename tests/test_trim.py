@@ -203,3 +203,34 @@ def test_bench_fails_without_inputs(tmp_path):
     )
     assert completed.returncode != 0
     assert "=" not in completed.stdout
+
+
+# WHOLE-MACRO BENCH
+
+class RecordingSpice:
+    def __init__(self):
+        self.commands = []
+
+    def temperature(self, celsius):
+        self.commands.append(f"option temp={celsius!r}")
+
+    def alter(self, source, value):
+        self.commands.append(f"alter {source} dc={value!r}")
+
+    def command(self, text):
+        self.commands.append(text)
+
+
+def test_chip_bench_holds_its_waveforms_at_the_dc_levels():
+    # a transient operating point would take the ramp's 0 V at time 0
+    sys.path.insert(0, str(ROOT / "bench"))
+    try:
+        import chip
+    finally:
+        sys.path.remove(str(ROOT / "bench"))
+    bench = object.__new__(chip.ChipBench)
+    bench.spice, bench.code, bench.condition = RecordingSpice(), None, None
+    bench.set(5, Condition(70, 1.62))
+    assert "alter @VDD[pwl] = [ 0 1.62 1 1.62 ]" in bench.spice.commands
+    for bit, level in enumerate((1.62, 0, 1.62, 0, 0, 0)):
+        assert f"alter @VT{bit}[pwl] = [ 0 {level!r} 1 {level!r} ]" in bench.spice.commands
