@@ -118,8 +118,7 @@ end
 
 * INITIAL POINT OF THE SEQUENCE
 * A sequence from the running state starts from the same transient. One that starts at 0 V or in
-* power-down keeps Newton's method, which converges there, because nodes held by leakage alone
-* would not settle in a 10 ms transient.
+* power-down has no zero-current state to fall into, and keeps Newton's method.
 if abs(supply_wave[1] - supply_level) gt 1u or abs(pd_wave[1]) gt 1u
   optran 1 1 1 10u 10m 0
 end
