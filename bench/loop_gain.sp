@@ -45,32 +45,39 @@ end
 
 let loop_na = (-i(vload1) - i(vload2)) / 4 * 1e9
 echo "loop_na = $&loop_na"
+* ngspice numbers its plots in no fixed order, so the runs are named by their plots
+set running_plot = $curplot
+
+* NEWTON'S OPERATING POINT
+* The hold depends on hertz, so the AC analysis solves the operating point again at every
+* frequency, where a forced transient fails with too small a time step. The AC analysis takes
+* Newton's method instead, and an operating point by the same method must land the state above.
+optran 1 1 1 10u 10m 0
+op
+let newton_na = (-i(vload1) - i(vload2)) / 4 * 1e9
+if abs(newton_na - {$running_plot}.loop_na) gt 1e-4 * {$running_plot}.loop_na
+  echo "Error: Newton's operating point is not the running state"
+end
 
 ac dec 20 0.01 1e6
 let zc = v(xdut.pg)
+set closed_plot = $curplot
 
-* The reset also drops the optran setting.
+* FROZEN RUN
+* The reset drops the optran setting, and Newton's method must land the same state again.
 alterparam freeze = 1
 reset
-optran 0 0 0 10u 10m 0
+optran 1 1 1 10u 10m 0
 op
-
-* RUNNING STATE
-if vecmax(v(xdut.xstartup.sn)) gt 0.1 or vecmin(-i(vload1)) lt 30n or vecmin(-i(vload2)) lt 30n or vecmax(-i(vload1)) gt 300n or vecmax(-i(vload2)) gt 300n
-  echo "Error: not the running state, which holds SN under 0.1 V and both outputs within 30 to 300 nA"
-end
-
 let loop_frozen_na = (-i(vload1) - i(vload2)) / 4 * 1e9
 echo "loop_frozen_na = $&loop_frozen_na"
-
-* SAME STATE IN BOTH RUNS
-if abs(loop_frozen_na - op1.loop_na) gt 1e-4 * op1.loop_na
-  echo "Error: the frozen run's operating point differs from the closed loop's"
+if abs(loop_frozen_na - {$running_plot}.loop_na) gt 1e-4 * {$running_plot}.loop_na
+  echo "Error: the frozen run's operating point is not the closed loop's running state"
 end
 ac dec 20 0.01 1e6
 let z0 = v(xdut.pg)
-let t = 1 - z0 / ac1.zc
-let one_minus_t = z0 / ac1.zc
+let t = 1 - z0 / {$closed_plot}.zc
+let one_minus_t = z0 / {$closed_plot}.zc
 
 * DC FIGURES
 let t_dc = real(t[0])
@@ -83,7 +90,7 @@ echo "one_minus_t = $&margin"
 * falls 3 dB. A dominant-pole loop settles with tau = 1 / (2 pi f_open (1 - T)).
 let tmag = abs(t)
 let tdc = tmag[0]
-let zmag = abs(ac1.zc)
+let zmag = abs({$closed_plot}.zc)
 let zdc = zmag[0]
 meas ac f_open when tmag = $&tdc/sqrt(2) fall=1
 meas ac f_closed when zmag = $&zdc/sqrt(2) fall=1
@@ -93,6 +100,6 @@ echo "pole_open_hz = $&f_open"
 echo "pole_closed_hz = $&f_closed"
 echo "tail_predicted_us = $&tau_pred"
 echo "tail_closed_us = $&tau_closed"
-wrdata loop_gain.dat real(t) imag(t) abs(ac1.zc) abs(z0)
+wrdata loop_gain.dat real(t) imag(t) abs({$closed_plot}.zc) abs(z0)
 .endc
 .end
