@@ -29,6 +29,12 @@ XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 
 optran 0 0 0 10u 10m 0
 
 tran 10u 500u
+
+* RUNNING STATE
+if vecmax(v(xdut.xstartup.sn)) gt 0.1 or vecmin(-i(vload1)) lt 30n or vecmin(-i(vload2)) lt 30n or vecmax(-i(vload1)) gt 300n or vecmax(-i(vload2)) gt 300n
+  echo "Error: not the running state, which holds SN under 0.1 V and both outputs within 30 to 300 nA"
+end
+
 meas tran idd avg i(Vdd) from=400u to=500u
 let idd_na = -idd*1e9
 echo "idd_na = $&idd_na"
