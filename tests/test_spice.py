@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 import textwrap
@@ -6,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from smidge.spice import Spice, SpiceError
+from smidge.trim import header_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 DIVIDER = ["divider", "V1 a 0 1.8", "R1 a b 1k", "R2 b 0 2k tc1=0.01", ".end"]
@@ -191,3 +193,23 @@ def test_reset_drops_the_optran_setting():
     spice.op()
     assert not spice.transient_op
     assert abs(spice.value("v(x)")) < 1e-3
+
+
+# BENCH CHECKS ON THE STAND-IN
+# The stand-in holds SN high and its outputs low under 30 nA of mid-code current, as the macro
+# does in its zero-current state.
+
+@pytest.mark.parametrize("bench", ["dc", "supply", "code_step"])
+@pytest.mark.parametrize("imid, running", [(110e-9, True), (20e-9, False)])
+def test_bench_voids_a_run_off_the_running_state(tmp_path, bench, imid, running):
+    header = header_lines("tt", None, os.environ["PDK_ROOT"]) + [f".param imid={imid}"]
+    stand_in = ROOT / "tests" / "cases" / "standin_bias.spice"
+    deck = (ROOT / "bench" / f"{bench}.sp").read_text()
+    deck = deck.replace(".include $ROOT/circuit/smidge_bias_wired.spice", "\n".join(header + [f".include {stand_in}"]))
+    (tmp_path / "run.sp").write_text(deck)
+    completed = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    printed = completed.stdout + completed.stderr
+    assert ("Error: not the running state" in printed) != running
+    if running:
+        assert "Error" not in printed
+    assert "Transient op started" in printed
