@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 import textwrap
@@ -6,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from smidge.spice import Spice, SpiceError
+from smidge.trim import header_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 DIVIDER = ["divider", "V1 a 0 1.8", "R1 a b 1k", "R2 b 0 2k tc1=0.01", ".end"]
@@ -149,3 +151,65 @@ def test_checked_fails_when_the_transient_does():
     with pytest.raises(SpiceError, match="never right"):
         spice.checked("op", check)
     assert spice.transient_op
+
+
+# DC level 0.3 V, waveform from 1.8 V
+WAVEFORM = ["waveform", "V1 a 0 DC 0.3 PWL(0 1.8 50u 1.8 50.01u 0 1m 0)", "R1 a 0 1k", "C1 a 0 1p", ".end"]
+
+
+def test_transient_operating_point_takes_the_waveform_at_time_0():
+    spice = Spice()
+    spice.load(WAVEFORM)
+    spice.op()
+    assert spice.value("v(a)") == pytest.approx(0.3, rel=1e-9)
+
+    spice.command("optran 0 0 0 10u 10m 0")
+    spice.op()
+    assert spice.transient_op
+    assert spice.value("v(a)") == pytest.approx(1.8, rel=1e-6)
+
+    # the benches hold a waveform at its DC level for their operating points
+    spice.command("alter @v1[pwl] = [ 0 0.3 1 0.3 ]")
+    spice.op()
+    assert spice.value("v(a)") == pytest.approx(0.3, rel=1e-6)
+
+
+def test_waveform_put_back_through_text():
+    spice = Spice()
+    spice.load(WAVEFORM)
+    spice.command("let wave = @v1[pwl]")
+    spice.command("set points = ( $&wave )")
+    spice.command("alter @v1[pwl] = [ 0 0.3 1 0.3 ]")
+    assert len(spice.vector("@v1[pwl]")) == 4
+    spice.command("alter @v1[pwl] = [ $points ]")
+    assert spice.vector("@v1[pwl]") == pytest.approx([0, 1.8, 50e-6, 1.8, 50.01e-6, 0, 1e-3, 0], abs=1e-15)
+
+
+def test_reset_drops_the_optran_setting():
+    spice = Spice()
+    spice.load(LATCH)
+    spice.command("optran 0 0 0 10u 10m 0")
+    spice.command("reset")
+    spice.op()
+    assert not spice.transient_op
+    assert abs(spice.value("v(x)")) < 1e-3
+
+
+# BENCH CHECKS ON THE STAND-IN
+# The stand-in holds SN high and its outputs low under 30 nA of mid-code current, as the macro
+# does in its zero-current state.
+
+@pytest.mark.parametrize("bench", ["dc", "supply", "code_step"])
+@pytest.mark.parametrize("imid, running", [(110e-9, True), (20e-9, False)])
+def test_bench_voids_a_run_off_the_running_state(tmp_path, bench, imid, running):
+    header = header_lines("tt", None, os.environ["PDK_ROOT"]) + [f".param imid={imid}"]
+    stand_in = ROOT / "tests" / "cases" / "standin_bias.spice"
+    deck = (ROOT / "bench" / f"{bench}.sp").read_text()
+    deck = deck.replace(".include $ROOT/circuit/smidge_bias_wired.spice", "\n".join(header + [f".include {stand_in}"]))
+    (tmp_path / "run.sp").write_text(deck)
+    completed = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    printed = completed.stdout + completed.stderr
+    assert ("Error: not the running state" in printed) != running
+    if running:
+        assert "Error" not in printed
+    assert "Transient op started" in printed
