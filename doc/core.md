@@ -35,6 +35,18 @@ The plain loop at these sizes leaves Mny near weak inversion, so its current is 
 
 What remains in the whole macro is curvature. `make sim` at tt gives 108.38 nA at 0 C, 107.73 nA at 35 to 40 C and 108.06 nA at 70 C, a box coefficient of 86.6 ppm/C with an end-point slope of −42 ppm/C. The temp bench of the whole signoff run gives 86.5 ppm/C at tt, 75.5 ppm/C at slow_cold and 96.9 ppm/C at fast_hot, all under the 100 ppm/C design target.
 
+## Loop gain
+
+The loop's return ratio sets how slowly the outputs settle once the start-up has let go. PG's diode branch and the nMOS cascode that closes the loop both sit inside the core's netlist, so the loop-gain bench (bench/loop_gain.sp) does not split PG. It reads the return ratio from Blackman's relation instead: a test current drives PG, Zc is PG's impedance with the loop closed, Z0 the same with DA, G4 and SU, which set the closing current, held at AC ground, and T = 1 − Z0/Zc. The hold is a conductance proportional to the AC frequency, zero in the operating point, so both runs linearise the same state. A large capacitor would hold those nodes at 0 V through the transient that finds the operating point, and a large inductor in PG's gate line cannot be placed from the bench.
+
+| Corner | Loop current | T at DC | 1 − T | Open-loop pole | Closed-loop pole | Tail, dominant pole | Tail, closed-loop pole |
+|---|---|---|---|---|---|---|---|
+| tt | 53.8 nA | 0.941 | 0.059 | 4.49 kHz | 301 Hz | 606 us | 529 us |
+| slow_cold | 51.9 nA | 0.928 | 0.072 | 3.70 kHz | 295 Hz | 596 us | 539 us |
+| fast_hot | 56.3 nA | 0.947 | 0.053 | 4.88 kHz | 306 Hz | 610 us | 520 us |
+
+These are from `signoff sim signoff/smidge_bias.toml loop_gain --corner CORNER --samples 0` on the extracted blocks. The dominant-pole tail is 1/(2π f_open (1 − T)) and the closed-loop tail 1/(2π f_closed), where each pole is read where its magnitude has fallen by 3 dB. The loop is a positive-feedback loop held just under unity, so a disturbance of the closing current is amplified 14 to 19 times at DC and the loop's own pole, set by PG's capacitance and its diode, is pulled down by the same factor. |T| is largest at DC and stays between 0.14 and 0.40 from 10 kHz to 1 MHz, where the branches' gate capacitance couples PG into DA, G4 and SU directly, and 1 − T comes no closer to zero than at DC, so the loop cannot ring. The two estimates agree within 15%. The tail sets the 1% settling after every start and wake-up (the stretch rows startup_settled and wake_settled): a release within 10% of the operating point still needs about 2.3 tails, 1.2 ms, to come within 1%.
+
 ## Start-up
 
 The start-up compares the loop current with a fraction of its own operating value. Four core units on PG pull the comparator node D up, and three test devices in series pull it down. The test devices sit on the gate R of a small replica of the pair, one pair-sized device over ten Mnx units on G4, fed by eight core units from PG. Because the replica's source X rises with its current as the core's X does, the test devices sink the replica current times about exp(V(X)/Vt), which grows faster than the copy. An inverter and a NOR gate with ENB turn D into SN, which drives two chains of eight W=0.5 L=20 devices that pull PG and PC down.
