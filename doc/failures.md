@@ -160,3 +160,40 @@ With power-down, the dip bench's outputs peak at 2.97, 2.82 and 2.17 times their
 ## DAC step over mismatch after power-down
 
 The largest trim step over the 40 fixed-seed samples at tt (trim_step_mismatch, stretch) is 1.513% in sample 26, over the 1.5% limit, where the same seeds gave at most 1.48% before power-down. The DAC netlist and layout are unchanged. With the power-down devices in the netlist the same seeds give a different population (1.27 to 1.51%, against 1.26 to 1.48%). The unit sizing expects about one part in 200 over 1.5% at the 31 to 32 carry, and one of these 40 samples is. The bowl-gradient repair of the DAC layout (L5) is the next change that bears on it.
+
+## Operating point in the zero-current state
+
+`make trim CORNER=tt` stopped at 0 C and 1.62 V with the outputs at 0.09 nA, 22 of 25 trims over tt, ss, sf, fs and ff with four seeds stopped the same way, `make sim CORNER=ss TEMP=70 VDD=1.62` read 0.10 nA from 0 to 20 C, and the regions bench on the schematic at slow_cold read sat_margin −41.8 mV with PG at 1.11 V and D at VDD.
+
+- Cause: the loop has a second, zero-current solution. Gmin and source stepping land in it or fail at some corners, and ngspice's own fallback, a 10 us transient, stops in a half-started loop. Which of these happens depends on the corner, the point of a sweep and even the order of the devices in a netlist, and nothing in the decks noticed.
+- What was tried:
+  1. `optran 1 1 1 2u 4m 0` before every operating point. The first three arguments let Newton, gmin and source stepping run first, so it replaces only the fallback, and a two-state test circuit settled in the wrong state through gmin stepping all the same. A 4 ms transient also leaves the loop 0.03% short at ss and 27 C.
+  2. `optran 1 0 0`: the first argument still runs Newton first, which settles in the wrong state in the same test.
+  3. A forced 10 ms transient (`optran 0 0 0 10u 10m 0`) for every operating point of the trim and `make sim`: correct, but the trim took 54 s instead of 12 s.
+  4. The forced transient in the code_step, startup and wake decks: ngspice takes each source's waveform at time 0, not its DC value, so the operating points read code 63, a 0 V supply or the power-down state. A start-up transient begun from a forced transient at 0 V did not finish in 4 minutes.
+  5. The forced transient under the loop-gain bench's AC runs: the frequency-dependent hold makes ngspice solve the operating point again at every frequency, and the third transient stopped with a time step too small.
+- Fix: every deck that reads an operating point takes it from the forced 10 ms transient at full supply, with each time-dependent source held at its DC value for that operating point and put back (and compared with a saved copy) for the transient. Each such deck then checks that SN is under 0.1 V and both outputs within 30 to 300 nA, and prints an error that voids the run otherwise. The trim and `make sim` first let Newton's method try and rerun from the forced transient when the check fails, so the trim takes 9 to 26 s. All 25 trims and all 16 `make sim` points of the crossings then end on the running state, and the regions bench reads sat_margin 55.9 mV. The loop-gain bench's AC runs keep Newton's method and are checked against the forced state within 1%.
+
+## Wake-up after a short PD pulse
+
+From a settled operating point at fast_hot a 1 us PD pulse gave a wake-up peak of 1.40 and 483 us to come within 10%, and at tt 1.24 and 423 us (`signoff sim signoff/smidge_bias.toml wake --corner C --samples 0` on the extracted blocks).
+
+- Cause: PG's power-down pull-up (W=0.42 L=1) lifted PG's tens of pF at about 0.24 V/us, while the nMOS resets of DA, G4, SU and N1 finished in 0.2 us. After a 1 us pulse PG sat near 1.35 V, so the injection had little to drag, let go while DA and G4 were still charging, and the loop closed hard.
+- What was tried: the time for PG to come within 50 mV of VDD after PD rises, on copies of the wake deck with the extracted blocks: W=4 L=0.5 took 0.55 us at fast_hot and 1.13 us at slow_cold, W=8 L=0.5 0.30 and 0.62 us, W=16 L=0.5 0.18 and 0.33 us.
+- Fix: four W=5 L=0.5 fingers, about as fast as the gate lines' resets. The operating point moves by −0.02% at tt and fast_hot. The 1 us pulse then wakes in 133 to 435 us with a peak of at most 1.045, and the burst of five 2 us pulses showed the late release below.
+
+## Release of the injection over the ranges
+
+With PG reset fully, the burst of five 2 us PD pulses at fast_hot peaked at 1.16, and at the crossings of 0 C and 1.98 V every wake-up peaked at 1.31 to 1.52, while at 70 C and 1.62 V the outputs were still 5 to 10% low 1.5 ms after PD fell. The figures below are from copies of the wake deck on the extracted core, DAC and sink, with the start-up's schematic in place of its extraction and the extracted start-up's wiring capacitors kept (not kept), at pd_case 1, 2, 4, 5 and 6.
+
+- Cause: DA and G4 charge from single branches, about 2.5 and 4 pF, and lag PG by tens of microseconds after a wake-up. While G4 is low the core's nMOS cascode and the start-up's replica are both held back, so the comparator's trip moves with the temperature and the supply, and when G4 and DA catch up the loop closes hard and overshoots, then decays with the loop's 0.5 ms tail. The replica's R and X also float in power-down and are pumped 0.2 to 0.3 V under VSS by G4's fall at PD's rise, which delays the release further.
+- What was tried:
+  1. Three or four live-detect diodes, or 16 copy units on N1: no change (1.39 to 1.40 at ss, 0 C, 1.98 V). N1 is up 6 us before the release, so the leaker is not the cause.
+  2. A weaker PG injection, 16 sections: clean at ss, 0 C, 1.98 V (0.97 to 0.99), but the release then comes at 60 to 80% of the operating current and the outputs are 13 to 22% low after 1.5 ms at slow_cold. With 40 sections fast_hot peaks at 2.07.
+  3. Two rates, a strong chain gated by an inverter on N1: 1.25 to 1.70 at ss, 0 C, 1.98 V, or clean there but 815 to 1055 us at the corners. N1 lags the loop too much to mark a fixed share of the trip.
+  4. A pull that tapers with the comparator: seven of the eight PG injection devices driven by D instead of SN, so that the pull falls as D falls towards the trip: no change at the corners (1.18 after the burst at fast_hot).
+  5. A current kick into G4 while the injection runs (a W=0.42 pMOS of L=5 or L=20 behind the gate's pull-up): G4 went to VDD, because nothing sinks its current in the dead loop, and every wake-up overshot to 1.4 and stayed 7% high after 1.5 ms.
+  6. The PC pull as one W=0.5 L=20 device: the wake-up from a power-up with PD high took 724 us at tt and 828 us at slow_cold (196 and 586 us with the chain), with no gain at the crossings.
+  7. R and X reset in power-down: 1.22 instead of 1.40 at ss, 0 C, 1.98 V after 500 us of power-down, but the burst at fast_hot still 1.16.
+- Fix, for the corners: R and X reset in power-down, and a charge kick of DA and G4 by EN's rise through MOS capacitors (0.27 and 0.4 pF), which leaves both lines 0.1 to 0.2 V up at the start of a wake-up, as a long power-down leaves them through PC's drift. The kick on G4 alone still peaked at 1.14 after the burst at fast_hot. With both, every wake-up at the three corners is within 10% in at most 735 us with a peak of at most 1.03.
+- Still open: at 0 C and 1.98 V (ss, tt) the wake-ups peak at 1.20 to 1.32, and at 70 C and 1.62 V (ff, sf, ss, fs) they are 5 to 9% low after 1.5 ms, so wake and wake_peak stay missed at the crossings (signoff/pending). A release point that does not depend on G4's lag, such as a pull in proportion to the comparator's imbalance on a replica of its own, is the next step.
