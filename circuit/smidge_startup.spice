@@ -38,6 +38,10 @@ XMX7 x6 G4 x7 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMX8 x7 G4 x8 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMX9 x8 G4 x9 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMX10 x9 G4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* R and X float while G4 is held low, and G4's fall at PD's rise pumps them 0.2 to 0.3 V under
+* VSS, so the test devices start weak and the injection lets go late. They are reset with the rest.
+XMZR R ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMZX X ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * COMPARATOR
 * Four core units pull D up against the test devices, which sink the replica's current
@@ -89,4 +93,12 @@ XMIC6 ic5 SN ic6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.5
 XMIC7 ic6 SN ic7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIC8 ic7 SN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* WAKE-UP KICK
+* DA and G4 charge from single branches, so after a wake-up they lag PG, and XMCb then closes the
+* loop late and hard: the outputs overshot to 1.16 after a burst of short PD pulses at fast_hot.
+* EN's rise at PD's fall kicks each line about 0.1 to 0.2 V up through a MOS capacitor, about
+* where a branch's first tens of microseconds would have left it. The kick on DA is the smaller,
+* because DA also drives XMTD and a larger one lets the injection go early.
+XMKD DA EN DA VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 32 um2, about 0.27 pF
+XMKG G4 EN G4 VSS sky130_fd_pr__nfet_01v8 W=6 L=8 ad=1.74 as=1.74 pd=12.6 ps=12.6   ; 48 um2, about 0.4 pF on G4's 4 pF
 .ends
