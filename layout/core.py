@@ -43,6 +43,7 @@ INVERTER_W, INVERTER_L = 0.42, 1
 RELEASE_SERIES = 2          # XMHa and XMHb
 PD_P_W, PD_P_L = 0.8, 20    # PD's inverter, as the trim inputs'
 PD_N_W, PD_N_L = 0.42, 4
+KICK_DA_W, KICK_G4_W, KICK_L = 4, 6, 8  # MOS capacitors on EN
 
 
 # START-UP
@@ -113,19 +114,25 @@ def startup():
 
     # RESETS
     # under the diodes, sharing their N2 strap, with SN's second pull-down beside N3's reset
-    resets = Row("n", INVERTER_W, INVERTER_L, "ENB", ["N3", "N1", "N2"], ["SN", "VSS"], taps=["VSS"])
+    resets = Row("n", INVERTER_W, INVERTER_L, "ENB", ["N3", "N1", "N2"], ["SN", "R", "X", "VSS"], taps=["VSS"])
     right = resets.add(0, ["N1", "VSS", "N2"])
-    resets.add(right + ISLAND_GAP, ["N3", "VSS", "SN"])
+    right = resets.add(right + ISLAND_GAP, ["N3", "VSS", "SN"])
+    resets.add(right + ISLAND_GAP, ["R", "VSS", "X"])
+
+    # WAKE-UP KICK
+    kick = Row("n", KICK_G4_W, KICK_L, "EN", ["DA", "G4"], [])
+    right = kick.add(0, ["DA", "DA"], w=KICK_DA_W)
+    kick.add(right + ISLAND_GAP, ["G4", "G4"])
     rows = [*stages("n", "VSS", ("PD", "EN", PD_N_W, PD_N_L), ("EN", "ENB", INVERTER_W, INVERTER_L)),
             *stages("n", "VSS", ("D", "E", INVERTER_W, INVERTER_L), ("E", "SN", INVERTER_W, INVERTER_L)),
-            enable, test, *replica, *inject, diodes, resets]
+            enable, test, *replica, *inject, diodes, resets, kick]
     for row, bottom in stack(rows, edge - WELL - WELL_GAP)[0]:
         row.draw(d, bottom, straps)
 
     # CHANNEL
     labelled = ["VDD", "VSS", "PG", "PC", "G4", "DA", "SN", "PD", "EN", "ENB"]  # SN for the benches' probes
     right = max(x for *_, x in straps) + CHANNEL_GAP
-    inner = ["N1", "D", "E", "R", "N3", "dh"]
+    inner = ["N1", "D", "E", "R", "N3", "dh", "X"]
     tracks = {net: right + index * TRACK_PITCH for index, net in enumerate(labelled + inner)}
     label(d, channel(d, straps, tracks), tracks, labelled)
     return d
