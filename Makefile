@@ -61,7 +61,8 @@ png: layout
 # macro with identical parallel devices merged for simulation, and the top level with the
 # macro's wiring between the blocks, which signoff holds equal to circuit/smidge_bias_wired.spice
 extracted: layout
-	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	signoff extract signoff/smidge_core.toml smidge_core -D merged=
+	for cell in $(filter-out smidge_core,$(DRAWN)); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	signoff extract signoff/smidge_macro.toml smidge_bias -D merged=
 	for cell in $(REDUCED) smidge_bias; do $(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; done
 	$(PYTHON) layout/wiring.py --out build/wiring/smidge_bias_wired.spice
