@@ -113,7 +113,8 @@ def startup():
         x = diodes.add(x, [top, bottom], dummies={0}) + ISLAND_GAP
 
     # RESETS
-    # under the diodes, sharing their N2 strap, with SN's second pull-down beside N3's reset
+    # under the diodes, sharing their N2 strap, with SN's second pull-down beside N3's reset and the
+    # replica's R and X last
     resets = Row("n", INVERTER_W, INVERTER_L, "ENB", ["N3", "N1", "N2"], ["SN", "R", "X", "VSS"], taps=["VSS"])
     right = resets.add(0, ["N1", "VSS", "N2"])
     right = resets.add(right + ISLAND_GAP, ["N3", "VSS", "SN"])
