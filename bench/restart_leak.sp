@@ -71,6 +71,10 @@ let i2 = -i(vload2)
 let iref = (i1 + i2) / 4
 wrdata op.dat i1 i2 iref
 
+* The forced transient of the operating point also changes how ngspice starts a uic transient
+* (the restart then began from a part-charged loop and peaked at 3.0 instead of 1.16 at tt), so
+* the default comes back before the restart.
+optran 1 1 1 100n 10u 0
 tran 10u 3m uic
 let i1 = -i(vload1)
 let i2 = -i(vload2)
