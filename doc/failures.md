@@ -172,7 +172,8 @@ The largest trim step over the 40 fixed-seed samples at tt (trim_step_mismatch, 
   3. A forced 10 ms transient (`optran 0 0 0 10u 10m 0`) for every operating point of the trim and `make sim`: correct, but the trim took 54 s instead of 12 s.
   4. The forced transient in the code_step, startup and wake decks: ngspice takes each source's waveform at time 0, not its DC value, so the operating points read code 63, a 0 V supply or the power-down state. A start-up transient begun from a forced transient at 0 V did not finish in 4 minutes.
   5. The forced transient under the loop-gain bench's AC runs: the frequency-dependent hold makes ngspice solve the operating point again at every frequency, and the third transient stopped with a time step too small.
-- Fix: every deck that reads an operating point takes it from the forced 10 ms transient at full supply, with each time-dependent source held at its DC value for that operating point and put back (and compared with a saved copy) for the transient. Each such deck then checks that SN is under 0.1 V and both outputs within 30 to 300 nA, and prints an error that voids the run otherwise. The trim and `make sim` first let Newton's method try and rerun from the forced transient when the check fails, so the trim takes 9 to 26 s. All 25 trims and all 16 `make sim` points of the crossings then end on the running state, and the regions bench reads sat_margin 55.9 mV. The loop-gain bench's AC runs keep Newton's method and are checked against the forced state within 1%.
+  6. The forced transient left set for the restart decks' `tran ... uic`: ngspice then started the restart from a part-charged loop, and the outputs peaked at 3.05 times their operating point at tt instead of 1.16 (a copy of the restart deck on the extracted blocks run both ways, not kept).
+- Fix: every deck that reads an operating point takes it from the forced 10 ms transient at full supply, with each time-dependent source held at its DC value for that operating point and put back (and compared with a saved copy) for the transient. Each such deck then checks that SN is under 0.1 V and both outputs within 30 to 300 nA, and prints an error that voids the run otherwise. The trim and `make sim` first let Newton's method try and rerun from the forced transient when the check fails, so the trim takes 9 to 26 s. All 25 trims and all 16 `make sim` points of the crossings then end on the running state, and the regions bench reads sat_margin 55.9 mV. The loop-gain bench's AC runs keep Newton's method and are checked against the forced state within 1%, and the restart decks set ngspice's default back before their uic transient.
 
 ## Wake-up after a short PD pulse
 
