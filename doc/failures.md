@@ -200,3 +200,15 @@ With PG reset fully, the burst of five 2 us PD pulses at fast_hot peaked at 1.16
   9. The kick (below) from ENB through an inverter of its own, with half the capacitors, so that it comes exactly as the resets let go: on the drawn blocks the wake-up after 500 us of power-down at slow_cold took 983 us and the startup bench 1460 us at tt, both slower than with the kick on EN (795 and 1322 us), because the full kick lets the injection go earlier and the outputs land lower on the tail.
 - Fix, for the corners: R and X reset in power-down, and a charge kick of DA and G4 by EN's rise through MOS capacitors (0.27 and 0.4 pF), which leaves both lines 0.1 to 0.2 V up at the start of a wake-up, as a long power-down leaves them through PC's drift. The kick on G4 alone still peaked at 1.14 after the burst at fast_hot. With both, every wake-up at the three corners is within 10% in at most 735 us with a peak of at most 1.03.
 - Still open: at 0 C and 1.98 V (ss, tt) the wake-ups peak at 1.20 to 1.32, and at 70 C and 1.62 V (ff, sf, ss, fs) they are 5 to 9% low after 1.5 ms, so wake and wake_peak stay missed at the crossings (signoff/pending). A release point that does not depend on G4's lag, such as a pull in proportion to the comparator's imbalance on a replica of its own, is the next step.
+
+## Power-down entry spike
+
+When PD rises, each output sinks 19 to 43 times its operating current for about 40 ns (4.6 uA at fast_hot, which pulls the receiving load's node from 0.96 to 0.64 V), so the own row pd_entry_peak (at most 1.1) is missed at every corner (`signoff sim signoff/smidge_bias.toml wake --corner C --samples 0`, extracted blocks).
+
+- Cause: the sink's pull-ups XMU1 and XMU2 (W=0.42 L=1) lift the cascodes' sources n1 and n2 by 1.6 V in about 20 ns, which couples through the cascodes' gate capacitance into NC faster than XMZC pulls NC's 8 pF down. On wake-up NC's rise then pumps the floating n1 and n2 to 2.41 to 2.48 V with VDD at 1.98 V.
+- What was tried, each on copies of the sink netlist and layout with the extracted blocks (on a branch, not kept):
+  1. NC cut first through five always-on W=0.5 L=20 devices and an ENB switch, IDAC through a diode of an eighth of the input diode's W/L, no pull-ups: the entry was clean (1.04 to 1.05, 9.5 to 12 us), but the wake-ups peaked at 1.28 to 4.42, because IDAC stayed near 0.43 V and reached its operating point long before NC, which the bias chain only recharges once PG is down.
+  2. The plan's order with plain switches: a fast IDAC switch dumps the lower mirror's channel charge into n1 (8 to 10 times); IDAC through a W=0.42 L=20 switch 1.74; stacks of 4 to 12 ENB switches on NC or IDAC couple ENB into them (1.25 to 2.9); one L=20 switch on NC couples through the cascodes' Cgd into the outputs (+40%).
+  3. A slow cut: a diode bleed on IDAC from ENB, a delay line (a 0.8/20 pMOS into a 3.4 pF MOS capacitor) whose node drives followers that lift nin, n1 and n2 to one diode under VDD, MOS capacitors on those sources against the lower mirror's channel charge, and IDAC reset once the sources are up, NC left on its diode: with the slow PG pull-up the entry peaked at 1.04 at the three corners (6 to 12 us), but a 1 us PD pulse then woke with peaks of 2.0 to 3.1, because the sink was still running when PD fell.
+  4. The same with the fast PG pull-up and a bleed of eight fingers: the entry peaks at 1.30 to 1.36 and the 1 us pulse at fast_hot at 1.25, every other wake-up under 1.09. PG's 0.3 us rise pushes charge into IDAC through the DAC's units and into NC through the sink's 144 PG-gated bias units (+40 to 50 mV in 100 ns). A bias chain node pulled to VSS in power-down cut the NC part (1.11 to 1.14) but then recharged late and gave 1.06 to 1.36 after long power-downs, and a bleed on NC 1.18 to 1.28. With the PG pull-up at a quarter or a half of its width the entry read 1.21 to 1.26 and the 1 us pulse at fast_hot 1.29 to 1.37.
+- Not fixed: the sink keeps its pull-ups, and pd_entry_peak stays open in signoff/pending. The conflict is between PG's fast reset, which a clean wake-up after a short pulse needs, and a cut in which no node next to an output moves fast. A sink whose bias chain is isolated from PG's edge and released gradually on wake-up is the next step.
