@@ -43,6 +43,11 @@ XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 
 * at full supply from 0 V.
 optran 0 0 0 10u 10m 0
 
+op
+* The forced transient runs at every point of a sweep, about 10 s each, and stops with a time
+* step too small at some points, so it lands the running state once here and each point then
+* starts from the last one with ngspice's default.
+optran 1 1 1 100n 10u 0
 dc Vcode 0 63 1
 
 * RUNNING STATE

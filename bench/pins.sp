@@ -50,6 +50,11 @@ optran 0 0 0 10u 10m 0
 
 * ALL PINS TOGETHER
 alter vp5 dc=0
+op
+* The forced transient runs at every point of a sweep, about 10 s each, and stops with a time
+* step too small at some points, so it lands the running state once here and each point then
+* starts from the last one with ngspice's default.
+optran 1 1 1 100n 10u 0
 dc vall 0 1 0.0005
 * RUNNING STATE
 if vecmax(v(xdut.xstartup.sn)) gt 0.1 or vecmin(-i(vload1)) lt 30n or vecmin(-i(vload2)) lt 30n or vecmax(-i(vload1)) gt 300n or vecmax(-i(vload2)) gt 300n

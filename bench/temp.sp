@@ -34,6 +34,11 @@ Aevent idle event_hold
 * at full supply from 0 V.
 optran 0 0 0 10u 10m 0
 
+op
+* The forced transient runs at every point of a sweep, about 10 s each, and stops with a time
+* step too small at some points, so it lands the running state once here and each point then
+* starts from the last one with ngspice's default.
+optran 1 1 1 100n 10u 0
 dc temp 0 70 5
 
 * RUNNING STATE

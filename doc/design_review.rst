@@ -366,9 +366,12 @@ gives the runs of the fix.
    * - R29
      - minor
      - The loop's return ratio, which sets the 0.45 ms tail, is measured nowhere.
-     - A loop-gain bench breaking the loop at PG, without a row.
+     - A loop-gain bench at PG, without a row. PG's diode and the nMOS that closes the loop
+       both sit inside the core, so the bench reads the return ratio from Blackman's
+       relation instead of splitting PG.
      - loop-gain bench in doc/core.md
-     - open
+     - done: T 0.93 to 0.95 at DC, closed-loop pole 295 to 306 Hz, a tail of 520 to 540 us
+       at the three corners (doc/core.md, Loop gain)
    * - P1, P4
      - major
      - A third output switched at its cascode gates pulls NC from 0.60 to 0.26 V and the
@@ -384,3 +387,60 @@ gives the runs of the fix.
      - The floorplan and layout repairs of the layout review.
      - the isolation row, the macro's LEF and DRC, dac_step
      - open, with the compact floorplan
+
+The landed power-down input was reviewed again on its netlists, the waveforms of a whole
+sign-off run and short copies of the wake and regions decks, with first cuts of the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 17 15
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R30
+     - major
+     - The regions bench on the schematic at slow_cold read sat_margin −41.8 mV from a
+       half-started loop, 22 of 25 trims stopped in the zero-current state, and make
+       crossings failed at ss.
+     - Every operating point from a forced 10 ms transient with the sources at their DC
+       values, and a check of SN and the outputs that voids the run when the loop is not
+       running.
+     - make test runs the README's sim and trim examples; the regions bench at slow_cold;
+       make crossings
+     - done: 25 trims and 16 sim points run, sat_margin 55.9 mV at slow_cold, make
+       crossings runs (doc/failures.md, Operating point in the zero-current state)
+   * - R31
+     - major
+     - A 1 us PD pulse at fast_hot peaked at 1.40 and took 483 us, because PG's pull-up
+       lifted PG at 0.24 V/us while the gate lines reset in 0.2 us.
+     - PG's pull-up as four W=5 L=0.5 fingers, 0.3 us; wake cases from a settled state with
+       pulses of 1 and 5 us and a burst.
+     - wake and wake_peak at three corners, six PD sequences
+     - done (README)
+   * - R32
+     - major
+     - At PD's rise each output sinks 19 to 43 times its operating current for about 40 ns.
+     - IDAC first, then NC, the cascodes' sources not lifted fast.
+     - own row pd_entry_peak
+     - open: a slow cut reached 1.30 to 1.36 but broke the wake-up after a 1 us pulse
+       (doc/failures.md, Power-down entry spike; signoff/pending)
+   * - R33
+     - major
+     - Cold at 1.98 V the wake-ups peaked at 1.41 to 1.57; hot at 1.62 V they took over
+       1 ms; after a burst of short pulses fast_hot peaked at 1.16.
+     - R and X reset in power-down, and DA and G4 kicked up by EN at the wake-up; the
+       injection itself unchanged after nine attempts.
+     - wake and wake_peak at three corners and at the crossings
+     - met at the three corners; open at the crossings (doc/failures.md, Release of the
+       injection over the ranges; signoff/pending)
+   * - R34
+     - minor
+     - PC drifts up in power-down, so a wake-up from the power-down operating point is
+       slower than after 500 us of power-down.
+     - A wake case from the power-down operating point.
+     - wake at three corners (pd_case 6)
+     - done (README)

@@ -1101,23 +1101,23 @@ def wake_lines(config, sim, pictures):
     return [
         "### Power-down and wake-up",
         "",
-        "PD high pulls the core's gate line PG to VDD, so every pMOS mirror is off, and pulls the nMOS gate lines,"
-        " the start-up's diode stack, the DAC current and the sink's cascode bias to VSS. The output cascodes'"
-        " sources go to VDD, so the outputs stop within a few microseconds and then sink only leakage. The"
-        " start-up's injection is gated off in series. When PD rises, the pull-ups kick each output through its"
-        " cascode with about 0.1 pC (a few uA for a few tens of ns). When PD falls the start-up sees a dead loop"
-        " and injects as after a power-up. The outputs rise within a few hundred microseconds, pass their value by"
-        " up to 10% where the injection lets go late, and settle with the loop's 0.45 ms tail, so they are not"
-        " within 1% of their value for more than 1.5 ms (row wake_settled, stretch). PD may be held high through"
-        " the supply ramp.",
+        "PD high pulls the core's gate line PG to VDD within about 0.3 us, so every pMOS mirror is off, and pulls"
+        " the nMOS gate lines, the start-up's diode stack and replica, the DAC current and the sink's cascode bias"
+        " to VSS. The output cascodes' sources go to VDD, so the outputs stop within a few microseconds and then"
+        " sink only leakage. The start-up's injection is gated off in series. When PD rises, the pull-ups kick"
+        " each output through its cascode: it sinks up to about 40 times its operating current for some tens of"
+        " nanoseconds (row pd_entry_peak, open in signoff/pending), so a load that must not see this charge should"
+        " be powered down first. When PD falls, EN's rise lifts the core's DA and G4 slightly through two small"
+        " capacitors, the start-up sees a dead loop and injects as after a power-up, and the outputs rise within a"
+        " few hundred microseconds and settle with the loop's 0.5 ms tail, so they are not within 1% of their value"
+        " for more than 1.5 ms (row wake_settled, stretch). PD may be held high through the supply ramp, and a PD"
+        " pulse of any length, down to 1 us, gives the same wake-up.",
         "",
         "The wake and wake_peak rows hold at the three corners of the sign-off but not at every crossing of the"
-        " specification's ranges (`signoff sim` of the wake bench, extracted, on signoff/smidge_bias.toml with the"
-        " 16 crossings of ss, ff, sf and fs with 0 and 70 C and 1.62 and 1.98 V added as corners, outside CI). Cold at 1.98 V the injection lets go late and the outputs peak at 1.42 to 1.57"
-        " times their value, within 10% after 785 to 849 us. Hot at 1.62 V it lets go early and the outputs crawl"
-        " up the loop's tail: within 10% after 1013 us (ff) and 1152 us (sf), and still 5 to 7% low 1.5 ms after PD"
-        " falls at ss and fs. A chip that wakes the macro must allow 1.5 ms and a 1.6 times peak over the whole"
-        " range until the release is redesigned.",
+        " specification's ranges (`make crossings`, doc/crossings.md, outside CI): cold at 1.98 V the injection"
+        " lets go late and the outputs peak at up to WAKE_CROSS_PEAK times their value, and hot at 1.62 V it lets go"
+        " early and the outputs are still WAKE_CROSS_LOW low 1.5 ms after PD falls. A chip that wakes the macro"
+        " must allow for both until the release is redesigned (doc/failures.md).",
         "",
         "The wake bench runs each PD sequence on its own, through 1 kOhm with 10 ns edges at the corner's supply and"
         " temperature: PD held high through the 100 us supply ramp and released at 0.5 ms, and from the running"
