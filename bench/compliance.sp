@@ -53,10 +53,10 @@ if iout1_op < 10e-9 or iout2_op < 10e-9
 end
 
 * SWEEP
-* The forced transient runs at every point of a sweep, about 10 s each, and stops with a time
-* step too small at some points, so it lands the running state once here and each point then
-* starts from the last one with ngspice's default.
-optran 1 1 1 100n 10u 0
+* A sweep's first point starts from scratch and the others from the last point. Newton's method
+* and stepping try first, and a 10 ms transient is the fallback. The forced transient at every
+* point took about 10 s each and stopped with a time step too small at some points.
+optran 1 1 1 10u 10m 0
 dc VO1 0.4 1.98 0.02
 let iout1 = -i(VO1) - i(VO2)
 let iout2 = i(VO2)

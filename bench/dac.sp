@@ -38,16 +38,10 @@ XL1 IOUT1 IOUT1 VL1 VL1 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 
 XL2 IOUT2 IOUT2 VL2 VL2 sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
-* Newton's method and gmin stepping can settle in the zero-current state, and ngspice's own
-* fallback leaves the loop half started, so every operating point comes from a 10 ms transient
-* at full supply from 0 V.
-optran 0 0 0 10u 10m 0
-
-op
-* The forced transient runs at every point of a sweep, about 10 s each, and stops with a time
-* step too small at some points, so it lands the running state once here and each point then
-* starts from the last one with ngspice's default.
-optran 1 1 1 100n 10u 0
+* A sweep's first point starts from scratch and the others from the last point. Newton's method
+* and stepping try first, and a 10 ms transient is the fallback. The forced transient at every
+* point took about 10 s each and stopped with a time step too small at some points.
+optran 1 1 1 10u 10m 0
 dc Vcode 0 63 1
 
 * RUNNING STATE

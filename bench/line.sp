@@ -29,16 +29,10 @@ Aevent idle event_hold
 .model event_hold d_pulldown
 
 .control
-* Newton's method and gmin stepping can settle in the zero-current state, and ngspice's own
-* fallback leaves the loop half started, so every operating point comes from a 10 ms transient
-* at full supply from 0 V.
-optran 0 0 0 10u 10m 0
-
-op
-* The forced transient runs at every point of a sweep, about 10 s each, and stops with a time
-* step too small at some points, so it lands the running state once here and each point then
-* starts from the last one with ngspice's default.
-optran 1 1 1 100n 10u 0
+* A sweep's first point starts from scratch and the others from the last point. Newton's method
+* and stepping try first, and a 10 ms transient is the fallback. The forced transient at every
+* point took about 10 s each and stopped with a time step too small at some points.
+optran 1 1 1 10u 10m 0
 dc Vdd 1.62 1.98 0.02
 
 * RUNNING STATE

@@ -132,17 +132,11 @@ XC VDD 0 PGc PCc SUc G4c DAc ENc ENBc smidge_core
 XSc VDD 0 PGc PCc G4c DAc 0 ENc ENBc smidge_startup
 
 .control
-* Newton's method and gmin stepping can settle in the zero-current state, and ngspice's own
-* fallback leaves the loops half started, so the sweep starts from a 10 ms transient at full
-* supply from 0 V.
-optran 0 0 0 10u 10m 0
-
 save all @m.xp.xmny8.msky130_fd_pr__nfet_01v8[vgs] @m.xp.xmny8.msky130_fd_pr__nfet_01v8[vth] @m.xp.xmny8.msky130_fd_pr__nfet_01v8[id] @m.xa.xmny8.msky130_fd_pr__nfet_01v8[vgs] @m.xa.xmny8.msky130_fd_pr__nfet_01v8[vth] @m.xa.xmny8.msky130_fd_pr__nfet_01v8[id] @m.xc.xmny8.msky130_fd_pr__nfet_01v8[vgs] @m.xc.xmny8.msky130_fd_pr__nfet_01v8[vth] @m.xc.xmny8.msky130_fd_pr__nfet_01v8[id]
-op
-* The forced transient runs at every point of a sweep, about 10 s each, and stops with a time
-* step too small at some points, so it lands the running state once here and each point then
-* starts from the last one with ngspice's default.
-optran 1 1 1 100n 10u 0
+* A sweep's first point starts from scratch and the others from the last point. Newton's method
+* and stepping try first, and a 10 ms transient is the fallback. The forced transient at every
+* point took about 10 s each and stopped with a time step too small at some points.
+optran 1 1 1 10u 10m 0
 dc temp 0 70 70
 
 * RUNNING STATE
