@@ -661,7 +661,12 @@ def _wake(folder, args):
     # ENTRIES
     # Every rise of PD after the start is judged for its peak. A power-down shorter than
     # ENTRY_HOLD is a pulse, and its outputs need not fall under 1% before PD falls again.
-    rises = [phase for phase in phases if phase.high and phase.start > 0]
+    # A rise of PD with the supply still ramping is a power-up with PD held high, not an entry.
+    top = np.max(supply)
+    rises = [
+        phase for phase in phases
+        if phase.high and phase.start > 0 and abs(supply[phase.start] - top) <= SUPPLY_TOLERANCE * top
+    ]
     entry_peaks = [
         peak_ratio([current[pd_onset(pd, phase.start):phase.end + 1] for current in outputs], operating)
         for phase in rises

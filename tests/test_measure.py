@@ -873,7 +873,10 @@ def test_cli_wake_from_power_down_and_ramp(tmp_path, capsys):
     ramp = np.minimum(at / 100, 1.0) * 1.8
     pd = np.where(at < 105, ramp, 0.0)
     assert run_wake(tmp_path, time, [i1, i2, sn, injection, pd, ramp]) == 0
-    assert figures(capsys)["wake_us"] == pytest.approx(500)
+    printed = figures(capsys)
+    assert printed["wake_us"] == pytest.approx(500)
+    # PD rising with the supply is a power-up with PD high, not an entry
+    assert "entry_peak_ratio" not in printed and "entry_us" not in printed
 
 
 @pytest.mark.parametrize(
