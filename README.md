@@ -1,6 +1,6 @@
 # smidge-bias
 
-smidge-bias is a trimmed nanoampere current reference for battery-powered sensor-node chips on SKY130. It sinks two cascoded 100 nA outputs that hold within ±5% after a 6-bit production trim over 1.62 to 1.98 V and 0 to 70 C, and it draws about 0.5 uA from its supply. A power-down input PD leaves it drawing a fraction of a nanoamp, and the macro wakes up from it by itself, within 0.6 ms at the three sign-off corners and in up to about 1.5 ms at the crossings of the specification's ranges (signoff/pending). Every block is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, except the DAC, whose regular netlist is typed out by circuit/dac_netlist.py. All four blocks, the core, the start-up, the DAC and the sink, are drawn by short gdstk scripts (layout/core.py, layout/dac.py and layout/sink.py). layout/macro.py joins them into the hard macro smidge_bias on fixed tracks, with its pins at the edge and a LEF abstract, and every row of the sign-off simulates the blocks from their extracted layout together with the capacitance of the macro's wiring between them.
+smidge-bias is a trimmed nanoampere current reference for battery-powered sensor-node chips on SKY130. It sinks two cascoded 100 nA outputs that hold within ±5% after a 6-bit production trim over 1.62 to 1.98 V and 0 to 70 C, and it draws about 0.5 uA from its supply. A power-down input PD leaves it drawing a fraction of a nanoamp, and the macro wakes up from it by itself, within 0.8 ms at the three sign-off corners after a PD pulse of any length, though not yet within 1.5 ms at every crossing of the specification's ranges (signoff/pending). Every block is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, except the DAC, whose regular netlist is typed out by circuit/dac_netlist.py. All four blocks, the core, the start-up, the DAC and the sink, are drawn by short gdstk scripts (layout/core.py, layout/dac.py and layout/sink.py). layout/macro.py joins them into the hard macro smidge_bias on fixed tracks, with its pins at the edge and a LEF abstract, and every row of the sign-off simulates the blocks from their extracted layout together with the capacitance of the macro's wiring between them.
 
 ```
  VDD ─┬──────────────┬──────────────────┬───────────────────┐
@@ -20,41 +20,42 @@ The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan
 
 ## Results
 
-Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C), from the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias, which `make datasheet` ran and the clean-clone CI run below repeated with the same figures. Every row on transistors simulates the core, the start-up, the DAC and the sink from their extracted layout, with the capacitance of the macro's wiring between them (Layout, below). Its verdict is SIGNOFF PASS: every row of the specification and every own row is met, and the model row compares the Verilog-A model with those transistors. Rows marked own are the project's, and stretch rows gate nothing. The mismatch rows draw 40 fixed seeds. signoff/pending lists what is open: four stretch rows are missed (the 1% settling after a start-up and after a wake-up, the peak after a supply dip, and the largest trim step in one of the 40 mismatch samples), and the model's power behaviour and PD pin (Design review, R20) are not built yet. The wake_peak row holds by 0.2% at fast_hot, and outside CI, at the crossings of the specification's ranges, the wake and wake_peak rows are missed: cold at 1.98 V the wake-up peaks at up to 1.57 times the operating point, and hot at 1.62 V it takes 1.0 to over 1.5 ms (doc/core.md, Power-down).
+Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C), from the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias, which `make datasheet` ran. Every row on transistors simulates the core, the start-up, the DAC and the sink from their extracted layout, with the capacitance of the macro's wiring between them (Layout, below). Its verdict is SIGNOFF OPEN: every row of the specification is met, and so is every own row but pd_entry_peak, which is open in signoff/pending. When PD rises each output sinks 19 to 33 times its operating current for some tens of nanoseconds, and a sink that cuts itself without that spike has not yet been combined with a clean wake-up after a 1 us PD pulse (doc/failures.md, Power-down entry spike). The model row compares the Verilog-A model with the transistors. Rows marked own are the project's, and stretch rows gate nothing. The mismatch rows draw 40 fixed seeds. signoff/pending also lists four missed stretch rows (the 1% settling after a start-up and after a wake-up, the peak after a supply dip, and the largest trim step in one of the 40 mismatch samples) and the model's power behaviour and PD pin (Design review, R20), which are not built yet. Outside CI, at the crossings of the specification's ranges, the wake and wake_peak rows are missed: cold at 1.98 V the wake-up peaks at 1.20 to 1.32 times the operating point, and hot at 1.62 V the outputs are still 5 to 10% low 1.5 ms after PD falls (doc/core.md, Power-down).
 
 | Row | Limit | Worst | Where | Over the three corners |
 |---|---|---|---|---|
-| Output after trim, either output, 0 to 70 C and 1.62 to 1.98 V (accuracy) | 5% | 0.56% | slow_cold | 0.40 to 0.56% |
-| Box temperature coefficient, 0 to 70 C, mid code (tc) | 200 ppm/C | 96.3 ppm/C | fast_hot | 74.2 to 96.3 ppm/C |
+| Output after trim, either output, 0 to 70 C and 1.62 to 1.98 V (accuracy) | 5% | 0.59% | slow_cold | 0.42 to 0.59% |
+| Box temperature coefficient, 0 to 70 C, mid code (tc) | 200 ppm/C | 96.0 ppm/C | fast_hot | 73.8 to 96.0 ppm/C |
 | Line sensitivity, 1.62 to 1.98 V, mid code (line) | 4 %/V | 0.96 %/V | fast_hot | 0.20 to 0.96 %/V |
 | Trim range below mid code (trim_range_down) | at least 35% | 39.8% | slow_cold, 70 C | 39.8 to 39.9% |
 | Trim range above mid code (trim_range_up) | at least 35% | 38.4% | slow_cold, 0 C | 38.4% |
 | Largest trim step (trim_step) | 1.5% | 1.249% | fast_hot, 0 C | 1.249% |
 | Smallest trim step (trim_monotonic) | at least 0.1% | 1.233% | slow_cold, 0 C | 1.233 to 1.236% |
-| Settling within 10% after a 100 us supply ramp (startup) | 2000 us | 1025 us | slow_cold | 960 to 1025 us |
-| Settling from a dead state with SU at 0 V (restart, own) | 2000 us | 698 us | fast_hot | 603 to 698 us |
-| Settling from a dead state with SU at its leakage level (restart_leak, own) | 2000 us | 918 us | tt | 595 to 918 us |
-| Recovery within 10% after 3 ms supply dips to 0.8, 0.9 and 1.0 V (dip_recovery, own) | 2000 us | 1521 us | slow_cold | 935 to 1521 us |
-| Within half an LSB after a trim-code write while running (code_settle, own) | 100 us | 20.2 us | slow_cold | 19.3 to 20.2 us |
+| Settling within 10% after a 100 us supply ramp (startup) | 2000 us | 1524 us | slow_cold | 1205 to 1524 us |
+| Settling from a dead state with SU at 0 V (restart, own) | 2000 us | 462 us | tt | 321 to 462 us |
+| Settling from a dead state with SU at its leakage level (restart_leak, own) | 2000 us | 554 us | tt | 312 to 554 us |
+| Recovery within 10% after 3 ms supply dips to 0.8, 0.9 and 1.0 V (dip_recovery, own) | 2000 us | 1505 us | slow_cold | 937 to 1505 us |
+| Within half an LSB after a trim-code write while running (code_settle, own) | 100 us | 20.3 us | slow_cold | 19.1 to 20.3 us |
 | Supply current without the outputs (supply) | 1000 nA | 564 nA | tt | 564 nA |
 | Output change, 0.4 to 1.98 V (compliance) | 1% | 0.16% | slow_cold | 0.13 to 0.16% |
-| Supply current in power-down, pins at full levels (pd_supply, own) | 10 nA | 0.26 nA | fast_hot | 0.11 to 0.26 nA |
+| Supply current in power-down, pins at full levels (pd_supply, own) | 10 nA | 0.17 nA | fast_hot | 0.10 to 0.17 nA |
 | Either output's current in power-down, at 0.4, 1 and 1.98 V (pd_output, own) | 100 pA | 11.3 pA | fast_hot | 7.9 to 11.3 pA |
-| Within 10% after PD falls: power-up with PD high, a 5 us pulse, 500 us of power-down (wake, own) | 1000 us | 583 us | slow_cold | 140 to 583 us |
-| Larger output's peak over its operating point during those wake-ups (wake_peak, own) | 1.1 | 1.098 | fast_hot | 1.012 to 1.098 |
-| Both outputs under 1% after PD rises (pd_entry, own) | 20 us | 3.1 us | slow_cold | 2.4 to 3.1 us |
-| Whole macro, trim code on the pins, typical corner (function_typical) | 5% | 0.60% | tt | 0.60% |
-| Whole macro at every corner, trimmed at 27 C and 1.8 V (function) | 5% | 0.60% | tt | 0.19 to 0.60% |
-| Whole macro with the code loaded 200 us after the ramp (late_code, own) | 5% | 0.60% | tt | 0.16 to 0.60% |
+| Within 10% after PD falls: power-up with PD high, pulses of 1 and 5 us, 500 us of power-down, a burst of five 2 us pulses, and from the power-down operating point (wake, own) | 1000 us | 795 us | slow_cold, 500 us | 134 to 795 us |
+| Larger output's peak over its operating point during those wake-ups (wake_peak, own) | 1.1 | 1.042 | fast_hot, 1 us pulse | 0.971 to 1.042 |
+| Both outputs under 1% after PD rises (pd_entry, own) | 20 us | 3.4 us | tt | 2.7 to 3.4 us |
+| Larger output's peak over its operating point after PD rises, every time point (pd_entry_peak, own) | 1.1 | 33.1, missed | fast_hot | 19.0 to 33.1 |
+| Whole macro, trim code on the pins, typical corner (function_typical) | 5% | 0.85% | tt | 0.85% |
+| Whole macro at every corner, trimmed at 27 C and 1.8 V (function) | 5% | 0.85% | tt | 0.32 to 0.85% |
+| Whole macro with the code loaded 200 us after the ramp (late_code, own) | 5% | 0.86% | tt | 0.33 to 0.86% |
 | Model against transistors, 0 to 70 C at 1.8 V and the corner's supply (model) | 2% | 0.132% | fast_hot | 0.066 to 0.132% |
-| After trim, 40 mismatch samples (accuracy_mismatch, stretch) | 5% | 1.94% | tt, sample 10 | 0.45 to 1.94% |
-| Untrimmed sigma/mean, 40 mismatch samples (untrimmed_spread, stretch) | 5% | 1.90% | tt | 1.90% |
-| Largest trim step, 40 mismatch samples (trim_step_mismatch, own, stretch) | 1.5% | 1.513%, missed | tt, sample 26 | 1.27 to 1.51% |
-| Smallest trim step, 40 mismatch samples (trim_monotonic_mismatch, own, stretch) | at least 0.1% | 1.01% | tt, sample 23 | 1.01 to 1.23% |
-| Settling within 1% after the ramp (startup_settled, own, stretch) | 1000 us | 2315 us, missed | slow_cold | 2210 to 2315 us |
-| Larger output's peak over its operating point after the ramp (startup_peak, own, stretch) | 2 | 0.9978 | fast_hot | 0.9972 to 0.9978 |
-| Within 1% after PD falls (wake_settled, own, stretch) | 1000 us | over 1495 us, missed | every corner | not within 1% in the 1.5 ms window |
-| Larger output's peak over its operating point after a supply dip returns (dip_peak, own, stretch) | 1.1 | 2.97, missed | tt | 2.17 to 2.97 |
+| After trim, 40 mismatch samples (accuracy_mismatch, stretch) | 5% | 2.09% | tt, sample 28 | 0.33 to 2.09% |
+| Untrimmed sigma/mean, 40 mismatch samples (untrimmed_spread, stretch) | 5% | 2.22% | tt | 2.22% |
+| Largest trim step, 40 mismatch samples (trim_step_mismatch, own, stretch) | 1.5% | 1.508%, missed | tt, sample 27 | 1.27 to 1.51% |
+| Smallest trim step, 40 mismatch samples (trim_monotonic_mismatch, own, stretch) | at least 0.1% | 1.00% | tt, sample 18 | 1.00 to 1.22% |
+| Settling within 1% after the ramp (startup_settled, own, stretch) | 1000 us | 2824 us, missed | slow_cold | 2455 to 2824 us |
+| Larger output's peak over its operating point after the ramp (startup_peak, own, stretch) | 2 | 0.9965 | fast_hot | 0.9927 to 0.9965 |
+| Within 1% after PD falls (wake_settled, own, stretch) | 1000 us | 1500 us, missed | slow_cold | 269 us to not within 1% in the 1.5 ms window |
+| Larger output's peak over its operating point after a supply dip returns (dip_peak, own, stretch) | 1.1 | 3.36, missed | tt | 2.14 to 3.36 |
 
 Each drawn block has a configuration of its own (signoff/smidge_core.toml, signoff/smidge_startup.toml, signoff/smidge_dac.toml and signoff/smidge_sink.toml, kind analog), and so has the macro (signoff/smidge_macro.toml), all of which `make test` also runs. Each ends SIGNOFF PASS, with zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row on the extracted layout; the macro's run also checks its LEF abstract. The figures are from `signoff run` of each configuration. The planted faults of the core (the pair's sources on X), of the DAC (tests/faults/dac_pins_reversed.patch, the trim pins wired to the mirrored bits in layout/dac.py) and of the macro (tests/faults/macro_trim_tracks_crossed.patch, TRIM4 and TRIM5 taken to the edge on crossed tracks in layout/macro.py) are caught by LVS in the same runs. The circuit fault of the start-up (tests/faults/startup_sn_ungated.patch, the injection gate SN a plain inverter of E, not cut by the power-down line, in its netlist and layout alike so that LVS still matches) is caught in the run of smidge_bias by pd_supply, which reads 6.3 to 18.4 uA over the three corners.
 
@@ -114,11 +115,11 @@ make yield                           # trim yield of the model over the mismatch
 make png                             # the layout pictures in doc/
 make wiring                          # renews circuit/smidge_bias_wired.spice after a change to the layout or the
                                      # top level
-make crossings                       # start-up, restart, dip, code-step, DAC, compliance, line and temp benches at
-                                     # the 16 crossings, and the dip bench over 40 mismatch samples at slow_cold
-                                     # and fast_hot
-make test                            # DAC netlist check, pytest, layout, every signoff configuration at once,
-                                     # open items
+make crossings                       # start-up, restart, dip, code-step, DAC, compliance, line, temp, wake and
+                                     # powerdown benches at the 16 crossings, and the dip bench over 40 mismatch
+                                     # samples at slow_cold and fast_hot
+make test                            # DAC netlist check, pytest, the sim and trim examples above, layout,
+                                     # every signoff configuration at once, open items
 ```
 
 `make sim` takes CORNER (tt, ss, ff, sf, fs), TEMP and VDD. `make trim` measures both outputs at mid code at 27 C and 1.8 V, estimates the code from the ideal DAC law, searches towards 100 nA, and checks both outputs at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V at the kept code, all in one ngspice process so that one mismatch draw (SEED) holds throughout. The test command that CI runs is `make test`, through .ci/run. `make signoff` runs the six configurations at the same time, each into its own build/signoff/NAME, and prints each run's output whole when it ends. On a clean clone with an empty HOME, .ci/run took 15 min 0 s on 8 cores and ended SIGNOFF PASS on smidge_bias, smidge_core, smidge_dac, smidge_macro, smidge_sink and smidge_startup, with the same figures as the run above. The two long runs overlap: the spec rows of smidge_bias took 794 s, the wake bench's 5.5 ms transient at each corner among them, and the single row of smidge_core, a 2 ms transient on Magic's unmerged netlist of the core at each corner, 525 s; the other runs took under 2 minutes each. `make datasheet` and `make yield` quote the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias and run it first when its report is missing or older than any source under circuit/, bench/, layout/, model/, smidge/, signoff/ or tests/faults/. JOBS (4 unless given) sets how many simulations they run at once. `make yield` and `make crossings` take too long for CI and record their results in doc/.
@@ -155,8 +156,8 @@ The model carries the trim-yield sweep (`make yield`, doc/yield.md): 10,000 mode
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V. A code may be written while running: the outputs are within half an LSB of their new value 20.2 us later at worst (code_settle in the run above). Drive to full CMOS levels, because a pin near its trip point (0.56 to 0.64 V) raises the supply current to as much as 3.6 uA at fast_hot (pins bench, doc/datasheet.md) |
-| PD | input, CMOS | power-down, active high. High stops both outputs within 3.1 us, after a kick of about 0.1 pC into each output, and leaves 0.26 nA of supply current at most; low runs the macro, and the outputs are within 10% of their value 583 us after PD falls at worst (wake and pd_entry in the run above). PD may be held high through the supply ramp. Its input inverter is sized as the trim inputs', so it too must be driven to full CMOS levels |
+| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V. A code may be written while running: the outputs are within half an LSB of their new value 20.3 us later at worst (code_settle in the run above). Drive to full CMOS levels, because a pin near its trip point (0.56 to 0.64 V) raises the supply current to as much as 3.6 uA at fast_hot (pins bench, doc/datasheet.md) |
+| PD | input, CMOS | power-down, active high. High stops both outputs within 3.4 us, after a spike of up to 33 times the operating current for some tens of nanoseconds into each output (pd_entry_peak, open), and leaves 0.17 nA of supply current at most; low runs the macro, and the outputs are within 10% of their value 795 us after PD falls at worst, after a PD pulse of any length down to 1 us (wake and pd_entry in the run above). PD may be held high through the supply ramp. Its input inverter is sized as the trim inputs', so it too must be driven to full CMOS levels |
 | IOUT1, IOUT2 | output, sink | 100 nA each after trim, compliance 0.4 V to 1.98 V; in power-down 11.3 pA at most |
 
 ## Tools

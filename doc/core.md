@@ -55,7 +55,7 @@ The start-up compares the loop current with a fraction of its own operating valu
 - Below 25 to 33% of the operating current the copy wins, D rises and the injection runs, and over 10 mismatch samples at tt below 20 to 30%.
 - In a dead loop both sides carry nothing. A copy of eight core units into three Mn1-unit diodes then leaves N1 low, and a W=1 L=1 leaker on N1 charges D. Any loop current lifts N1 above 1.5 V and turns the leaker off.
 - A pair unit on the core's own DA sits in series with the test devices, so the injection also runs until the core's pair conducts. After a dead start the replica follows PG within microseconds, while DA and G4 follow hundreds of microseconds later, and the replica alone let go at 20% of the loop current.
-- From the dead states of the restart and restart_leak benches the outputs rise above their operating point before they settle: 1.16, 1.00 and 1.24 times it at tt, slow_cold and fast_hot from SU at 0 V, and 1.28, 1.05 and 1.38 times from SU at its leakage level (peak_ratio of the whole `signoff run signoff/smidge_bias.toml` of the README, four blocks drawn). From a supply ramp they approach from below.
+- From the dead states of the restart and restart_leak benches the outputs rise above their operating point before they settle: 1.16, 1.00 and 1.18 times it at tt, slow_cold and fast_hot from SU at 0 V, and 1.20, 1.02 and 1.22 times from SU at its leakage level (peak_ratio of the whole `signoff run signoff/smidge_bias.toml` of the README, four blocks drawn). From a supply ramp they approach from below.
 - The two injection chains draw 1.3 to 1.6 uA together at most (`signoff sim signoff/smidge_bias.toml startup --corner tt,slow_cold,fast_hot --samples 0`, drawn start-up), so PG falls by a few mV per us and lands near its operating point.
 
 | Corner | N1 | D | R | X, replica | X, core |
@@ -102,25 +102,24 @@ The wake bench (bench/wake.sp) runs one PD sequence a run, through 1 kOhm with 1
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Wake-up within 10%, power-up with PD high | 196 us | 583 us | 140 us |
-| after a 5 us pulse | 124 us | 119 us | 112 us |
-| after 500 us of power-down | 179 us | 266 us | 140 us |
-| Largest peak over the operating point | 1.075 | 1.012 | 1.098 |
-| Outputs under 1% after PD rises | 2.4 us | 3.1 us | 2.4 us |
-| Supply current in power-down | 0.14 nA | 0.11 nA | 0.26 nA |
-| Largest output current in power-down | 8.0 pA | 7.9 pA | 11.3 pA |
+| Within 10%, power-up with PD high (pd_case 1) | 275 us | 691 us | 252 us |
+| after a 1 us pulse (2) | 175 us | 476 us | 134 us |
+| after a 5 us pulse (3) | 179 us | 425 us | 137 us |
+| after 500 us of power-down (4) | 346 us | 795 us | 159 us |
+| after a burst of five 2 us pulses (5) | 193 us | 648 us | 149 us |
+| from the power-down operating point (6) | 237 us | 695 us | 254 us |
+| Largest peak over the operating point, any sequence | 0.999 | 0.985 | 1.042 |
+| Within 1%, fastest and slowest sequence | 269 us, over 1500 us | over 1500 us | 432 us, over 1500 us |
+| Outputs under 1% after PD rises | 3.4 us | 2.7 us | 2.8 us |
+| Largest peak after PD rises | 28.1 | 19.0 | 33.1 |
+| Supply current in power-down | 0.10 nA | 0.10 nA | 0.17 nA |
+| Largest output current in power-down | 7.9 pA | 7.9 pA | 11.3 pA |
 
-These are the wake and powerdown figures of the whole `signoff run signoff/smidge_bias.toml` of the README. At tt and slow_cold the output current in power-down is exactly 4.0 pA per volt of output (4.0, 1.6 and 7.9 pA at 1, 0.4 and 1.98 V), a conductance that matches ngspice's gmin of 1 pS on four junctions, so there pd_output reads the simulator's floor rather than the devices' leakage. At fast_hot the leakage adds to it (7.4 pA at 1 V, 11.3 pA at 1.98 V). The supply current in power-down stays within 1% over the whole 600 us transient (a copy of the powerdown deck at fast_hot that writes its waveform, not kept). When PD rises, the pull-ups on n1 and n2 kick each output through its cascode: 2.2 to 4.6 uA for a few tens of ns, about 0.1 pC, which is the charge that the output sinks in one microsecond of operation (wake.dat of the same run, read on a log axis). The power-up with PD high is the slowest wake-up at slow_cold, where the injection runs at the lowest supply. The largest peak, 1.098 at fast_hot after the 5 us pulse, is 0.2% under the wake_peak limit. It comes from the release, when the PC chain's channel charge kicks the DAC's summing node into IDAC, the same path that gives the peak after a supply dip (doc/failures.md).
+These are the wake and powerdown figures of the whole `signoff run signoff/smidge_bias.toml` of the README. The wake-ups come from below at slow_cold and tt and pass their value by at most 4.2% at fast_hot (after the 1 us pulse). The injection lets go 120 to 124 us after PD falls at fast_hot, 159 to 164 us at tt and 233 to 242 us at slow_cold, whatever the sequence, before the outputs have risen, and the outputs then follow the loop, so that the slower wake-ups take up to three times as long as the injection. The slowest is the wake-up after 500 us of power-down at slow_cold, which crosses 90% at 795 us. At the end of the 1.5 ms window the outputs are 0.1 to 1.2% off at tt, 0.1 to 1.0% at fast_hot and 1.5 to 2.9% at slow_cold (wake.dat of the same run): a wake-up that crosses 90% late needs about 2.3 of the loop's tails of about 530 us (Loop gain) more to come within 1%, so only the quicker sequences are within 1% in the window (wake_settled, stretch).
 
-At the crossings the wake and wake_peak rows are not met (`signoff sim` of the wake bench, extracted, on signoff/smidge_bias.toml with the 16 crossings of ss, ff, sf and fs with 0 and 70 C and 1.62 and 1.98 V added as corners, outside CI). Cold at 1.98 V the injection lets go late and the outputs overshoot. Hot at 1.62 V it lets go early and the outputs crawl up the loop's tail. Both ends are the release that was expected to pull the wake limit and the wake peak apart, and both stay open in signoff/pending.
+At tt and slow_cold the output current in power-down is exactly 4.0 pA per volt of output (4.0, 1.6 and 7.9 pA at 1, 0.4 and 1.98 V), a conductance that matches ngspice's gmin of 1 pS on four junctions, so there pd_output reads the simulator's floor rather than the devices' leakage. At fast_hot the leakage adds to it. When PD rises, the sink's pull-ups lift n1 and n2 by 1.6 V in about 20 ns, which couples through the cascodes into NC, and each output sinks 19 to 33 times its operating current for some tens of nanoseconds (pd_entry_peak, open; doc/failures.md, Power-down entry spike).
 
-| Crossings | Slowest wake-up within 10% | Largest peak |
-|---|---|---|
-| ss, ff, sf, fs at 0 C and 1.62 V | 219 to 583 us | 1.012 to 1.062 |
-| ss, ff, sf, fs at 0 C and 1.98 V | 785 to 849 us | 1.42 to 1.57 |
-| ss, ff, sf, fs at 70 C and 1.98 V | 140 to 196 us | 1.019 to 1.098 |
-| ff and sf at 70 C and 1.62 V | 1013 and 1152 us | 0.98 to 0.99 |
-| ss and fs at 70 C and 1.62 V | still 5 to 7% low 1.5 ms after PD falls | |
+At the crossings the wake and wake_peak rows are not met. On copies of the wake deck with the drawn core, DAC and sink and the start-up's schematic with its drawn wiring (doc/failures.md, Release of the injection over the ranges), cold at 1.98 V the injection lets go late and the outputs peak at 1.20 to 1.32 times their value, and hot at 1.62 V it lets go early and the outputs are still 5 to 10% low 1.5 ms after PD falls. The loop's return ratio at those crossings is 0.92 to 0.95, as at the corners, so the tail is not what differs: the comparator's trip moves with G4's lag, which depends on temperature and supply. Both stay open in signoff/pending.
 
 ## DAC
 
@@ -160,7 +159,7 @@ The regions bench prints every listed device's margin to its intended region at 
 | slow_cold | 56 mV | pMOS unit, drain-side section (XMP2d) | 250 mV (Mnx) |
 | fast_hot | 54 mV | Mna's cascode MCa | 302 mV (Mnx) |
 
-Every saturated device keeps at least 50 mV above the model's saturation voltage at the three corners. With the power-down devices the same run reads 54 and 302 mV at fast_hot, as before, but at slow_cold ngspice finds no operating point of the schematic (gmin and source stepping fail), so the table's slow_cold line is from the macro before power-down (signoff/pending). In weak inversion that voltage understates the usual 4·UT, so the pMOS unit margin is the one to watch when the corners are closed.
+Every saturated device keeps at least 50 mV above the model's saturation voltage at the three corners. The figures are those of the macro with the power-down input, whose operating point the bench now takes from a forced transient (doc/failures.md, Operating point in the zero-current state). In weak inversion that voltage understates the usual 4·UT, so the pMOS unit margin is the one to watch when the corners are closed.
 
 ## Crossings
 

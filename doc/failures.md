@@ -203,7 +203,7 @@ With PG reset fully, the burst of five 2 us PD pulses at fast_hot peaked at 1.16
 
 ## Power-down entry spike
 
-When PD rises, each output sinks 19 to 43 times its operating current for about 40 ns (4.6 uA at fast_hot, which pulls the receiving load's node from 0.96 to 0.64 V), so the own row pd_entry_peak (at most 1.1) is missed at every corner (`signoff sim signoff/smidge_bias.toml wake --corner C --samples 0`, extracted blocks).
+When PD rises, each output sinks 19 to 33 times its operating current for about 40 ns (up to 4.6 uA at fast_hot, which pulls the receiving load's node from 0.96 to 0.64 V), so the own row pd_entry_peak (at most 1.1) is missed at every corner (`signoff sim signoff/smidge_bias.toml wake --corner C --samples 0`, extracted blocks).
 
 - Cause: the sink's pull-ups XMU1 and XMU2 (W=0.42 L=1) lift the cascodes' sources n1 and n2 by 1.6 V in about 20 ns, which couples through the cascodes' gate capacitance into NC faster than XMZC pulls NC's 8 pF down. On wake-up NC's rise then pumps the floating n1 and n2 to 2.41 to 2.48 V with VDD at 1.98 V.
 - What was tried, each on copies of the sink netlist and layout with the extracted blocks (on a branch, not kept):
