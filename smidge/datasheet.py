@@ -333,7 +333,11 @@ def simulate(benches, jobs=JOBS):
     seconds = monotonic() - started
     log = ROOT / SIM_FOLDER.parent / "sim.log"
     log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    # A missed row makes signoff sim exit with 1 and is reported as missed in the datasheet. A run
+    # that gave no value is never a figure.
+    missed_only = (done.returncode == 1 and "Not a sign-off." in done.stdout
+                   and not re.search(r"not measured|gave no value|exited with", done.stdout + done.stderr))
+    if done.returncode != 0 and not missed_only:
         raise ValueError(f"signoff sim exited with {done.returncode}, see {log.relative_to(ROOT)}")
     (ROOT / SIM_RECORD).write_text(json.dumps({"command": command, "seconds": round(seconds, 1)}) + "\n")
     return seconds, command

@@ -267,3 +267,27 @@ def test_a_pin_inside_the_macro_fails():
 def test_a_missing_lef_fails(tmp_path):
     with pytest.raises(ValueError, match="make layout writes it"):
         read_lef_pins(tmp_path / "smidge_bias.lef")
+
+
+@pytest.mark.parametrize(
+    "code, output, accepted",
+    [
+        (0, "row wake, met: 1\nNot a sign-off. Configured netlists\n", True),
+        (1, "row pd_entry_peak, missed: 33 (at most 1.1)\nNot a sign-off. Configured netlists\n", True),
+        (1, "row wake, not measured: 1 of 6 runs gave no value\nNot a sign-off. Configured netlists\n", False),
+        (1, "Traceback (most recent call last)\n", False),
+        (2, "Not a sign-off. Configured netlists\n", False),
+    ],
+)
+def test_simulate_accepts_a_missed_row_only(tmp_path, monkeypatch, code, output, accepted):
+    import subprocess
+    from smidge import datasheet
+
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, code, output, ""))
+    if accepted:
+        datasheet.simulate(["wake"])
+        assert (tmp_path / datasheet.SIM_RECORD).is_file()
+    else:
+        with pytest.raises(ValueError, match="exited with"):
+            datasheet.simulate(["wake"])
