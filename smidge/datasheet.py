@@ -1118,10 +1118,9 @@ def wake_lines(config, sim, pictures):
         " pulse of any length, down to 1 us, gives the same wake-up.",
         "",
         "The wake and wake_peak rows hold at the three corners of the sign-off but not at every crossing of the"
-        " specification's ranges. On copies of the wake deck at the six worst crossings, with the drawn blocks and"
-        " the start-up's schematic (doc/failures.md, Release of the injection over the ranges), the injection lets"
-        " go late cold at 1.98 V, where the outputs peak at 1.20 to 1.32 times their value, and early hot at"
-        " 1.62 V, where they are still 5 to 10% low 1.5 ms after PD falls. A chip that wakes the macro must allow"
+        " specification's ranges (`make crossings` on the schematic, doc/crossings.md, outside CI). Cold at 1.98 V"
+        " the injection lets go late and the outputs peak at 1.18 to 1.36 times their value, and hot at 1.62 V it"
+        " lets go early and the outputs are still 7 to 10% low 1.5 ms after PD falls. A chip that wakes the macro must allow"
         " for both until the release is redesigned.",
         "",
         "The wake bench runs each PD sequence on its own, through 1 kOhm with 10 ns edges at the corner's supply and"

@@ -20,7 +20,7 @@ The core is a resistor-less beta multiplier with the two sub-circuits of Chouhan
 
 ## Results
 
-Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C), from the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias, which `make datasheet` ran. Every row on transistors simulates the core, the start-up, the DAC and the sink from their extracted layout, with the capacitance of the macro's wiring between them (Layout, below). Its verdict is SIGNOFF OPEN: every row of the specification is met, and so is every own row but pd_entry_peak, which is open in signoff/pending. When PD rises each output sinks 19 to 33 times its operating current for some tens of nanoseconds, and a sink that cuts itself without that spike has not yet been combined with a clean wake-up after a 1 us PD pulse (doc/failures.md, Power-down entry spike). The model row compares the Verilog-A model with the transistors. Rows marked own are the project's, and stretch rows gate nothing. The mismatch rows draw 40 fixed seeds. signoff/pending also lists four missed stretch rows (the 1% settling after a start-up and after a wake-up, the peak after a supply dip, and the largest trim step in one of the 40 mismatch samples) and the model's power behaviour and PD pin (Design review, R20), which are not built yet. Outside CI, at the crossings of the specification's ranges, the wake and wake_peak rows are missed: cold at 1.98 V the wake-up peaks at 1.20 to 1.32 times the operating point, and hot at 1.62 V the outputs are still 5 to 10% low 1.5 ms after PD falls (doc/core.md, Power-down).
+Worst figures over the typical, slow and fast corners (tt at 1.8 V and 27 C, slow_cold as ss at 1.62 V and 0 C, fast_hot as ff at 1.98 V and 70 C), from the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias, which `make datasheet` ran. Every row on transistors simulates the core, the start-up, the DAC and the sink from their extracted layout, with the capacitance of the macro's wiring between them (Layout, below). Its verdict is SIGNOFF OPEN: every row of the specification is met, and so is every own row but pd_entry_peak, which is open in signoff/pending. When PD rises each output sinks 19 to 33 times its operating current for some tens of nanoseconds, and a sink that cuts itself without that spike has not yet been combined with a clean wake-up after a 1 us PD pulse (doc/failures.md, Power-down entry spike). The model row compares the Verilog-A model with the transistors. Rows marked own are the project's, and stretch rows gate nothing. The mismatch rows draw 40 fixed seeds. signoff/pending also lists four missed stretch rows (the 1% settling after a start-up and after a wake-up, the peak after a supply dip, and the largest trim step in one of the 40 mismatch samples) and the model's power behaviour and PD pin (Design review, R20), which are not built yet. Outside CI, at the crossings of the specification's ranges (`make crossings` on the schematic, doc/crossings.md), the wake and wake_peak rows are missed: cold at 1.98 V the wake-up peaks at 1.18 to 1.36 times the operating point, hot at 1.62 V the outputs are still 7 to 10% low 1.5 ms after PD falls, and at four more crossings the wake-up takes 1031 to 1071 us (doc/core.md, Power-down). At one crossing (fs, 70 C, 1.62 V) the compliance and powerdown decks found no operating point (signoff/pending).
 
 | Row | Limit | Worst | Where | Over the three corners |
 |---|---|---|---|---|

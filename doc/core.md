@@ -119,7 +119,7 @@ These are the wake and powerdown figures of the whole `signoff run signoff/smidg
 
 At tt and slow_cold the output current in power-down is exactly 4.0 pA per volt of output (4.0, 1.6 and 7.9 pA at 1, 0.4 and 1.98 V), a conductance that matches ngspice's gmin of 1 pS on four junctions, so there pd_output reads the simulator's floor rather than the devices' leakage. At fast_hot the leakage adds to it. When PD rises, the sink's pull-ups lift n1 and n2 by 1.6 V in about 20 ns, which couples through the cascodes into NC, and each output sinks 19 to 33 times its operating current for some tens of nanoseconds (pd_entry_peak, open; doc/failures.md, Power-down entry spike).
 
-At the crossings the wake and wake_peak rows are not met. On copies of the wake deck with the drawn core, DAC and sink and the start-up's schematic with its drawn wiring (doc/failures.md, Release of the injection over the ranges), cold at 1.98 V the injection lets go late and the outputs peak at 1.20 to 1.32 times their value, and hot at 1.62 V it lets go early and the outputs are still 5 to 10% low 1.5 ms after PD falls. The loop's return ratio at those crossings is 0.92 to 0.95, as at the corners, so the tail is not what differs: the comparator's trip moves with G4's lag, which depends on temperature and supply. Both stay open in signoff/pending.
+At the crossings the wake and wake_peak rows are not met (`make crossings` on the schematic, doc/crossings.md). Cold at 1.98 V the injection lets go late and the outputs peak at 1.18 to 1.36 times their value, hot at 1.62 V it lets go early and the outputs are still 7 to 10% low 1.5 ms after PD falls, and at ss and sf at 0 C and 1.62 V and at 70 C and 1.98 V the wake-ups take 1031 to 1071 us. Copies of the wake deck with the drawn core, DAC and sink and the start-up's schematic gave 1.20 to 1.32 and 5 to 10% low at the same ends (doc/failures.md, Release of the injection over the ranges). The loop's return ratio at those crossings is 0.92 to 0.95, as at the corners, so the tail is not what differs: the comparator's trip moves with G4's lag, which depends on temperature and supply. Both stay open in signoff/pending.
 
 ## DAC
 
@@ -176,7 +176,7 @@ Every saturated device keeps at least 50 mV above the model's saturation voltage
 | fs | 1.62 | 109.04 | 108.41 | 0.216 / 0.171 | 108.2 |
 | fs | 1.98 | 109.12 | 108.48 | 0.216 / 0.171 | 109.9 |
 
-The fs crossings give the largest coefficient (110 ppm/C), over the 100 ppm/C design target but under the 200 ppm/C limit. The ff crossings give the largest line sensitivity (1.0 %/V). `make crossings` runs the startup, restart, restart_leak, dip, dac, compliance, line and temp benches at the same 16 crossings (doc/crossings.md, schematic). Every binding row holds there (the dip recovery at most 1432 us, at fs, 70 C, 1.62 V), the output peak stays at or under 1.59 times the operating point, and the 1% settling stretch row is missed at every crossing (1.33 to 2.74 ms).
+The fs crossings give the largest coefficient (110 ppm/C), over the 100 ppm/C design target but under the 200 ppm/C limit. The ff crossings give the largest line sensitivity (1.0 %/V). `make crossings` runs the startup, restart, restart_leak, dip, code_step, dac, compliance, line, temp, wake and powerdown benches at the same 16 crossings (doc/crossings.md, schematic). The rows of the specification and the start-up's own rows hold there wherever the deck ran, and the 1% settling stretch row is missed at every crossing. At fs, 70 C, 1.62 V the compliance and powerdown decks found no operating point (signoff/pending). The wake rows are discussed under Power-down.
 
 ## Headroom
 
