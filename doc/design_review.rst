@@ -411,8 +411,9 @@ sign-off run and short copies of the wake and regions decks, with first cuts of 
        running.
      - make test runs the README's sim and trim examples; the regions bench at slow_cold;
        make crossings
-     - done: 25 trims and 16 sim points run, sat_margin 55.9 mV at slow_cold, make
-       crossings runs (doc/failures.md, Operating point in the zero-current state)
+     - done at the corners: 25 trims and 16 sim points run, sat_margin 55.9 mV at
+       slow_cold, make crossings runs; open at fs, 70 C, 1.62 V, where the compliance and
+       powerdown decks found no operating point (signoff/pending)
    * - R31
      - major
      - A 1 us PD pulse at fast_hot peaked at 1.40 and took 483 us, because PG's pull-up

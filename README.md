@@ -61,9 +61,9 @@ Each drawn block has a configuration of its own (signoff/smidge_core.toml, signo
 
 | Cell | Drawn by | Size | Area | Row | Extracted |
 |---|---|---|---|---|---|
-| smidge_bias (macro) | layout/macro.py | 332.5 × 692.9 um | 0.2304 mm² | Start-up within 10% after the 100 us ramp, whole macro at slow_cold (startup, at most 2000 us) | 1025 us |
-| smidge_core | layout/core.py | 265.2 × 335.2 um | 0.0889 mm² | Core branch current, core alone (branch_current, 40 to 75 nA) | 52.3 to 56.6 nA |
-| smidge_startup | layout/core.py | 156.1 × 60.8 um | 0.0095 mm² | Sense node SN with the loop running (sense_low, at most 100 mV) | 66 nV at most |
+| smidge_bias (macro) | layout/macro.py | 332.5 × 706.8 um | 0.2350 mm² | Start-up within 10% after the 100 us ramp, whole macro at slow_cold (startup, at most 2000 us) | 1535 us |
+| smidge_core | layout/core.py | 265.2 × 339.8 um | 0.0901 mm² | Core branch current, core alone (branch_current, 40 to 75 nA) | 52.3 to 56.6 nA |
+| smidge_startup | layout/core.py | 156.8 × 70.2 um | 0.0110 mm² | Sense node SN with the loop running (sense_low, at most 100 mV) | 66 nV at most |
 | smidge_dac | layout/dac.py | 257.1 × 208.7 um | 0.0536 mm² | Largest step over codes 0 to 63, DAC alone (dac_step, at most 1.5%) | 1.2487 to 1.2489% |
 | smidge_sink | layout/sink.py | 308.5 × 74.1 um | 0.0229 mm² | Largest deviation of either output from IDAC, sink alone, outputs at 0.4 V and at the supply (copy_ratio, at most 1%) | 0.076 to 0.127% |
 
@@ -90,7 +90,7 @@ The macro is one column of the four drawn blocks, the core at the top, then the 
 
 The coordinates are from build/lef/smidge_bias.lef (`make layout`), with the origin at the macro's lower left corner; the datasheet lists every pin rectangle from the same file.
 
-**The wiring between the blocks is in the rows.** layout/wiring.py takes Magic's extraction of the macro less the four blocks' own, net pair by net pair, and writes the top level with that difference as capacitors between its nets into circuit/smidge_bias_wired.spice (generated, committed, and saying so). Every bench includes that file, so every row of signoff/smidge_bias.toml simulates the extracted blocks together with the wiring between them; circuit/smidge_bias.spice stays the schematic for the macro's LVS, without ideal capacitors. signoff's rebuilt check holds the committed file equal to the one written from a fresh extraction in every run (`make wiring` renews it). The macro adds 34.7 fF to PG, 48.3 fF to PC, 25.6 fF to IDAC, 14.2 fF to G4 and 15.0 fF to DA, at most 0.38 fF from EN or ENB to any of them, and no capacitance between a trim input and PG, PC or IDAC. PG already carries 11.0 pF of the blocks' own wiring (both from `make extracted`). The macro's own start-up row on the whole extracted macro reads 1024.7 us at slow_cold, and the startup bench of smidge_bias on the leaves with the wiring capacitors 1025.3 us at the same corner (the two sign-off runs quoted above). The code_step and dip benches were last compared between the whole extracted macro and the leaves before the power-down input was added (within 1.2 us and 6 us), and that comparison has not been repeated.
+**The wiring between the blocks is in the rows.** layout/wiring.py takes Magic's extraction of the macro less the four blocks' own, net pair by net pair, and writes the top level with that difference as capacitors between its nets into circuit/smidge_bias_wired.spice (generated, committed, and saying so). Every bench includes that file, so every row of signoff/smidge_bias.toml simulates the extracted blocks together with the wiring between them; circuit/smidge_bias.spice stays the schematic for the macro's LVS, without ideal capacitors. signoff's rebuilt check holds the committed file equal to the one written from a fresh extraction in every run (`make wiring` renews it). The macro adds 34.7 fF to PG, 48.3 fF to PC, 25.6 fF to IDAC, 14.2 fF to G4 and 15.0 fF to DA, at most 0.38 fF from EN or ENB to any of them, and no capacitance between a trim input and PG, PC or IDAC. PG already carries 11.0 pF of the blocks' own wiring (both from `make extracted`). The macro's own start-up row on the whole extracted macro reads 1535.1 us at slow_cold, and the startup bench of smidge_bias on the leaves with the wiring capacitors 1524.2 us at the same corner (the two sign-off runs quoted above). The code_step and dip benches were last compared between the whole extracted macro and the leaves before the power-down input was added (within 1.2 us and 6 us), and that comparison has not been repeated.
 
 ## Use
 
@@ -122,7 +122,7 @@ make test                            # DAC netlist check, pytest, the sim and tr
                                      # every signoff configuration at once, open items
 ```
 
-`make sim` takes CORNER (tt, ss, ff, sf, fs), TEMP and VDD. `make trim` measures both outputs at mid code at 27 C and 1.8 V, estimates the code from the ideal DAC law, searches towards 100 nA, and checks both outputs at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V at the kept code, all in one ngspice process so that one mismatch draw (SEED) holds throughout. The test command that CI runs is `make test`, through .ci/run. `make signoff` runs the six configurations at the same time, each into its own build/signoff/NAME, and prints each run's output whole when it ends. On a clean clone with an empty HOME, .ci/run took 15 min 0 s on 8 cores and ended SIGNOFF PASS on smidge_bias, smidge_core, smidge_dac, smidge_macro, smidge_sink and smidge_startup, with the same figures as the run above. The two long runs overlap: the spec rows of smidge_bias took 794 s, the wake bench's 5.5 ms transient at each corner among them, and the single row of smidge_core, a 2 ms transient on Magic's unmerged netlist of the core at each corner, 525 s; the other runs took under 2 minutes each. `make datasheet` and `make yield` quote the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias and run it first when its report is missing or older than any source under circuit/, bench/, layout/, model/, smidge/, signoff/ or tests/faults/. JOBS (4 unless given) sets how many simulations they run at once. `make yield` and `make crossings` take too long for CI and record their results in doc/.
+`make sim` takes CORNER (tt, ss, ff, sf, fs), TEMP and VDD. `make trim` measures both outputs at mid code at 27 C and 1.8 V, estimates the code from the ideal DAC law, searches towards 100 nA, and checks both outputs at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V at the kept code, all in one ngspice process so that one mismatch draw (SEED) holds throughout. The test command that CI runs is `make test`, through .ci/run. `make signoff` runs the six configurations at the same time, each into its own build/signoff/NAME, and prints each run's output whole when it ends. On a clean clone with an empty HOME, .ci/run took 7 min 33 s on 8 cores and ended SIGNOFF PASS on smidge_core, smidge_dac, smidge_macro, smidge_sink and smidge_startup and SIGNOFF OPEN on smidge_bias, whose only failing row, pd_entry_peak, is open in signoff/pending, with the same figures as the run above. The spec rows of smidge_bias took 304 s, its wake bench six short transients at each corner among them. The single row of smidge_core simulates the merged netlist of the drawn core, as smidge_bias does, and took seconds where Magic's unmerged netlist took 525 s. `make datasheet` and `make yield` quote the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias and run it first when its report is missing or older than any source under circuit/, bench/, layout/, model/, smidge/, signoff/ or tests/faults/. JOBS (4 unless given) sets how many simulations they run at once. `make yield` and `make crossings` take too long for CI and record their results in doc/.
 
 ## Model
 
