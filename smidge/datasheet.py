@@ -544,7 +544,7 @@ def plot_startup(config, name, command):
     errors.grid(True, which="both", alpha=0.3)
     figure.subplots_adjust(top=0.95, bottom=0.1, hspace=0.35)
     footer(figure, command)
-    return save(figure, name, dpi=90)
+    return save(figure, name, dpi=78)
 
 
 def results_section(config, report, values):

@@ -9,19 +9,19 @@ smidge-bias is a trimmed nanoampere current reference hard macro for SKY130 (sky
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V. After a code write the outputs are within half an LSB of their new value within 20.17 us (row code_settle, see Trim-code write) |
-| PD | input, CMOS | high powers the macro down, low runs it. Its input inverter is sized as the trim inputs'. After PD falls the outputs are within 10% of their value within 582.9 us (row wake, see Power-down and wake-up) |
+| TRIM5..TRIM0 | input, CMOS | trim code, binary, TRIM5 is the MSB. Code 32 is mid code. Must be at valid levels before VDD reaches 1.62 V. After a code write the outputs are within half an LSB of their new value within 20.26 us (row code_settle, see Trim-code write) |
+| PD | input, CMOS | high powers the macro down, low runs it. Its input inverter is sized as the trim inputs'. After PD falls the outputs are within 10% of their value within 795.3 us (row wake, see Power-down and wake-up) |
 | IOUT1, IOUT2 | output, sink | 100 nA each after trim |
 
 Each trim input drives a long-channel inverter that trips at about a third of VDD. The pins bench sweeps each pin alone from VSS to VDD through 1 kOhm, with the others at mid code. A pin reads as 0 while both outputs stay within a tenth of an LSB (0.125% of the mid-code output) of their value with the pin at VSS, and as 1 while they stay that close to their value with the pin at VDD. VIL is the highest level up to which a pin reads 0 and VIH the lowest level from which it reads 1. The table gives the lowest VIL and the highest VIH of the six pins at each corner. Between VIL and VIH a bit's summing and dump switches conduct together, so the outputs can fall below both of their settled values (the largest fall is given in percent of the mid-code output).
 
-The same bench sweeps all six pins together and reads the supply current without the outputs. While the pins sit between the rails the input inverters conduct, and near the trip point the macro draws 0.6436 to 3.567 uA over the three corners, against at most 1 uA with the pins at VSS or VDD. The pins must therefore be driven to full CMOS levels, and a pin must never float.
+The same bench sweeps all six pins together and reads the supply current without the outputs. While the pins sit between the rails the input inverters conduct, and near the trip point the macro draws 0.6435 to 3.566 uA over the three corners, against at most 1 uA with the pins at VSS or VDD. The pins must therefore be driven to full CMOS levels, and a pin must never float.
 
 | Corner | VIL | VIH | Fall between VIL and VIH | Supply, pins at VSS | Peak supply, pins between the rails | Supply, pins at VDD |
 |---|---|---|---|---|---|---|
-| tt (tt, 1.8 V, 27 C) | 0.6076 V | 0.6102 V | 20.1% | 564.1 nA | 1234 nA at 0.6093 V | 563.5 nA |
-| slow_cold (ss, 1.62 V, 0 C) | 0.5557 V | 0.5576 V | 1.1% | 542 nA | 643.6 nA at 0.5573 V | 541.4 nA |
-| fast_hot (ff, 1.98 V, 70 C) | 0.6396 V | 0.6425 V | 26.8% | 597.8 nA | 3567 nA at 0.6425 V | 596.5 nA |
+| tt (tt, 1.8 V, 27 C) | 0.6076 V | 0.6102 V | 20.1% | 564 nA | 1233 nA at 0.6093 V | 563.4 nA |
+| slow_cold (ss, 1.62 V, 0 C) | 0.5557 V | 0.5576 V | 1.1% | 541.9 nA | 643.5 nA at 0.5573 V | 541.3 nA |
+| fast_hot (ff, 1.98 V, 70 C) | 0.6396 V | 0.6425 V | 26.8% | 597.6 nA | 3566 nA at 0.6425 V | 596.3 nA |
 
 These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6` (pins bench).
 
@@ -44,61 +44,62 @@ The Verilog-A model (model/smidge_bias.va) takes its output-voltage terms from t
 
 ## Results
 
-Every figure is from the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias (report.json and spec/values.csv), whose verdict is SIGNOFF PASS. Worst is the figure held to the limit, and the range runs over every corner, temperature and sample of the row. Every row on transistors simulates all 4 blocks (smidge_core, smidge_startup, smidge_dac and smidge_sink) from their extracted layout, with the capacitance of the macro's wiring between them (circuit/smidge_bias_wired.spice). signoff's values file lists the netlist as configured. The model row compares the Verilog-A model with the transistors.
+Every figure is from the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias (report.json and spec/values.csv), whose verdict is SIGNOFF OPEN. Worst is the figure held to the limit, and the range runs over every corner, temperature and sample of the row. Every row on transistors simulates all 4 blocks (smidge_core, smidge_startup, smidge_dac and smidge_sink) from their extracted layout, with the capacitance of the macro's wiring between them (circuit/smidge_bias_wired.spice). signoff's values file lists the netlist as configured. The model row compares the Verilog-A model with the transistors.
 
 | Row | Description | Limit | Worst | Where | Range over the run | Source | Status |
 |---|---|---|---|---|---|---|---|
-| accuracy | Error of either output from 100 nA after trim at 27 C and 1.8 V, over 0 to 70 C and 1.62 to 1.98 V | at most 5% | 0.5649% | slow_cold | 0.4023 to 0.5649% | transistors | met |
-| tc | Box-method temperature coefficient of either output, 0 to 70 C at 1.8 V, mid code | at most 200 ppm/C | 96.31 ppm/C | fast_hot vdd=1.8 | 74.18 to 96.31 ppm/C | transistors | met |
-| line | Line sensitivity of either output, 1.62 to 1.98 V at 27 C, mid code | at most 4%/V | 0.9561%/V | fast_hot temp=27 | 0.1965 to 0.9561%/V | transistors | met |
+| accuracy | Error of either output from 100 nA after trim at 27 C and 1.8 V, over 0 to 70 C and 1.62 to 1.98 V | at most 5% | 0.5872% | slow_cold | 0.4235 to 0.5872% | transistors | met |
+| tc | Box-method temperature coefficient of either output, 0 to 70 C at 1.8 V, mid code | at most 200 ppm/C | 96 ppm/C | fast_hot vdd=1.8 | 73.85 to 96 ppm/C | transistors | met |
+| line | Line sensitivity of either output, 1.62 to 1.98 V at 27 C, mid code | at most 4%/V | 0.9563%/V | fast_hot temp=27 | 0.1966 to 0.9563%/V | transistors | met |
 | trim_range_down | Trim range below nominal, code 0 against mid code | at least 35% | 39.84% | slow_cold temp=70 | 39.84 to 39.87% | transistors | met |
 | trim_range_up | Trim range above nominal, code 63 against mid code | at least 35% | 38.36% | slow_cold temp=0 | 38.36 to 38.42% | transistors | met |
 | trim_step | Largest step between adjacent codes, share of nominal | at most 1.5% | 1.249% | fast_hot temp=0 | 1.249% | transistors | met |
 | trim_monotonic | Smallest step between adjacent codes, share of nominal; monotonic means every step is positive, resolved to 0.1% | at least 0.1% | 1.233% | slow_cold temp=0 | 1.233 to 1.236% | transistors | met |
-| startup | Both outputs within 90% of final, counted from the start of a 100 us supply ramp; the slow corner is 1.62 V and 0 C | at most 2000 us | 1025 us | slow_cold | 960.5 to 1025 us | transistors | met |
-| supply | Supply current without the output currents, 1.8 V, 27 C | at most 1000 nA | 564 nA | tt | 564 nA | transistors | met |
-| compliance | Change of either output current for output voltage 0.4 to 1.98 V | at most 1% | 0.1596% | slow_cold | 0.1342 to 0.1596% | transistors | met |
-| function_typical | Whole macro in one transient: supply ramp, trim code from the trim procedure on its pins, both outputs into their loads | at most 5% | 0.5983% | tt | 0.5983% | transistors | met |
-| function | Whole macro in one transient at every corner, trimmed at 27 C and 1.8 V | at most 5% | 0.5983% | tt | 0.1899 to 0.5983% | transistors | met |
-| model | Verilog-A model against the transistors, both trimmed at 27 C, output current over 0 to 70 C | at most 2% | 0.1318% | fast_hot | 0.0658 to 0.1318% | model | met |
-| accuracy_mismatch | Error after trim, every one of 40 fixed-seed mismatch samples | at most 5% | 1.941% | tt sample 10 | 0.4498 to 1.941% | transistors | met, stretch |
-| untrimmed_spread | Untrimmed output at mid code, sigma over mean of 40 fixed-seed mismatch samples | sigma/mean at most 0.05 | 0.01904 | tt, sigma/mean of 40 samples | 0.01904 | transistors | met, stretch |
-| restart | Both outputs within 10% of final from a dead state at a steady supply, PG and PC at VDD and every nMOS node at 0 V | at most 2000 us | 697.6 us | fast_hot | 603.4 to 697.6 us | transistors | met |
-| restart_leak | Both outputs within 10% of final from a dead state with SU at 0.6 V, its leakage level, PG and PC at VDD and every other nMOS node at 0 V, steady supply | at most 2000 us | 918.3 us | tt | 595.1 to 918.3 us | transistors | met |
-| dip_recovery | Both outputs within 10% of their operating point after 3 ms supply dips to 0.8 V, 0.9 V and 1.0 V with 10 us edges, counted from the supply's return, the slowest of the three | at most 2000 us | 1521 us | slow_cold | 935.3 to 1521 us | transistors | met |
-| code_settle | Both outputs within half an LSB (0.625%) of the new operating point for good after trim-code changes 63 to 0, 0 to 63, 63 to 32 and 32 to 31 while running, pins through 1 kOhm with 10 ns edges, the slowest | at most 100 us | 20.17 us | slow_cold | 19.33 to 20.17 us | transistors | met |
-| late_code | Whole macro in one transient with the trim pins at 0 V through the supply ramp and the code loaded at 200 us, error from 100 nA at the end | at most 5% | 0.6% | tt | 0.1627 to 0.6% | transistors | met |
-| pd_supply | Supply current in power-down, PD and the trim pins at full levels through 1 kOhm, outputs held at 1 V, from a transient that starts at the power-down operating point | at most 10 nA | 0.2579 nA | fast_hot | 0.1104 to 0.2579 nA | transistors | met |
-| pd_output | Largest current of either output in power-down, each held at 0.4 V, 1 V and 1.98 V | at most 100 pA | 11.29 pA | fast_hot | 7.921 to 11.29 pA | transistors | met |
-| wake | Both outputs within 10% of their operating point after PD falls, supply steady, the slowest of a power-up with PD held high through the 100 us ramp, a 5 us PD pulse and 500 us of power-down | at most 1000 us | 582.9 us | slow_cold | 140.2 to 582.9 us | transistors | met |
-| wake_peak | The larger output's peak over its operating point during the same wake-ups | at most 1.1 | 1.097 | fast_hot | 1.012 to 1.097 | transistors | met |
-| pd_entry | Both outputs under 1% of their operating point after PD rises, counted from PD's edge, for every power-down of 50 us or longer in the wake bench (the 5 us pulse is judged by its wake-up only) | at most 20 us | 3.112 us | slow_cold | 2.386 to 3.112 us | transistors | met |
-| wake_settled | Both outputs within 1% of their operating point after PD falls, the slowest of the same wake-ups | at most 1000 us | 1500 us | tt | 1500 us | transistors | missed, stretch |
-| dip_peak | The larger output's peak over its operating point after the supply returns from each dip of the dip bench | at most 1.1 | 2.969 | tt | 2.166 to 2.969 | transistors | missed, stretch |
-| startup_settled | Both outputs within 1% of their operating point, counted from the start of a 100 us supply ramp | at most 1000 us | 2315 us | slow_cold | 2210 to 2315 us | transistors | missed, stretch |
-| startup_peak | The larger output's peak over its operating point from the 100 us supply ramp | at most 2 | 0.9978 | fast_hot | 0.9972 to 0.9978 | transistors | met, stretch |
-| trim_step_mismatch | Largest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at most 1.5% | 1.513% | tt sample 26 | 1.27 to 1.513% | transistors | missed, stretch |
-| trim_monotonic_mismatch | Smallest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at least 0.1% | 1.008% | tt sample 23 | 1.008 to 1.227% | transistors | met, stretch |
+| startup | Both outputs within 90% of final, counted from the start of a 100 us supply ramp; the slow corner is 1.62 V and 0 C | at most 2000 us | 1524 us | slow_cold | 1205 to 1524 us | transistors | met |
+| supply | Supply current without the output currents, 1.8 V, 27 C | at most 1000 nA | 563.9 nA | tt | 563.9 nA | transistors | met |
+| compliance | Change of either output current for output voltage 0.4 to 1.98 V | at most 1% | 0.1611% | slow_cold | 0.1342 to 0.1611% | transistors | met |
+| function_typical | Whole macro in one transient: supply ramp, trim code from the trim procedure on its pins, both outputs into their loads | at most 5% | 0.8495% | tt | 0.8495% | transistors | met |
+| function | Whole macro in one transient at every corner, trimmed at 27 C and 1.8 V | at most 5% | 0.8495% | tt | 0.3162 to 0.8495% | transistors | met |
+| model | Verilog-A model against the transistors, both trimmed at 27 C, output current over 0 to 70 C | at most 2% | 0.1323% | fast_hot | 0.0662 to 0.1323% | model | met |
+| accuracy_mismatch | Error after trim, every one of 40 fixed-seed mismatch samples | at most 5% | 2.092% | tt sample 28 | 0.3308 to 2.092% | transistors | met, stretch |
+| untrimmed_spread | Untrimmed output at mid code, sigma over mean of 40 fixed-seed mismatch samples | sigma/mean at most 0.05 | 0.02218 | tt, sigma/mean of 40 samples | 0.02218 | transistors | met, stretch |
+| restart | Both outputs within 10% of final from a dead state at a steady supply, PG and PC at VDD and every nMOS node at 0 V | at most 2000 us | 462.4 us | tt | 320.6 to 462.4 us | transistors | met |
+| restart_leak | Both outputs within 10% of final from a dead state with SU at 0.6 V, its leakage level, PG and PC at VDD and every other nMOS node at 0 V, steady supply | at most 2000 us | 554.3 us | tt | 312.3 to 554.3 us | transistors | met |
+| dip_recovery | Both outputs within 10% of their operating point after 3 ms supply dips to 0.8 V, 0.9 V and 1.0 V with 10 us edges, counted from the supply's return, the slowest of the three | at most 2000 us | 1505 us | slow_cold | 937.5 to 1505 us | transistors | met |
+| code_settle | Both outputs within half an LSB (0.625%) of the new operating point for good after trim-code changes 63 to 0, 0 to 63, 63 to 32 and 32 to 31 while running, pins through 1 kOhm with 10 ns edges, the slowest | at most 100 us | 20.26 us | slow_cold | 19.12 to 20.26 us | transistors | met |
+| late_code | Whole macro in one transient with the trim pins at 0 V through the supply ramp and the code loaded at 200 us, error from 100 nA at the end | at most 5% | 0.8556% | tt | 0.3252 to 0.8556% | transistors | met |
+| pd_supply | Supply current in power-down, PD and the trim pins at full levels through 1 kOhm, outputs held at 1 V, from a transient that starts at the power-down operating point | at most 10 nA | 0.1736 nA | fast_hot | 0.09554 to 0.1736 nA | transistors | met |
+| pd_output | Largest current of either output in power-down, each held at 0.4 V, 1 V and 1.98 V | at most 100 pA | 11.3 pA | fast_hot | 7.93 to 11.3 pA | transistors | met |
+| wake | Both outputs within 10% of their operating point after PD falls, supply steady, each sequence of the wake bench: a power-up with PD held high through the 100 us ramp, PD pulses of 1 us and 5 us and 500 us of power-down from the running state, a burst of five 2 us pulses, and a wake-up from the power-down operating point | at most 1000 us | 795.3 us | slow_cold pd_case=4 | 134.1 to 795.3 us | transistors | met |
+| wake_peak | The larger output's peak over its operating point while PD is low after each power-down of the same sequences, the gaps of the burst included | at most 1.1 | 1.042 | fast_hot pd_case=2 | 0.9707 to 1.042 | transistors | met |
+| pd_entry | Both outputs under 1% of their operating point after PD rises, counted from PD's edge, for the 500 us power-down from the running state (shorter pulses are judged by their wake-up) | at most 20 us | 3.373 us | tt pd_case=4 | 2.679 to 3.373 us | transistors | met |
+| pd_entry_peak | The larger output's peak over its operating point while PD is high, every time point, after each rise of PD from the running state | at most 1.1 | 33.06 | fast_hot pd_case=2 | 18.99 to 33.06 | transistors | missed, open item |
+| wake_settled | Both outputs within 1% of their operating point after PD falls, the slowest of the same wake-ups | at most 1000 us | 1500 us | tt pd_case=1 | 268.6 to 1500 us | transistors | missed, stretch |
+| dip_peak | The larger output's peak over its operating point after the supply returns from each dip of the dip bench | at most 1.1 | 3.359 | tt | 2.139 to 3.359 | transistors | missed, stretch |
+| startup_settled | Both outputs within 1% of their operating point, counted from the start of a 100 us supply ramp | at most 1000 us | 2824 us | slow_cold | 2455 to 2824 us | transistors | missed, stretch |
+| startup_peak | The larger output's peak over its operating point from the 100 us supply ramp | at most 2 | 0.9965 | fast_hot | 0.9927 to 0.9965 | transistors | met, stretch |
+| trim_step_mismatch | Largest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at most 1.5% | 1.508% | tt sample 27 | 1.268 to 1.508% | transistors | missed, stretch |
+| trim_monotonic_mismatch | Smallest step between adjacent codes over 40 fixed-seed mismatch samples, share of nominal, 27 C | at least 0.1% | 1.004% | tt sample 18 | 1.004 to 1.224% | transistors | met, stretch |
 
 ## Curves
 
-Every curve below is from one run, `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6`, at tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with every block (smidge_core, smidge_startup, smidge_dac and smidge_sink) simulated from its extracted layout and the capacitance of the macro's wiring between the blocks (circuit/smidge_bias_wired.spice), without mismatch, at mid code (untrimmed) unless the DAC is swept or the code is written. Each output sinks into a pMOS diode fed from its own 1.8 V source, except in the compliance sweep, which forces the output voltage. Solid lines are IOUT1 and dashed lines IOUT2. The two outputs differ by at most 0.0029 ppm in any sweep, so the dashed lines hide under the solid ones. The figures quoted with each plot are signoff's own from the same run.
+Every curve below is from one run, `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6`, at tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with every block (smidge_core, smidge_startup, smidge_dac and smidge_sink) simulated from its extracted layout and the capacitance of the macro's wiring between the blocks (circuit/smidge_bias_wired.spice), without mismatch, at mid code (untrimmed) unless the DAC is swept or the code is written. Each output sinks into a pMOS diode fed from its own 1.8 V source, except in the compliance sweep, which forces the output voltage. Solid lines are IOUT1 and dashed lines IOUT2. The two outputs differ by at most 0.0042 ppm in any sweep, so the dashed lines hide under the solid ones. The figures quoted with each plot are signoff's own from the same run.
 
 ### Temperature
 
-The temperature sweep runs from 0 to 70 C at 1.8 V at each corner's process. The box temperature coefficient (row tc) is 74.18 to 96.31 ppm/C.
+The temperature sweep runs from 0 to 70 C at 1.8 V at each corner's process. The box temperature coefficient (row tc) is 73.85 to 96 ppm/C.
 
 ![Output current against temperature at each corner, 1.8 V, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_temp.png)
 
 ### Supply
 
-The supply sweep runs from 1.62 to 1.98 V at 27 C at each corner's process, drawn as the change from the output at 1.8 V. The line sensitivity (row line) is 0.1965 to 0.9561%/V.
+The supply sweep runs from 1.62 to 1.98 V at 27 C at each corner's process, drawn as the change from the output at 1.8 V. The line sensitivity (row line) is 0.1966 to 0.9563%/V.
 
 ![Output current against supply at each corner, 27 C, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_line.png)
 
 ### Output voltage
 
-Both outputs are forced together from 0.4 to 1.98 V at each corner's supply and temperature, drawn as the change from the output at 1.0 V. At tt and slow_cold the output is above VDD at the top of the sweep. The change over the sweep (row compliance) is 0.1342 to 0.1596%.
+Both outputs are forced together from 0.4 to 1.98 V at each corner's supply and temperature, drawn as the change from the output at 1.0 V. At tt and slow_cold the output is above VDD at the top of the sweep. The change over the sweep (row compliance) is 0.1342 to 0.1611%.
 
 ![Output current against output voltage at each corner, mid code (signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6)](datasheet_compliance.png)
 
@@ -112,13 +113,13 @@ Every code from 0 to 63 is applied through 1 kOhm at 0 C (solid) and 70 C (dotte
 
 The supply ramps from 0 to the corner's VDD in 100 us with the code on the pins (TRIM5 follows VDD). The start-up pulls PG and PC low through long injection chains, a few mV per us on the 1,400 pMOS gates of PG, until the loop carries about a third of its operating current and the core's own pair conducts. The loop then settles with its own time constant of about 0.45 ms, and the sink's cascode bias keeps pace with its input diode, so the outputs approach their final value from below. The top plot shows the whole transient on log axes, and the middle one the same waveform from 30 us. Where an output briefly reverses (current out of the pin), its magnitude is drawn as crosses. The bottom plot shows both outputs against their operating point, with the ±10% band of the startup row (dashed) and the ±1% band of the startup_settled row (dotted).
 
-The outputs never rise above their final value (the operating point at full supply, from the same deck) at any of the three corners, so their peak is the last point of the transient. At 3 ms, the end of the transient, the outputs are still 0.22 to 0.28% below their operating point. The 1% settling of the startup_settled row (at most 1000 us, stretch) is missed at every corner.
+The outputs never rise above their final value (the operating point at full supply, from the same deck) at any of the three corners, so their peak is the last point of the transient. At 3 ms, the end of the transient, the outputs are still 0.35 to 0.73% below their operating point. The 1% settling of the startup_settled row (at most 1000 us, stretch) is missed at every corner.
 
 | Corner | Final, IOUT1 | Peak | Peak over final | Peak at | Largest reverse current | At 3 ms, from final | 10% settling (startup) | 1% settling (startup_settled) |
 |---|---|---|---|---|---|---|---|---|
-| tt (tt, 1.8 V, 27 C) | 107.7 nA | 107.4 nA | 0.998 | 3000 us | 0.4688 nA | -0.24% | 975.2 us | 2245 us |
-| slow_cold (ss, 1.62 V, 0 C) | 103.8 nA | 103.5 nA | 0.997 | 3000 us | 0.1718 nA | -0.28% | 1025 us | 2315 us |
-| fast_hot (ff, 1.98 V, 70 C) | 112.7 nA | 112.4 nA | 0.998 | 3000 us | 0.6303 nA | -0.22% | 960.5 us | 2210 us |
+| tt (tt, 1.8 V, 27 C) | 107.6 nA | 107.1 nA | 0.995 | 3000 us | 0.4609 nA | -0.47% | 1322 us | 2592 us |
+| slow_cold (ss, 1.62 V, 0 C) | 103.8 nA | 103 nA | 0.993 | 3000 us | 0.2894 nA | -0.73% | 1524 us | 2824 us |
+| fast_hot (ff, 1.98 V, 70 C) | 112.6 nA | 112.2 nA | 0.996 | 3000 us | 0.359 nA | -0.35% | 1205 us | 2455 us |
 
 The settling times are signoff's figures from the run. Peak, reverse current and the last point are read from startup.dat and op.dat of the same run by smidge/datasheet.py.
 
@@ -126,28 +127,28 @@ The settling times are signoff's figures from the run. Peak, reverse current and
 
 ### Supply dips
 
-A battery that sags while a radio transmits can leave the loop running at a few percent of its current. The start-up then injects again, because it compares the loop current with a replica of the core's pair and not only with zero. The dip bench holds the supply at 0.8 V, then at 0.9 V and then at 1.0 V for 3 ms each, with 10 us edges and 4 ms at the full supply after each, and reads when both outputs are back within 10% of their operating point for good, counted from the supply's return. The slowest of the three is the dip_recovery row (at most 2000 us). A dip that leaves the loop just above the comparator's trip, about a third of its current, is the slowest, because the loop then regrows alone with its 0.45 ms tail. Where the start-up has injected, the outputs rise above their operating point once the supply is back: a spike of a few microseconds some 20 to 70 us after the return (the last row, from the dip bench's peak_ratio), and after some dips a slower approach from above. A circuit fed from IOUT1 or IOUT2 must therefore tolerate a short burst of 2.97 times its bias current after a dip in this run; the crossings and mismatch samples were not read for this peak.
+A battery that sags while a radio transmits can leave the loop running at a few percent of its current. The start-up then injects again, because it compares the loop current with a replica of the core's pair and not only with zero. The dip bench holds the supply at 0.8 V, then at 0.9 V and then at 1.0 V for 3 ms each, with 10 us edges and 4 ms at the full supply after each, and reads when both outputs are back within 10% of their operating point for good, counted from the supply's return. The slowest of the three is the dip_recovery row (at most 2000 us). A dip that leaves the loop just above the comparator's trip, about a third of its current, is the slowest, because the loop then regrows alone with its 0.45 ms tail. Where the start-up has injected, the outputs rise above their operating point once the supply is back: a spike of a few microseconds some 20 to 70 us after the return (the last row, from the dip bench's peak_ratio), and after some dips a slower approach from above. A circuit fed from IOUT1 or IOUT2 must therefore tolerate a short burst of 3.36 times its bias current after a dip in this run; the crossings and mismatch samples were not read for this peak.
 
 | | tt (tt, 1.8 V, 27 C) | slow_cold (ss, 1.62 V, 0 C) | fast_hot (ff, 1.98 V, 70 C) |
 |---|---|---|---|
-| Recovery after the dip to 0.8 V | 877.9 us | 785.6 us | 930.2 us |
-| Recovery after the dip to 0.9 V | 931.5 us | 903.9 us | 1121 us |
-| Recovery after the dip to 1.0 V | 935.3 us | 1521 us | 546 us |
-| Slowest, row dip_recovery | 935.3 us | 1521 us | 1121 us |
-| Largest output over its operating point after a supply return | 2.97 | 2.82 | 2.17 |
+| Recovery after the dip to 0.8 V | 912.2 us | 862.3 us | 942.2 us |
+| Recovery after the dip to 0.9 V | 937.5 us | 914.3 us | 1095 us |
+| Recovery after the dip to 1.0 V | 916.3 us | 1505 us | 525.3 us |
+| Slowest, row dip_recovery | 937.5 us | 1505 us | 1095 us |
+| Largest output over its operating point after a supply return | 3.36 | 2.88 | 2.14 |
 
 ### Trim-code write
 
-The code may be written while the macro runs, for example when production trim moves from mid code to the estimated code. Each bit steers its DAC units either to the summing node or to a dump node held near the summing node's voltage, so every unit stays saturated whatever the code and the load on the core's gate line hardly changes with it. The code_step bench writes codes 63, 0, 63, 32 and 31 in turn, each held 500 us, through 1 kOhm with 10 ns edges, at each corner's supply and temperature, and reads when both outputs are within half an LSB (0.625%) of the new operating point for good. The slowest write is the code_settle row (at most 100 us). Wait 20.17 us after a code write before the outputs are used at their trimmed value. Inside the band a residual remains that decays with the loop's 0.45 ms tail: 0.24% at most at the end of a 500 us hold, read from code_step.dat.
+The code may be written while the macro runs, for example when production trim moves from mid code to the estimated code. Each bit steers its DAC units either to the summing node or to a dump node held near the summing node's voltage, so every unit stays saturated whatever the code and the load on the core's gate line hardly changes with it. The code_step bench writes codes 63, 0, 63, 32 and 31 in turn, each held 500 us, through 1 kOhm with 10 ns edges, at each corner's supply and temperature, and reads when both outputs are within half an LSB (0.625%) of the new operating point for good. The slowest write is the code_settle row (at most 100 us). Wait 20.26 us after a code write before the outputs are used at their trimmed value. Inside the band a residual remains that decays with the loop's 0.45 ms tail: 0.24% at most at the end of a 500 us hold, read from code_step.dat.
 
 | | tt (tt, 1.8 V, 27 C) | slow_cold (ss, 1.62 V, 0 C) | fast_hot (ff, 1.98 V, 70 C) |
 |---|---|---|---|
-| Code 63 to 0 | 19.5 us | 20.17 us | 19.33 us |
-| Code 0 to 63 | 10.05 us | 11.99 us | 8.754 us |
-| Code 63 to 32 | 12.9 us | 13.51 us | 12.41 us |
-| Code 32 to 31 | 6.6 us | 7.563 us | 6.523 us |
-| Slowest, row code_settle | 19.5 us | 20.17 us | 19.33 us |
-| Largest excursion beyond the old and new values | 5.5% | 6.8% | 4.2% |
+| Code 63 to 0 | 19.12 us | 20.26 us | 19.33 us |
+| Code 0 to 63 | 10.47 us | 12.03 us | 8.754 us |
+| Code 63 to 32 | 12.36 us | 13.3 us | 12.41 us |
+| Code 32 to 31 | 7.225 us | 7.268 us | 6.523 us |
+| Slowest, row code_settle | 19.12 us | 20.26 us | 19.33 us |
+| Largest excursion beyond the old and new values | 5.4% | 6.6% | 4.2% |
 
 These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6` (code_step bench). The excursion is how far an output moves beyond the span between its old and new operating points, in percent of the new one.
 
@@ -155,22 +156,27 @@ These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp 
 
 ### Power-down and wake-up
 
-PD high pulls the core's gate line PG to VDD, so every pMOS mirror is off, and pulls the nMOS gate lines, the start-up's diode stack, the DAC current and the sink's cascode bias to VSS. The output cascodes' sources go to VDD, so the outputs stop within a few microseconds and then sink only leakage. The start-up's injection is gated off in series. When PD rises, the pull-ups kick each output through its cascode with about 0.1 pC (a few uA for a few tens of ns). When PD falls the start-up sees a dead loop and injects as after a power-up. The outputs rise within a few hundred microseconds, pass their value by up to 10% where the injection lets go late, and settle with the loop's 0.45 ms tail, so they are not within 1% of their value for more than 1.5 ms (row wake_settled, stretch). PD may be held high through the supply ramp.
+PD high pulls the core's gate line PG to VDD within about 0.3 us, so every pMOS mirror is off, and pulls the nMOS gate lines, the start-up's diode stack and replica, the DAC current and the sink's cascode bias to VSS. The output cascodes' sources go to VDD, so the outputs stop within a few microseconds and then sink only leakage. The start-up's injection is gated off in series. When PD rises, the pull-ups kick each output through its cascode: it sinks up to about 40 times its operating current for some tens of nanoseconds (row pd_entry_peak, open in signoff/pending), so a load that must not see this charge should be powered down first. When PD falls, EN's rise lifts the core's DA and G4 slightly through two small capacitors, the start-up sees a dead loop and injects as after a power-up, and the outputs rise within a few hundred microseconds and settle with the loop's 0.5 ms tail, so they are not within 1% of their value for more than 1.5 ms (row wake_settled, stretch). PD may be held high through the supply ramp, and a PD pulse of any length, down to 1 us, gives the same wake-up.
 
-The wake and wake_peak rows hold at the three corners of the sign-off but not at every crossing of the specification's ranges (`signoff sim` of the wake bench, extracted, on signoff/smidge_bias.toml with the 16 crossings of ss, ff, sf and fs with 0 and 70 C and 1.62 and 1.98 V added as corners, outside CI). Cold at 1.98 V the injection lets go late and the outputs peak at 1.42 to 1.57 times their value, within 10% after 785 to 849 us. Hot at 1.62 V it lets go early and the outputs crawl up the loop's tail: within 10% after 1013 us (ff) and 1152 us (sf), and still 5 to 7% low 1.5 ms after PD falls at ss and fs. A chip that wakes the macro must allow 1.5 ms and a 1.6 times peak over the whole range until the release is redesigned.
+The wake and wake_peak rows hold at the three corners of the sign-off but not at every crossing of the specification's ranges (`make crossings` on the schematic, doc/crossings.md, outside CI). Cold at 1.98 V the injection lets go late and the outputs peak at 1.18 to 1.36 times their value, and hot at 1.62 V it lets go early and the outputs are still 7 to 10% low 1.5 ms after PD falls. A chip that wakes the macro must allow for both until the release is redesigned.
 
-The wake bench holds PD high through the 100 us supply ramp and lets it fall at 0.5 ms, pulses it high for 5 us at 2 ms and holds it high for 500 us from 3.5 ms, through 1 kOhm with 10 ns edges at the corner's supply and temperature. The powerdown bench holds PD at VDD with the outputs at 0.4, 1 and 1.98 V.
+The wake bench runs each PD sequence on its own, through 1 kOhm with 10 ns edges at the corner's supply and temperature: PD held high through the 100 us supply ramp and released at 0.5 ms, and from the running state a 1 us pulse, a 5 us pulse, 500 us of power-down and a burst of five 2 us pulses 20 us apart, and PD released from the power-down operating point. Each sequence ends with a 1.5 ms wake-up, and the peaks are read in the burst's gaps too. The powerdown bench holds PD at VDD with the outputs at 0.4, 1 and 1.98 V.
 
 | | tt (tt, 1.8 V, 27 C) | slow_cold (ss, 1.62 V, 0 C) | fast_hot (ff, 1.98 V, 70 C) |
 |---|---|---|---|
-| Within 10%, after a power-up with PD high | 196.2 us | 582.9 us | 140 us |
-| Within 10%, after a 5 us pulse | 123.9 us | 119.5 us | 112.1 us |
-| Within 10%, after 500 us of power-down | 178.8 us | 266.4 us | 140.2 us |
-| Largest peak over the operating point, row wake_peak | 1.075 | 1.012 | 1.097 |
-| Within 1%, slowest, row wake_settled (stretch) | not within 1% in 1495 us | not within 1% in 1495 us | not within 1% in 1495 us |
-| Outputs under 1% after PD rises, row pd_entry | 2.386 us | 3.112 us | 2.425 us |
-| Supply current in power-down, row pd_supply | 0.1386 nA | 0.1104 nA | 0.2579 nA |
-| Largest output current in power-down, row pd_output | 7.951 pA | 7.921 pA | 11.29 pA |
+| Within 10%, after a power-up with PD high | 275.2 us, peak 0.9893 | 690.7 us, peak 0.9758 | 252.5 us, peak 0.99 |
+| Within 10%, after a 1 us pulse | 175.3 us, peak 0.9987 | 476 us, peak 0.9837 | 134.1 us, peak 1.042 |
+| Within 10%, after a 5 us pulse | 178.7 us, peak 0.9993 | 424.8 us, peak 0.9852 | 137.4 us, peak 1.023 |
+| Within 10%, after 500 us of power-down | 345.9 us, peak 0.9877 | 795.3 us, peak 0.9707 | 158.7 us, peak 0.9939 |
+| Within 10%, after a burst of five 2 us pulses | 193 us, peak 0.9937 | 647.7 us, peak 0.9776 | 149.3 us, peak 1.015 |
+| Within 10%, from the power-down operating point | 236.9 us, peak 0.9901 | 694.9 us, peak 0.9756 | 253.8 us, peak 0.99 |
+| Slowest within 10%, row wake | 345.9 us | 795.3 us | 253.8 us |
+| Largest peak over the operating point, row wake_peak | 0.9993 | 0.9852 | 1.042 |
+| Largest peak after PD rises, row pd_entry_peak | 28.12 | 18.99 | 33.06 |
+| Outputs under 1% after PD rises, row pd_entry | 3.373 us | 2.679 us | 2.829 us |
+| Within 1%, slowest, row wake_settled (stretch) | not within 1% in 1500 us | not within 1% in 1500 us | not within 1% in 1500 us |
+| Supply current in power-down, row pd_supply | 0.1117 nA | 0.09554 nA | 0.1736 nA |
+| Largest output current in power-down, row pd_output | 7.959 pA | 7.93 pA | 11.3 pA |
 
 These figures and the plot come from `signoff sim signoff/smidge_bias.toml temp line dac compliance startup dip pins code_step wake powerdown model --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet/sim -j 6` (wake and powerdown benches).
 
@@ -194,20 +200,20 @@ Each block is drawn by a short script of its own, with the matching it needs: th
 
 | Cell | Drawn by | Width | Height | Bounding box |
 |---|---|---|---|---|
-| smidge_bias (macro) | layout/macro.py | 332.5 um | 692.9 um | 0.2304 mm² |
-| smidge_core | layout/core.py | 265.2 um | 335.2 um | 0.0889 mm² |
-| smidge_startup | layout/core.py | 156.1 um | 60.8 um | 0.0095 mm² |
+| smidge_bias (macro) | layout/macro.py | 332.5 um | 706.8 um | 0.2350 mm² |
+| smidge_core | layout/core.py | 265.2 um | 339.8 um | 0.0901 mm² |
+| smidge_startup | layout/core.py | 156.8 um | 70.2 um | 0.0110 mm² |
 | smidge_dac | layout/dac.py | 257.1 um | 208.7 um | 0.0536 mm² |
 | smidge_sink | layout/sink.py | 308.5 um | 74.1 um | 0.0229 mm² |
 
-The pins, from the LEF abstract that `make layout` writes to build/lef/smidge_bias.lef (CLASS BLOCK, size 332.465 by 692.855 um, origin at the lower left corner, every other metal under an obstruction). VDD and VSS each reach the top and the bottom edge, so the supply can be strapped from either side; the outputs sit together on the right edge and the trim inputs together on the bottom edge.
+The pins, from the LEF abstract that `make layout` writes to build/lef/smidge_bias.lef (CLASS BLOCK, size 332.465 by 706.770 um, origin at the lower left corner, every other metal under an obstruction). VDD and VSS each reach the top and the bottom edge, so the supply can be strapped from either side; the outputs sit together on the right edge and the trim inputs together on the bottom edge.
 
 | Pin | Edge | Metal | x (um) | y (um) |
 |---|---|---|---|---|
-| VDD | top and bottom | met2 | 319.96 to 320.96 | 0.00 to 692.86 |
-| VSS | top and bottom | met2 | 321.96 to 322.96 | 0.00 to 692.86 |
-| VSS | top and bottom | met2 | 329.96 to 330.96 | 0.00 to 692.86 |
-| PD | right | met3 | 330.96 to 332.46 | 335.21 to 335.61 |
+| VDD | top and bottom | met2 | 319.96 to 320.96 | 0.00 to 706.77 |
+| VSS | top and bottom | met2 | 321.96 to 322.96 | 0.00 to 706.77 |
+| VSS | top and bottom | met2 | 329.96 to 330.96 | 0.00 to 706.77 |
+| PD | right | met3 | 330.96 to 332.46 | 344.55 to 344.94 |
 | TRIM0 | bottom | met2 | 74.94 to 75.26 | 0.00 to 1.00 |
 | TRIM1 | bottom | met2 | 100.64 to 100.96 | 0.00 to 1.00 |
 | TRIM2 | bottom | met2 | 126.34 to 126.66 | 0.00 to 1.00 |
@@ -217,7 +223,7 @@ The pins, from the LEF abstract that `make layout` writes to build/lef/smidge_bi
 | IOUT1 | right | met3 | 330.96 to 332.46 | 239.85 to 240.35 |
 | IOUT2 | right | met3 | 330.96 to 332.46 | 241.39 to 241.89 |
 
-The macro has its own `signoff run signoff/smidge_macro.toml` (in build/signoff/smidge_macro; verdict SIGNOFF PASS): DRC in KLayout's and Magic's rules, LVS of the whole macro against the top level's schematic, the LEF check, and the start-up at slow_cold on the whole extracted macro, 1025 us (at most 2000 us).
+The macro has its own `signoff run signoff/smidge_macro.toml` (in build/signoff/smidge_macro; verdict SIGNOFF PASS): DRC in KLayout's and Magic's rules, LVS of the whole macro against the top level's schematic, the LEF check, and the start-up at slow_cold on the whole extracted macro, 1535 us (at most 2000 us).
 
 ![Layout of the macro (make png)](smidge_bias.png)
 
