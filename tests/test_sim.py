@@ -53,22 +53,22 @@ def test_main_needs_the_kit(monkeypatch, tmp_path):
     assert sim.main(["--dir", str(tmp_path)]) == 1
 
 
-def test_sweeps_stop_off_the_running_state(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join(header_lines("tt", None, os.environ["PDK_ROOT"])[:-2] + [".param imid=20n"]) + "\n")
-    with open(tmp_path / "sim.log", "w") as log:
+def stand_in_sweeps(folder, imid, **options):
+    """The sweeps of make sim on the stand-in with its mid-code current set to imid."""
+    header = folder / "header.spice"
+    header.write_text("\n".join(header_lines("tt", None, os.environ["PDK_ROOT"])[:-2] + [f".param imid={imid}"]) + "\n")
+    with open(folder / "sim.log", "w") as log:
         spice = Spice(log)
         spice.load(sim.deck([header, STAND_IN], 1.8))
-        with pytest.raises(SpiceError, match="not the running state at the operating point: SN is 1.8 V"):
-            sim.sweeps(spice, 27, 1.8)
+        return sim.sweeps(spice, 27, 1.8, **options)
+
+
+def test_sweeps_stop_off_the_running_state(tmp_path):
+    with pytest.raises(SpiceError, match="not the running state at the operating point: SN is 1.8 V"):
+        stand_in_sweeps(tmp_path, "20n")
 
 
 def test_sweeps_name_the_first_point_off_the_running_state(tmp_path):
     # IOUT2 falls 0.02% a degree from 30.1 nA at 27 C, under 30 nA from 45 C on
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join(header_lines("tt", None, os.environ["PDK_ROOT"])[:-2] + [".param imid=30.1n"]) + "\n")
-    with open(tmp_path / "sim.log", "w") as log:
-        spice = Spice(log)
-        spice.load(sim.deck([header, STAND_IN], 1.8))
-        with pytest.raises(SpiceError, match="not the running state at 45 C: IOUT2 is 30 nA"):
-            sim.sweeps(spice, 27, 1.8, sn=None)
+    with pytest.raises(SpiceError, match="not the running state at 45 C: IOUT2 is 30 nA"):
+        stand_in_sweeps(tmp_path, "30.1n", sn=None)
