@@ -122,7 +122,7 @@ make test                            # DAC netlist check, pytest, the sim and tr
                                      # every signoff configuration at once, open items
 ```
 
-`make sim` takes CORNER (tt, ss, ff, sf, fs), TEMP and VDD. `make trim` measures both outputs at mid code at 27 C and 1.8 V, estimates the code from the ideal DAC law, searches towards 100 nA, and checks both outputs at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V at the kept code, all in one ngspice process so that one mismatch draw (SEED) holds throughout. The test command that CI runs is `make test`, through .ci/run. `make signoff` runs the six configurations at the same time, each into its own build/signoff/NAME, and prints each run's output whole when it ends. On a clean clone with an empty HOME, .ci/run took 7 min 33 s on 8 cores and ended SIGNOFF PASS on smidge_core, smidge_dac, smidge_macro, smidge_sink and smidge_startup and SIGNOFF OPEN on smidge_bias, whose only failing row, pd_entry_peak, is open in signoff/pending, with the same figures as the run above. The spec rows of smidge_bias took 304 s, its wake bench six short transients at each corner among them. The single row of smidge_core simulates the merged netlist of the drawn core, as smidge_bias does, and took seconds where Magic's unmerged netlist took 525 s. `make datasheet` and `make yield` quote the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias and run it first when its report is missing or older than any source under circuit/, bench/, layout/, model/, smidge/, signoff/ or tests/faults/. JOBS (4 unless given) sets how many simulations they run at once. `make yield` and `make crossings` take too long for CI and record their results in doc/.
+`make sim` takes CORNER (tt, ss, ff, sf, fs), TEMP and VDD. `make trim` measures both outputs at mid code at 27 C and 1.8 V, estimates the code from the ideal DAC law, searches towards 100 nA, and checks both outputs at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V at the kept code, all in one ngspice process so that one mismatch draw (SEED) holds throughout. The test command that CI runs is `make test`, through .ci/run. `make signoff` runs the six configurations at the same time, each into its own build/signoff/NAME, and prints each run's output whole when it ends. On a clean clone with an empty HOME, .ci/run took 8 min 5 s on 8 cores and ended SIGNOFF PASS on smidge_core, smidge_dac, smidge_macro, smidge_sink and smidge_startup and SIGNOFF OPEN on smidge_bias, whose only failing row, pd_entry_peak, is open in signoff/pending, with the same figures as the run above. The spec rows of smidge_bias took 336 s, its wake bench six short transients at each corner among them. The single row of smidge_core simulates the merged netlist of the drawn core, as smidge_bias does, and took seconds where Magic's unmerged netlist took 525 s. `make datasheet` and `make yield` quote the whole `signoff run signoff/smidge_bias.toml` in build/signoff/smidge_bias and run it first when its report is missing or older than any source under circuit/, bench/, layout/, model/, smidge/, signoff/ or tests/faults/. JOBS (4 unless given) sets how many simulations they run at once. `make yield` and `make crossings` take too long for CI and record their results in doc/.
 
 ## Model
 
