@@ -131,7 +131,7 @@ XMPDb pd1 PC PC VDD sky130_fd_pr__pfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18
 * go early, so it is wide. Its leakage moves the outputs by 0.02% (tt and fast_hot).
 * PC is left to its diode. Pulled to VDD, it lifted the cascodes' sources 0.25 V over VDD, and
 * their charge ran into DA and SU on wake-up and gave a 1.2 times peak.
-XMUG PG EN VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 m=4 mult=4   ; lifts PG in 0.3 us like the gate lines' resets, leaks under 0.01% of the loop
+XMUG PG EN VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 m=4 mult=4   ; lifts PG in about 0.3 us, like the gate lines' resets
 XMZA DA ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMZS SU ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMZ4 G4 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -96,9 +96,10 @@ XMIC8 ic7 SN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.5
 * WAKE-UP KICK
 * DA and G4 charge from single branches, so after a wake-up they lag PG, and XMCb then closes the
 * loop late and hard: the outputs overshot to 1.16 after a burst of short PD pulses at fast_hot.
-* EN's rise at PD's fall kicks each line about 0.1 to 0.2 V up through a MOS capacitor, about
-* where a branch's first tens of microseconds would have left it. The kick on DA is the smaller,
-* because DA also drives XMTD and a larger one lets the injection go early.
+* EN's rise at PD's fall kicks each line up through a MOS capacitor, about 0.1 V at tt and 0.2 V
+* at fast_hot. At slow_cold EN rises while ENB still holds the lines, so the kick is lost there,
+* where the release is not late. The kick on DA is the smaller, because DA also drives XMTD and
+* a larger one lets the injection go early.
 XMKD DA EN DA VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 32 um2, about 0.27 pF
 XMKG G4 EN G4 VSS sky130_fd_pr__nfet_01v8 W=6 L=8 ad=1.74 as=1.74 pd=12.6 ps=12.6   ; 48 um2, about 0.4 pF on G4's 4 pF
 .ends

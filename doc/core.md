@@ -96,7 +96,7 @@ PD is a CMOS input like the trim pins. Its inverter in the start-up (a W=0.8 L=2
 - A device that overpowers a node to hold it in power-down draws the other side's full current, 13 to 19 uA at fast_hot for SN, so every hold is a series cut or a switch on a node that nothing else drives.
 - While the injection runs (E low), two more core units (XMHa and XMHb, behind XMHS) join the comparator's pull-up, so the injection lets go at 1.5 times the pull-up and falls back in at the pull-up. At the operating point the test devices hold 1.51 to 1.73 times the pull-up over the 16 crossings (trip bench), so the release margin is small at some crossings.
 - PG's pull-up was first a W=0.42 L=1 device like the other switches. It lifted PG at 0.24 V/us, so a 1 us PD pulse left PG part way down, the injection let go early, and the wake-up peaked at 1.40 at fast_hot (doc/failures.md, Wake-up after a short PD pulse). Its leakage in operation moves the outputs by 0.02%.
-- DA and G4 charge from single branches and lag PG by tens of microseconds after a wake-up, so the core's nMOS cascode closes the loop late and hard. After a burst of short PD pulses this gave a peak of 1.16 at fast_hot. EN's rise at PD's fall therefore lifts DA and G4 by 0.1 to 0.2 V through two MOS capacitors in the start-up (0.27 and 0.4 pF), about where a long power-down leaves them through PC's drift. The kick also lets the injection go a little earlier after a power-up, which costs the startup row about 300 us at tt (1322 against 975 us) within its 2000 us limit (doc/failures.md, Release of the injection over the ranges).
+- DA and G4 charge from single branches and lag PG by tens of microseconds after a wake-up, so the core's nMOS cascode closes the loop late and hard. After a burst of short PD pulses this gave a peak of 1.16 at fast_hot. EN's rise at PD's fall therefore lifts DA and G4 through two MOS capacitors in the start-up (0.27 and 0.4 pF), by 0.08 to 0.10 V at tt and 0.17 to 0.22 V at fast_hot, about where a long power-down leaves them through PC's drift. At slow_cold EN rises on the PD input's weak pull-up while ENB still holds the lines, so the kick is lost there, where the release is not late (1 us after PD falls, on copies of the wake deck with the start-up's schematic, not kept). The kick also lets the injection go a little earlier after a power-up, which costs the startup row about 300 us at tt (1322 against 975 us) within its 2000 us limit (doc/failures.md, Release of the injection over the ranges).
 
 The wake bench (bench/wake.sp) runs one PD sequence a run, through 1 kOhm with 10 ns edges, each ending with a 1.5 ms wake-up: PD held high through the 100 us supply ramp and released at 0.5 ms (pd_case 1), and from a settled operating point a 1 us pulse (2), a 5 us pulse (3), 500 us of power-down (4) and a burst of five 2 us pulses 20 us apart (5), and PD released from the power-down operating point (6). The peaks are read in the burst's gaps too, and every rise of PD is read for pd_entry_peak from the last point where PD is still low, because the PD buffer trips under half of the pin's level. The powerdown bench holds PD at VDD with the trim pins at full levels and reads the supply and both outputs at 0.4, 1 and 1.98 V, from a transient that starts at the power-down operating point.
 

@@ -198,7 +198,7 @@ With PG reset fully, the burst of five 2 us PD pulses at fast_hot peaked at 1.16
   7. A third release unit beside XMHb, so that the injection lets go nearer the operating current: no change at the crossings (1.20 to 1.34 at 0 C and 1.98 V, 5 to 10% low at 70 C and 1.62 V).
   8. R and X reset in power-down: 1.22 instead of 1.40 at ss, 0 C, 1.98 V after 500 us of power-down, but the burst at fast_hot still 1.16.
   9. The kick (below) from ENB through an inverter of its own, with half the capacitors, so that it comes exactly as the resets let go: on the drawn blocks the wake-up after 500 us of power-down at slow_cold took 983 us and the startup bench 1460 us at tt, both slower than with the kick on EN (795 and 1322 us), because the full kick lets the injection go earlier and the outputs land lower on the tail.
-- Fix, for the corners: R and X reset in power-down, and a charge kick of DA and G4 by EN's rise through MOS capacitors (0.27 and 0.4 pF), which leaves both lines 0.1 to 0.2 V up at the start of a wake-up, as a long power-down leaves them through PC's drift. The kick on G4 alone still peaked at 1.14 after the burst at fast_hot. With both, every wake-up at the three corners is within 10% in at most 735 us with a peak of at most 1.03.
+- Fix, for the corners: R and X reset in power-down, and a charge kick of DA and G4 by EN's rise through MOS capacitors (0.27 and 0.4 pF), which leaves both lines 0.08 to 0.22 V up at the start of a wake-up at tt and fast_hot, as a long power-down leaves them through PC's drift (at slow_cold EN rises while the resets still hold the lines). The kick on G4 alone still peaked at 1.14 after the burst at fast_hot. With both, every wake-up at the three corners is within 10% in at most 735 us with a peak of at most 1.03.
 - Still open: at 0 C and 1.98 V (ss, tt) the wake-ups peak at 1.20 to 1.32, and at 70 C and 1.62 V (ff, sf, ss, fs) they are 5 to 9% low after 1.5 ms, so wake and wake_peak stay missed at the crossings (signoff/pending). A release point that does not depend on G4's lag, such as a pull in proportion to the comparator's imbalance on a replica of its own, is the next step.
 
 ## Power-down entry spike
